@@ -1,0 +1,174 @@
+import tomllib
+from dataclasses import dataclass
+from fractions import Fraction
+from pathlib import Path
+
+from . import GRID_NM, ROOT, BuildError
+
+RAILS = ("VDD", "VSS")
+TOP_KEYS = {"cell", "function", "pins", "device"}
+DEVICE_KEYS = {"name", "role", "type", "gate", "source", "drain", "weight", "by", "w", "l"}
+ROLES = {"switch", "source", "leg", "inverter"}
+TYPES = {"nmos", "pmos"}
+
+
+@dataclass(frozen=True)
+class Device:
+    name: str
+    type: str      # nmos or pmos
+    role: str
+    drain: str
+    gate: str
+    source: str
+    w: int         # nm
+    l: int         # nm
+
+    @property
+    def row(self):
+        return "p" if self.type == "pmos" else "n"
+
+    def nets(self):
+        return (self.drain, self.gate, self.source)
+
+
+@dataclass
+class Recipe:
+    cell: str
+    function: str
+    pins: list
+    devices: list
+
+    def nets(self):
+        names = set()
+        for device in self.devices:
+            names.update(device.nets())
+        return names
+
+    def terminals(self, net):
+        found = []
+        for device in self.devices:
+            for kind, name in (("d", device.drain), ("g", device.gate), ("s", device.source)):
+                if name == net:
+                    found.append((device.name, kind))
+        return found
+
+
+def load_rules(path=None):
+    path = Path(path) if path else ROOT / "tech" / "rules.toml"
+    with open(path, "rb") as handle:
+        return tomllib.load(handle)
+
+
+def to_nm(cell, what, value):
+    """Size in um to nm, refused off the manufacturing grid."""
+    nm = round(float(value) * 1000, 6)
+    if abs(nm - round(nm)) > 1e-6 or round(nm) % GRID_NM:
+        raise BuildError(cell, "recipe", f"{what} = {value} um is off the {GRID_NM} nm grid")
+    return int(round(nm))
+
+
+def _weight(cell, name, value):
+    try:
+        weight = Fraction(str(value))
+    except (ValueError, ZeroDivisionError):
+        raise BuildError(cell, "recipe", f"device {name}: weight {value!r} is not a number or fraction")
+    if weight <= 0:
+        raise BuildError(cell, "recipe", f"device {name}: weight must be positive")
+    return weight
+
+
+def _size(cell, entry, rules):
+    name, kind, role = entry["name"], entry["type"], entry["role"]
+    unit = rules["unit_source"]
+    side = "pmos" if kind == "pmos" else "nmos"
+    if role == "switch":
+        width, length = unit[f"{side}_w"], rules["switch"]["l"]
+    elif role == "inverter":
+        width, length = rules["output_inverter"][f"{side}_w"], rules["output_inverter"]["l"]
+    else:
+        if "weight" not in entry:
+            raise BuildError(cell, "recipe", f"device {name}: a {role} needs a weight")
+        weight = _weight(cell, name, entry["weight"])
+        ladder = [Fraction(str(w)) for w in rules["ladder"]["weights"]]
+        if role == "source" and weight not in ladder:
+            raise BuildError(cell, "recipe", f"device {name}: weight {weight} is not on the ladder")
+        unit_w, unit_l = Fraction(str(unit[f"{side}_w"])), Fraction(str(unit[f"{side}_l"]))
+        how = entry.get("by", "length")
+        if how == "length":
+            width, length = unit_w, unit_l / weight
+        elif how == "width":
+            width, length = unit_w * weight, unit_l
+        else:
+            raise BuildError(cell, "recipe", f"device {name}: by = {how!r}, expected length or width")
+        width, length = float(width), float(length)
+    width = entry.get("w", width)
+    length = entry.get("l", length)
+    return to_nm(cell, f"device {name} w", width), to_nm(cell, f"device {name} l", length)
+
+
+def parse(data, rules, cell=None):
+    cell = data.get("cell", cell or "?")
+    unknown = set(data) - TOP_KEYS
+    if unknown:
+        raise BuildError(cell, "recipe", f"unknown key {sorted(unknown)[0]!r}")
+    for key in ("cell", "function", "pins", "device"):
+        if key not in data:
+            raise BuildError(cell, "recipe", f"missing key {key!r}")
+
+    devices = []
+    seen = set()
+    for entry in data["device"]:
+        unknown = set(entry) - DEVICE_KEYS
+        name = entry.get("name", "?")
+        if unknown:
+            raise BuildError(cell, "recipe", f"device {name}: unknown key {sorted(unknown)[0]!r}")
+        for key in ("name", "role", "type", "gate", "source", "drain"):
+            if key not in entry:
+                raise BuildError(cell, "recipe", f"device {name}: missing key {key!r}")
+        if name in seen:
+            raise BuildError(cell, "recipe", f"device {name} appears twice")
+        seen.add(name)
+        if entry["role"] not in ROLES:
+            raise BuildError(cell, "recipe", f"device {name}: unknown role {entry['role']!r}")
+        if entry["type"] not in TYPES:
+            raise BuildError(cell, "recipe", f"device {name}: unknown type {entry['type']!r}")
+        width, length = _size(cell, entry, rules)
+        devices.append(Device(name, entry["type"], entry["role"], entry["drain"],
+                              entry["gate"], entry["source"], width, length))
+
+    recipe = Recipe(cell, data["function"], list(data["pins"]), devices)
+    _check_nets(recipe)
+    return recipe
+
+
+def _check_nets(recipe):
+    nets = recipe.nets()
+    for pin in recipe.pins:
+        if pin in RAILS:
+            raise BuildError(recipe.cell, "recipe", f"pin {pin} is a rail; rails are implicit")
+        if pin not in nets:
+            raise BuildError(recipe.cell, "recipe", f"pin {pin} connects to no device")
+    for rail in RAILS:
+        if rail not in nets:
+            raise BuildError(recipe.cell, "recipe", f"rail {rail} connects to no device")
+    for net in sorted(nets):
+        if net in RAILS or net in recipe.pins:
+            continue
+        if len(recipe.terminals(net)) < 2:
+            raise BuildError(recipe.cell, "recipe", f"net {net} has one device terminal")
+    for device in recipe.devices:
+        if device.type == "pmos" and "VSS" in (device.drain, device.source):
+            raise BuildError(recipe.cell, "recipe", f"device {device.name}: PMOS diffusion on VSS")
+        if device.type == "nmos" and "VDD" in (device.drain, device.source):
+            raise BuildError(recipe.cell, "recipe", f"device {device.name}: NMOS diffusion on VDD")
+
+
+def load(path, rules=None):
+    path = Path(path)
+    rules = rules or load_rules()
+    try:
+        with open(path, "rb") as handle:
+            data = tomllib.load(handle)
+    except tomllib.TOMLDecodeError as error:
+        raise BuildError(path.stem, "recipe", f"garbled TOML: {error}")
+    return parse(data, rules, cell=path.stem)

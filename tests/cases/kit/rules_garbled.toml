@@ -1,0 +1,3 @@
+[rules]
+"Act.a" = 0.15
+"Act.b" = = 0.21

@@ -1,0 +1,2 @@
+[unit_source]
+nmos_w = 0.30

@@ -1,0 +1,2 @@
+[rules]
+"Act.a" = "0.15"

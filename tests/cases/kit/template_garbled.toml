@@ -1,0 +1,3 @@
+[row]
+height = 3.78
+site = "CoreSite

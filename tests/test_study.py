@@ -1,0 +1,222 @@
+from fractions import Fraction
+from pathlib import Path
+
+import pytest
+
+from ratrim import study
+from ratrim.study import (
+    BUILD, CORNERS, Run, StudyError, balance, balanced, charge_measure, choose_width,
+    edge_run, energy_from_charge, ladder_passes, ladder_ratios, least, load_sizes,
+    parse_measures, render, require, run_deck, settle_point, starved_dut,
+)
+
+CASES = Path(__file__).parent / "cases" / "study"
+TYPICAL = CORNERS[0]
+
+
+def case(name):
+    return (CASES / name).read_text()
+
+
+def typical_quarter_run():
+    sizes = load_sizes()
+    return edge_run("parse_case", TYPICAL, [starved_dut(sizes, Fraction(1, 4), 0.9)], sizes)
+
+
+# MEASURE PARSING
+
+def test_good_output_parses():
+    measures = parse_measures(case("edges_good.txt"))
+    require(measures, typical_quarter_run().required)
+    assert measures["tr_w1_4"] == pytest.approx(5.423024e-10)
+    assert measures["qr_w1_4"] == pytest.approx(-2.07979e-14)
+    assert len(measures) == 10
+
+
+def test_garbled_output_fails():
+    with pytest.raises(StudyError, match="garbled"):
+        parse_measures(case("edges_garbled.txt"))
+
+
+def test_truncated_output_fails():
+    with pytest.raises(StudyError, match="truncated"):
+        parse_measures(case("edges_truncated.txt"))
+
+
+def test_missing_measure_fails():
+    measures = parse_measures(case("edges_missing.txt"))
+    with pytest.raises(StudyError, match="sf_w1_4"):
+        require(measures, typical_quarter_run().required)
+
+
+def test_unparsable_value_fails():
+    text = "study_begin\ntr_w1_4 = 5.42.3e-10\nstudy_end\n"
+    with pytest.raises(StudyError, match="garbled"):
+        parse_measures(text)
+
+
+def test_empty_output_fails():
+    with pytest.raises(StudyError, match="no measure block"):
+        parse_measures("")
+
+
+# RULE TABLE AND TEMPLATES
+
+def test_rule_table_weights_widest_first():
+    sizes = load_sizes()
+    assert list(sizes.weights) == sorted(sizes.weights, reverse=True)
+
+
+def test_rule_table_missing_key_fails(tmp_path):
+    rules = tmp_path / "rules.toml"
+    rules.write_text((study.RULES).read_text().replace("nmos_l = ", "nmos_length = ", 1))
+    with pytest.raises(StudyError, match=r"\[unit_source\] nmos_l"):
+        load_sizes(rules)
+
+
+def test_rule_table_garbled_fails(tmp_path):
+    rules = tmp_path / "rules.toml"
+    rules.write_text("[ladder\nweights = [0.5]\n")
+    with pytest.raises(StudyError, match="rule table"):
+        load_sizes(rules)
+
+
+def test_template_missing_value_fails():
+    with pytest.raises(StudyError, match="no value"):
+        render(study.BENCHES / "pulse.cir", section="mos_tt")
+
+
+# DR-1 RULE 1
+
+def test_ladder_ratio_just_below_limit_fails():
+    assert not ladder_passes([1.5, 1.2999, 1.6])
+
+
+def test_ladder_ratio_at_limit_passes():
+    assert ladder_passes([1.5, 1.30, 1.6])
+
+
+def test_ladder_ratios_follow_the_ladder():
+    assert ladder_ratios([100.0, 150.0, 300.0]) == pytest.approx([1.5, 2.0])
+
+
+def test_least_ratio_either_order():
+    assert least({"first": 1.41, "second": 1.37}) == ("second", 1.37)
+    assert least({"first": 1.37, "second": 1.41}) == ("first", 1.37)
+
+
+def test_least_of_nothing_fails():
+    with pytest.raises(StudyError):
+        least({})
+
+
+# DR-1 RULE 2
+
+def test_balance_just_inside_passes_either_order():
+    assert balanced(100.0, 119.99)
+    assert balanced(119.99, 100.0)
+
+
+def test_balance_just_past_fails_either_order():
+    assert not balanced(100.0, 120.01)
+    assert not balanced(120.01, 100.0)
+
+
+def test_balance_of_zero_delay_fails():
+    with pytest.raises(StudyError):
+        balance(0.0, 100.0)
+
+
+def test_choose_width_either_order():
+    assert choose_width({0.80: (100.0, 130.0), 0.90: (110.0, 100.0)}) == 0.90
+    assert choose_width({0.80: (110.0, 100.0), 0.90: (100.0, 130.0)}) == 0.80
+
+
+def test_choose_width_of_nothing_fails():
+    with pytest.raises(StudyError):
+        choose_width({})
+
+
+# ISSUE 8
+
+def test_settle_point_takes_last_entry_into_tolerance():
+    points = [(1.0, 0.80), (2.0, 0.949), (3.0, 0.951), (4.0, 0.99)]
+    assert settle_point(points) == 3.0
+    assert settle_point(list(reversed(points))) == 3.0
+
+
+def test_settle_point_stops_at_an_outlier_above():
+    points = [(1.0, 0.99), (2.0, 1.051), (3.0, 1.0)]
+    assert settle_point(points) == 3.0
+
+
+def test_settle_point_lost_pulse_is_not_settled():
+    assert settle_point([(1.0, None), (2.0, 1.0)]) == 2.0
+    assert settle_point([(1.0, 1.0), (2.0, None)]) is None
+
+
+# NGSPICE RUNS
+
+def test_failed_run_fails():
+    deck = "Broken deck\nx1 a b no_such_cell\n.end\n"
+    with pytest.raises(StudyError, match="ngspice exited"):
+        run_deck(Run("check_broken", deck), build=BUILD / "checks")
+
+
+def test_rc_charge_energy_matches_hand_calculation():
+    # A supply that charges C to V through a resistor delivers C V^2, half stored and half lost in R.
+    vdd, capacitance = 1.2, 10e-15
+    measures = [charge_measure("q_charge", "v_sup_rc", 0, 2e-9)]
+    deck = render(CASES / "rc_charge.cir", vdd=vdd, measures="\n".join(measures),
+                  prints="print q_charge")
+    result = run_deck(Run("check_rc_charge", deck, required=("q_charge",)), build=BUILD / "checks")
+    energy = energy_from_charge(result["q_charge"], vdd)
+    assert energy == pytest.approx(capacitance * vdd ** 2, rel=0.05)
+
+
+# SETTLING CHECKS
+
+def quarter_measures(**changes):
+    measures = parse_measures(case("edges_good.txt"))
+    measures.update(changes)
+    return measures
+
+
+def test_edge_window_just_inside_settled_passes():
+    dut = starved_dut(load_sizes(), Fraction(1, 4), 0.9)
+    result = study.edge_result(quarter_measures(xl_w1_4=0.0119), dut, TYPICAL)
+    assert result.energy_rise == pytest.approx(2.07979e-14 * 1.2)
+
+
+def test_edge_window_just_past_settled_fails():
+    dut = starved_dut(load_sizes(), Fraction(1, 4), 0.9)
+    with pytest.raises(StudyError, match="xl_w1_4"):
+        study.edge_result(quarter_measures(xl_w1_4=0.0121), dut, TYPICAL)
+    with pytest.raises(StudyError, match="mh_w1_4"):
+        study.edge_result(quarter_measures(mh_w1_4=1.1879), dut, TYPICAL)
+
+
+def pulse_measures(peak):
+    return {"peak_p": peak, "end_p": 0.0, "fall_s": 8.6e-10, "pa_p": 0.7, "m_p": 0.3, "pa_s": 0.24}
+
+
+def test_pulse_below_half_is_lost():
+    result = study.pulse_result(pulse_measures(0.5999), "case", TYPICAL, 0.8, 8e-10)
+    assert result.lost
+
+
+def test_pulse_above_half_without_crossings_fails():
+    with pytest.raises(StudyError, match="rise_p"):
+        study.pulse_result(pulse_measures(0.6001), "case", TYPICAL, 0.8, 8e-10)
+
+
+def test_pulse_above_half_keeps_its_width():
+    measures = dict(pulse_measures(1.0), rise_p=1.0e-9, fall_p=6.0e-10, width_p=6.0e-10)
+    result = study.pulse_result(measures, "case", TYPICAL, 1.1, 1.0e-9)
+    assert not result.lost and result.width_out == 6.0e-10
+
+
+def test_pulse_output_not_back_low_fails():
+    measures = dict(pulse_measures(0.3), end_p=0.0121)
+    with pytest.raises(StudyError, match="when the run ends"):
+        study.pulse_result(measures, "case", TYPICAL, 0.8, 8e-10)

@@ -1,0 +1,67 @@
+VERSION 5.8 ;
+BUSBITCHARS "[]" ;
+DIVIDERCHAR "/" ;
+
+MACRO ratrim_dly_s4_1
+  CLASS CORE ;
+  ORIGIN 0 0 ;
+  FOREIGN ratrim_dly_s4_1 0 0 ;
+  SIZE 3.36 BY 3.78 ;
+  SYMMETRY X Y ;
+  SITE CoreSite ;
+  PIN A
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER Metal1 ;
+        RECT 1.695 1.305 1.855 1.565 ;
+        RECT 1.855 1.33 2.135 1.54 ;
+    END
+  END A
+  PIN X
+    DIRECTION OUTPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER Metal1 ;
+        RECT 2.58 0.55 2.74 1.33 ;
+        RECT 2.58 1.33 2.665 1.515 ;
+        RECT 2.665 1.33 3.095 1.54 ;
+        RECT 2.7 1.54 2.86 2.27 ;
+        RECT 2.58 2.27 2.86 2.43 ;
+        RECT 2.58 2.43 2.74 3.21 ;
+    END
+  END X
+  PIN VDD
+    DIRECTION INOUT ;
+    USE POWER ;
+    SHAPE ABUTMENT ;
+    PORT
+      LAYER Metal1 ;
+        RECT 1.02 1.305 1.18 3.56 ;
+        RECT 2.07 2.325 2.23 3.56 ;
+        RECT 0 3.56 3.36 4 ;
+    END
+  END VDD
+  PIN VSS
+    DIRECTION INOUT ;
+    USE GROUND ;
+    SHAPE ABUTMENT ;
+    PORT
+      LAYER Metal1 ;
+        RECT 0 -0.22 3.36 0.22 ;
+        RECT 0.52 0.22 0.68 1.565 ;
+        RECT 2.07 0.22 2.23 0.76 ;
+    END
+  END VSS
+  OBS
+    LAYER Metal1 ;
+      RECT 0.18 0.5 0.34 1.68 ;
+      RECT 0.155 1.68 0.365 1.97 ;
+      RECT 2.075 1.72 2.505 1.93 ;
+      RECT 0.18 1.97 0.34 3.265 ;
+    LAYER Metal2 ;
+      RECT 0.115 1.725 2.435 1.925 ;
+  END
+END ratrim_dly_s4_1
+
+END LIBRARY
