@@ -16,7 +16,7 @@ USED_RULES = [
     "Cnt.a", "Cnt.b", "Cnt.c", "Cnt.d", "Cnt.e", "Cnt.f",
     "M1.a", "M1.b", "M1.c", "M1.c1", "M1.d", "M1.e",
     "V1.a", "V1.b", "V1.c", "V1.c1", "M2.a", "M2.b", "M2.c", "M2.d",
-    "pSD.c", "pSD.d", "NW.c", "NW.e",
+    "pSD.c", "pSD.d", "pSD.i", "pSD.j", "NW.c", "NW.e",
 ]
 
 

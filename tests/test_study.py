@@ -1,3 +1,4 @@
+import math
 from fractions import Fraction
 from pathlib import Path
 
@@ -220,3 +221,35 @@ def test_pulse_output_not_back_low_fails():
     measures = dict(pulse_measures(0.3), end_p=0.0121)
     with pytest.raises(StudyError, match="when the run ends"):
         study.pulse_result(measures, "case", TYPICAL, 0.8, 8e-10)
+
+
+# DELAY AGAINST A HAND CALCULATION
+
+def ramp_rc_delay(ramp, tau):
+    """50% delay of a first-order RC low-pass driven by a full-swing linear ramp."""
+    # past the ramp the output is V - V tau/T (e^(T/tau) - 1) e^(-t/tau)
+    crossing = -tau * math.log(ramp / (2 * tau * (math.exp(ramp / tau) - 1)))
+    assert crossing > ramp
+    return crossing - ramp / 2
+
+
+def test_rc_delay_matches_hand_calculation(tmp_path):
+    # The edge bench drives an RC low-pass in place of a cell. R = 10k and C = 10 fF inside,
+    # plus the bench's own 10 fF load, give tau = 200 ps.
+    corner = study.CORNERS[0]
+    dut = study.Dut("rc", "rc low-pass", "rc_lowpass")
+    measures = [line for line in study.edge_measures(dut, corner) if " tr_" in line or " tf_" in line]
+    deck = study.render(study.BENCHES / "edges.cir",
+                        section=corner.section, temp=study.number(corner.temp),
+                        includes=".include rc_lowpass.sp",
+                        duts=study.edge_block(dut, corner),
+                        measures="\n".join(measures),
+                        prints="print tr_rc\nprint tf_rc",
+                        step="1p", stop=study.number(study.edge_times()[2]))
+    cell = ".subckt rc_lowpass x a vdd vss\nr_series a x 10k\nc_inner x vss 10f\n.ends\n"
+    result = run_deck(Run("check_rc_delay", deck, {"rc_lowpass.sp": cell}, ("tr_rc", "tf_rc")),
+                      build=BUILD / "checks")
+    expected = ramp_rc_delay(study.RAMP, 10e3 * 20e-15)
+    assert expected == pytest.approx(140.7e-12, rel=0.002)
+    assert result["tr_rc"] == pytest.approx(expected, rel=0.02)
+    assert result["tf_rc"] == pytest.approx(expected, rel=0.02)

@@ -74,7 +74,7 @@ def test_kit_without_cell_views_fails(monkeypatch, tmp_path):
 def test_garbled_cell_views_fail(monkeypatch, tmp_path):
     gds = fake_kit(tmp_path) / kit.CELL_GDS
     gds.parent.mkdir(parents=True)
-    shutil.copy(CASES / "garbled.gds", gds)
+    shutil.copy(CASES / "garbled_stream.bin", gds)
     monkeypatch.setenv("PDK_ROOT", str(tmp_path))
     with pytest.raises(KitError, match="sg13g2_stdcell.gds cannot be read"):
         kit.check_template(TEMPLATE)

@@ -732,9 +732,9 @@ def write_note(study, command):
             "the typical corner.")
     add("")
 
-    add("## Issue 8: short data pulses")
+    add("## Short data pulses")
     add("")
-    add("Issue 8 reports that a delay cell shortens a data pulse. We checked the starved cell at "
+    add("A second review of the plan found that a delay cell may shorten a data pulse. We checked the starved cell at "
         f"{PULSE_CORNER} with the same bench and the chosen Wp. A is held low at the operating "
         "point, rises, stays high for T and falls again, so T is also the interval since the "
         "previous A edge when A falls. D is the delay of the weight at that corner, the mean of its "

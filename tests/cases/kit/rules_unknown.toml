@@ -29,6 +29,8 @@ grid = 0.005        # drawing grid for every shape
 "M2.d" = 0.144      # min Metal2 area
 "pSD.c" = 0.18      # min pSD enclosure of P+ Activ in NWell
 "pSD.d" = 0.18      # min pSD space to unrelated N+ Activ in PWell
+"pSD.i" = 0.30      # min pSD enclosure of a PFET gate outside ThickGateOx
+"pSD.j" = 0.30      # min pSD space to an NFET gate outside ThickGateOx
 "NW.c" = 0.31       # min NWell enclosure of thin-oxide P+ Activ
 "NW.e" = 0.24       # min NWell enclosure of a thin-oxide N+ Activ NWell tie
 "Act.z" = 0.15      # not a rule of the kit

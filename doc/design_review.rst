@@ -1,0 +1,96 @@
+Design review table
+===================
+
+The plan was reviewed before any layout was drawn, and each finding below changed the plan or the locked limits.
+This table tracks every finding through the project: the failing case, how bad it is, what was done about it, and the test or run that covers it now.
+A row whose test does not exist yet says so, and the missing work stands in ``signoff/pending``.
+
+Findings of the first review
+----------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 24 8 26 36
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - test or run
+   * - DR-1
+     - A source on the rail side of the switch lets the diffusion between source and switch flood the starved node, so delay does not follow W/L (fast corner 107 to 154 ps over weights 1/1 to 1/8, and the 1/8 fall was faster than 1/4).
+       With length-scaled legs, codes 01 and 10 of ratrim_pdly2_1 came within 4 ps of each other.
+     - high
+     - Single-source cells put the source between switch and starved node and weight it by length.
+       Programmable legs stay on the rail side, share one length and take their weight by width or count.
+     - The starved-stage study at three corners (``make study``, note ``doc/starved_study.md``) shows each ladder step at least 1.44 times slower, rise and fall, at every corner.
+       The spec rows dly_s4_ladder and pdly2_step on the extracted cells need the delay and steps benches, which are not written yet.
+       The pdly2 step study belongs to ratrim_pdly2_1, which is not drawn yet.
+   * - DR-2
+     - Clock tree synthesis removes the planted skew of the test block (CTS-0036 buffers), or stops with ODB-0370 when the planted buffers are dont_touch.
+     - high
+     - CTS_ARGS with -no_insertion_delay, and dont_touch lifted before CTS and restored after it.
+     - None yet. The hold study on the routed block is not built.
+   * - DR-3
+     - Hold repair picks one buffer type for the whole block, so the routed block would lack the other ratrim cells.
+     - high
+     - Every ratrim cell is instantiated by name in the block RTL on paths with hold slack to spare.
+     - None yet. The block is not built.
+   * - DR-4
+     - The two devices on the NMOS starving net of ratrim_dly_s4_1 abut and share Activ, so the net has no wire and a routing patch cannot cut it.
+     - high
+     - The fault patch breaks the net where the drawing step draws it, in the shared Activ.
+       In the current build MNS and MNA do share the diffusion na, with no contact on it.
+     - None yet. The fault patch and its unit test are not written.
+   * - DR-5
+     - The first absolute delay limits were met by plain buffers (sg13g2_buf_1 66 to 78 ps at the fast corner).
+     - medium
+     - Delay rows are relative to sg13g2_buf_1 and to the neighbouring ladder cell in the same run.
+     - The locked rows hold_1_added and dly_s4_ladder exist, but their delay bench and the fault that removes the starving are not written yet.
+   * - DR-6
+     - Release 2 overran 60 minutes of CI on two cores.
+     - high
+     - One ngspice run holds an instance per load, release 2 gets its own configuration without faults, and the budget is held from measured stage times.
+     - ``.ci/run`` prints each stage's wall time, and the README's build notes hold a whole run under ``taskset -c 0,1``.
+       Characterisation does not exist yet, so its share of the budget is not measured.
+   * - DR-7
+     - Output slew leaves the kit's slew index (2.5074 ns) at the largest load at the slow corner.
+     - medium
+     - max_capacitance on X is set where the slow-corner slew reaches 2.5074 ns, and the load index stops there.
+     - None yet. The characteriser and its unit test are not written.
+   * - DR-8
+     - A select edge inside the A transition moves the delay of ratrim_pdly2_1 outside the range of every code.
+     - medium
+     - A select bench sweeps select edges across the A transition at every corner, the datasheet states the worst excursion, and the block loads its codes once after reset.
+     - None yet. ratrim_pdly2_1 and the select bench are not built.
+   * - DR-9
+     - The plan claimed less area per ps than the kit's delay gates without evidence.
+     - medium
+     - The claim is dropped, and area per ps of fast-corner delay is reported for every cell.
+     - No datasheet yet. The study gives the schematic figures for a first comparison: ratrim_dly_s4_1 is drawn in 12.70 um2 (7 sites, sign-off area figure) against 16.33 um2 for sg13g2_dlygate4sd3_1, with 386 and 419 ps of fast-corner rise and fall delay against 271 and 277 ps.
+
+Cases from the second review
+----------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 26 30
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - test or run
+   * - R2-1
+     - A delay cell shortens or loses a data pulse that arrives soon after the previous edge, because the starved node and the node between switch and source have not settled.
+       Liberty gives the settled delay, so static timing passes a pulse that the cell cuts.
+       This held in simulation: for the weight-1/4 stage at the slow corner (schematic), the fall delay comes within 5% of its settled value only 2.20 D after the previous edge, a pulse of 1.1 D leaves X 42.6% short, and a pulse of 0.85 D or less is lost (D is 943 ps).
+     - high
+     - The datasheet and Liberty must state the shortest interval between A edges at which the Liberty delay holds within 5%, at every corner, and the block check must fail where A can switch sooner.
+     - The starved-stage study's pulse section (``make study``).
+       The per-corner characterisation of the shortest interval and the block check are not built yet (``plan:case8.1:pulse_interval`` in the pending list).
+   * - R2-2
+     - A select code change while A is quiet can pull the starved node of a programmable cell far enough to pulse X.
+     - not shown yet
+     - The select bench must also hold A at 0 and at 1, run every code change at every corner with the fastest select edge, and fail if X leaves its rail by more than 10% of VDD.
+     - Not simulated. ratrim_pdly2_1 and ratrim_pdly3_1 are not drawn (``plan:case8.2:select_quiet_glitch``).

@@ -1,0 +1,374 @@
+import random
+from dataclasses import dataclass, replace
+from itertools import combinations, pairwise, permutations, product
+from pathlib import Path
+
+import pytest
+import z3
+
+from ratrim import BuildError, build, place, recipe
+
+ROOT = Path(__file__).resolve().parent.parent
+RECIPE = ROOT / "cells" / "ratrim_dly_s4_1.toml"
+RULES = recipe.load_rules(ROOT / "tech" / "rules.toml")
+SPACING = place.Spacing.from_rules(RULES, build.load_template(ROOT / "tech" / "template.toml"))
+RAILS = ("VDD", "VSS")
+Z3_SEED = 2026
+Z3_RLIMIT = 50_000_000
+
+
+# ENUMERATOR
+
+@dataclass(frozen=True)
+class RowChoice:
+    order: tuple      # devices, left to right
+    flips: tuple
+    links: tuple      # (left device, right device, least distance between their x)
+    breaks: int
+    width: int        # least cell width for this row alone
+
+
+def ends(device, flip):
+    return (device.drain, device.source) if flip else (device.source, device.drain)
+
+
+def least_gap(spacing, contactless, right, left):
+    if right != left:
+        return spacing.broken
+    if right in contactless:
+        return spacing.shared
+    return spacing.contacted
+
+
+def sites_for(width, spacing):
+    return max(1, -(-width // spacing.site))
+
+
+def row_choices(devices, spacing, contactless):
+    found = []
+    for order in permutations(devices):
+        for flips in product((False, True), repeat=len(order)):
+            links, breaks = [], 0
+            for (a, flip_a), (b, flip_b) in pairwise(zip(order, flips)):
+                right, left = ends(a, flip_a)[1], ends(b, flip_b)[0]
+                breaks += right != left
+                links.append((a.name, b.name, a.l + least_gap(spacing, contactless, right, left)))
+            last = spacing.edge + spacing.end + sum(distance for _, _, distance in links)
+            width = last + order[-1].l + spacing.end + spacing.edge
+            found.append(RowChoice(order, flips, tuple(links), breaks, width))
+    return found
+
+
+def matchings(pairs):
+    found = []
+    for size in range(len(pairs) + 1):
+        for subset in combinations(pairs, size):
+            names = [name for pair in subset for name in pair]
+            if len(set(names)) == len(names):
+                found.append(subset)
+    return found
+
+
+def alignable(cell):
+    return [(p.name, n.name) for p in cell.devices if p.row == "p" for n in cell.devices if n.row == "n"
+            if p.gate == n.gate and p.l == n.l and p.gate not in RAILS]
+
+
+def least_width(rows, pairs, spacing):
+    """Longest path over the difference constraints; None when the pairs cross."""
+    arcs = [link for row in rows for link in row.links]
+    arcs += [(a, b, 0) for pair in pairs for a, b in (pair, pair[::-1])]
+    x = {device.name: spacing.edge + spacing.end for row in rows for device in row.order}
+    for _ in range(len(x) + 1):
+        moved = False
+        for a, b, distance in arcs:
+            if x[b] < x[a] + distance:
+                x[b] = x[a] + distance
+                moved = True
+        if not moved:
+            break
+    else:
+        return None
+    return max(x[row.order[-1].name] + row.order[-1].l + spacing.end + spacing.edge for row in rows)
+
+
+def span_nets(cell):
+    found = {}
+    for net in sorted(cell.nets() - set(RAILS)):
+        members = [d for d in cell.devices if net in d.nets()]
+        if len(members) >= 2:
+            found[net] = members
+    return found
+
+
+def least_span(cell, rows, pairs, width, spacing):
+    optimizer = z3.Optimize()
+    optimizer.set(random_seed=Z3_SEED, rlimit=Z3_RLIMIT)
+    x = {d.name: z3.Int(f"x_{d.name}") for d in cell.devices}
+    for row in rows:
+        optimizer.add(x[row.order[0].name] >= spacing.edge + spacing.end)
+        for a, b, distance in row.links:
+            optimizer.add(x[b] >= x[a] + distance)
+        last = row.order[-1]
+        optimizer.add(x[last.name] + last.l + spacing.end + spacing.edge <= width)
+    for a, b in pairs:
+        optimizer.add(x[a] == x[b])
+    total = z3.IntVal(0)
+    for net, members in span_nets(cell).items():
+        high, low = z3.Int(f"high_{net}"), z3.Int(f"low_{net}")
+        for device in members:
+            optimizer.add(high >= 2 * x[device.name] + device.l, low <= 2 * x[device.name] + device.l)
+        total = total + high - low
+    optimizer.minimize(total)
+    assert optimizer.check() == z3.sat, f"{cell.cell}: z3 gave {optimizer.reason_unknown()}"
+    return optimizer.model().eval(total).as_long()
+
+
+def enumerate_best(cell, spacing):
+    contactless = place.contactless_nets(cell)
+    choices = {}
+    for row in ("p", "n"):
+        devices = [d for d in cell.devices if d.row == row]
+        if not devices:
+            raise ValueError(f"{cell.cell}: no {row.upper()}MOS device")
+        choices[row] = row_choices(devices, spacing, contactless)
+
+    # Alignment only adds constraints, so it never lowers the sites of a pair of rows.
+    # The best sites and breaks are therefore those of the rows with nothing aligned.
+    def rough(p, n):
+        return sites_for(max(p.width, n.width), spacing), p.breaks + n.breaks
+
+    first = min(rough(p, n) for p in choices["p"] for n in choices["n"])
+    candidates = []
+    options = matchings(alignable(cell))
+    for p in choices["p"]:
+        for n in choices["n"]:
+            if rough(p, n) != first:
+                continue
+            for pairs in options:
+                width = least_width((p, n), pairs, spacing)
+                if width is not None and sites_for(width, spacing) == first[0]:
+                    candidates.append(((p, n), pairs))
+    most = max(len(pairs) for _, pairs in candidates)
+    span = min(least_span(cell, rows, pairs, first[0] * spacing.site, spacing)
+               for rows, pairs in candidates if len(pairs) == most)
+    return first[0], first[1], -most, span
+
+
+# PLACEMENT CHECKS
+
+def placement_faults(cell, spacing, placement):
+    faults = []
+    contactless = place.contactless_nets(cell)
+    if placement.width != placement.sites * spacing.site:
+        faults.append(f"width {placement.width} is not {placement.sites} sites")
+    for row in ("p", "n"):
+        slots = placement.rows[row]
+        names = sorted(slot.device.name for slot in slots)
+        if names != sorted(d.name for d in cell.devices if d.row == row):
+            faults.append(f"row {row} holds {names}")
+            continue
+        if slots[0].x < spacing.edge + spacing.end:
+            faults.append(f"{slots[0].device.name} at {slots[0].x} is too close to the left edge")
+        for a, b in pairwise(slots):
+            right, left = ends(a.device, a.flip)[1], ends(b.device, b.flip)[0]
+            need = a.x + a.device.l + least_gap(spacing, contactless, right, left)
+            if b.x < need:
+                faults.append(f"{b.device.name} at {b.x} is closer than {need} to {a.device.name}")
+        last = slots[-1]
+        if last.x + last.device.l + spacing.end + spacing.edge > placement.width:
+            faults.append(f"{last.device.name} at {last.x} is too close to the right edge")
+    return faults
+
+
+def measured(cell, placement):
+    """Breaks, aligned pairs and span recomputed from the placed x and flips."""
+    breaks = sum(ends(a.device, a.flip)[1] != ends(b.device, b.flip)[0]
+                 for row in placement.rows.values() for a, b in pairwise(row))
+    x = {slot.device.name: slot.x for row in placement.rows.values() for slot in row}
+    level = [(p, n) for p, n in alignable(cell) if x[p] == x[n]]
+    aligned = max(len(pairs) for pairs in matchings(level))
+    span = 0
+    for members in span_nets(cell).values():
+        centres = [2 * x[d.name] + d.l for d in members]
+        span += max(centres) - min(centres)
+    return breaks, aligned, span
+
+
+# CASES
+
+def device(name, kind, gate, source, drain, w, l):
+    return {"name": name, "role": "switch", "type": kind, "gate": gate, "source": source, "drain": drain,
+            "w": w / 1000, "l": l / 1000}
+
+
+def parse(name, pins, devices):
+    data = {"cell": name, "function": "random", "pins": pins, "device": devices}
+    return recipe.parse(data, RULES)
+
+
+def random_cells(seed=2026, count=6):
+    rng = random.Random(seed)
+    cells = []
+    while len(cells) < count:
+        size = rng.randint(2, 6)
+        kinds = ["pmos", "nmos"] + [rng.choice(("pmos", "nmos")) for _ in range(size - 2)]
+        rng.shuffle(kinds)
+        devices = []
+        for index, kind in enumerate(kinds):
+            rail = "VDD" if kind == "pmos" else "VSS"
+            diffusion = (rail, rail, "X", "n1", "n2", "n3")
+            gate = rng.choice(("A", "A", "n1", "n2", "n3", "VDD", "VSS"))
+            devices.append(device(f"M{index}", kind, gate, rng.choice(diffusion), rng.choice(diffusion),
+                                  rng.randrange(150, 1205, 5), rng.choice((130, 130, 150, 200, 455))))
+        terminals = [entry[key] for entry in devices for key in ("gate", "source", "drain")]
+        nets = set(terminals)
+        if not {"VDD", "VSS"} <= nets:
+            continue
+        pins = [pin for pin in ("A", "X") if pin in nets]
+        if not pins or any(terminals.count(net) < 2 for net in nets - {"VDD", "VSS", "A", "X"}):
+            continue
+        cells.append(parse(f"random{len(cells)}", pins, devices))
+    return cells
+
+
+RANDOM_CELLS = random_cells()
+LISTED_MISSES = {}
+
+
+def cases():
+    found = [pytest.param(recipe.load(RECIPE, RULES), id="ratrim_dly_s4_1")]
+    for cell in RANDOM_CELLS:
+        marks = []
+        if cell.cell in LISTED_MISSES:
+            marks.append(pytest.mark.xfail(strict=True, reason=LISTED_MISSES[cell.cell]))
+        found.append(pytest.param(cell, id=cell.cell, marks=marks))
+    return found
+
+
+def inverter(l_p, l_n):
+    return parse("inverter", ["A", "X"], [device("MP", "pmos", "A", "VDD", "X", 1120, l_p),
+                                          device("MN", "nmos", "A", "VSS", "X", 740, l_n)])
+
+
+# PLACER AGAINST ENUMERATOR
+
+@pytest.mark.parametrize("cell", cases())
+def test_placer_matches_enumerator(cell):
+    placement = place.place(cell, SPACING)
+    assert placement.cost() == enumerate_best(cell, SPACING)
+
+
+@pytest.mark.parametrize("cell", cases())
+def test_placement_is_consistent(cell):
+    placement = place.place(cell, SPACING)
+    assert placement_faults(cell, SPACING, placement) == []
+    assert (placement.breaks, placement.aligned, placement.span) == measured(cell, placement)
+
+
+def test_random_cells_cover_the_cases():
+    kinds = [sorted(d.type for d in cell.devices) for cell in RANDOM_CELLS]
+    assert all("pmos" in found and "nmos" in found and len(found) <= 6 for found in kinds)
+    assert any(place.contactless_nets(cell) for cell in RANDOM_CELLS)
+    assert any(alignable(cell) for cell in RANDOM_CELLS)
+    for cell in RANDOM_CELLS:
+        for d in cell.devices:
+            assert d.w % 5 == 0 and d.l % 5 == 0
+            assert ("VSS" if d.type == "pmos" else "VDD") not in (d.source, d.drain)
+
+
+# SITE LIMITS
+
+@pytest.mark.parametrize("length, expected", [(540, (3, 0, -1, 0)), (545, (4, 0, -1, 0))])
+def test_inverter_at_a_site_limit(length, expected):
+    # edge, end, gate, end and edge fill exactly 3 sites at L = 540 nm
+    cell = inverter(length, length)
+    assert enumerate_best(cell, SPACING) == expected
+    assert place.place(cell, SPACING).cost() == expected
+
+
+def test_unequal_lengths_are_not_aligned():
+    cell = inverter(130, 150)
+    assert enumerate_best(cell, SPACING) == (3, 0, 0, 0)
+    assert place.place(cell, SPACING).cost() == (3, 0, 0, 0)
+
+
+def test_one_row_missing_fails():
+    cell = parse("pmos_only", ["X"], [device("MP", "pmos", "VSS", "VDD", "X", 1120, 130)])
+    with pytest.raises(ValueError, match="no NMOS"):
+        enumerate_best(cell, SPACING)
+    with pytest.raises(BuildError, match="no NMOS"):
+        place.place(cell, SPACING)
+
+
+# CHECKER LIMITS
+
+@pytest.fixture(scope="module")
+def real():
+    cell = recipe.load(RECIPE, RULES)
+    return cell, place.place(cell, SPACING)
+
+
+def moved(placement, name, x=None, flip=None, sites=None):
+    rows = {}
+    for row, slots in placement.rows.items():
+        rows[row] = [replace(slot, x=slot.x if x is None or slot.device.name != name else x,
+                             flip=slot.flip if flip is None or slot.device.name != name else flip)
+                     for slot in slots]
+        rows[row].sort(key=lambda slot: slot.x)
+    sites = sites or placement.sites
+    return replace(placement, rows=rows, sites=sites, width=sites * SPACING.site)
+
+
+def slot_of(placement, name):
+    return next(s for row in placement.rows.values() for s in row if s.device.name == name)
+
+
+def test_real_placement_sits_on_its_limits(real):
+    cell, placement = real
+    mps, mpa, mpo = (slot_of(placement, name) for name in ("MPS", "MPA", "MPO"))
+    assert [s.device.name for s in placement.rows["p"]] == ["MPS", "MPA", "MPO"]
+    assert mps.x == SPACING.edge + SPACING.end
+    assert mpa.x == mps.x + mps.device.l + SPACING.shared
+    assert mpo.x == mpa.x + mpa.device.l + SPACING.contacted
+
+
+@pytest.mark.parametrize("name", ["MPS", "MPA", "MPO"])
+def test_checker_refuses_a_gap_one_step_short(real, name):
+    cell, placement = real
+    assert placement_faults(cell, SPACING, moved(placement, name, x=slot_of(placement, name).x - 5))
+
+
+def test_checker_refuses_the_right_edge(real):
+    cell, placement = real
+    mpo = slot_of(placement, "MPO")
+    right = mpo.x + mpo.device.l + SPACING.end + SPACING.edge
+    fits = -(-right // SPACING.site)
+    assert placement_faults(cell, SPACING, moved(placement, "MPO", sites=fits)) == []
+    shifted = moved(placement, "MPO", x=fits * SPACING.site - mpo.device.l - SPACING.end - SPACING.edge, sites=fits)
+    assert placement_faults(cell, SPACING, shifted) == []
+    assert placement_faults(cell, SPACING, moved(shifted, "MPO", x=slot_of(shifted, "MPO").x + 5))
+
+
+def test_checker_refuses_a_short_break(real):
+    cell, placement = real
+    mpa = slot_of(placement, "MPA")
+    x = mpa.x + mpa.device.l + SPACING.broken
+    broken = moved(placement, "MPO", x=x, flip=True, sites=8)
+    assert placement_faults(cell, SPACING, broken) == []
+    assert measured(cell, broken)[0] == 1
+    assert placement_faults(cell, SPACING, moved(broken, "MPO", x=x - 5))
+
+
+def test_checker_refuses_a_wrong_width(real):
+    cell, placement = real
+    assert placement_faults(cell, SPACING, replace(placement, width=placement.width + 5))
+
+
+def test_span_is_the_same_whichever_device_is_left():
+    cell = inverter(130, 130)
+    placement = place.place(cell, SPACING)
+    left, right = placement.rows["p"][0].x, placement.rows["p"][0].x + 40
+    apart = moved(moved(placement, "MP", x=left), "MN", x=right)
+    swapped = moved(moved(placement, "MP", x=right), "MN", x=left)
+    assert measured(cell, apart) == measured(cell, swapped) == (0, 0, 4 * 40)

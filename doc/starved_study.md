@@ -121,9 +121,9 @@ With that Wp the ratio at every corner and weight is as follows. The rule binds 
 
 Entries above 1.20 are outside the balance that the rule asks for at the typical corner.
 
-## Issue 8: short data pulses
+## Short data pulses
 
-Issue 8 reports that a delay cell shortens a data pulse. We checked the starved cell at slow_1p08V_125C with the same bench and the chosen Wp. A is held low at the operating point, rises, stays high for T and falls again, so T is also the interval since the previous A edge when A falls. D is the delay of the weight at that corner, the mean of its rise and fall delays in the results above. T runs from 0.5 D to 4 D in steps of 0.05 D, one run per step. The settled fall delay comes from a reference copy in the same run whose A is high at the operating point and falls at the same instant. A pulse is lost when X never reaches half VDD. The last two columns give nodes pa and m of the pulsed copy at the instant A starts to fall.
+A second review of the plan found that a delay cell may shorten a data pulse. We checked the starved cell at slow_1p08V_125C with the same bench and the chosen Wp. A is held low at the operating point, rises, stays high for T and falls again, so T is also the interval since the previous A edge when A falls. D is the delay of the weight at that corner, the mean of its rise and fall delays in the results above. T runs from 0.5 D to 4 D in steps of 0.05 D, one run per step. The settled fall delay comes from a reference copy in the same run whose A is high at the operating point and falls at the same instant. A pulse is lost when X never reaches half VDD. The last two columns give nodes pa and m of the pulsed copy at the instant A starts to fall.
 
 ### Weight 1/4
 

@@ -1,0 +1,82 @@
+# ratrim
+
+ratrim is a library of delay, hold-fix and programmable-delay standard cells for the IHP SG13G2 process, together with the Python generator that draws them and the characteriser that times them.
+Each cell delays its input through one current-starved inverter.
+A long-channel source transistor, always on, sits between the switch and the starved node and sets the charge rate through its W/L.
+This is the current source of single-phase source-coupled adiabatic logic (Single-Phase Source-Coupled Adiabatic Logic, Section 2), used here in a static stage at 1.2 V.
+The cells sit in the kit's 3.78 um rows and abut sg13g2_stdcell cells.
+Area, delay and energy are measured against the kit's own cells and reported beside them.
+
+## Commands
+
+```sh
+make          # builds the library: GDS and LEF from every recipe in cells/, and the committed views
+make check    # runs the unit tests and sign-off
+```
+
+`bash .ci/run` does what CI does on a fresh machine: it installs the Python packages into `.venv`, installs missing Debian packages, then runs `make check` and prints the pending list.
+
+## Sign-off
+
+The project is signed off by the `signoff` command, which is installed on the machine and is not part of this repository.
+`make check` runs `signoff run signoff/ratrim.toml`.
+A run is signed off only when the last line reads `SIGNOFF PASS`.
+`SIGNOFF OPEN` means that every failing item is listed in `signoff/pending`, each with its reason, and the library is then not signed off.
+`signoff/ratrim.limits.toml` is the locked specification and is never edited here.
+
+## Tools
+
+| tool | used for |
+| --- | --- |
+| IHP SG13G2 PDK under `$PDK_ROOT/ihp-sg13g2` | layer map, design rules, device models, kit cells |
+| Python 3.11 with ortools, z3-solver, klayout, numpy, pytest (pinned in `pyproject.toml`) | generator, studies, tests |
+| ngspice 45 | studies and benches |
+| KLayout, Magic, Netgen | DRC, extraction and LVS inside sign-off |
+| `signoff` | the project's sign-off |
+| make, rsync, patch, git | build and fault planting |
+
+Every package the project imports comes from PyPI under the name it is imported by.
+
+## Cells
+
+| cell | function | status |
+| --- | --- | --- |
+| ratrim_dly_s4_1 | X = A, starved inverter with source weight 1/4, then output inverter | drawn, DRC, abutment and LVS clean |
+| ratrim_hold_1 | X = A, source weight 1/2, smallest area | not drawn yet |
+| ratrim_pdly2_1 | X = A, base leg and two switched legs | not drawn yet |
+
+Everything of the plan that is not built yet stands in `signoff/pending`.
+
+## Layout generator
+
+A recipe in `cells/NAME.toml` lists the devices by role (switch, source, inverter), their nets and the cell's pins.
+The generator expands it with the sizes of `tech/rules.toml`, places the PMOS and NMOS rows with OR-Tools CP-SAT (width first, then diffusion breaks, then gate alignment, then net span), assigns channel tracks for Metal1 and Metal2 with CP-SAT, draws the layout with klayout.db, and writes the LEF abstract from the drawn shapes.
+Both solvers run with one worker, a fixed seed and deterministic limits, so every machine draws the same GDS.
+An infeasible solve, or one that stops at its limit, names the cell and the step and leaves no GDS or LEF for that cell.
+
+```sh
+.venv/bin/python -m ratrim.build cells/ratrim_dly_s4_1.toml --out build
+```
+
+The hand-written netlist `cells/NAME.cdl` is the schematic for LVS and is never derived from the recipe or the layout.
+`tech/template.toml` holds the row frame read from the kit's cells, and `tech/rules.toml` holds every design rule the generator uses under its name in the SG13G2 Open Source Layout Rules.
+
+## Studies
+
+`make study` reruns the starved-stage schematic study and rewrites `doc/starved_study.md`.
+
+## Repository
+
+| path | holds |
+| --- | --- |
+| src/ratrim/ | generator, studies, kit readers |
+| tech/ | row template and rule table |
+| cells/ | recipes and hand-written CDL |
+| views/lef/ | committed LEF, rebuilt by `make views` |
+| benches/ | ngspice decks |
+| signoff/ | sign-off configuration, locked limits, pending list |
+| tests/ | unit tests, tests/cases (inputs we wrote), tests/fixtures (files taken from elsewhere), tests/faults |
+| doc/ | study notes and the design review table |
+| scripts/ | build helpers |
+
+## Build notes
