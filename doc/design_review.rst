@@ -1,7 +1,7 @@
 Design review table
 ===================
 
-The plan was reviewed before any layout was drawn, and each finding below changed the plan or the locked limits.
+Each finding below comes from the design review of the plan, held before any layout was drawn, and each one changed the plan or the locked limits.
 This table tracks every finding through the project: the failing case, how bad it is, what was done about it, and the test or run that covers it now.
 A row whose test does not exist yet says so, and the missing work stands in ``signoff/pending``.
 

@@ -10,6 +10,7 @@ from ratrim import BuildError, build, place, recipe
 
 ROOT = Path(__file__).resolve().parent.parent
 RECIPE = ROOT / "cells" / "ratrim_dly_s4_1.toml"
+CASES = ROOT / "tests" / "cases" / "recipes"
 RULES = recipe.load_rules(ROOT / "tech" / "rules.toml")
 SPACING = place.Spacing.from_rules(RULES, build.load_template(ROOT / "tech" / "template.toml"))
 RAILS = ("VDD", "VSS")
@@ -233,12 +234,21 @@ def random_cells(seed=2026, count=6):
 
 
 RANDOM_CELLS = random_cells()
+HAND_CELLS = [recipe.load(CASES / f"{name}.toml", RULES) for name in ("place_nand2", "place_buffer", "place_shared_gate")]
 LISTED_MISSES = {}
+PLACEMENTS = {}
+
+
+def placed(cell):
+    # the six-device random cells take the placer tens of seconds, so each is placed once
+    if cell.cell not in PLACEMENTS:
+        PLACEMENTS[cell.cell] = place.place(cell, SPACING)
+    return PLACEMENTS[cell.cell]
 
 
 def cases():
-    found = [pytest.param(recipe.load(RECIPE, RULES), id="ratrim_dly_s4_1")]
-    for cell in RANDOM_CELLS:
+    found = []
+    for cell in [recipe.load(RECIPE, RULES)] + HAND_CELLS + RANDOM_CELLS:
         marks = []
         if cell.cell in LISTED_MISSES:
             marks.append(pytest.mark.xfail(strict=True, reason=LISTED_MISSES[cell.cell]))
@@ -246,22 +256,21 @@ def cases():
     return found
 
 
-def inverter(l_p, l_n):
-    return parse("inverter", ["A", "X"], [device("MP", "pmos", "A", "VDD", "X", 1120, l_p),
-                                          device("MN", "nmos", "A", "VSS", "X", 740, l_n)])
+def inverter(p_length, n_length):
+    return parse("inverter", ["A", "X"], [device("MP", "pmos", "A", "VDD", "X", 1120, p_length),
+                                          device("MN", "nmos", "A", "VSS", "X", 740, n_length)])
 
 
 # PLACER AGAINST ENUMERATOR
 
 @pytest.mark.parametrize("cell", cases())
 def test_placer_matches_enumerator(cell):
-    placement = place.place(cell, SPACING)
-    assert placement.cost() == enumerate_best(cell, SPACING)
+    assert placed(cell).cost() == enumerate_best(cell, SPACING)
 
 
 @pytest.mark.parametrize("cell", cases())
 def test_placement_is_consistent(cell):
-    placement = place.place(cell, SPACING)
+    placement = placed(cell)
     assert placement_faults(cell, SPACING, placement) == []
     assert (placement.breaks, placement.aligned, placement.span) == measured(cell, placement)
 
@@ -306,16 +315,15 @@ def test_one_row_missing_fails():
 @pytest.fixture(scope="module")
 def real():
     cell = recipe.load(RECIPE, RULES)
-    return cell, place.place(cell, SPACING)
+    return cell, placed(cell)
 
 
 def moved(placement, name, x=None, flip=None, sites=None):
     rows = {}
     for row, slots in placement.rows.items():
-        rows[row] = [replace(slot, x=slot.x if x is None or slot.device.name != name else x,
-                             flip=slot.flip if flip is None or slot.device.name != name else flip)
-                     for slot in slots]
-        rows[row].sort(key=lambda slot: slot.x)
+        changed = [replace(slot, x=slot.x if x is None else x, flip=slot.flip if flip is None else flip)
+                   if slot.device.name == name else slot for slot in slots]
+        rows[row] = sorted(changed, key=lambda slot: slot.x)
     sites = sites or placement.sites
     return replace(placement, rows=rows, sites=sites, width=sites * SPACING.site)
 

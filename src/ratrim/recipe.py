@@ -169,6 +169,8 @@ def load(path, rules=None):
     try:
         with open(path, "rb") as handle:
             data = tomllib.load(handle)
-    except tomllib.TOMLDecodeError as error:
+    except OSError as error:
+        raise BuildError(path.stem, "recipe", f"cannot read {path}: {error.strerror}")
+    except (tomllib.TOMLDecodeError, UnicodeDecodeError) as error:
         raise BuildError(path.stem, "recipe", f"garbled TOML: {error}")
     return parse(data, rules, cell=path.stem)

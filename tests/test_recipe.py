@@ -1,0 +1,142 @@
+import tomllib
+from fractions import Fraction
+from pathlib import Path
+
+import pytest
+
+from ratrim import BuildError, build, place, recipe, route
+
+ROOT = Path(__file__).resolve().parent.parent
+RECIPE = ROOT / "cells" / "ratrim_dly_s4_1.toml"
+CASES = ROOT / "tests" / "cases" / "recipes"
+
+
+@pytest.fixture(scope="module")
+def rules():
+    return recipe.load_rules(ROOT / "tech" / "rules.toml")
+
+
+@pytest.fixture
+def data():
+    with open(RECIPE, "rb") as handle:
+        return tomllib.load(handle)
+
+
+@pytest.fixture
+def no_solver(monkeypatch):
+    def refuse(*args, **kwargs):
+        pytest.fail("a solver ran on a refused recipe")
+
+    monkeypatch.setattr(place, "place", refuse)
+    monkeypatch.setattr(route, "route", refuse)
+
+
+def entry(data, name):
+    return next(device for device in data["device"] if device["name"] == name)
+
+
+# REFUSALS
+
+REFUSALS = [
+    pytest.param("unknown_top_key", r"unknown key 'footprint'", id="unknown_top_key"),
+    pytest.param("unknown_device_key", r"device MNA: unknown key 'mult'", id="unknown_device_key"),
+    pytest.param("missing_pin", r"pin EN connects to no device", id="missing_pin"),
+    pytest.param("single_terminal", r"net bias has one device terminal", id="single_terminal"),
+    pytest.param("off_grid", r"device MNA w = 0\.302 um is off the 5 nm grid", id="off_grid"),
+    pytest.param("off_ladder", r"device MNS: weight 1/3 is not on the ladder", id="off_ladder"),
+    pytest.param("garbled", r"garbled TOML", id="garbled"),
+    pytest.param("garbled_bytes", r"garbled TOML", id="garbled_bytes"),
+    pytest.param("absent", r"absent\.toml", id="absent"),
+]
+
+
+@pytest.mark.parametrize("name, message", REFUSALS)
+def test_refused_before_any_solver(name, message, tmp_path, no_solver):
+    path = CASES / f"{name}.toml"
+    assert path.exists() == (name != "absent")
+    with pytest.raises(BuildError, match=message) as caught:
+        build.build_cell(path, tmp_path)
+    assert caught.value.step == "recipe"
+    assert caught.value.cell == name
+    assert not any(tmp_path.rglob("*.gds")) and not any(tmp_path.rglob("*.lef"))
+
+
+# LIMITS OF THE REFUSALS
+
+def test_size_on_the_grid_loads(data, rules):
+    entry(data, "MNA")["w"] = 0.305
+    cell = recipe.parse(data, rules)
+    assert next(d for d in cell.devices if d.name == "MNA").w == 305
+
+
+def test_size_one_step_off_the_grid_fails(data, rules):
+    entry(data, "MNA")["l"] = 0.131
+    with pytest.raises(BuildError, match="MNA l = 0.131 um is off the 5 nm grid"):
+        recipe.parse(data, rules)
+
+
+@pytest.mark.parametrize("weight", ["1/8", "1"])
+def test_ends_of_the_ladder_load(data, rules, weight):
+    entry(data, "MNS")["weight"] = weight
+    cell = recipe.parse(data, rules)
+    unit = rules["unit_source"]
+    expected = round(Fraction(str(unit["nmos_l"])) / Fraction(weight) * 1000)
+    assert next(d for d in cell.devices if d.name == "MNS").l == expected
+
+
+@pytest.mark.parametrize("weight", ["1/16", "2"])
+def test_weights_past_the_ladder_fail(data, rules, weight):
+    entry(data, "MNS")["weight"] = weight
+    with pytest.raises(BuildError, match="not on the ladder"):
+        recipe.parse(data, rules)
+
+
+def test_net_with_two_terminals_loads(data, rules):
+    entry(data, "MPS")["gate"] = "bias"
+    entry(data, "MNS")["gate"] = "bias"
+    cell = recipe.parse(data, rules)
+    assert len(cell.terminals("bias")) == 2
+
+
+def test_pin_with_one_terminal_loads(data, rules):
+    entry(data, "MNO")["drain"] = "Y"
+    data["pins"] = ["A", "X", "Y"]
+    cell = recipe.parse(data, rules)
+    assert cell.terminals("Y") == [("MNO", "d")]
+
+
+# SIZES OF THE REAL RECIPE
+
+def test_real_recipe_takes_the_rule_table_sizes(rules):
+    cell = recipe.load(RECIPE, rules)
+    unit, switch, inverter = rules["unit_source"], rules["switch"], rules["output_inverter"]
+    weight = Fraction(1, 4)
+
+    def nm(value):
+        return round(Fraction(str(value)) * 1000)
+
+    expected = {
+        "MPA": (nm(unit["pmos_w"]), nm(switch["l"])),
+        "MNA": (nm(unit["nmos_w"]), nm(switch["l"])),
+        "MPS": (nm(unit["pmos_w"]), nm(Fraction(str(unit["pmos_l"])) / weight)),
+        "MNS": (nm(unit["nmos_w"]), nm(Fraction(str(unit["nmos_l"])) / weight)),
+        "MPO": (nm(inverter["pmos_w"]), nm(inverter["l"])),
+        "MNO": (nm(inverter["nmos_w"]), nm(inverter["l"])),
+    }
+    assert {d.name: (d.w, d.l) for d in cell.devices} == expected
+    assert expected["MNS"] == (300, 1200)
+    assert expected["MPS"][0] == 1010
+
+
+def test_real_recipe_keeps_its_netlist(rules):
+    cell = recipe.load(RECIPE, rules)
+    assert (cell.cell, cell.pins) == ("ratrim_dly_s4_1", ["A", "X"])
+    found = {d.name: (d.type, d.gate, d.source, d.drain) for d in cell.devices}
+    assert found == {
+        "MPA": ("pmos", "A", "VDD", "pa"),
+        "MPS": ("pmos", "VSS", "pa", "m"),
+        "MNA": ("nmos", "A", "VSS", "na"),
+        "MNS": ("nmos", "VDD", "na", "m"),
+        "MPO": ("pmos", "m", "VDD", "X"),
+        "MNO": ("nmos", "m", "VSS", "X"),
+    }
