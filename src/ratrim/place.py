@@ -2,7 +2,7 @@ from dataclasses import dataclass, field
 
 from ortools.sat.python import cp_model
 
-from . import BuildError
+from . import GRID_NM, BuildError
 
 SEED = 7
 DETERMINISTIC_LIMIT = 60.0
@@ -93,7 +93,13 @@ def _ends(device, flip):
 def place(recipe, spacing, max_sites=MAX_SITES):
     model = cp_model.CpModel()
     contactless = contactless_nets(recipe)
-    horizon = max_sites * spacing.site
+    # The model counts in 5 nm grid steps, which keeps the domains small.
+    g = GRID_NM
+    sizes = [spacing.shared, spacing.contacted, spacing.end, spacing.broken, spacing.edge, spacing.site]
+    sizes += [device.l for device in recipe.devices]
+    if any(size % g for size in sizes):
+        raise BuildError(recipe.cell, "place", f"a spacing or length is off the {g} nm grid")
+    horizon = max_sites * spacing.site // g
     sites = model.NewIntVar(1, max_sites, "sites")
     x, flip = {}, {}
     for device in recipe.devices:
@@ -113,8 +119,9 @@ def place(recipe, spacing, max_sites=MAX_SITES):
             stop = model.NewBoolVar(f"stop_{a.name}")
             arcs.append((0, i, start))
             arcs.append((i, 0, stop))
-            model.Add(x[a.name] >= spacing.edge + spacing.end).OnlyEnforceIf(start)
-            model.Add(sites * spacing.site >= x[a.name] + a.l + spacing.end + spacing.edge).OnlyEnforceIf(stop)
+            model.Add(x[a.name] >= (spacing.edge + spacing.end) // g).OnlyEnforceIf(start)
+            model.Add(sites * (spacing.site // g) >= x[a.name] + (a.l + spacing.end + spacing.edge) // g
+                      ).OnlyEnforceIf(stop)
             for j, b in enumerate(devices, 1):
                 if a is b:
                     continue
@@ -129,7 +136,7 @@ def place(recipe, spacing, max_sites=MAX_SITES):
                         model.AddImplication(literal, flip[b.name] if flip_b else flip[b.name].Not())
                         right = _ends(a, flip_a)[1]
                         left = _ends(b, flip_b)[0]
-                        model.Add(x[b.name] >= x[a.name] + a.l + gap(spacing, contactless, right, left)
+                        model.Add(x[b.name] >= x[a.name] + (a.l + gap(spacing, contactless, right, left)) // g
                                   ).OnlyEnforceIf(literal)
                         if right != left:
                             break_terms.append(literal)
@@ -163,11 +170,11 @@ def place(recipe, spacing, max_sites=MAX_SITES):
         centres = []
         for name in members:
             device = next(d for d in recipe.devices if d.name == name)
-            centre = model.NewIntVar(0, 2 * horizon + device.l, f"c_{net}_{name}")
-            model.Add(centre == 2 * x[name] + device.l)
+            centre = model.NewIntVar(0, 2 * horizon + device.l // g, f"c_{net}_{name}")
+            model.Add(centre == 2 * x[name] + device.l // g)
             centres.append(centre)
-        high = model.NewIntVar(0, 2 * horizon + 10_000, f"hi_{net}")
-        low = model.NewIntVar(0, 2 * horizon + 10_000, f"lo_{net}")
+        high = model.NewIntVar(0, 2 * horizon + 2_000, f"hi_{net}")
+        low = model.NewIntVar(0, 2 * horizon + 2_000, f"lo_{net}")
         model.AddMaxEquality(high, centres)
         model.AddMinEquality(low, centres)
         spans.append(high - low)
@@ -190,11 +197,11 @@ def place(recipe, spacing, max_sites=MAX_SITES):
 
     rows = {}
     for row in ("p", "n"):
-        slots = [Slot(d, solver.Value(x[d.name]), bool(solver.Value(flip[d.name])))
+        slots = [Slot(d, solver.Value(x[d.name]) * g, bool(solver.Value(flip[d.name])))
                  for d in recipe.devices if d.row == row]
         rows[row] = sorted(slots, key=lambda s: s.x)
     placement = Placement(recipe.cell, solver.Value(sites), solver.Value(sites) * spacing.site, rows,
                           breaks=sum(solver.Value(t) for t in break_terms),
                           aligned=sum(solver.Value(p) for p in pairs),
-                          span=sum(solver.Value(s) for s in spans), contactless=contactless)
+                          span=sum(solver.Value(s) for s in spans) * g, contactless=contactless)
     return placement
