@@ -87,8 +87,8 @@ Cases from the second review
        This held in simulation: for the weight-1/4 stage at the slow corner (schematic), the fall delay comes within 5% of its settled value only 2.20 D after the previous edge, a pulse of 1.1 D leaves X 42.6% short, and a pulse of 0.85 D or less is lost (D is 943 ps).
      - high
      - The datasheet and Liberty must state the shortest interval between A edges at which the Liberty delay holds within 5%, at every corner, and the block check must fail where A can switch sooner.
-     - The starved-stage study's pulse section (``make study``).
-       The per-corner characterisation of the shortest interval and the block check are not built yet (``plan:case8.1:pulse_interval`` in the pending list).
+     - The starved-stage study's pulse section (``make study``) at schematic level, and the pulse bench on the extracted cell at every corner (stretch row dly_s4_settle, note ``doc/pulse_interval.md``): 950 to 1850 ps, about 2.3 times the settled fall delay.
+       Liberty, the datasheet and the block check do not use the figure yet (``plan:case8.1:pulse_interval`` in the pending list).
    * - R2-2
      - A select code change while A is quiet can pull the starved node of a programmable cell far enough to pulse X.
      - not shown yet

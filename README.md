@@ -61,9 +61,10 @@ An infeasible solve, or one that stops at its limit, names the cell and the step
 The hand-written netlist `cells/NAME.cdl` is the schematic for LVS and is never derived from the recipe or the layout.
 `tech/template.toml` holds the row frame read from the kit's cells, and `tech/rules.toml` holds every design rule the generator uses under its name in the SG13G2 Open Source Layout Rules.
 
-## Studies
+## Studies and benches
 
 `make study` reruns the starved-stage schematic study and rewrites `doc/starved_study.md`.
+`benches/pulse.sp` measures the shortest interval between input edges at which the settled fall delay holds, on the extracted cell at every corner (`doc/pulse_interval.md`).
 
 ## Repository
 
