@@ -1,5 +1,6 @@
 from dataclasses import dataclass, field
 
+import klayout.db as db
 from ortools.sat.python import cp_model
 
 from . import BuildError
@@ -9,8 +10,6 @@ DETERMINISTIC_LIMIT = 120.0
 CONFLICT_LIMIT = 4_000_000
 M2_PENALTY = 1_000_000
 RAILS = ("VDD", "VSS")
-
-SPACE_LAYERS = ("GatPoly", "Metal1", "Metal2", "Cont", "Via1")
 
 
 @dataclass(frozen=True)
@@ -89,8 +88,6 @@ class Frame:
     cell: str
     width: int
     height: int
-    yn_top: int       # top of every NMOS active
-    yp_bottom: int    # bottom of every PMOS active
     tracks: list      # channel track centres, bottom to top
     columns: list
     gates: list
@@ -105,7 +102,6 @@ class Routing:
     shapes: list
     pin_shapes: dict                     # pin -> [Rect on Metal1]
     m2_nets: list = field(default_factory=list)
-    wire_length: int = 0
 
 
 # DEVICE GEOMETRY
@@ -234,7 +230,7 @@ def build_frame(recipe, placement, rules, template):
     # Rails
     fixed.append(Rect("Metal1", 0, -rail_half, placement.width, rail_half, "VSS"))
     fixed.append(Rect("Metal1", 0, height - rail_half, placement.width, height + rail_half, "VDD"))
-    return Frame(recipe.cell, placement.width, height, yn_top, yp_bottom, tracks, columns, gates,
+    return Frame(recipe.cell, placement.width, height, tracks, columns, gates,
                  fixed, activ, list(recipe.pins))
 
 
@@ -264,6 +260,8 @@ class Router:
         self.half = half
         self.via_half = rules["V1.a"] // 2
         self.via_pad = (rules["V1.a"] // 2 + rules["V1.c"], rules["V1.a"] // 2 + rules["V1.c1"])
+        # The kit's rule values give no Metal2 end cap over Via1 (the deck checks M2.c1 = 0.05);
+        # the pad takes the kit's Via1 definition, whose Metal2 end cap equals V1.c1.
         self.m2_pad = (rules["V1.a"] // 2 + rules["M2.c"], rules["V1.a"] // 2 + rules["V1.c1"])
         self.poly_pad = half + rules["Cnt.d"]
 
@@ -591,21 +589,18 @@ class Router:
         for option in self.options:
             if solver.Value(option.literal):
                 shapes += option.rects
-        length = 0
         for net, mode, rect, literal, span in self.trunks:
             if solver.Value(literal):
                 shapes.append(rect)
-                length += span
         m2 = sorted(net for net, modes in self.modes.items()
                     for mode, literal in modes.items() if mode[1] == "Metal2" and solver.Value(literal))
         for rect in shapes:
             if rect.layer == "Metal1" and rect.net in pin_shapes:
                 pin_shapes[rect.net].append(rect)
         self._check_area(shapes)
-        return Routing(self.f, shapes, pin_shapes, m2, length)
+        return Routing(self.f, shapes, pin_shapes, m2)
 
     def _check_area(self, shapes):
-        import klayout.db as db
         for layer, rule in (("Metal1", "M1.d"), ("Metal2", "M2.d")):
             region = db.Region([db.Box(r.x0, r.y0, r.x1, r.y1) for r in shapes if r.layer == layer]).merged()
             for polygon in region.each():
