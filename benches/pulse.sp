@@ -1,6 +1,6 @@
 Shortest interval between A edges at which ratrim_dly_s4_1 keeps its settled fall delay
 * xdut sees A rise after a long low and fall tpulse later (50% to 50%); xref was high from the start.
-* The loop narrows the pulse in 50 ps steps until the fall delay of xdut leaves 5% of xref's.
+* The loop narrows the pulse until the fall delay of xdut leaves 5% of xref's.
 vsup vdd 0 {vdd}
 .param tpulse = 5n
 va a 0 pwl(0 0 1n 0 1.1n {vdd} {1n + tpulse} {vdd} {1.1n + tpulse} 0)
@@ -13,11 +13,14 @@ cref xref 0 10f
 
 .control
 set num_threads=1
-let width = 5e-9
+* Coarse steps of 200 ps find the first pulse that fails, and steps of 50 ps then
+* refine below the last one that held.
 let held = 0
 let settled = 0
-let last = 0
-while width > 0.2e-9
+let step = 200e-12
+let width = 5e-9
+let floor = 0.15e-9
+while width > floor
   alterparam tpulse = $&width
   reset
   run
@@ -25,6 +28,21 @@ while width > 0.2e-9
   meas tran fall_ref trig v(aref) val=$&half fall=1 targ v(xref) val=$&half fall=1
   meas tran fall_dut trig v(a) val=$&half fall=1 targ v(x) val=$&half fall=1
   let settled = fall_ref
+  if abs(fall_dut / fall_ref - 1) > 0.05
+    let floor = width
+    break
+  end
+  let held = width
+  let width = width - step
+end
+let width = held - 50e-12
+while width > floor
+  alterparam tpulse = $&width
+  reset
+  run
+  let half = v(vdd)[0] / 2
+  meas tran fall_ref trig v(aref) val=$&half fall=1 targ v(xref) val=$&half fall=1
+  meas tran fall_dut trig v(a) val=$&half fall=1 targ v(x) val=$&half fall=1
   if abs(fall_dut / fall_ref - 1) > 0.05
     break
   end

@@ -10,8 +10,8 @@ The second review of the plan pointed this out, and the starved-stage study conf
 `benches/pulse.sp` holds two copies of ratrim_dly_s4_1 with a 0.1 ns input ramp and a 10 fF load each.
 A of the first copy rises after a long low and falls again after an interval T, measured between the 50% points of the two edges.
 A of the second copy was high from the start and falls at the same instant, which gives the settled fall delay in the same run.
-The control loop starts at T = 5 ns and narrows T in 50 ps steps until the fall delay of the first copy leaves 5% of the settled one.
-The figure is the last T that held, so it is exact to one step.
+The control loop starts at T = 5 ns and narrows T in steps of 200 ps until the fall delay of the first copy leaves 5% of the settled one, then steps down again in 50 ps from the last T that held.
+The figure is the last T that held, so it is exact to 50 ps.
 If even the widest pulse fails, the bench prints no figure and the row fails.
 
 The sign-off row dly_s4_settle reads the figure at every corner on the extracted netlist.
