@@ -81,3 +81,18 @@ The hand-written netlist `cells/NAME.cdl` is the schematic for LVS and is never 
 | scripts/ | build helpers |
 
 ## Build notes
+
+`.ci/run` prints each stage's wall time.
+The whole run took 132 s on a fresh clone of commit f7ba5ae under `taskset -c 0,1` (two cores), with CI=true and an empty HOME:
+
+| stage | wall time (s) |
+| --- | --- |
+| install (virtual environment and pip packages) | 39 |
+| tests (pytest) | 24 |
+| generate (ratrim_dly_s4_1) | 17 |
+| sign-off (including the pulse bench at three corners) | 52 |
+| total | 132 |
+
+Characterisation and the block are not built yet, so the budget of 60 minutes on two cores is far from reached.
+
+Notes on measurements that differ from the plan's assumptions are in `doc/`: the Metal2 track pitch of the block flow (`doc/metal2_tracks.md`) and the shortest interval between input edges (`doc/pulse_interval.md`).
