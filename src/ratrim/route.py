@@ -120,9 +120,7 @@ def build_frame(recipe, placement, rules, template):
     psd_top = round(max(s["y1"] for s in template["psd"]) * 1000)
     n_bottom = max(tap_vss_top + r["Act.b"], rail_half + pad_clear - r["Cnt.c"], psd_tap_top + r["pSD.j"])
     p_top = min(tap_vdd_bottom - r["Act.b"], height - rail_half - pad_clear + r["Cnt.c"], psd_top - r["pSD.i"])
-    yn_top = n_bottom + max(d.w for d in recipe.devices if d.row == "n")
-    yp_bottom = p_top - max(d.w for d in recipe.devices if d.row == "p")
-    if yp_bottom < nwell_y0 + r["NW.c"]:
+    if p_top - max(d.w for d in recipe.devices if d.row == "p") < nwell_y0 + r["NW.c"]:
         raise BuildError(recipe.cell, "route", "the widest PMOS does not fit the PMOS row")
 
     # Channel tracks, each with room for a via pad. Devices sit against their rails, so the
