@@ -13,7 +13,7 @@ cref xref 0 10f
 
 .control
 set num_threads=1
-* Coarse steps of 200 ps find the first pulse that fails, and steps of 50 ps then
+* Coarse steps of 200 ps find the first pulse that fails, then steps of 50 ps
 * refine below the last one that held.
 let held = 0
 let settled = 0
@@ -29,25 +29,17 @@ while width > floor
   meas tran fall_dut trig v(a) val=$&half fall=1 targ v(x) val=$&half fall=1
   let settled = fall_ref
   if abs(fall_dut / fall_ref - 1) > 0.05
-    let floor = width
-    break
+    if step > 60e-12
+      let floor = width
+      let step = 50e-12
+      let width = held - step
+    else
+      break
+    end
+  else
+    let held = width
+    let width = width - step
   end
-  let held = width
-  let width = width - step
-end
-let width = held - 50e-12
-while width > floor
-  alterparam tpulse = $&width
-  reset
-  run
-  let half = v(vdd)[0] / 2
-  meas tran fall_ref trig v(aref) val=$&half fall=1 targ v(xref) val=$&half fall=1
-  meas tran fall_dut trig v(a) val=$&half fall=1 targ v(x) val=$&half fall=1
-  if abs(fall_dut / fall_ref - 1) > 0.05
-    break
-  end
-  let held = width
-  let width = width - 50e-12
 end
 * no figure at all when even the widest pulse is cut, so the row fails instead of reading 0
 if held > 0

@@ -173,8 +173,9 @@ def place(recipe, spacing, max_sites=MAX_SITES):
             centre = model.NewIntVar(0, 2 * horizon + device.l // g, f"c_{net}_{name}")
             model.Add(centre == 2 * x[name] + device.l // g)
             centres.append(centre)
-        high = model.NewIntVar(0, 2 * horizon + 2_000, f"hi_{net}")
-        low = model.NewIntVar(0, 2 * horizon + 2_000, f"lo_{net}")
+        reach = 2 * horizon + max(d.l for d in recipe.devices) // g
+        high = model.NewIntVar(0, reach, f"hi_{net}")
+        low = model.NewIntVar(0, reach, f"lo_{net}")
         model.AddMaxEquality(high, centres)
         model.AddMinEquality(low, centres)
         spans.append(high - low)

@@ -252,7 +252,7 @@ class Router:
         self.pin_pitch = pin_pitch
         self.pin_offset = pin_offset
         self.options = []
-        self.trunks = []      # (net, mode, rect, literal, length)
+        self.trunks = []      # (net, mode, rect, literal)
         self.modes = {}       # net -> {mode: literal}
         half = rules["Cnt.a"] // 2
         self.half = half
@@ -514,7 +514,7 @@ class Router:
             model.AddBoolOr([left.Not(), right.Not(), chosen.Not(), covered])
             model.AddImplication(covered, chosen)
             rect = Rect(mode[1], xs[i] - half, y - half, xs[i + 1] + half, y + half, net)
-            self.trunks.append((net, mode, rect, covered, xs[i + 1] - xs[i]))
+            self.trunks.append((net, mode, rect, covered))
             objective.append((xs[i + 1] - xs[i]) * covered)
 
     def _add_conflicts(self):
@@ -522,7 +522,7 @@ class Router:
         pieces = [(rect, None) for rect in self.f.fixed]
         pieces += [(rect, option.literal) for option in self.options if option.literal is not None
                    for rect in option.rects]
-        pieces += [(rect, literal) for _, _, rect, literal, _ in self.trunks]
+        pieces += [(rect, literal) for _, _, rect, literal in self.trunks]
         activ = self.f.activ
         by_layer = {}
         for rect, literal in pieces:
@@ -587,7 +587,7 @@ class Router:
         for option in self.options:
             if solver.Value(option.literal):
                 shapes += option.rects
-        for net, mode, rect, literal, span in self.trunks:
+        for net, mode, rect, literal in self.trunks:
             if solver.Value(literal):
                 shapes.append(rect)
         m2 = sorted(net for net, modes in self.modes.items()
