@@ -184,7 +184,7 @@ def test_via_spot_across_joined_rectangles():
 def test_lef_reader_reads_the_committed_lef():
     pins = lef_pins(COMMITTED_LEF.read_text())
     assert sorted(pins) == ["A", "VDD", "VSS", "X"]
-    assert pins["A"][0] == ("Metal1", (1695, 1305, 1855, 1565))
+    assert pins["A"][0] == ("Metal1", (1705, 1330, 2135, 1540))
 
 
 @pytest.mark.parametrize("text", [

@@ -5,6 +5,8 @@ from pathlib import Path
 
 from . import ROOT, BuildError, draw, lef, place, recipe, route
 
+WIDENINGS = 3
+
 
 def load_template(path=None):
     path = Path(path) if path else ROOT / "tech" / "template.toml"
@@ -12,8 +14,10 @@ def load_template(path=None):
         return tomllib.load(handle)
 
 
-def build_cell(recipe_path, out, rules=None, template=None, max_sites=place.MAX_SITES):
-    """Recipe to GDS and LEF; nothing of the cell is left behind when a step fails."""
+def build_cell(recipe_path, out, rules=None, template=None, max_sites=place.MAX_SITES, widenings=WIDENINGS):
+    """Recipe to GDS and LEF; nothing of the cell is left behind when a step fails. Where the
+    router finds no way at the placer's width, the cell is placed again one site wider, with
+    the spare room spread between the devices, up to a fixed count of widenings."""
     rules = rules or recipe.load_rules()
     template = template or load_template()
     name = Path(recipe_path).stem
@@ -25,7 +29,16 @@ def build_cell(recipe_path, out, rules=None, template=None, max_sites=place.MAX_
     cell = recipe.load(recipe_path, rules)
     spacing = place.Spacing.from_rules(rules, template)
     placement = place.place(cell, spacing, max_sites=max_sites)
-    routing = route.route(cell, placement, rules, template)
+    tried = []
+    while True:
+        try:
+            routing = route.route(cell, placement, rules, template)
+            break
+        except route.NoRoute as error:
+            tried.append(f"{placement.sites} sites ({error.reason})")
+        if len(tried) > widenings or placement.sites >= max_sites:
+            raise BuildError(cell.cell, "route", f"no routing at any width tried: {', '.join(tried)}")
+        placement = place.place(cell, spacing, max_sites=max_sites, min_sites=placement.sites + 1, spread=True)
     layout, top = draw.draw(routing, template)
     try:
         text = lef.abstract(layout, top, cell, template)
@@ -42,11 +55,13 @@ def main(argv=None):
     parser = argparse.ArgumentParser(prog="ratrim-build", description="Generate cells from their recipes.")
     parser.add_argument("recipes", nargs="+", help="cells/NAME.toml")
     parser.add_argument("--out", default="build", help="folder for gds/ and lef/")
+    parser.add_argument("--rules", default=None, help="rule table (default tech/rules.toml)")
     args = parser.parse_args(argv)
+    rules = recipe.load_rules(args.rules)
     failed = 0
     for path in args.recipes:
         try:
-            placement, routing = build_cell(path, args.out)
+            placement, routing = build_cell(path, args.out, rules=rules)
         except BuildError as error:
             print(f"error: {error}", file=sys.stderr)
             failed += 1

@@ -90,7 +90,10 @@ def _ends(device, flip):
     return (device.drain, device.source) if flip else (device.source, device.drain)
 
 
-def place(recipe, spacing, max_sites=MAX_SITES):
+def place(recipe, spacing, max_sites=MAX_SITES, min_sites=1, spread=False):
+    """Order, flip and x of every device. With spread, the room left over at the width asked
+    for goes into the narrowest gap of either row, ahead of net span, which gives the router
+    room where the devices stand, not at the cell's end."""
     model = cp_model.CpModel()
     contactless = contactless_nets(recipe)
     # The model counts in 5 nm grid steps, which keeps the domains small.
@@ -100,7 +103,9 @@ def place(recipe, spacing, max_sites=MAX_SITES):
     if any(size % g for size in sizes):
         raise BuildError(recipe.cell, "place", f"a spacing or length is off the {g} nm grid")
     horizon = max_sites * spacing.site // g
-    sites = model.NewIntVar(1, max_sites, "sites")
+    if min_sites > max_sites:
+        raise BuildError(recipe.cell, "place", f"at least {min_sites} sites asked, at most {max_sites} allowed")
+    sites = model.NewIntVar(min_sites, max_sites, "sites")
     x, flip = {}, {}
     for device in recipe.devices:
         x[device.name] = model.NewIntVar(0, horizon, f"x_{device.name}")
@@ -108,6 +113,7 @@ def place(recipe, spacing, max_sites=MAX_SITES):
 
     # ROW ORDER
     break_terms = []
+    slack = model.NewIntVar(0, horizon if spread else 0, "slack")
     arcs_of = {}
     for row in ("p", "n"):
         devices = [d for d in recipe.devices if d.row == row]
@@ -119,8 +125,8 @@ def place(recipe, spacing, max_sites=MAX_SITES):
             stop = model.NewBoolVar(f"stop_{a.name}")
             arcs.append((0, i, start))
             arcs.append((i, 0, stop))
-            model.Add(x[a.name] >= (spacing.edge + spacing.end) // g).OnlyEnforceIf(start)
-            model.Add(sites * (spacing.site // g) >= x[a.name] + (a.l + spacing.end + spacing.edge) // g
+            model.Add(x[a.name] >= (spacing.edge + spacing.end) // g + slack).OnlyEnforceIf(start)
+            model.Add(sites * (spacing.site // g) >= x[a.name] + (a.l + spacing.end + spacing.edge) // g + slack
                       ).OnlyEnforceIf(stop)
             for j, b in enumerate(devices, 1):
                 if a is b:
@@ -136,7 +142,7 @@ def place(recipe, spacing, max_sites=MAX_SITES):
                         model.AddImplication(literal, flip[b.name] if flip_b else flip[b.name].Not())
                         right = _ends(a, flip_a)[1]
                         left = _ends(b, flip_b)[0]
-                        model.Add(x[b.name] >= x[a.name] + (a.l + gap(spacing, contactless, right, left)) // g
+                        model.Add(x[b.name] >= x[a.name] + (a.l + gap(spacing, contactless, right, left)) // g + slack
                                   ).OnlyEnforceIf(literal)
                         if right != left:
                             break_terms.append(literal)
@@ -161,6 +167,7 @@ def place(recipe, spacing, max_sites=MAX_SITES):
 
     # NET SPAN
     spans = []
+    reach_all = 2 * horizon + max(d.l for d in recipe.devices) // g
     for net in sorted(recipe.nets()):
         if net in ("VDD", "VSS"):
             continue
@@ -173,17 +180,18 @@ def place(recipe, spacing, max_sites=MAX_SITES):
             centre = model.NewIntVar(0, 2 * horizon + device.l // g, f"c_{net}_{name}")
             model.Add(centre == 2 * x[name] + device.l // g)
             centres.append(centre)
-        reach = 2 * horizon + max(d.l for d in recipe.devices) // g
-        high = model.NewIntVar(0, reach, f"hi_{net}")
-        low = model.NewIntVar(0, reach, f"lo_{net}")
+        high = model.NewIntVar(0, reach_all, f"hi_{net}")
+        low = model.NewIntVar(0, reach_all, f"lo_{net}")
         model.AddMaxEquality(high, centres)
         model.AddMinEquality(low, centres)
         spans.append(high - low)
 
-    # OBJECTIVE: width, then breaks, then alignment, then span
+    # OBJECTIVE: width, then breaks, then alignment, then the narrowest gap, then span
     breaks = sum(break_terms)
     misaligned = len(pairs) - sum(pairs)
-    model.Minimize(((sites * 64 + breaks) * 64 + misaligned) * 10_000_000 + sum(spans))
+    span_bound = 2 * len(spans) * (reach_all + 1) + 1
+    model.Minimize(((sites * 64 + breaks) * 64 + misaligned) * (horizon + 1) * span_bound
+                   - slack * span_bound + sum(spans))
 
     solver = cp_model.CpSolver()
     solver.parameters.num_workers = 1

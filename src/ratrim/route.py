@@ -1,6 +1,9 @@
+import bisect
+import math
 from dataclasses import dataclass, field
 
 import klayout.db as db
+import numpy as np
 from ortools.sat.python import cp_model
 
 from . import BuildError
@@ -9,7 +12,18 @@ SEED = 11
 DETERMINISTIC_LIMIT = 120.0
 CONFLICT_LIMIT = 4_000_000
 M2_PENALTY = 1_000_000
+RAIL_STEP = 50
+CUTS = ("Cont", "Via1")
+EUCLIDEAN = db.Metrics.Euclidian
 RAILS = ("VDD", "VSS")
+
+
+class NoRoute(BuildError):
+    """The track assignment found no routing at this placement."""
+
+    def __init__(self, cell, reason):
+        super().__init__(cell, "route", reason)
+        self.reason = reason
 
 
 @dataclass(frozen=True)
@@ -36,11 +50,13 @@ def _closer(a, b, space):
     return dx * dx + dy * dy < space * space
 
 
-def _touching(a, b):
-    """Same-layer pieces that join along an edge or overlap."""
-    dx = min(a.x1, b.x1) - max(a.x0, b.x0)
-    dy = min(a.y1, b.y1) - max(a.y0, b.y0)
-    return dx >= 0 and dy >= 0 and (dx > 0 or dy > 0)
+def _joined(a, b):
+    """Two pieces that overlap, one running into the other across its whole width or
+    height; their union is a cross, tee or ell with no notch and no neck."""
+    if min(a.x1, b.x1) <= max(a.x0, b.x0) or min(a.y1, b.y1) <= max(a.y0, b.y0):
+        return False
+    return ((a.x0 <= b.x0 and b.x1 <= a.x1) or (b.x0 <= a.x0 and a.x1 <= b.x1)
+            or (a.y0 <= b.y0 and b.y1 <= a.y1) or (b.y0 <= a.y0 and a.y1 <= b.y1))
 
 
 def _ceil5(value):
@@ -56,9 +72,19 @@ class Rules:
     def __getitem__(self, name):
         return self.nm[name]
 
+    def width(self, layer):
+        return self[self.width_rule(layer)]
+
     def space(self, layer):
-        return {"GatPoly": self["Gat.b"], "Metal1": self["M1.b"], "Metal2": self["M2.b"],
-                "Cont": self["Cnt.b"], "Via1": self["V1.b"]}[layer]
+        return self[self.space_rule(layer)]
+
+    @staticmethod
+    def width_rule(layer):
+        return {"GatPoly": "Gat.a", "Metal1": "M1.a", "Metal2": "M2.a", "Cont": "Cnt.a", "Via1": "V1.a"}[layer]
+
+    @staticmethod
+    def space_rule(layer):
+        return {"GatPoly": "Gat.b", "Metal1": "M1.b", "Metal2": "M2.b", "Cont": "Cnt.b", "Via1": "V1.b"}[layer]
 
 
 @dataclass
@@ -234,15 +260,49 @@ def build_frame(recipe, placement, rules, template):
 
 # CANDIDATES
 
-@dataclass
+@dataclass(eq=False)
 class Option:
+    """Shapes that connect one terminal to its net's trunk, or one segment of a trunk."""
     net: str
     mode: tuple              # (track index, layer)
-    group: str               # terminal the option serves
+    group: str               # terminal the option serves, or "trunk"
     x: int                   # where it meets the trunk
     rects: list
     cost: int
     literal: object = None
+    end: int = None          # right end of a trunk segment
+    index: int = -1
+
+    @property
+    def reach(self):
+        """The span of trunk that this option surely draws or needs."""
+        return self.x, self.x if self.end is None else self.end
+
+
+@dataclass(eq=False)
+class Trunk:
+    """The trunk of one net in one mode: segments between the x of its options."""
+    net: str
+    mode: tuple
+    y: int
+    half: int
+    xs: list
+    point: object                                     # low == high, no trunk drawn
+    segments: list = field(default_factory=list)      # Option of each segment
+    left: list = field(default_factory=list)          # low <= i
+    right: list = field(default_factory=list)         # high >= i + 1
+
+    def clash(self, rect, space):
+        """First and last segment that come closer to a rectangle than the spacing, or None."""
+        dy = max(0, rect.y0 - (self.y + self.half), (self.y - self.half) - rect.y1)
+        if dy >= space:
+            return None
+        reach = math.isqrt(space * space - dy * dy - 1)
+        first = bisect.bisect_left(self.xs, rect.x0 - reach - self.half, 1) - 1
+        last = bisect.bisect_right(self.xs, rect.x1 + reach + self.half, 0, len(self.xs) - 1) - 1
+        if first > last or first >= len(self.segments) or last < 0:
+            return None
+        return first, last
 
 
 class Router:
@@ -252,7 +312,7 @@ class Router:
         self.pin_pitch = pin_pitch
         self.pin_offset = pin_offset
         self.options = []
-        self.trunks = []      # (net, mode, rect, literal)
+        self.trunks = []      # Trunk of each net and mode that has segments
         self.modes = {}       # net -> {mode: literal}
         half = rules["Cnt.a"] // 2
         self.half = half
@@ -339,33 +399,49 @@ class Router:
                 continue
             rects = [Rect("GatPoly", x - pad, y - pad, x + pad, y + pad, net),
                      Rect("Cont", x - self.half, y - self.half, x + self.half, y + self.half, net)]
-            if gate.rows != "pn":
-                strip = min(length, 2 * pad)
-                left = min(max(x - pad, gate.x0), gate.x1 - strip)
-                # the strip ends inside the gate's own end cap, clear of its active
-                if gate.rows == "p":
-                    cap_edge = gate.p_bottom - r["Gat.c"] + 5
-                    if y < cap_edge:
-                        rects.append(Rect("GatPoly", left, y, left + strip, cap_edge, net))
-                else:
-                    cap_edge = gate.n_top + r["Gat.c"] - 5
-                    if y > cap_edge:
-                        rects.append(Rect("GatPoly", left, cap_edge, left + strip, y, net))
-                bridge_x0, bridge_x1 = min(left, x - pad), max(left + strip, x + pad)
-            else:
-                bridge_x0, bridge_x1 = min(gate.x0, x - pad), max(gate.x1, x + pad)
-            rects.append(Rect("GatPoly", bridge_x0, y - pad, bridge_x1, y + pad, net))
             jog = max(0, gate.x0 - x, x - gate.x1)
             if mode[1] == "Metal2":
-                variants = [self.via(x, y, net, vertical=False, alone=True),
-                            self.via(x, y, net, vertical=True, alone=True)]
+                metal = [self.via(x, y, net, vertical=False, alone=True),
+                         self.via(x, y, net, vertical=True, alone=True)]
             else:
                 cap = self.half + r["M1.c1"]
-                variants = [[Rect("Metal1", x - cap, y - self.half, x + cap, y + self.half, net)],
-                            [Rect("Metal1", x - self.half, y - cap, x + self.half, y + cap, net)]]
-            for variant in variants:
-                options.append(Option(net, mode, group, x, rects + variant, 2 * jog + 10))
+                metal = [[Rect("Metal1", x - cap, y - self.half, x + cap, y + self.half, net)],
+                         [Rect("Metal1", x - self.half, y - cap, x + self.half, y + cap, net)]]
+            for strip in self._strips(gate, x, y, net):
+                for variant in metal:
+                    options.append(Option(net, mode, group, x, rects + strip + variant, 2 * jog + 10))
         return options
+
+    def _strips(self, gate, x, y, net):
+        """Poly from a gate to its contact pad at (x, y): a strip down or up from the gate's
+        end cap, and a bridge along the track as tall as the pad."""
+        pad = self.poly_pad
+        if gate.rows == "pn":
+            return [[Rect("GatPoly", min(gate.x0, x - pad), y - pad, max(gate.x1, x + pad), y + pad, net)]]
+        length = gate.x1 - gate.x0
+        wide = min(length, 2 * pad)
+        lefts = {min(max(x - pad, gate.x0), gate.x1 - wide): wide}
+        # A long gate also offers a narrow strip at either end, which leaves the rest of
+        # the gate's width to a neighbouring strip or wire.
+        narrow = self.r["Gat.a"]
+        if length > wide:
+            lefts.setdefault(gate.x0, narrow)
+            lefts.setdefault(gate.x1 - narrow, narrow)
+        found = []
+        for left, width in sorted(lefts.items()):
+            rects = []
+            # the strip ends inside the gate's own end cap, clear of its active
+            if gate.rows == "p":
+                cap_edge = gate.p_bottom - self.r["Gat.c"] + 5
+                if y < cap_edge:
+                    rects.append(Rect("GatPoly", left, y, left + width, cap_edge, net))
+            else:
+                cap_edge = gate.n_top + self.r["Gat.c"] - 5
+                if y > cap_edge:
+                    rects.append(Rect("GatPoly", left, cap_edge, left + width, y, net))
+            rects.append(Rect("GatPoly", min(left, x - pad), y - pad, max(left + width, x + pad), y + pad, net))
+            found.append(rects)
+        return found
 
     def _snapped(self, net, y, pad):
         """Pad centres that just clear the fixed poly and Metal1 of other nets near a track."""
@@ -398,14 +474,8 @@ class Router:
             if column.net == net and column.row == row:
                 options += self.column_options(net, column, mode, group)
         w = self.r["M1.a"] // 2
-        clear = self.r["M1.b"] - self.r["Cnt.f"]
-        for gate in self.f.gates:
-            if row not in gate.rows:
-                continue
-            low, high = gate.x0 + clear + w, gate.x1 - clear - w
-            if high < low:
-                continue
-            for x in sorted({low, high} | set(range(low - low % 50 + 50, high, 50))):
+        for low, high in self._corridors(row):
+            for x in sorted({low, high} | set(range(low - low % RAIL_STEP + RAIL_STEP, high, RAIL_STEP))):
                 x -= x % 5
                 if row == "p":
                     rect = Rect("Metal1", x - w, y - w, x + w, self.f.height, net)
@@ -416,6 +486,22 @@ class Router:
                     rects += self.via(x, y, net, vertical=True)
                 options.append(Option(net, mode, group, x, rects, abs(rect.y1 - rect.y0)))
         return options
+
+    def _corridors(self, row):
+        """Stretches of x where a Metal1 strip can cross a row, clear of its contact pads."""
+        w = self.r["M1.a"] // 2
+        space = self.r["M1.b"]
+        margin = _ceil5(space / 2) + w
+        blocked = sorted((c.x - self.half - space - w, c.x + self.half + space + w)
+                         for c in self.f.columns if c.row == row)
+        found, start = [], margin
+        for low, high in blocked:
+            if low >= start:
+                found.append((start, low))
+            start = max(start, high)
+        if start <= self.f.width - margin:
+            found.append((start, self.f.width - margin))
+        return [(_ceil5(low), high - high % 5) for low, high in found if _ceil5(low) <= high - high % 5]
 
     def pin_options(self, net, mode, group):
         y = self.f.tracks[mode[0]]
@@ -438,6 +524,9 @@ class Router:
     def build(self):
         model = cp_model.CpModel()
         self.model = model
+        self.fixed_by_layer = {}
+        for rect in self.f.fixed:
+            self.fixed_by_layer.setdefault(rect.layer, []).append(rect)
         nets = self.channel_nets()
         layers = ("Metal1", "Metal2")
         objective = []
@@ -476,11 +565,40 @@ class Router:
         margin = _ceil5(margin / 2)
         return rect.x0 >= margin and rect.x1 <= self.f.width - margin
 
+    def _fits(self, option):
+        """An option that clears the cell's sides, the active of the devices and every fixed shape."""
+        if not all(self._inside(rect) for rect in option.rects):
+            return False
+        for rect in option.rects:
+            if rect.layer in ("GatPoly", "Cont"):
+                space = self.r["Gat.d"] if rect.layer == "GatPoly" else self.r["Cnt.e"]
+                grown = rect.grown(space)
+                if any(_overlap(grown, a) for a in self.f.activ):
+                    return False
+            if not self._clear_of_fixed(rect, option):
+                return False
+        return True
+
+    def _clear_of_fixed(self, rect, option):
+        space = self.r.space(rect.layer)
+        near = rect.grown(space)
+        for fixed in self.fixed_by_layer.get(rect.layer, []):
+            if not _overlap(near, fixed) or not _closer(rect, fixed, space):
+                continue
+            if fixed.net != rect.net:
+                return False
+            if rect.layer in CUTS:
+                if (rect.x0, rect.y0, rect.x1, rect.y1) != (fixed.x0, fixed.y0, fixed.x1, fixed.y1):
+                    return False
+            elif not _joined(rect, fixed) and not self._clean_join(rect.layer, rect, fixed, option, None):
+                return False
+        return True
+
     def _add_groups(self, net, mode, chosen, groups, objective):
         model = self.model
         xs = set()
         for group, options in groups.items():
-            options = [o for o in options if all(self._inside(rect) for rect in o.rects)]
+            options = [o for o in options if self._fits(o)]
             if not options:
                 model.Add(chosen == 0)
                 return
@@ -503,72 +621,146 @@ class Router:
 
         y = self.f.tracks[mode[0]]
         half = (self.r["M1.a"] if mode[1] == "Metal1" else self.r["M2.a"]) // 2
+        # low == high draws no trunk at all
+        point = model.NewBoolVar(f"point_{net}_{mode}")
+        model.Add(low == high).OnlyEnforceIf(point)
+        model.Add(low != high).OnlyEnforceIf(point.Not())
+        trunk = Trunk(net, mode, y, half, xs, point)
         for i in range(len(xs) - 1):
             covered = model.NewBoolVar(f"cov_{net}_{mode}_{i}")
-            left = model.NewBoolVar("")
-            right = model.NewBoolVar("")
+            left = model.NewBoolVar(f"left_{net}_{mode}_{i}")      # low <= i
+            right = model.NewBoolVar(f"right_{net}_{mode}_{i}")    # high >= i + 1
             model.Add(low <= i).OnlyEnforceIf(left)
             model.Add(low > i).OnlyEnforceIf(left.Not())
             model.Add(high >= i + 1).OnlyEnforceIf(right)
             model.Add(high < i + 1).OnlyEnforceIf(right.Not())
             model.AddBoolOr([left.Not(), right.Not(), chosen.Not(), covered])
             model.AddImplication(covered, chosen)
+            model.AddImplication(covered, left)
+            model.AddImplication(covered, right)
             rect = Rect(mode[1], xs[i] - half, y - half, xs[i + 1] + half, y + half, net)
-            self.trunks.append((net, mode, rect, covered))
+            segment = Option(net, mode, "trunk", xs[i], [rect], 0, covered, xs[i + 1])
+            if not self._clear_of_fixed(rect, segment):
+                model.Add(covered == 0)
+            trunk.segments.append(segment)
+            trunk.left.append(left)
+            trunk.right.append(right)
             objective.append((xs[i + 1] - xs[i]) * covered)
+        if trunk.segments:
+            self.trunks.append(trunk)
 
     def _add_conflicts(self):
+        """Pairs of chosen pieces that would break a spacing, notch or width rule. Fixed shapes
+        were settled when the options were made. A trunk is checked as the span between its
+        ends, so one clause covers every segment that a piece would clash with."""
         model = self.model
-        pieces = [(rect, None) for rect in self.f.fixed]
-        pieces += [(rect, option.literal) for option in self.options if option.literal is not None
-                   for rect in option.rects]
-        pieces += [(rect, literal) for _, _, rect, literal in self.trunks]
-        activ = self.f.activ
-        by_layer = {}
-        for rect, literal in pieces:
-            by_layer.setdefault(rect.layer, []).append((rect, literal))
-        seen = set()
-        for layer, items in by_layer.items():
-            space = self.r.space(layer)
-            items.sort(key=lambda item: item[0].x0)
-            for i, (a, la) in enumerate(items):
-                box = a.grown(space)
-                for b, lb in items[i + 1:]:
-                    if b.x0 >= box[2]:
-                        break
-                    if (la is None and lb is None) or la is lb or not _closer(a, b, space):
-                        continue
-                    # Chosen pieces of one net meet on its trunk, so only a near miss
-                    # against a fixed shape of the same net can leave a notch.
-                    if a.net == b.net and ((la is not None and lb is not None) or _touching(a, b) or self._bridged(a, b)):
-                        continue
-                    self._forbid(la, lb, seen)
-        # poly and contacts against active of other devices
-        for rect, literal in pieces:
-            if literal is None or rect.layer not in ("GatPoly", "Cont"):
+        options = self.options
+        segments = [segment for trunk in self.trunks for segment in trunk.segments]
+        choices = options + segments
+        for index, option in enumerate(choices):
+            option.index = index
+        clauses = set()
+
+        # PIECE AGAINST PIECE
+        judged = {}
+        for rect_a, option_a, rect_b, option_b in self._near(choices):
+            if option_a is option_b:
                 continue
-            space = self.r["Gat.d"] if rect.layer == "GatPoly" else self.r["Cnt.e"]
-            box = rect.grown(space)
-            if any(_overlap(box, a) for a in activ):
-                model.Add(literal == 0)
+            pair = (min(option_a.index, option_b.index), max(option_a.index, option_b.index))
+            if pair in clauses:
+                continue
+            if rect_a.net != rect_b.net:
+                if option_a.group != "trunk" and option_b.group != "trunk":
+                    clauses.add(pair)
+                continue
+            # one net takes one mode, and one option from each group
+            if option_a.mode != option_b.mode or option_a.group == option_b.group != "trunk":
+                continue
+            if rect_a.layer in CUTS:
+                if (rect_a.x0, rect_a.y0, rect_a.x1, rect_a.y1) != (rect_b.x0, rect_b.y0, rect_b.x1, rect_b.y1):
+                    clauses.add(pair)
+                continue
+            if _joined(rect_a, rect_b):
+                continue
+            key = (*pair, rect_a.layer)
+            if key not in judged:
+                judged[key] = self._clean_join(rect_a.layer, rect_a, rect_b, option_a, option_b)
+            if not judged[key]:
+                clauses.add(pair)
+        for index_a, index_b in sorted(clauses):
+            model.AddBoolOr([choices[index_a].literal.Not(), choices[index_b].literal.Not()])
 
-    def _bridged(self, a, b):
-        """A fixed shape of the same net fills the gap between two pieces."""
-        gap = (min(a.x1, b.x1), min(a.y1, b.y1), max(a.x0, b.x0), max(a.y0, b.y0))
-        gap = (min(gap[0], gap[2]), min(gap[1], gap[3]), max(gap[0], gap[2]), max(gap[1], gap[3]))
-        return any(f.layer == a.layer and f.net == a.net and f.x0 <= gap[0] and f.y0 <= gap[1]
-                   and f.x1 >= gap[2] and f.y1 >= gap[3] for f in self.f.fixed)
+        # PIECE AGAINST ANOTHER NET'S TRUNK
+        spans = set()
+        for which, trunk in enumerate(self.trunks):
+            layer = trunk.mode[1]
+            for option in options:
+                if option.net == trunk.net:
+                    continue
+                for rect in option.rects:
+                    if rect.layer == layer:
+                        span = trunk.clash(rect, self.r.space(layer))
+                        if span:
+                            spans.add((option.index, which, *span))
+            for other in self.trunks:
+                if other.net <= trunk.net or other.mode[1] != layer:
+                    continue
+                for segment in other.segments:
+                    span = trunk.clash(segment.rects[0], self.r.space(layer))
+                    if span:
+                        spans.add((segment.index, which, *span))
+        for index, which, first, last in sorted(spans):
+            trunk = self.trunks[which]
+            model.AddBoolOr([choices[index].literal.Not(), trunk.right[first].Not(), trunk.left[last].Not(),
+                             trunk.point])
 
-    def _forbid(self, a, b, seen):
-        if a is None:
-            self.model.Add(b == 0)
-        elif b is None:
-            self.model.Add(a == 0)
-        else:
-            key = (min(a.Index(), b.Index()), max(a.Index(), b.Index()))
-            if key not in seen:
-                seen.add(key)
-                self.model.AddBoolOr([a.Not(), b.Not()])
+    def _near(self, options):
+        """Every pair of same-layer pieces closer than the layer's spacing."""
+        by_layer = {}
+        for option in options:
+            for rect in option.rects:
+                by_layer.setdefault(rect.layer, []).append((rect, option))
+        for layer, items in sorted(by_layer.items()):
+            space = self.r.space(layer)
+            items.sort(key=lambda item: (item[0].x0, item[0].y0, item[0].x1, item[0].y1, item[1].index))
+            box = np.array([(a.x0, a.y0, a.x1, a.y1) for a, _ in items], dtype=np.int64)
+            starts = box[:, 0]
+            for i, (a, option_a) in enumerate(items):
+                stop = int(np.searchsorted(starts, a.x1 + space, side="left"))
+                if stop <= i + 1:
+                    continue
+                rest = box[i + 1:stop]
+                dx = np.maximum(0, np.maximum(rest[:, 0] - a.x1, a.x0 - rest[:, 2]))
+                dy = np.maximum(0, np.maximum(rest[:, 1] - a.y1, a.y0 - rest[:, 3]))
+                for k in np.nonzero(dx * dx + dy * dy < space * space)[0]:
+                    b, option_b = items[i + 1 + k]
+                    yield a, option_a, b, option_b
+
+    def _clean_join(self, layer, a, b, option_a, option_b):
+        """Whether two pieces of one net that come closer than the spacing leave no notch,
+        gap or neck once joined with what is surely drawn beside them: the shapes of both options,
+        the fixed shapes of the net and the trunk between the two options."""
+        space = self.r.space(layer)
+        width = self.r.width(layer)
+        net = a.net
+        boxes = []
+        for option in (option_a, option_b):
+            if option is not None:
+                boxes += [r for r in option.rects if r.layer == layer]
+        if option_a and option_b and option_a.mode[1] == layer:
+            low = min(option_a.reach[0], option_b.reach[0])
+            high = max(option_a.reach[1], option_b.reach[1])
+            if high > low:
+                y = self.f.tracks[option_a.mode[0]]
+                half = width // 2
+                boxes.append(Rect(layer, low - half, y - half, high + half, y + half, net))
+        near = (min(a.x0, b.x0) - space, min(a.y0, b.y0) - space, max(a.x1, b.x1) + space, max(a.y1, b.y1) + space)
+        boxes += [r for r in self.fixed_by_layer.get(layer, []) if r.net == net and _overlap(near, r)]
+        region = db.Region([db.Box(r.x0, r.y0, r.x1, r.y1) for r in boxes]).merged()
+        window = db.Box(*near)
+        found = region.width_check(width, False, EUCLIDEAN)
+        found += region.space_check(space, False, EUCLIDEAN)
+        return not any(pair.bbox().touches(window) for pair in found.each())
 
     def solve(self):
         solver = cp_model.CpSolver()
@@ -578,30 +770,48 @@ class Router:
         solver.parameters.max_number_of_conflicts = CONFLICT_LIMIT
         status = solver.Solve(self.model)
         if status == cp_model.INFEASIBLE:
-            raise BuildError(self.f.cell, "route", "infeasible")
+            raise NoRoute(self.f.cell, "infeasible")
         if status != cp_model.OPTIMAL:
-            raise BuildError(self.f.cell, "route",
-                             f"stopped at its limit without a proven optimum ({solver.StatusName(status)})")
+            raise NoRoute(self.f.cell, f"stopped at its limit without a proven optimum ({solver.StatusName(status)})")
         shapes = list(self.f.fixed)
         pin_shapes = {pin: [] for pin in self.f.pins}
         for option in self.options:
             if solver.Value(option.literal):
                 shapes += option.rects
-        for net, mode, rect, literal in self.trunks:
-            if solver.Value(literal):
-                shapes.append(rect)
+        for trunk in self.trunks:
+            for segment in trunk.segments:
+                if solver.Value(segment.literal):
+                    shapes += segment.rects
         m2 = sorted(net for net, modes in self.modes.items()
                     for mode, literal in modes.items() if mode[1] == "Metal2" and solver.Value(literal))
+        shapes = list(dict.fromkeys(shapes))
         for rect in shapes:
             if rect.layer == "Metal1" and rect.net in pin_shapes:
                 pin_shapes[rect.net].append(rect)
-        self._check_area(shapes)
+        self._check_drawn(shapes)
         return Routing(self.f, shapes, pin_shapes, m2)
 
-    def _check_area(self, shapes):
+    def _check_drawn(self, shapes):
+        """The routed cell against the rule table: width, space and notch on every routed layer,
+        cuts as plain squares and the least area of each metal piece. A hit here is a fault of
+        the router's own model, so it fails the build rather than widening the cell."""
+        def region(layer):
+            return db.Region([db.Box(r.x0, r.y0, r.x1, r.y1) for r in shapes if r.layer == layer]).merged()
+
+        for layer in ("GatPoly", "Metal1", "Metal2"):
+            merged = region(layer)
+            for name, found in ((f"{self.r.width_rule(layer)}", merged.width_check(self.r.width(layer), False, EUCLIDEAN)),
+                                (f"{self.r.space_rule(layer)}", merged.space_check(self.r.space(layer), False, EUCLIDEAN))):
+                for pair in found.each():
+                    raise BuildError(self.f.cell, "route", f"{layer} breaks {name} at {pair.bbox()}")
+        for layer in CUTS:
+            size = self.r.width(layer)
+            for polygon in region(layer).each():
+                box = polygon.bbox()
+                if not polygon.is_box() or box.width() != size or box.height() != size:
+                    raise BuildError(self.f.cell, "route", f"{layer} at {box} is not a {size} nm square")
         for layer, rule in (("Metal1", "M1.d"), ("Metal2", "M2.d")):
-            region = db.Region([db.Box(r.x0, r.y0, r.x1, r.y1) for r in shapes if r.layer == layer]).merged()
-            for polygon in region.each():
+            for polygon in region(layer).each():
                 if polygon.area() < self.r[rule] * 1000:
                     raise BuildError(self.f.cell, "route", f"{layer} piece at {polygon.bbox()} is under {rule}")
 

@@ -14,8 +14,8 @@ MACRO ratrim_dly_s4_1
     USE SIGNAL ;
     PORT
       LAYER Metal1 ;
-        RECT 1.695 1.305 1.855 1.565 ;
-        RECT 1.855 1.33 2.135 1.54 ;
+        RECT 1.705 1.33 2.135 1.54 ;
+        RECT 1.645 1.355 1.705 1.515 ;
     END
   END A
   PIN X
@@ -37,7 +37,8 @@ MACRO ratrim_dly_s4_1
     SHAPE ABUTMENT ;
     PORT
       LAYER Metal1 ;
-        RECT 1.02 1.305 1.18 3.56 ;
+        RECT 1.07 1.355 1.33 1.515 ;
+        RECT 1.12 1.515 1.28 3.56 ;
         RECT 2.07 2.325 2.23 3.56 ;
         RECT 0 3.56 3.36 4 ;
     END
@@ -55,10 +56,10 @@ MACRO ratrim_dly_s4_1
   END VSS
   OBS
     LAYER Metal1 ;
-      RECT 0.18 0.5 0.34 1.68 ;
-      RECT 0.155 1.68 0.365 1.97 ;
+      RECT 0.18 0.5 0.34 1.72 ;
+      RECT 0.115 1.72 0.405 1.93 ;
       RECT 2.075 1.72 2.505 1.93 ;
-      RECT 0.18 1.97 0.34 3.265 ;
+      RECT 0.18 1.93 0.34 3.265 ;
     LAYER Metal2 ;
       RECT 0.115 1.725 2.435 1.925 ;
   END
