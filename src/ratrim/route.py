@@ -798,6 +798,9 @@ class Router:
         def region(layer):
             return db.Region([db.Box(r.x0, r.y0, r.x1, r.y1) for r in shapes if r.layer == layer]).merged()
 
+        unknown = sorted({r.layer for r in shapes} - {"GatPoly", "Metal1", "Metal2", *CUTS})
+        if unknown:
+            raise BuildError(self.f.cell, "route", f"shapes on unknown layer {unknown[0]}")
         for layer in ("GatPoly", "Metal1", "Metal2"):
             merged = region(layer)
             for name, found in ((f"{self.r.width_rule(layer)}", merged.width_check(self.r.width(layer), False, EUCLIDEAN)),
@@ -806,10 +809,13 @@ class Router:
                     raise BuildError(self.f.cell, "route", f"{layer} breaks {name} at {pair.bbox()}")
         for layer in CUTS:
             size = self.r.width(layer)
-            for polygon in region(layer).each():
+            merged = region(layer)
+            for polygon in merged.each():
                 box = polygon.bbox()
                 if not polygon.is_box() or box.width() != size or box.height() != size:
                     raise BuildError(self.f.cell, "route", f"{layer} at {box} is not a {size} nm square")
+            for pair in merged.space_check(self.r.space(layer), False, EUCLIDEAN).each():
+                raise BuildError(self.f.cell, "route", f"{layer} breaks {self.r.space_rule(layer)} at {pair.bbox()}")
         for layer, rule in (("Metal1", "M1.d"), ("Metal2", "M2.d")):
             for polygon in region(layer).each():
                 if polygon.area() < self.r[rule] * 1000:
