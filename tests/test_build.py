@@ -13,6 +13,8 @@ from ratrim import BuildError, build, place, recipe
 ROOT = Path(__file__).resolve().parent.parent
 RECIPE = ROOT / "cells" / "ratrim_dly_s4_1.toml"
 CELL = RECIPE.stem
+# routes only two sites wider than its placement, so both widenings are rebuilt
+WIDENED = ROOT / "tests" / "cases" / "recipes" / "ratrim_var_s2.toml"
 COMMITTED_LEF = ROOT / "views" / "lef" / f"{CELL}.lef"
 RULES = recipe.load_rules(ROOT / "tech" / "rules.toml")
 TEMPLATE = build.load_template(ROOT / "tech" / "template.toml")
@@ -38,7 +40,7 @@ def builds(tmp_path_factory):
     for seed in ("1", "2"):
         out = tmp_path_factory.mktemp(f"build{seed}")
         env = dict(os.environ, PYTHONPATH=str(ROOT / "src"), PYTHONHASHSEED=seed)
-        runs.append(subprocess.Popen([sys.executable, "-m", "ratrim.build", str(RECIPE), "--out", str(out)],
+        runs.append(subprocess.Popen([sys.executable, "-m", "ratrim.build", str(RECIPE), str(WIDENED), "--out", str(out)],
                                      cwd=ROOT, env=env, stdout=subprocess.PIPE, stderr=subprocess.PIPE, text=True))
         outs.append(out)
     for run in runs:
@@ -47,12 +49,13 @@ def builds(tmp_path_factory):
     return outs
 
 
-def views(out):
-    return out / "gds" / f"{CELL}.gds", out / "lef" / f"{CELL}.lef"
+def views(out, cell=CELL):
+    return out / "gds" / f"{cell}.gds", out / "lef" / f"{cell}.lef"
 
 
-def test_builds_are_byte_identical(builds):
-    first, second = (views(out) for out in builds)
+@pytest.mark.parametrize("cell", [CELL, WIDENED.stem])
+def test_builds_are_byte_identical(builds, cell):
+    first, second = (views(out, cell) for out in builds)
     for one, other in zip(first, second):
         assert one.read_bytes() == other.read_bytes(), one.name
 

@@ -11,16 +11,18 @@ Area, delay and energy are measured against the kit's own cells and reported bes
 
 ```sh
 make          # builds the library: GDS and LEF from every recipe in cells/, and the committed views
-make check    # runs the unit tests and sign-off
+make check    # runs the unit tests, sign-off of the library and sign-off of the generator's test library
 ```
 
-`bash .ci/run` does what CI does on a fresh machine: it installs the Python packages into `.venv`, installs missing Debian packages, then runs `make check` and prints the pending list.
+Both commands create the virtual environment `.venv` from `pyproject.toml` first, when it is missing or older than that file.
+`bash .ci/run` does what CI does on a fresh machine: it installs missing Debian packages, then runs `make check` and prints the pending list.
 
 ## Sign-off
 
 The project is signed off by the `signoff` command, which is installed on the machine and is not part of this repository.
 `make check` runs `signoff run signoff/ratrim.toml`.
 A run is signed off only when the last line reads `SIGNOFF PASS`.
+It then runs `signoff run signoff/variants.toml --only drc,lvs,lef` on the generator's test library, which ends in `SIGNOFF PARTIAL` because it runs three checks only, and fails on any item not listed in `signoff/pending`.
 `SIGNOFF OPEN` means that every failing item is listed in `signoff/pending`, each with its reason, and the library is then not signed off.
 `signoff/ratrim.limits.toml` is the locked specification and is never edited here.
 
@@ -52,14 +54,24 @@ Everything of the plan that is not built yet stands in `signoff/pending`.
 A recipe in `cells/NAME.toml` lists the devices by role (switch, source, inverter), their nets and the cell's pins.
 The generator expands it with the sizes of `tech/rules.toml`, places the PMOS and NMOS rows with OR-Tools CP-SAT (width first, then diffusion breaks, then gate alignment, then net span), assigns channel tracks for Metal1 and Metal2 with CP-SAT, draws the layout with klayout.db, and writes the LEF abstract from the drawn shapes.
 Both solvers run with one worker, a fixed seed and deterministic limits, so every machine draws the same GDS.
-An infeasible solve, or one that stops at its limit, names the cell and the step and leaves no GDS or LEF for that cell.
+When the router finds no way at the placer's least width, the cell is placed again one site wider, with the spare room spread into the narrowest gaps between devices, and routed again.
+After three widenings the build fails with an error that names the cell, the step and every width tried.
+Any other failed step, and any shape of the routed cell that breaks a width, space, notch, cut or area rule of the table, also names the cell and the step and leaves no GDS or LEF for that cell.
 
 ```sh
 .venv/bin/python -m ratrim.build cells/ratrim_dly_s4_1.toml --out build
+.venv/bin/python -m ratrim.build RECIPE --rules TABLE --out DIR    # with another rule table
 ```
 
 The hand-written netlist `cells/NAME.cdl` is the schematic for LVS and is never derived from the recipe or the layout.
 `tech/template.toml` holds the row frame read from the kit's cells, and `tech/rules.toml` holds every design rule the generator uses under its name in the SG13G2 Open Source Layout Rules.
+
+## Generator test library
+
+`tests/cases/recipes/ratrim_var_*.toml` are variants of ratrim_dly_s4_1 that cover what release 1 and release 2 will draw: every ladder weight on both sources, both asymmetric pairs of neighbouring weights, an output inverter of two fingers, a narrower unit PMOS, a source gate on A and a looser Cnt.f.
+Each has a hand-written CDL beside it, and a case that needs another rule table finds it under the same name in `tests/cases/recipes/rules/`.
+`make variants` builds them into `build/variants`, and `make check` signs them off with `signoff run signoff/variants.toml --only drc,lvs,lef` after the product run.
+The widths and the deck's findings are in `doc/recipe_variants.md`.
 
 ## Studies and benches
 
@@ -75,8 +87,8 @@ The hand-written netlist `cells/NAME.cdl` is the schematic for LVS and is never 
 | cells/ | recipes and hand-written CDL |
 | views/lef/ | committed LEF, rebuilt by `make views` |
 | benches/ | ngspice decks |
-| signoff/ | sign-off configuration, locked limits, pending list |
-| tests/ | unit tests, tests/cases (inputs we wrote), tests/fixtures (files taken from elsewhere), tests/faults |
+| signoff/ | sign-off configurations of the library and of the generator's test library, locked limits, pending list |
+| tests/ | unit tests, tests/cases (inputs we wrote, among them the generator's test library), tests/fixtures (files taken from elsewhere), tests/faults |
 | doc/ | study notes and the design review table |
 | scripts/ | build helpers |
 
