@@ -380,3 +380,40 @@ def test_span_is_the_same_whichever_device_is_left():
     apart = moved(moved(placement, "MP", x=left), "MN", x=right)
     swapped = moved(moved(placement, "MP", x=right), "MN", x=left)
     assert measured(cell, apart) == measured(cell, swapped) == (0, 0, 4 * 40)
+
+
+# SPREAD
+
+def spare(placement):
+    """Room past the least gap at each gap of both rows, the two edges included."""
+    contactless = placement.contactless
+    found = []
+    for row in placement.rows.values():
+        found.append(row[0].x - SPACING.edge - SPACING.end)
+        for a, b in pairwise(row):
+            right, left = ends(a.device, a.flip)[1], ends(b.device, b.flip)[0]
+            found.append(b.x - a.x - a.device.l - least_gap(SPACING, contactless, right, left))
+        last = row[-1]
+        found.append(placement.width - last.x - last.device.l - SPACING.end - SPACING.edge)
+    return found
+
+
+# The spare site splits evenly over the gaps of a row, rounded down to the 5 nm grid
+@pytest.mark.parametrize("cell, gaps", [
+    (inverter(130, 130), 2),
+    (recipe.load(CASES / "ratrim_var_s2.toml", RULES), 4),
+], ids=["inverter", "both_sources_half"])
+def test_spread_fills_the_narrowest_gap(cell, gaps):
+    least = place.place(cell, SPACING)
+    packed = place.place(cell, SPACING, min_sites=least.sites + 1)
+    spread = place.place(cell, SPACING, min_sites=least.sites + 1, spread=True)
+    assert packed.sites == spread.sites == least.sites + 1
+    assert placement_faults(cell, SPACING, spread) == []
+    assert (spread.breaks, spread.aligned) == (packed.breaks, packed.aligned)
+    assert min(spare(packed)) == 0
+    assert min(spare(spread)) >= SPACING.site // gaps // 5 * 5
+
+
+def test_more_sites_than_allowed_fails():
+    with pytest.raises(BuildError, match="at least 5 sites asked, at most 4 allowed"):
+        place.place(inverter(130, 130), SPACING, max_sites=4, min_sites=5)
