@@ -95,16 +95,19 @@ The widths and the deck's findings are in `doc/recipe_variants.md`.
 ## Build notes
 
 `.ci/run` prints each stage's wall time.
-The whole run took 132 s on a fresh clone of commit f7ba5ae under `taskset -c 0,1` (two cores), with CI=true and an empty HOME:
+The whole run took 221 s on a fresh clone of commit a7069f1 under `taskset -c 0,1` (two cores), with CI=true and an empty HOME:
 
 | stage | wall time (s) |
 | --- | --- |
-| install (virtual environment and pip packages) | 39 |
-| tests (pytest) | 24 |
-| generate (ratrim_dly_s4_1) | 17 |
-| sign-off (including the pulse bench at three corners) | 52 |
-| total | 132 |
+| install (virtual environment and pip packages, made by `make check`) | 20 |
+| tests (pytest, with builds of four recipe variants) | 83 |
+| generate (ratrim_dly_s4_1) | 9 |
+| sign-off (including the pulse bench at three corners) | 27 |
+| variants (nine recipe variants, two builds at a time) | 72 |
+| variants-signoff (drc, lvs and lef of eight variants) | 10 |
+| total | 221 |
 
+The generator's test library adds 82 s of the run (variants and variants-signoff).
 Characterisation and the block are not built yet, so the budget of 60 minutes on two cores is far from reached.
 
-Notes on measurements that differ from the plan's assumptions are in `doc/`: the Metal2 track pitch of the block flow (`doc/metal2_tracks.md`) and the shortest interval between input edges (`doc/pulse_interval.md`).
+Notes on measurements that differ from the plan's assumptions are in `doc/`: the Metal2 track pitch of the block flow (`doc/metal2_tracks.md`), the shortest interval between input edges (`doc/pulse_interval.md`) and the widths at which recipe variants route, which can exceed the placer's least width (`doc/recipe_variants.md`).
