@@ -585,14 +585,16 @@ class Router:
         for fixed in self.fixed_by_layer.get(rect.layer, []):
             if not _overlap(near, fixed) or not _closer(rect, fixed, space):
                 continue
-            if fixed.net != rect.net:
-                return False
-            if rect.layer in CUTS:
-                if (rect.x0, rect.y0, rect.x1, rect.y1) != (fixed.x0, fixed.y0, fixed.x1, fixed.y1):
-                    return False
-            elif not _joined(rect, fixed) and not self._clean_join(rect.layer, rect, fixed, option, None):
+            if fixed.net != rect.net or not self._may_join(rect, fixed, option, None):
                 return False
         return True
+
+    def _may_join(self, a, b, option_a, option_b):
+        """Two pieces of one net closer than the spacing: a cut only with its own square,
+        any other layer where the pieces join or leave no fault with what surely lies beside them."""
+        if a.layer in CUTS:
+            return a == b
+        return _joined(a, b) or self._clean_join(a.layer, a, b, option_a, option_b)
 
     def _add_groups(self, net, mode, chosen, groups, objective):
         model = self.model
@@ -662,7 +664,6 @@ class Router:
         clauses = set()
 
         # PIECE AGAINST PIECE
-        judged = {}
         for rect_a, option_a, rect_b, option_b in self._near(choices):
             if option_a is option_b:
                 continue
@@ -676,16 +677,7 @@ class Router:
             # one net takes one mode, and one option from each group
             if option_a.mode != option_b.mode or option_a.group == option_b.group != "trunk":
                 continue
-            if rect_a.layer in CUTS:
-                if (rect_a.x0, rect_a.y0, rect_a.x1, rect_a.y1) != (rect_b.x0, rect_b.y0, rect_b.x1, rect_b.y1):
-                    clauses.add(pair)
-                continue
-            if _joined(rect_a, rect_b):
-                continue
-            key = (*pair, rect_a.layer)
-            if key not in judged:
-                judged[key] = self._clean_join(rect_a.layer, rect_a, rect_b, option_a, option_b)
-            if not judged[key]:
+            if not self._may_join(rect_a, rect_b, option_a, option_b):
                 clauses.add(pair)
         for index_a, index_b in sorted(clauses):
             model.AddBoolOr([choices[index_a].literal.Not(), choices[index_b].literal.Not()])
@@ -803,8 +795,8 @@ class Router:
             raise BuildError(self.f.cell, "route", f"shapes on unknown layer {unknown[0]}")
         for layer in ("GatPoly", "Metal1", "Metal2"):
             merged = region(layer)
-            for name, found in ((f"{self.r.width_rule(layer)}", merged.width_check(self.r.width(layer), False, EUCLIDEAN)),
-                                (f"{self.r.space_rule(layer)}", merged.space_check(self.r.space(layer), False, EUCLIDEAN))):
+            for name, found in ((self.r.width_rule(layer), merged.width_check(self.r.width(layer), False, EUCLIDEAN)),
+                                (self.r.space_rule(layer), merged.space_check(self.r.space(layer), False, EUCLIDEAN))):
                 for pair in found.each():
                     raise BuildError(self.f.cell, "route", f"{layer} breaks {name} at {pair.bbox()}")
         for layer in CUTS:
