@@ -43,7 +43,7 @@ REFUSALS = [
     pytest.param("missing_pin", r"pin EN connects to no device", id="missing_pin"),
     pytest.param("single_terminal", r"net bias has one device terminal", id="single_terminal"),
     pytest.param("off_grid", r"device MNA w = 0\.302 um is off the 5 nm grid", id="off_grid"),
-    pytest.param("off_ladder", r"device MNS: weight 1/3 is not on the ladder", id="off_ladder"),
+    pytest.param("off_ladder", r"device MNS: weight s3 is not on the ladder", id="off_ladder"),
     pytest.param("garbled", r"garbled TOML", id="garbled"),
     pytest.param("garbled_bytes", r"garbled TOML", id="garbled_bytes"),
     pytest.param("absent", r"absent\.toml", id="absent"),
@@ -75,16 +75,16 @@ def test_size_one_step_off_the_grid_fails(data, rules):
         recipe.parse(data, rules)
 
 
-@pytest.mark.parametrize("weight", ["1/8", "1"])
+@pytest.mark.parametrize("weight", ["s8", "s1"])
 def test_ends_of_the_ladder_load(data, rules, weight):
     entry(data, "MNS")["weight"] = weight
     cell = recipe.parse(data, rules)
     unit = rules["unit_source"]
-    expected = round(Fraction(str(unit["nmos_l"])) / Fraction(weight) * 1000)
+    expected = round(Fraction(str(unit["nmos_l"])) / Fraction(str(rules["ladder"][weight])) * 1000)
     assert next(d for d in cell.devices if d.name == "MNS").l == expected
 
 
-@pytest.mark.parametrize("weight", ["1/16", "2"])
+@pytest.mark.parametrize("weight", ["s16", "1/4", 0.25])
 def test_weights_past_the_ladder_fail(data, rules, weight):
     entry(data, "MNS")["weight"] = weight
     with pytest.raises(BuildError, match="not on the ladder"):

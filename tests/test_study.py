@@ -77,7 +77,7 @@ def test_rule_table_missing_key_fails(tmp_path):
 
 def test_rule_table_garbled_fails(tmp_path):
     rules = tmp_path / "rules.toml"
-    rules.write_text("[ladder\nweights = [0.5]\n")
+    rules.write_text("[ladder\ns2 = 0.5\n")
     with pytest.raises(StudyError, match="rule table"):
         load_sizes(rules)
 
@@ -136,6 +136,141 @@ def test_choose_width_either_order():
 def test_choose_width_of_nothing_fails():
     with pytest.raises(StudyError):
         choose_width({})
+
+
+# DR-1 RULE 3
+
+def test_code_steps_follow_the_codes():
+    assert study.code_steps([300.0, 200.0, 170.0, 150.0]) == pytest.approx([100.0, 30.0, 20.0])
+
+
+def test_code_that_does_not_fall_fails():
+    steps = study.code_steps([300e-12, 200e-12, 205e-12, 150e-12])
+    assert steps[1] < 0
+    assert not study.steps_pass(steps)
+
+
+def test_code_step_just_under_limit_fails():
+    assert not study.steps_pass([20e-12, 7.99e-12, 30e-12])
+
+
+def test_code_step_at_limit_passes():
+    assert study.steps_pass([20e-12, 8e-12, 30e-12])
+
+
+def test_choose_load_either_order():
+    assert study.choose_load({1.8: 11.9e-12, 2.4: 12.5e-12}) == 2.4
+    assert study.choose_load({1.8: 12.5e-12, 2.4: 11.9e-12}) == 1.8
+
+
+def test_choose_load_takes_the_shortest():
+    assert study.choose_load({1.8: 13e-12, 2.4: 20e-12}) == 1.8
+    assert study.choose_load({1.8: 20e-12, 2.4: 13e-12}) == 1.8
+    assert study.choose_load({0.0: 12e-12, 0.6: 30e-12}) == 0.0
+
+
+def test_choose_load_none_meeting_fails():
+    with pytest.raises(StudyError, match=r"best is 2\.4 \(um\) with 11\.9 ps"):
+        study.choose_load({1.8: 11.5e-12, 2.4: 11.9e-12})
+    with pytest.raises(StudyError, match=r"best is 1\.8 \(um\) with 11\.9 ps"):
+        study.choose_load({1.8: 11.9e-12, 2.4: 11.5e-12})
+
+
+def test_choose_load_of_nothing_fails():
+    with pytest.raises(StudyError):
+        study.choose_load({})
+
+
+def code_output(missing=None):
+    run = study.code_run("code_case", TYPICAL, load_sizes(), 2.4)
+    levels = {"xh": TYPICAL.vdd, "xl": 0.0, "ml": 0.0, "mh": TYPICAL.vdd}
+    lines = [f"{name} = {levels.get(name.split('_')[0], 1e-10):g}"
+             for name in run.required if name != missing]
+    return run, "study_begin\n" + "\n".join(lines) + "\nstudy_end\n"
+
+
+def test_code_run_with_every_measure_parses():
+    run, text = code_output()
+    results = study.code_results(parse_measures(text), TYPICAL)
+    assert list(results) == list(study.CODES)
+
+
+def test_missing_code_measure_fails():
+    run, text = code_output(missing="tf_c10")
+    measures = parse_measures(text)
+    with pytest.raises(StudyError, match="tf_c10"):
+        require(measures, run.required)
+    with pytest.raises(StudyError, match="tf_c10"):
+        study.code_results(measures, TYPICAL)
+
+
+def test_code_selects_follow_the_code():
+    deck = study.code_run("code_case", TYPICAL, load_sizes(), 2.4).deck
+    assert "v_s0_c10 s0_c10 0 0\n" in deck
+    assert "v_s1_c10 s1_c10 0 1.2\n" in deck
+    assert "xc10 a_c10 s0_c10 s1_c10 x_c10 vdd_c10 0 ratrim_pdly2_1" in deck
+
+
+def test_garbled_code_fails():
+    with pytest.raises(StudyError, match="select bits"):
+        study.code_weight("2")
+
+
+def bench_devices(text):
+    devices = {}
+    for line in text.splitlines():
+        fields = line.split()
+        if fields and fields[0][0] in "xXmM" and "sg13_lv" in line:
+            sizes = dict(field.split("=") for field in fields if field[:2] in ("w=", "l="))
+            name = fields[0].lower().removeprefix("x")
+            width, length = (round(float(sizes[key].removesuffix("u")), 4) for key in "wl")
+            devices[name] = (fields[1:5], fields[5], width, length)
+    return devices
+
+
+def test_bench_cell_matches_the_cdl():
+    sizes = load_sizes()
+    bench = bench_devices(study.pdly_cell(sizes, sizes.load_l))
+    cdl = bench_devices((study.ROOT / "cells" / "ratrim_pdly2_1.cdl").read_text())
+    assert len(cdl) == 16
+    assert bench == cdl
+
+
+def test_no_load_leaves_out_the_device():
+    sizes = load_sizes()
+    assert "xmnc" not in study.pdly_cell(sizes, 0.0)
+    assert "xmnc VSS m VSS VSS sg13_lv_nmos w=0.3u l=0.6u" in study.pdly_cell(sizes, 0.6)
+
+
+def test_negative_load_length_fails():
+    with pytest.raises(StudyError, match="negative"):
+        study.pdly_cell(load_sizes(), -0.6)
+
+
+def leg_results(fast_fall_last):
+    falls = {corner.name: [300e-12, 200e-12, 170e-12, 150e-12] for corner in CORNERS}
+    falls["fast_1p32V_m40C"][3] = falls["fast_1p32V_m40C"][2] - fast_fall_last
+    return {corner.name: {code: study.EdgeResult(500e-12 - 50e-12 * index, fall, None, None, 0, 0)
+                          for index, (code, fall) in enumerate(zip(study.CODES, falls[corner.name]))}
+            for corner in CORNERS}
+
+
+def test_note_names_the_failing_corner():
+    from types import SimpleNamespace
+    legs = {2.4: leg_results(7.99e-12)}
+    text = "\n".join(study.legs_section(SimpleNamespace(sizes=load_sizes(), legs=legs, load=2.4)))
+    assert "| fast_1p32V_m40C | 50.0 | 8.0 | fails |" in text
+    assert "| typ_1p20V_25C | 50.0 | 20.0 | passes |" in text
+    assert "Rule 3 fails at fast_1p32V_m40C with the chosen load." in text
+
+
+def test_least_step_either_order():
+    late = least(study.leg_steps(leg_results(7e-12)))
+    assert late == (("fast_1p32V_m40C", "fall", "10 to 11"), pytest.approx(7e-12))
+    results = leg_results(20e-12)
+    results["slow_1p08V_125C"]["01"] = study.EdgeResult(450e-12, 290e-12, None, None, 0, 0)
+    early = least(study.leg_steps(results))
+    assert early == (("slow_1p08V_125C", "fall", "00 to 01"), pytest.approx(10e-12))
 
 
 # ISSUE 8

@@ -8,7 +8,7 @@ from . import GRID_NM, ROOT, BuildError
 RAILS = ("VDD", "VSS")
 TOP_KEYS = {"cell", "function", "pins", "device"}
 DEVICE_KEYS = {"name", "role", "type", "gate", "source", "drain", "weight", "by", "w", "l"}
-ROLES = {"switch", "source", "leg", "inverter"}
+ROLES = {"switch", "source", "leg", "inverter", "load"}
 TYPES = {"nmos", "pmos"}
 
 
@@ -44,6 +44,11 @@ class Recipe:
             names.update(device.nets())
         return names
 
+    def ordered_nets(self):
+        """Nets in the order the devices first name them, so that no choice of the generator
+        hangs on a net's name."""
+        return list(dict.fromkeys(name for device in self.devices for name in device.nets()))
+
     def terminals(self, net):
         found = []
         for device in self.devices:
@@ -67,13 +72,15 @@ def to_nm(cell, what, value):
     return int(round(nm))
 
 
-def _weight(cell, name, value):
-    try:
-        weight = Fraction(str(value))
-    except (ValueError, ZeroDivisionError):
-        raise BuildError(cell, "recipe", f"device {name}: weight {value!r} is not a number or fraction")
+def _weight(cell, name, value, rules):
+    """A rung of the rule table's ladder, by name."""
+    ladder = rules.get("ladder", {})
+    if not isinstance(value, str) or value not in ladder:
+        raise BuildError(cell, "recipe", f"device {name}: weight {value} is not on the ladder "
+                         f"({', '.join(sorted(ladder))})")
+    weight = Fraction(str(ladder[value]))
     if weight <= 0:
-        raise BuildError(cell, "recipe", f"device {name}: weight must be positive")
+        raise BuildError(cell, "recipe", f"device {name}: ladder rung {value} is not positive")
     return weight
 
 
@@ -85,19 +92,24 @@ def _size(cell, entry, rules):
         width, length = unit[f"{side}_w"], rules["switch"]["l"]
     elif role == "inverter":
         width, length = rules["output_inverter"][f"{side}_w"], rules["output_inverter"]["l"]
+    elif role == "load":
+        if kind != "nmos":
+            raise BuildError(cell, "recipe", f"device {name}: a load is an NMOS")
+        width, length = rules["load"]["nmos_w"], rules["load"]["l"]
     else:
         if "weight" not in entry:
             raise BuildError(cell, "recipe", f"device {name}: a {role} needs a weight")
-        weight = _weight(cell, name, entry["weight"])
-        ladder = [Fraction(str(w)) for w in rules["ladder"]["weights"]]
-        if role == "source" and weight not in ladder:
-            raise BuildError(cell, "recipe", f"device {name}: weight {weight} is not on the ladder")
+        weight = _weight(cell, name, entry["weight"], rules)
         unit_w, unit_l = Fraction(str(unit[f"{side}_w"])), Fraction(str(unit[f"{side}_l"]))
-        how = entry.get("by", "length")
+        how = entry.get("by", "length" if role == "source" else "width")
+        if role == "leg" and how != "width":
+            raise BuildError(cell, "recipe", f"device {name}: a leg takes its weight by width")
         if how == "length":
             width, length = unit_w, unit_l / weight
         elif how == "width":
-            width, length = unit_w * weight, unit_l
+            # legs share one length, so the width carries the whole weight
+            length = Fraction(str(rules["legs"]["l"])) if role == "leg" else unit_l
+            width = unit_w * weight * length / unit_l
         else:
             raise BuildError(cell, "recipe", f"device {name}: by = {how!r}, expected length or width")
         width, length = float(width), float(length)

@@ -24,6 +24,10 @@ LADDER_STEP_MIN = 1.30
 BALANCE_LIMIT = 1.20           # slower over faster starved-stage delay
 BALANCE_WEIGHT = Fraction(1, 4)
 WIDTHS_NM = range(300, 1201, 5)
+CODE_STEP_MIN = 8e-12
+# The extracted cell adds wiring on pl and nl, which shares charge with m and thins the
+# steps, so the load is chosen for a margin over the schematic rule.
+CODE_STEP_MARGIN = 1.5
 
 # ISSUE 8
 SETTLE_TOLERANCE = 0.05
@@ -41,6 +45,13 @@ EDGE_WINDOW = 20e-9
 STOP_MARGIN = 1e-9             # run past the last check so that it falls inside the data
 SETTLED_SWING = 0.01           # fraction of VDD left at the end of a window
 KIT_CELLS = (("dly", "sg13g2_dlygate4sd3_1"), ("buf", "sg13g2_buf_1"))
+
+# PROGRAMMABLE CELL
+PDLY_CELL = "ratrim_pdly2_1"
+CODES = ("00", "01", "10", "11")                    # S1 S0, in weight order
+LOAD_LENGTHS = (0.0, 0.6, 1.2, 1.8, 2.4, 3.0)       # 0 leaves out the load device
+SELECT_PMOS_W = 0.45                                # select inverters, no rule table entry
+SELECT_NMOS_W = 0.30
 
 MARK_BEGIN = "study_begin"
 MARK_END = "study_end"
@@ -82,6 +93,9 @@ class Sizes:
     inverter_nmos_w: float
     inverter_pmos_w: float
     inverter_l: float
+    leg_l: float
+    load_nmos_w: float
+    load_l: float
 
 
 @dataclass(frozen=True)
@@ -139,6 +153,8 @@ class Study:
     corners: dict
     pulse_delay: dict
     pulses: dict
+    legs: dict                  # load length, corner name, code: EdgeResult
+    load: float
 
 
 # RULE TABLE
@@ -158,14 +174,11 @@ def load_sizes(path=RULES):
             raise StudyError(f"rule table {path}: [{table}] {key} is not a positive number")
         return float(number)
 
-    try:
-        raw_weights = data["ladder"]["weights"]
-    except (KeyError, TypeError):
-        raise StudyError(f"rule table {path}: [ladder] weights is missing") from None
-    if not isinstance(raw_weights, list) or not raw_weights:
-        raise StudyError(f"rule table {path}: [ladder] weights is not a list of numbers")
+    rungs = data.get("ladder")
+    if not isinstance(rungs, dict) or not rungs:
+        raise StudyError(f"rule table {path}: [ladder] has no rungs")
     weights = []
-    for weight in raw_weights:
+    for weight in rungs.values():
         if isinstance(weight, bool) or not isinstance(weight, (int, float)) or not 0 < weight <= 1:
             raise StudyError(f"rule table {path}: ladder weight {weight!r} is outside (0, 1]")
         weights.append(Fraction(str(weight)))
@@ -180,6 +193,9 @@ def load_sizes(path=RULES):
         inverter_nmos_w=value("output_inverter", "nmos_w"),
         inverter_pmos_w=value("output_inverter", "pmos_w"),
         inverter_l=value("output_inverter", "l"),
+        leg_l=value("legs", "l"),
+        load_nmos_w=value("load", "nmos_w"),
+        load_l=value("load", "l"),
     )
 
 
@@ -354,11 +370,16 @@ def edge_times():
     return rise, fall, fall + EDGE_WINDOW
 
 
-def edge_block(dut, corner):
+def edge_pwl(corner):
     rise, fall, _ = edge_times()
     vdd = number(corner.vdd)
-    pwl = (f"0 0 {number(rise)} 0 {number(rise + RAMP)} {vdd} "
-           f"{number(fall)} {vdd} {number(fall + RAMP)} 0")
+    return (f"0 0 {number(rise)} 0 {number(rise + RAMP)} {vdd} "
+            f"{number(fall)} {vdd} {number(fall + RAMP)} 0")
+
+
+def edge_block(dut, corner):
+    vdd = number(corner.vdd)
+    pwl = edge_pwl(corner)
     tag = dut.tag
     return "\n".join([
         f"* {dut.label.upper()}",
@@ -458,6 +479,89 @@ def pulse_result(measures, run_name, corner, factor, width_in):
                        measures["rise_p"], measures["fall_p"], measures["width_p"])
 
 
+def code_tag(code):
+    return f"c{code}"
+
+
+def code_weight(code):
+    if len(code) != 2 or set(code) - {"0", "1"}:
+        raise StudyError(f"code {code!r} is not two select bits")
+    return Fraction(int(code, 2) + 1, 8)
+
+
+def code_weight_label(code):
+    return f"{code_weight(code) * 8}/8"
+
+
+def code_dut(code):
+    return Dut(code_tag(code), f"code {code}", PDLY_CELL, starved=True)
+
+
+def load_label(length):
+    return "none" if length == 0 else f"{length:.1f}"
+
+
+def load_name(length):
+    return "none" if length == 0 else f"{round(length * 1000):04d}nm"
+
+
+def pdly_cell(sizes, load_length):
+    if load_length < 0:
+        raise StudyError(f"load length {load_length} is negative")
+    if load_length == 0:
+        load = "* none"
+    else:
+        load = (f"xmnc VSS m VSS VSS sg13_lv_nmos w={number(sizes.load_nmos_w)}u "
+                f"l={number(load_length)}u")
+    return render(BENCHES / "pdly2.sp",
+                  pmos_w=number(sizes.pmos_w), nmos_w=number(sizes.nmos_w),
+                  double_nmos_w=number(2 * sizes.nmos_w), leg_l=number(sizes.leg_l),
+                  switch_l=number(sizes.switch_l), load=load,
+                  inverter_nmos_w=number(sizes.inverter_nmos_w),
+                  inverter_pmos_w=number(sizes.inverter_pmos_w),
+                  inverter_l=number(sizes.inverter_l),
+                  select_pmos_w=number(SELECT_PMOS_W), select_nmos_w=number(SELECT_NMOS_W),
+                  select_l=number(sizes.inverter_l))
+
+
+def code_block(code, corner):
+    code_weight(code)
+    vdd = number(corner.vdd)
+    tag = code_tag(code)
+    s1, s0 = (vdd if bit == "1" else "0" for bit in code)
+    return "\n".join([
+        f"* CODE {code}",
+        f"v_sup_{tag} vdd_{tag} 0 {vdd}",
+        f"v_in_{tag} a_{tag} 0 pwl({edge_pwl(corner)})",
+        f"v_s0_{tag} s0_{tag} 0 {s0}",
+        f"v_s1_{tag} s1_{tag} 0 {s1}",
+        f"x{tag} a_{tag} s0_{tag} s1_{tag} x_{tag} vdd_{tag} 0 {PDLY_CELL}",
+        f"c_load_{tag} x_{tag} 0 {number(LOAD)}",
+    ])
+
+
+def code_measures(corner):
+    return [line for code in CODES for line in edge_measures(code_dut(code), corner)]
+
+
+def code_run(name, corner, sizes, load_length):
+    measures = code_measures(corner)
+    names = measure_names(measures)
+    deck = render(BENCHES / "edges.cir",
+                  section=corner.section, temp=number(corner.temp),
+                  includes=f".include {PDLY_CELL}.sp",
+                  duts="\n\n".join(code_block(code, corner) for code in CODES),
+                  measures="\n".join(measures),
+                  prints="\n".join(f"print {item}" for item in names),
+                  step=number(STEP), stop=number(edge_times()[2] + STOP_MARGIN))
+    return Run(name, deck, {f"{PDLY_CELL}.sp": pdly_cell(sizes, load_length)}, names)
+
+
+def code_results(measures, corner):
+    require(measures, measure_names(code_measures(corner)))
+    return {code: edge_result(measures, code_dut(code), corner) for code in CODES}
+
+
 # ACCEPTANCE RULES
 
 def ladder_ratios(delays):
@@ -490,6 +594,41 @@ def choose_width(sweep):
     return min(sweep, key=lambda width: (balance(*sweep[width]), width))
 
 
+def code_steps(delays):
+    # delays in weight order, so a code that is not faster than the one below gives a step <= 0
+    return [slower - faster for slower, faster in zip(delays, delays[1:])]
+
+
+def steps_pass(steps):
+    return all(step >= CODE_STEP_MIN for step in steps)
+
+
+def step_labels():
+    return [f"{lower} to {upper}" for lower, upper in zip(CODES, CODES[1:])]
+
+
+def leg_steps(results):
+    steps = {}
+    for corner in CORNERS:
+        for edge in ("rise", "fall"):
+            delays = [getattr(results[corner.name][code], edge) for code in CODES]
+            for label, step in zip(step_labels(), code_steps(delays)):
+                steps[(corner.name, edge, label)] = step
+    return steps
+
+
+def choose_load(least_steps, target=CODE_STEP_MIN * CODE_STEP_MARGIN):
+    if not least_steps:
+        raise StudyError("load sweep is empty")
+    meeting = [length for length, step in least_steps.items() if step >= target]
+    if not meeting:
+        best = max(least_steps, key=lambda length: (least_steps[length], -length))
+        raise StudyError(f"no load length gives a least code step of {target * 1e12:.1f} ps; "
+                         f"the best is {load_label(best)} (um) with "
+                         f"{least_steps[best] * 1e12:.1f} ps")
+    return min(meeting)
+
+
 def settle_point(points, tolerance=SETTLE_TOLERANCE):
     # points are (pulse width, fall delay over settled fall delay); None marks a lost pulse
     shortest = None
@@ -504,6 +643,10 @@ def settle_point(points, tolerance=SETTLE_TOLERANCE):
 
 def width_name(width_nm):
     return f"wp_{width_nm:04d}nm"
+
+
+def code_run_name(corner, length):
+    return f"pdly2_{corner.name}_load_{load_name(length)}"
 
 
 def run_study(jobs):
@@ -554,7 +697,16 @@ def run_study(jobs):
     for name, weight, factor, width_in in plan:
         pulses[weight].append(pulse_result(pulse_measures[name], name, slow, factor, width_in))
 
-    return Study(sizes, version, sweep, width, duts, results, pulse_delay, pulses)
+    leg_runs = [code_run(code_run_name(corner, length), corner, sizes, length)
+                for length in LOAD_LENGTHS for corner in CORNERS]
+    leg_measures = run_all(leg_runs, jobs)
+    legs = {}
+    for length in LOAD_LENGTHS:
+        legs[length] = {corner.name: code_results(leg_measures[code_run_name(corner, length)], corner)
+                        for corner in CORNERS}
+    load = choose_load({length: least(leg_steps(legs[length]))[1] for length in LOAD_LENGTHS})
+
+    return Study(sizes, version, sweep, width, duts, results, pulse_delay, pulses, legs, load)
 
 
 # NOTE
@@ -600,6 +752,137 @@ def balance_rows(study):
             passes = passes and ratio <= BALANCE_LIMIT
         rows.append(row)
     return rows, passes
+
+
+def code_rows(results):
+    rows = []
+    for index, code in enumerate(CODES):
+        result = results[code]
+        row = [code, code_weight_label(code), ps(result.rise), ps(result.fall)]
+        if index + 1 < len(CODES):
+            upper = results[CODES[index + 1]]
+            row += [ps(result.rise - upper.rise), ps(result.fall - upper.fall)]
+        else:
+            row += ["", ""]
+        rows.append(row)
+    return rows
+
+
+def legs_section(study):
+    sizes = study.sizes
+    out = []
+    add = out.append
+
+    add("## DR-1 rule 3: programmable-leg steps")
+    add("")
+    add(f"The programmable cell {PDLY_CELL} keeps its sources on the rail side of the switch pair, "
+        "as parallel legs of one length, PMOS from VDD to node pl and NMOS from VSS to node nl. "
+        "The base legs are always on. S0 and S1 drive the gates of their NMOS legs, and one "
+        "select inverter each drives the gates of their PMOS legs, so S0 turns on the legs "
+        "of weight 1/8 and S1 those of weight 2/8. Codes 00 to 11 (S1 S0) give a source weight of 1/8 "
+        "to 4/8. An NMOS capacitor (MNC) on m keeps the stage current-limited. The bench cell holds "
+        "the devices of the hand-written CDL, with the sizes of the rule table and the select "
+        "inverter widths set in the study.")
+    add("")
+    leg_l = number(sizes.leg_l)
+    add(table(["Device", "Model", "Channel", "Gate", "W (um)", "L (um)"], [
+        ["MPB, MP0, MP1A, MP1B", "sg13_lv_pmos", "pl to VDD", "VSS, s0b, s1b, s1b",
+         number(sizes.pmos_w), leg_l],
+        ["MNB, MN0", "sg13_lv_nmos", "nl to VSS", "VDD, S0", number(sizes.nmos_w), leg_l],
+        ["MN1", "sg13_lv_nmos", "nl to VSS", "S1", number(2 * sizes.nmos_w), leg_l],
+        ["MPA", "sg13_lv_pmos", "m to pl", "A", number(sizes.pmos_w), number(sizes.switch_l)],
+        ["MNA", "sg13_lv_nmos", "m to nl", "A", number(sizes.nmos_w), number(sizes.switch_l)],
+        ["MNC", "sg13_lv_nmos", "VSS to VSS", "m", number(sizes.load_nmos_w), "swept"],
+        ["MPO", "sg13_lv_pmos", "X to VDD", "m", number(sizes.inverter_pmos_w),
+         number(sizes.inverter_l)],
+        ["MNO", "sg13_lv_nmos", "X to VSS", "m", number(sizes.inverter_nmos_w),
+         number(sizes.inverter_l)],
+        ["MPI0, MPI1", "sg13_lv_pmos", "s0b, s1b to VDD", "S0, S1",
+         number(SELECT_PMOS_W), number(sizes.inverter_l)],
+        ["MNI0, MNI1", "sg13_lv_nmos", "s0b, s1b to VSS", "S0, S1",
+         number(SELECT_NMOS_W), number(sizes.inverter_l)],
+    ]))
+    add("")
+    add("Each corner and load length is one ngspice run holding the four codes. Every code has its "
+        "own VDD source, its own ramp source on A, DC sources on S0 and S1 and a 10 fF load on X. "
+        "The A edges, the 50% crossings and the settling checks on X and m are those of the ladder "
+        "bench above.")
+    add("")
+    add(f"The delay must fall with every code in weight order, and the smallest step must be at "
+        f"least {CODE_STEP_MIN * 1e12:g} ps for rise and for fall at every corner. A step is the delay "
+        "of one code minus that of the next code up, so a code that is not faster than the one "
+        "below gives a step of zero or less.")
+    add("")
+
+    add("### Load sweep")
+    add("")
+    target = CODE_STEP_MIN * CODE_STEP_MARGIN
+    lengths = sorted(study.legs)
+    shown = ", ".join(load_label(length) for length in lengths if length)
+    add(f"The load length was swept over {shown} um at W = {number(sizes.load_nmos_w)} um, and "
+        "without a load device. The least step is taken over the three steps, both edges and the "
+        f"three corners. We take the shortest load whose least step is at least "
+        f"{CODE_STEP_MARGIN:g} times the rule ({target * 1e12:g} ps), because the extracted cell adds "
+        "wiring on pl and nl, which shares charge with m and thins the steps.")
+    add("")
+    rows = []
+    for length in lengths:
+        (corner_name, edge, step), value = least(leg_steps(study.legs[length]))
+        rows.append([load_label(length), ps(value), edge, step, corner_name])
+    add(table(["Load L (um)", "Least step (ps)", "Edge", "Step", "Corner"], rows))
+    add("")
+    (corner_name, edge, step), value = least(leg_steps(study.legs[study.load]))
+    if study.load:
+        add(f"The chosen load is L = {load_label(study.load)} um, with a least step of {ps(value)} "
+            f"ps ({edge} delay, step {step}, {corner_name}).")
+    else:
+        add(f"The chosen load is none, with a least step of {ps(value)} ps ({edge} delay, step "
+            f"{step}, {corner_name}).")
+    if study.load and round(sizes.load_l * 1000) == round(study.load * 1000):
+        add("The l entry of the rule table's [load] holds the same length.")
+    elif study.load:
+        add(f"The l entry of the rule table's [load] still holds {sizes.load_l:.2f} um and must be "
+            "updated to the chosen length.")
+    else:
+        add(f"The rule table's [load] still gives a {sizes.load_l:.2f} um device, which the chosen "
+            "cell leaves out.")
+    add("")
+
+    add("### Codes with the chosen load")
+    add("")
+    results = study.legs[study.load]
+    for corner in CORNERS:
+        add(f"#### {corner.name}")
+        add("")
+        add(table(["Code (S1 S0)", "Weight", "Rise delay (ps)", "Fall delay (ps)",
+                   "Rise step to next code (ps)", "Fall step to next code (ps)"],
+                  code_rows(results[corner.name])))
+        add("")
+
+    add("### Outcome")
+    add("")
+    steps = leg_steps(results)
+    rows, failing = [], []
+    for corner in CORNERS:
+        row = [corner.name]
+        passes = True
+        for edge in ("rise", "fall"):
+            values = [value for (name, kind, _), value in steps.items()
+                      if name == corner.name and kind == edge]
+            row.append(ps(min(values)))
+            passes = passes and steps_pass(values)
+        row.append("passes" if passes else "fails")
+        rows.append(row)
+        if not passes:
+            failing.append(corner.name)
+    add(table(["Corner", "Least rise step (ps)", "Least fall step (ps)", "Rule 3"], rows))
+    add("")
+    if failing:
+        add(f"Rule 3 fails at {', '.join(failing)} with the chosen load.")
+    else:
+        add("Rule 3 passes at every corner with the chosen load.")
+    add("")
+    return out
 
 
 def write_note(study, command):
@@ -731,6 +1014,8 @@ def write_note(study, command):
         add(f"Entries above {BALANCE_LIMIT:.2f} are outside the balance that the rule asks for at "
             "the typical corner.")
     add("")
+
+    out += legs_section(study)
 
     add("## Short data pulses")
     add("")

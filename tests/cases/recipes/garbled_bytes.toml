@@ -15,7 +15,7 @@ drain = "pa"
 name = "MPS"
 role = "source"
 type = "pmos"
-weight = "1/4"
+weight = "s4"
 gate = "VSS"
 source = "pa"
 drain = "m"
@@ -32,7 +32,7 @@ drain = "na"
 name = "MNS"
 role = "source"
 type = "nmos"
-weight = "1/4"
+weight = "s4"
 gate = "VDD"
 source = "na"
 drain = "m"

@@ -16,7 +16,7 @@ drain = "pa"
 name = "MPS"
 role = "source"
 type = "pmos"
-weight = "1/4"
+weight = "s4"
 gate = "VSS"
 source = "pa"
 drain = "m"
@@ -33,7 +33,7 @@ drain = "na"
 name = "MNS"
 role = "source"
 type = "nmos"
-weight = "1/4"
+weight = "s4"
 gate = "VDD"
 source = "na"
 drain = "m"

@@ -1,13 +1,28 @@
 # DEVICE CHOICES
 # Sizes in um. A source of weight w has W/L equal to w times the unit's W/L.
+# Rungs of the source ladder, named by the cell suffix that uses them
+# (Single-Phase Source-Coupled Adiabatic Logic, Section 4). Recipes name a rung.
 [ladder]
-weights = [0.125, 0.25, 0.5, 1.0]    # Single-Phase Source-Coupled Adiabatic Logic, Section 4
+s1 = 1.0
+s2 = 0.5
+s4 = 0.25
+s8 = 0.125
 
 [unit_source]
 nmos_w = 0.30
 nmos_l = 0.30
 pmos_w = 1.01    # rise and fall balance, starved-stage study
 pmos_l = 0.30
+
+# Programmable legs share one length and take their weight by width, so
+# rung s8 sits at the unit width.
+[legs]
+l = 2.40
+
+# MOS capacitor on the starved node of a programmable cell, programmable-leg study
+[load]
+nmos_w = 0.30
+l = 2.40
 
 [switch]
 l = 0.13         # switches take the unit source width of their type
