@@ -5,11 +5,13 @@ from pathlib import Path
 
 import pytest
 import z3
+from ortools.sat.python import cp_model
 
 from ratrim import BuildError, build, place, recipe
 
 ROOT = Path(__file__).resolve().parent.parent
 RECIPE = ROOT / "cells" / "ratrim_dly_s4_1.toml"
+HOLD_RECIPE = ROOT / "cells" / "ratrim_hold_1.toml"
 CASES = ROOT / "tests" / "cases" / "recipes"
 RULES = recipe.load_rules(ROOT / "tech" / "rules.toml")
 SPACING = place.Spacing.from_rules(RULES, build.load_template(ROOT / "tech" / "template.toml"))
@@ -248,7 +250,7 @@ def placed(cell):
 
 def cases():
     found = []
-    for cell in [recipe.load(RECIPE, RULES)] + HAND_CELLS + RANDOM_CELLS:
+    for cell in [recipe.load(path, RULES) for path in (RECIPE, HOLD_RECIPE)] + HAND_CELLS + RANDOM_CELLS:
         marks = []
         if cell.cell in LISTED_MISSES:
             marks.append(pytest.mark.xfail(strict=True, reason=LISTED_MISSES[cell.cell]))
@@ -417,3 +419,116 @@ def test_spread_fills_the_narrowest_gap(cell, gaps):
 def test_more_sites_than_allowed_fails():
     with pytest.raises(BuildError, match="at least 5 sites asked, at most 4 allowed"):
         place.place(inverter(130, 130), SPACING, max_sites=4, min_sites=5)
+
+
+# INTERCHANGEABLE DEVICES
+
+def fingers(names):
+    devices = [device(name, "pmos", "A", "VDD", "X", 1120, 130) for name in names]
+    return parse("fingers", ["A", "X"], devices + [device("MN", "nmos", "A", "VSS", "X", 740, 130)])
+
+
+@pytest.mark.parametrize("names", [("MP1", "MP2"), ("MP2", "MP1"), ("MPA", "MPB", "MPC")],
+                         ids=["two", "two_named_backwards", "three"])
+def test_interchangeable_devices_keep_recipe_order(names):
+    cell = fingers(names)
+    placement = place.place(cell, SPACING)
+    assert placement.cost() == enumerate_best(cell, SPACING)
+    assert placement_faults(cell, SPACING, placement) == []
+    x = [slot_of(placement, name).x for name in names]
+    assert x == sorted(x) and len(set(x)) == len(x)
+
+
+# STAGES
+
+def recorded_stages(monkeypatch):
+    names = []
+    solve = place._solve
+
+    def recording(recipe, model, stage):
+        names.append(stage)
+        return solve(recipe, model, stage)
+
+    monkeypatch.setattr(place, "_solve", recording)
+    return names
+
+
+@pytest.mark.parametrize("spread, expected", [
+    (False, ["width", "breaks", "alignment", "span"]),
+    (True, ["width", "breaks", "gap", "span"]),
+], ids=["packed", "spread"])
+def test_stages_run_in_order(monkeypatch, spread, expected):
+    cell = inverter(130, 130)
+    names = recorded_stages(monkeypatch)
+    placement = place.place(cell, SPACING, min_sites=4, spread=spread)
+    assert names == expected
+    assert placement.sites == 4 and placement.span_proven
+
+
+# No stage maximises the pair literals of a spread placement, so its count of aligned gates
+# comes from where the gates stand.
+@pytest.mark.parametrize("cell", [inverter(130, 130), recipe.load(HOLD_RECIPE, RULES)], ids=["inverter", "hold"])
+def test_spread_reports_alignment_as_found(cell):
+    least = place.place(cell, SPACING)
+    spread = place.place(cell, SPACING, min_sites=least.sites + 1, spread=True)
+    assert placement_faults(cell, SPACING, spread) == []
+    assert spread.aligned == measured(cell, spread)[1]
+
+
+def stop_at(monkeypatch, call, status):
+    """Solver whose given call reports status in place of its own, as a limit would."""
+    calls = []
+
+    class Stopped(cp_model.CpSolver):
+        def Solve(self, model, *args, **kwargs):
+            found = super().Solve(model, *args, **kwargs)
+            calls.append(found)
+            return status if len(calls) == call + 1 else found
+
+    monkeypatch.setattr(cp_model, "CpSolver", Stopped)
+    return calls
+
+
+@pytest.mark.parametrize("spread, call, stage", [
+    (False, 0, "width"),
+    (False, 1, "breaks"),
+    (False, 2, "alignment"),
+    (True, 2, "gap"),
+], ids=["width", "breaks", "alignment", "gap"])
+@pytest.mark.parametrize("status", [cp_model.FEASIBLE, cp_model.UNKNOWN], ids=["feasible", "unknown"])
+def test_stage_stopped_at_its_limit_fails(monkeypatch, spread, call, stage, status):
+    stop_at(monkeypatch, call, status)
+    name = cp_model.CpSolver().StatusName(status)
+    with pytest.raises(BuildError, match=rf"of the {stage} stage \({name},") as caught:
+        place.place(inverter(130, 130), SPACING, min_sites=4, spread=spread)
+    assert (caught.value.cell, caught.value.step) == ("inverter", "place")
+
+
+def test_span_stopped_with_a_placement_is_unproven(monkeypatch):
+    cell = inverter(130, 130)
+    calls = stop_at(monkeypatch, 3, cp_model.FEASIBLE)
+    placement = place.place(cell, SPACING)
+    assert len(calls) == 4
+    assert not placement.span_proven
+    assert placement_faults(cell, SPACING, placement) == []
+    assert placement.cost() == enumerate_best(cell, SPACING)
+
+
+def test_span_stopped_without_a_placement_fails(monkeypatch):
+    stop_at(monkeypatch, 3, cp_model.UNKNOWN)
+    with pytest.raises(BuildError, match=r"of the span stage \(UNKNOWN,"):
+        place.place(inverter(130, 130), SPACING)
+
+
+# One conflict is too few to prove the delay cell's width, but enough for the hold cell's
+# first three stages, whose span then stops unproven.
+def test_real_limits(monkeypatch):
+    monkeypatch.setattr(place, "CONFLICT_LIMIT", 1)
+    with pytest.raises(BuildError, match=r"of the width stage \(FEASIBLE,"):
+        place.place(recipe.load(RECIPE, RULES), SPACING)
+    cell = recipe.load(HOLD_RECIPE, RULES)
+    placement = place.place(cell, SPACING)
+    assert not placement.span_proven
+    assert placement_faults(cell, SPACING, placement) == []
+    monkeypatch.undo()
+    assert place.place(cell, SPACING).span_proven

@@ -60,6 +60,7 @@ class Placement:
     aligned: int
     span: int
     contactless: set = field(default_factory=set)
+    span_proven: bool = True
 
     def cost(self):
         return (self.sites, self.breaks, -self.aligned, self.span)
@@ -90,10 +91,21 @@ def _ends(device, flip):
     return (device.drain, device.source) if flip else (device.source, device.drain)
 
 
-def place(recipe, spacing, max_sites=MAX_SITES, min_sites=1, spread=False):
-    """Order, flip and x of every device. With spread, the room left over at the width asked
-    for goes into the narrowest gap of either row, ahead of net span, which gives the router
-    room where the devices stand, not at the cell's end."""
+@dataclass
+class Model:
+    """The placer's CP-SAT model and the handles that the stages and the proofs need."""
+    model: object
+    x: dict
+    flip: dict
+    sites: object
+    slack: object
+    break_terms: list
+    pairs: list
+    spans: list
+    contactless: set
+
+
+def build_model(recipe, spacing, max_sites=MAX_SITES, min_sites=1, spread=False):
     model = cp_model.CpModel()
     contactless = contactless_nets(recipe)
     # The model counts in 5 nm grid steps, which keeps the domains small.
@@ -120,6 +132,8 @@ def place(recipe, spacing, max_sites=MAX_SITES, min_sites=1, spread=False):
         if not devices:
             raise BuildError(recipe.cell, "place", f"no {row.upper()}MOS device")
         arcs = []
+        gap_terms = []
+        joins = {}
         for i, a in enumerate(devices, 1):
             start = model.NewBoolVar(f"start_{a.name}")
             stop = model.NewBoolVar(f"stop_{a.name}")
@@ -142,13 +156,33 @@ def place(recipe, spacing, max_sites=MAX_SITES, min_sites=1, spread=False):
                         model.AddImplication(literal, flip[b.name] if flip_b else flip[b.name].Not())
                         right = _ends(a, flip_a)[1]
                         left = _ends(b, flip_b)[0]
-                        model.Add(x[b.name] >= x[a.name] + (a.l + gap(spacing, contactless, right, left)) // g + slack
-                                  ).OnlyEnforceIf(literal)
+                        between = gap(spacing, contactless, right, left)
+                        model.Add(x[b.name] >= x[a.name] + (a.l + between) // g + slack).OnlyEnforceIf(literal)
+                        gap_terms.append(between // g * literal)
                         if right != left:
                             break_terms.append(literal)
+                        else:
+                            joins.setdefault(right, []).append(literal)
                 model.Add(sum(combos) == arc)
         model.AddCircuit(arcs)
         arcs_of[row] = arcs
+
+        # The row's whole length as one sum; it adds nothing the arcs do not imply, but it
+        # gives the solver a bound on width that it cannot find from the arcs alone.
+        fixed = 2 * (spacing.edge + spacing.end) + sum(d.l for d in devices)
+        model.Add(sites * (spacing.site // g) >= fixed // g + sum(gap_terms) + (len(devices) + 1) * slack)
+
+        # Each join at a net takes two device ends on that net, a bound the solver does not see.
+        for net, literals in joins.items():
+            ends = sum((d.drain == net) + (d.source == net) for d in devices)
+            model.Add(sum(literals) <= ends // 2)
+
+        # Devices with the same size and nets are interchangeable, so they keep recipe order.
+        for i, a in enumerate(devices):
+            for b in devices[i + 1:]:
+                if (a.type, a.w, a.l, a.gate, a.drain, a.source) == (b.type, b.w, b.l, b.gate, b.drain, b.source):
+                    model.Add(x[a.name] < x[b.name])
+                    break
 
     # GATE ALIGNMENT
     pairs = []
@@ -168,7 +202,7 @@ def place(recipe, spacing, max_sites=MAX_SITES, min_sites=1, spread=False):
     # NET SPAN
     spans = []
     reach_all = 2 * horizon + max(d.l for d in recipe.devices) // g
-    for net in sorted(recipe.nets()):
+    for net in recipe.ordered_nets():
         if net in ("VDD", "VSS"):
             continue
         members = sorted({name for name, _ in recipe.terminals(net)})
@@ -186,13 +220,47 @@ def place(recipe, spacing, max_sites=MAX_SITES, min_sites=1, spread=False):
         model.AddMinEquality(low, centres)
         spans.append(high - low)
 
-    # OBJECTIVE: width, then breaks, then alignment, then the narrowest gap, then span
-    breaks = sum(break_terms)
-    misaligned = len(pairs) - sum(pairs)
-    span_bound = 2 * len(spans) * (reach_all + 1) + 1
-    model.Minimize(((sites * 64 + breaks) * 64 + misaligned) * (horizon + 1) * span_bound
-                   - slack * span_bound + sum(spans))
+    return Model(model, x, flip, sites, slack, break_terms, pairs, spans, contactless)
 
+
+def place(recipe, spacing, max_sites=MAX_SITES, min_sites=1, spread=False):
+    """Order, flip and x of every device. The stages solve in turn for width, diffusion breaks,
+    gate alignment (or, with spread, the narrowest gap) and net span, each fixed at its optimum
+    before the next. With spread, the room left over at the width asked for goes into the
+    narrowest gap of either row, which gives the router room where the devices stand."""
+    built = build_model(recipe, spacing, max_sites, min_sites, spread)
+    model = built.model
+    stages = [("width", built.sites, 1), ("breaks", sum(built.break_terms), 1)]
+    if spread:
+        # A widened cell already pays for its room, and aligned gates stack the long devices
+        # of both rows over each other, which blocks the channel; room comes before alignment.
+        stages.append(("gap", built.slack, -1))
+    else:
+        stages.append(("alignment", sum(built.pairs), -1))
+    stages.append(("span", sum(built.spans), 1))
+    solver = None
+    proven = True
+    for name, expression, sense in stages:
+        if sense > 0:
+            model.Minimize(expression)
+        else:
+            model.Maximize(expression)
+        solver = _solve(recipe, model, name)
+        if solver.proven is False:
+            proven = False
+        model.Add(expression == round(solver.Value(expression)))
+        model.ClearHints()
+        for variable in list(built.x.values()) + list(built.flip.values()):
+            model.AddHint(variable, solver.Value(variable))
+    placement = _placement(recipe, spacing, built, solver)
+    placement.span_proven = proven
+    return placement
+
+
+def _solve(recipe, model, stage):
+    """One stage at the fixed limits. Span alone may stop at its limit with a placement found
+    but not proven best; the plan's cells of more than a handful of devices need that (see the
+    placement note), and the placement then says so."""
     solver = cp_model.CpSolver()
     solver.parameters.num_workers = 1
     solver.parameters.random_seed = SEED
@@ -201,9 +269,35 @@ def place(recipe, spacing, max_sites=MAX_SITES, min_sites=1, spread=False):
     status = solver.Solve(model)
     if status == cp_model.INFEASIBLE:
         raise BuildError(recipe.cell, "place", "infeasible")
+    solver.proven = status == cp_model.OPTIMAL
+    if status == cp_model.FEASIBLE and stage == "span":
+        return solver
     if status != cp_model.OPTIMAL:
-        raise BuildError(recipe.cell, "place", f"stopped at its limit without a proven optimum ({solver.StatusName(status)})")
+        raise BuildError(recipe.cell, "place", f"stopped at its limit without a proven optimum of the "
+                         f"{stage} stage ({solver.StatusName(status)}, best {solver.ObjectiveValue():g}, "
+                         f"bound {solver.BestObjectiveBound():g})")
+    return solver
 
+
+def _aligned(rows):
+    """PMOS and NMOS gates that stand level with the same net and length, each used once; a
+    spread placement has no alignment stage, so its pair literals say nothing."""
+    taken, count = set(), 0
+    for upper in rows["p"]:
+        for lower in rows["n"]:
+            device, other = upper.device, lower.device
+            if lower.x == upper.x and other.name not in taken and device.gate == other.gate \
+                    and device.l == other.l and device.gate not in ("VDD", "VSS"):
+                taken.add(other.name)
+                count += 1
+                break
+    return count
+
+
+def _placement(recipe, spacing, built, solver):
+    g = GRID_NM
+    x, flip, sites = built.x, built.flip, built.sites
+    break_terms, pairs, spans, contactless = built.break_terms, built.pairs, built.spans, built.contactless
     rows = {}
     for row in ("p", "n"):
         slots = [Slot(d, solver.Value(x[d.name]) * g, bool(solver.Value(flip[d.name])))
@@ -211,6 +305,6 @@ def place(recipe, spacing, max_sites=MAX_SITES, min_sites=1, spread=False):
         rows[row] = sorted(slots, key=lambda s: s.x)
     placement = Placement(recipe.cell, solver.Value(sites), solver.Value(sites) * spacing.site, rows,
                           breaks=sum(solver.Value(t) for t in break_terms),
-                          aligned=sum(solver.Value(p) for p in pairs),
+                          aligned=_aligned(rows),
                           span=sum(solver.Value(s) for s in spans) * g, contactless=contactless)
     return placement
