@@ -1,3 +1,4 @@
+import copy
 import shutil
 from dataclasses import replace
 from itertools import pairwise
@@ -12,7 +13,8 @@ ROOT = Path(__file__).resolve().parent.parent
 RULES = recipe.load_rules(ROOT / "tech" / "rules.toml")
 TEMPLATE = build.load_template(ROOT / "tech" / "template.toml")
 DELAY = ROOT / "cells" / "ratrim_dly_s4_1.toml"
-WIDENED = ROOT / "tests" / "cases" / "recipes" / "ratrim_var_p2_n4.toml"
+HOLD = ROOT / "cells" / "ratrim_hold_1.toml"
+WIDENED = ROOT / "tests" / "cases" / "recipes" / "ratrim_var_inv2.toml"
 
 # Rule values in nm, read off tech/rules.toml
 M1_WIDTH = 160       # M1.a
@@ -221,7 +223,7 @@ def widened_views(out):
 def test_unroutable_width_is_widened_one_site(widened):
     out, placement = widened
     least = place.place(recipe.load(WIDENED, RULES), place.Spacing.from_rules(RULES, TEMPLATE))
-    assert least.sites == 7
+    assert least.sites == 8
     assert placement.sites == least.sites + 1
     assert all(view.stat().st_size for view in widened_views(out))
 
@@ -233,11 +235,11 @@ def test_no_widening_fails_and_leaves_nothing(widened, tmp_path):
         shutil.copy(view, target)
     assert all(view.exists() for view in widened_views(tmp_path))
 
-    with pytest.raises(BuildError, match=r"no routing at any width tried: 7 sites \(") as caught:
+    with pytest.raises(BuildError, match=r"no routing at any width tried: 8 sites \(") as caught:
         build.build_cell(WIDENED, tmp_path, rules=RULES, template=TEMPLATE, widenings=0)
     assert (caught.value.cell, caught.value.step) == (WIDENED.stem, "route")
     assert WIDENED.stem in str(caught.value)
-    assert "8 sites" not in str(caught.value)
+    assert "9 sites" not in str(caught.value)
     assert not any(view.exists() for view in widened_views(tmp_path))
 
 
@@ -262,3 +264,237 @@ def test_garbled_rule_fails():
 def test_unknown_layer_fails():
     with pytest.raises(BuildError, match="unknown layer Metal3"):
         hand_router()._check_drawn([Rect("Metal3", 0, 0, 100, 100, "A")])
+
+
+# GATE PAD LEVELS
+
+# A gate contact's poly pad is 150 nm from its centre to its edge (Cnt.a / 2 + Cnt.d). Its
+# centre keeps 220 nm from an active (Gat.d for the pad, Cnt.e for the contact) and 330 nm
+# from another net's poly (Gat.b).
+PAD_X = 1200
+PAD_Y = TRACKS[1]
+PAD_HALF = 150
+ACTIV_CLEAR = 220
+POLY_CLEAR = 330
+
+
+def blocker_below(too_close, clear=ACTIV_CLEAR, layer="Activ", net="M1"):
+    return Rect(layer, PAD_X - 200, 0, PAD_X + 200, PAD_Y - clear + too_close, net)
+
+
+def blocker_above(too_close, clear=ACTIV_CLEAR, layer="Activ", net="M1"):
+    return Rect(layer, PAD_X - 200, PAD_Y + clear - too_close, PAD_X + 200, 3000, net)
+
+
+def level_router(blockers):
+    activ = [rect for rect in blockers if rect.layer == "Activ"]
+    fixed = list(RAIL_SHAPES) + [rect for rect in blockers if rect.layer == "GatPoly"]
+    frame = route.Frame("hand", 3360, 3780, TRACKS, [], [], fixed, activ, ["A"])
+    router = Router(frame, Rules(RULES), nm(TEMPLATE["pins"]["m2_pitch"]), nm(TEMPLATE["pins"]["m2_offset"]))
+    router.fixed_by_layer = {}
+    for rect in frame.fixed:
+        router.fixed_by_layer.setdefault(rect.layer, []).append(rect)
+    return router
+
+
+def test_pad_half_size():
+    assert level_router([]).poly_pad == PAD_HALF
+    assert route.PAD_SHIFT == 60
+
+
+@pytest.mark.parametrize("blockers, levels", [
+    ([], [PAD_Y]),
+    ([blocker_below(5)], [PAD_Y, PAD_Y + 5]),
+    ([blocker_below(0)], [PAD_Y]),
+    ([blocker_below(route.PAD_SHIFT)], [PAD_Y, PAD_Y + route.PAD_SHIFT]),
+    ([blocker_below(route.PAD_SHIFT + 5)], [PAD_Y]),
+    ([blocker_above(5)], [PAD_Y, PAD_Y - 5]),
+    ([blocker_above(route.PAD_SHIFT + 5)], [PAD_Y]),
+    ([blocker_below(5), blocker_above(10)], [PAD_Y, PAD_Y + 5, PAD_Y - 10]),
+    ([blocker_below(5, POLY_CLEAR, "GatPoly")], [PAD_Y, PAD_Y + 5]),
+    ([blocker_below(route.PAD_SHIFT + 5, POLY_CLEAR, "GatPoly")], [PAD_Y]),
+    ([blocker_below(5, POLY_CLEAR, "GatPoly", "A")], [PAD_Y]),
+    ([replace(blocker_below(5), x0=PAD_X + 800, x1=PAD_X + 1200)], [PAD_Y]),
+], ids=["none", "activ_5_close", "activ_at_clearance", "activ_at_shift", "activ_past_shift", "activ_above",
+        "activ_above_past_shift", "both_sides", "poly_5_close", "poly_past_shift", "poly_same_net", "activ_beside"])
+def test_pad_levels(blockers, levels):
+    assert level_router(blockers)._pad_levels("A", PAD_X, PAD_Y, PAD_HALF) == levels
+
+
+@pytest.mark.parametrize("layer, rules", [("Activ", {"Gat.d": 70, "Cnt.e": 140}), ("GatPoly", {"Gat.b": 180})])
+def test_shifted_pad_sits_at_its_clearance(layer, rules):
+    clear = ACTIV_CLEAR if layer == "Activ" else POLY_CLEAR
+    blocker = blocker_below(5, clear, layer)
+    router = level_router([blocker])
+    level = router._pad_levels("A", PAD_X, PAD_Y, PAD_HALF)[1]
+    edges = {"Gat.d": level - PAD_HALF, "Cnt.e": level - router.half, "Gat.b": level - PAD_HALF}
+    for rule, space in rules.items():
+        assert router.r[rule] == space
+        assert edges[rule] - blocker.y1 == space
+
+
+# DROPS TO A CONTACT PAD
+
+V1_SIZE = 190
+M2_WIDTH = 200
+V1_C, V1_C1, M2_C = 10, 50, 5
+
+
+def drop_router():
+    tracks = TRACKS + [630, 2795]
+    frame = route.Frame("hand", 3360, 3780, tracks, [], [], list(RAIL_SHAPES), [], ["A"], {3: "n", 4: "p"})
+    return Router(frame, Rules(RULES), nm(TEMPLATE["pins"]["m2_pitch"]), nm(TEMPLATE["pins"]["m2_offset"]))
+
+
+P_COLUMN = route.Column("p", "pp", 1200, [(2375, 2535), (2715, 2875), (3055, 3215)], (2325, 3265))
+N_COLUMN = route.Column("n", "pp", 1200, [(550, 710)], (500, 760))
+
+
+@pytest.mark.parametrize("column, track, level", [
+    (P_COLUMN, 0, None),
+    (N_COLUMN, 2, None),
+    (P_COLUMN, 4, 2795),
+    (N_COLUMN, 3, 630),
+], ids=["down_to_channel", "up_to_channel", "p_row_track", "n_row_track"])
+def test_drop_shapes(column, track, level):
+    router = drop_router()
+    y = router.f.tracks[track]
+    option = router._drop("pp", column, (track, "Metal2"), "c0", level)
+    layers = ("Via1", "Metal1", "Metal2")
+    (via,), (metal1,), (metal2,) = ([r for r in option.rects if r.layer == layer] for layer in layers)
+    centre = (via.y0 + via.y1) // 2
+    assert (via.x1 - via.x0, via.y1 - via.y0) == (V1_SIZE, V1_SIZE)
+    assert via.x0 + V1_SIZE // 2 == column.x
+    assert column.pad[0] <= centre <= column.pad[1]
+    if level is not None:
+        assert centre == level == y
+
+    # Metal1 holds M1.d alone and encloses the via
+    area = (metal1.x1 - metal1.x0) * (metal1.y1 - metal1.y0)
+    assert area >= M1_AREA
+    assert (metal1.x1 - metal1.x0) * (metal1.y1 - metal1.y0 - 10) < M1_AREA
+    assert via.x0 - metal1.x0 >= V1_C and metal1.x1 - via.x1 >= V1_C
+    assert via.y0 - metal1.y0 >= V1_C1 and metal1.y1 - via.y1 >= V1_C1
+
+    # Metal2 encloses the via and runs on to cover the trunk's width at the track
+    assert via.x0 - metal2.x0 >= M2_C and metal2.x1 - via.x1 >= M2_C
+    assert via.y0 - metal2.y0 >= M2_C and metal2.y1 - via.y1 >= M2_C
+    assert metal2.x1 - metal2.x0 >= M2_WIDTH
+    assert metal2.y0 <= y - M2_WIDTH // 2 and metal2.y1 >= y + M2_WIDTH // 2
+    assert option.cost == abs(y - centre) + 40
+
+
+# ROW TRACKS
+
+SPLIT_NOR = ROOT / "tests" / "cases" / "recipes" / "route_nor2_split.toml"
+SPLIT_NAND = ROOT / "tests" / "cases" / "recipes" / "route_nand2_split.toml"
+SPACING = place.Spacing.from_rules(RULES, TEMPLATE)
+
+
+def frame_of(path, template=TEMPLATE):
+    cell = recipe.load(path, RULES)
+    placement = place.place(cell, SPACING)
+    return placement, route.build_frame(cell, placement, Rules(RULES), template)
+
+
+def narrowest_columns(frame, placement, row):
+    """Contact columns on either side of the narrowest devices of a row."""
+    reach = Rules(RULES)["Cnt.f"] + CONT_SIZE
+    least = min(slot.device.w for slot in placement.rows[row])
+    found = []
+    for slot in placement.rows[row]:
+        if slot.device.w == least:
+            found += [c for c in frame.columns if c.row == row
+                      and slot.x - reach <= c.x <= slot.x + slot.device.l + reach]
+    return found
+
+
+def row_track_faults(placement, frame):
+    faults = []
+    router = Router(frame, Rules(RULES), nm(TEMPLATE["pins"]["m2_pitch"]), nm(TEMPLATE["pins"]["m2_offset"]))
+    rail_half = nm(TEMPLATE["rails"]["width"]) // 2
+    for index, row in frame.row_tracks.items():
+        y = frame.tracks[index]
+        columns = narrowest_columns(frame, placement, row)
+        if not columns:
+            faults.append(f"row {row} has no column beside its narrowest device")
+        for column in columns:
+            if not column.pad[0] <= y <= column.pad[1]:
+                faults.append(f"row {row} track at {y} is off the pad {column.pad} at x = {column.x}")
+            metal1 = next(r for r in router._drop(column.net, column, (index, "Metal2"), "c0", y).rects
+                          if r.layer == "Metal1")
+            room = metal1.y0 - rail_half if row == "n" else frame.height - rail_half - metal1.y1
+            if room < M1_SPACE:
+                faults.append(f"row {row} drop at x = {column.x} is {room} nm from its rail")
+    return faults
+
+
+@pytest.mark.parametrize("path", [DELAY, HOLD, SPLIT_NOR, SPLIT_NAND], ids=lambda path: path.stem)
+def test_row_tracks_sit_in_the_narrowest_pads(path):
+    placement, frame = frame_of(path)
+    count = len(frame.tracks)
+    assert frame.row_tracks == {count - 2: "n", count - 1: "p"}
+    assert row_track_faults(placement, frame) == []
+
+
+# Taps and pSD nearer the rails let both rows move to the limit that the rails set, where the
+# frame clamps the row track by the drop's Metal1, which is taller than a via's to carry M1.d.
+def test_row_tracks_clear_the_rails_at_the_row_limit():
+    template = copy.deepcopy(TEMPLATE)
+    template["taps"]["vss"]["y1"] = 0.1
+    template["psd"][0]["y1"] = 0.05
+    placement, frame = frame_of(HOLD, template)
+    assert {column.pad for column in narrowest_columns(frame, placement, "n")} == {(400, 660)}
+    assert row_track_faults(placement, frame) == []
+
+
+def row_track_modes(router):
+    return {net: sorted(mode for mode in modes if mode[0] in router.f.row_tracks)
+            for net, modes in router.modes.items()}
+
+
+def test_no_row_track_for_pins_rails_or_gate_nets(routed):
+    router, _ = routed
+    nets = router.channel_nets()
+    assert {"A", "X", "VDD", "VSS", "m"} <= set(nets)
+    for net, parts in nets.items():
+        assert net in router.f.pins or net in route.RAILS or parts["gates"]
+    assert all(modes == [] for modes in row_track_modes(router).values())
+
+
+def built_router(frame):
+    router = Router(frame, Rules(RULES), nm(TEMPLATE["pins"]["m2_pitch"]), nm(TEMPLATE["pins"]["m2_offset"]))
+    router.build()
+    return router
+
+
+@pytest.mark.parametrize("path, net, row", [(SPLIT_NOR, "pp", "p"), (SPLIT_NAND, "nn", "n")], ids=["p_row", "n_row"])
+def test_one_row_net_takes_its_row_track(path, net, row):
+    _, frame = frame_of(path)
+    router = built_router(frame)
+    track = next(index for index, name in frame.row_tracks.items() if name == row)
+    y = frame.tracks[track]
+    modes = row_track_modes(router)
+    assert modes.pop(net) == [(track, "Metal2")]
+    assert set(modes) == {"A", "B", "X"} and all(found == [] for found in modes.values())
+
+    # one drop at track height for each column of the net
+    columns = [c for c in frame.columns if c.net == net]
+    options = [o for o in router.options if o.mode == (track, "Metal2")]
+    assert len(columns) == 2
+    assert sorted(o.x for o in options) == sorted(c.x for c in columns)
+    for option in options:
+        column = next(c for c in columns if c.x == option.x)
+        assert [r.layer for r in option.rects] == ["Via1", "Metal1", "Metal2"]
+        via = option.rects[0]
+        assert (via.y0 + via.y1) // 2 == y and column.pad[0] <= y <= column.pad[1]
+
+
+@pytest.mark.parametrize("pins, net", [(["A", "B"], "X"), (["A", "B", "X", "pp"], "pp")],
+                         ids=["both_rows", "pin"])
+def test_no_row_track_for_a_pin_or_a_net_on_both_rows(pins, net):
+    _, frame = frame_of(SPLIT_NOR)
+    router = built_router(replace(frame, pins=pins))
+    assert net in router.modes and not router.channel_nets()[net]["gates"]
+    assert {c.row for c in frame.columns if c.net == net} == ({"p", "n"} if net == "X" else {"p"})
+    assert row_track_modes(router)[net] == []

@@ -13,6 +13,7 @@ DETERMINISTIC_LIMIT = 120.0
 CONFLICT_LIMIT = 4_000_000
 M2_PENALTY = 1_000_000
 RAIL_STEP = 50
+PAD_SHIFT = 60        # most a gate contact may sit off its track
 CUTS = ("Cont", "Via1")
 EUCLIDEAN = db.Metrics.Euclidian
 RAILS = ("VDD", "VSS")
@@ -114,12 +115,13 @@ class Frame:
     cell: str
     width: int
     height: int
-    tracks: list      # channel track centres, bottom to top
+    tracks: list      # channel track centres, bottom to top, then the row tracks
     columns: list
     gates: list
     fixed: list       # Rect, always drawn
     activ: list       # Rect on Activ, per device
     pins: list
+    row_tracks: dict = field(default_factory=dict)    # track index -> "p" or "n"
 
 
 @dataclass
@@ -163,6 +165,17 @@ def build_frame(recipe, placement, rules, template):
         y += pitch
     if not tracks:
         raise BuildError(recipe.cell, "route", "no channel track fits between the rows")
+
+    # One Metal2 track over each row, through the contact pads of its narrowest device, for
+    # nets that only join diffusions of that row. The via's Metal1 keeps clear of the rail.
+    side = r["V1.a"] // 2 + r["V1.c"]
+    cap = max(r["V1.a"] // 2 + r["V1.c1"], _ceil5(-(-r["M1.d"] * 1000 // (2 * side)) / 2))
+    p_pad_top = p_top - r["Cnt.c"] + r["M1.c1"]
+    n_pad_bottom = n_bottom + r["Cnt.c"] - r["M1.c1"]
+    p_row = min((p_pad_bottom + p_pad_top) // 2, height - rail_half - r["M1.b"] - cap)
+    n_row = max((n_pad_bottom + n_pad_top) // 2, rail_half + r["M1.b"] + cap)
+    row_tracks = {len(tracks): "n", len(tracks) + 1: "p"}
+    tracks += [_ceil5(n_row), p_row - p_row % 5]
 
     def band(device):
         if device.row == "n":
@@ -255,7 +268,7 @@ def build_frame(recipe, placement, rules, template):
     fixed.append(Rect("Metal1", 0, -rail_half, placement.width, rail_half, "VSS"))
     fixed.append(Rect("Metal1", 0, height - rail_half, placement.width, height + rail_half, "VDD"))
     return Frame(recipe.cell, placement.width, height, tracks, columns, gates,
-                 fixed, activ, list(recipe.pins))
+                 fixed, activ, list(recipe.pins), row_tracks)
 
 
 # CANDIDATES
@@ -306,8 +319,9 @@ class Trunk:
 
 
 class Router:
-    def __init__(self, frame, rules, pin_pitch, pin_offset):
+    def __init__(self, frame, rules, pin_pitch, pin_offset, layers=("Metal1", "Metal2")):
         self.f = frame
+        self.layers = layers
         self.r = rules
         self.pin_pitch = pin_pitch
         self.pin_offset = pin_offset
@@ -375,7 +389,26 @@ class Router:
                     options.append(Option(net, mode, group, x, rects + self.via(x, y, net, vertical), length))
             else:
                 options.append(Option(net, mode, group, x, rects, length))
+        if mode[1] == "Metal2":
+            options.append(self._drop(net, column, mode, group))
         return options
+
+    def _drop(self, net, column, mode, group, level=None):
+        """A Metal2 trunk reaching down or up to a via on the contact pad itself, which leaves
+        the channel's Metal1 at this column free for other nets."""
+        y = self.f.tracks[mode[0]]
+        x = column.x
+        if level is None:
+            level = (column.pad[0] + column.pad[1]) // 2
+            level -= level % 5
+        side, cap = self.via_pad
+        # a short pad may lie wholly inside the via's Metal1, which must then carry M1.d alone
+        cap = max(cap, _ceil5(-(-self.r["M1.d"] * 1000 // (2 * side)) / 2))
+        side2, cap2 = self.m2_pad
+        rects = [Rect("Via1", x - self.via_half, level - self.via_half, x + self.via_half, level + self.via_half, net),
+                 Rect("Metal1", x - side, level - cap, x + side, level + cap, net),
+                 Rect("Metal2", x - side2, min(level - cap2, y - side2), x + side2, max(level + cap2, y + side2), net)]
+        return Option(net, mode, group, x, rects, abs(y - level) + 40)
 
     def gate_options(self, net, gate, mode, group):
         y = self.f.tracks[mode[0]]
@@ -397,20 +430,40 @@ class Router:
             x -= x % 5
             if x - pad < gate.x0 - 320 or x + pad > gate.x1 + 320:
                 continue
-            rects = [Rect("GatPoly", x - pad, y - pad, x + pad, y + pad, net),
-                     Rect("Cont", x - self.half, y - self.half, x + self.half, y + self.half, net)]
             jog = max(0, gate.x0 - x, x - gate.x1)
-            if mode[1] == "Metal2":
-                metal = [self.via(x, y, net, vertical=False, alone=True),
-                         self.via(x, y, net, vertical=True, alone=True)]
-            else:
+            for level in self._pad_levels(net, x, y, pad):
+                rects = [Rect("GatPoly", x - pad, level - pad, x + pad, level + pad, net),
+                         Rect("Cont", x - self.half, level - self.half, x + self.half, level + self.half, net)]
                 cap = self.half + r["M1.c1"]
-                metal = [[Rect("Metal1", x - cap, y - self.half, x + cap, y + self.half, net)],
-                         [Rect("Metal1", x - self.half, y - cap, x + self.half, y + cap, net)]]
-            for strip in self._strips(gate, x, y, net):
-                for variant in metal:
-                    options.append(Option(net, mode, group, x, rects + strip + variant, 2 * jog + 10))
+                landings = [[Rect("Metal1", x - cap, level - self.half, x + cap, level + self.half, net)],
+                            [Rect("Metal1", x - self.half, level - cap, x + self.half, level + cap, net)]]
+                if mode[1] == "Metal2":
+                    vias = [self.via(x, y, net, vertical=False, alone=True),
+                            self.via(x, y, net, vertical=True, alone=True)]
+                    metal = vias if level == y else [via + landing for via, landing in zip(vias, landings)]
+                else:
+                    metal = landings
+                for strip in self._strips(gate, x, level, net):
+                    for variant in metal:
+                        options.append(Option(net, mode, group, x, rects + strip + variant, 2 * jog + 10 + abs(level - y)))
         return options
+
+    def _pad_levels(self, net, x, y, pad):
+        """The track's own height for a gate contact, and the nearest heights within PAD_SHIFT that
+        clear an active which the pad at track height would come too close to. The contact's
+        Metal1 still overlaps the trunk at every such height."""
+        blockers = [(activ, max(self.r["Gat.d"] + pad, self.r["Cnt.e"] + self.half)) for activ in self.f.activ]
+        blockers += [(poly, self.r["Gat.b"] + pad) for poly in self.fixed_by_layer.get("GatPoly", []) if poly.net != net]
+        levels = [y]
+        for shape, clear in blockers:
+            if shape.x1 + clear <= x - pad or shape.x0 - clear >= x + pad:
+                continue
+            if shape.y1 <= y and 0 < shape.y1 + clear - y <= PAD_SHIFT:
+                levels.append(_ceil5(shape.y1 + clear))
+            elif shape.y0 >= y and 0 < y - (shape.y0 - clear) <= PAD_SHIFT:
+                level = shape.y0 - clear
+                levels.append(level - level % 5)
+        return sorted(set(levels), key=lambda level: (abs(level - y), level))
 
     def _strips(self, gate, x, y, net):
         """Poly from a gate to its contact pad at (x, y): a strip down or up from the gate's
@@ -527,15 +580,21 @@ class Router:
         self.fixed_by_layer = {}
         for rect in self.f.fixed:
             self.fixed_by_layer.setdefault(rect.layer, []).append(rect)
+        # Nets go into the model in the order the frame meets them, never by name, so that a
+        # renamed net gives the same model and the same layout.
         nets = self.channel_nets()
-        layers = ("Metal1", "Metal2")
+        layers = self.layers
         objective = []
-        for net in sorted(nets):
+        for net in nets:
             parts = nets[net]
             modes = {}
+            rows = {column.row for column in parts["columns"]}
             for t in range(len(self.f.tracks)):
                 for layer in layers:
                     if layer == "Metal2" and net in self.f.pins:
+                        continue
+                    if t in self.f.row_tracks and (layer != "Metal2" or parts["gates"] or net in RAILS
+                                                   or net in self.f.pins or rows != {self.f.row_tracks[t]}):
                         continue
                     modes[(t, layer)] = model.NewBoolVar(f"mode_{net}_{t}_{layer}")
             model.AddExactlyOne(modes.values())
@@ -543,6 +602,15 @@ class Router:
             for mode, chosen in modes.items():
                 if mode[1] == "Metal2":
                     objective.append(M2_PENALTY * chosen)
+                if mode[0] in self.f.row_tracks:
+                    y = self.f.tracks[mode[0]]
+                    groups = {f"c{index}": [self._drop(net, column, mode, f"c{index}", level=y)]
+                              for index, column in enumerate(parts["columns"]) if column.pad[0] <= y <= column.pad[1]}
+                    if len(groups) < len(parts["columns"]):
+                        model.Add(chosen == 0)
+                        continue
+                    self._add_groups(net, mode, chosen, groups, objective)
+                    continue
                 groups = {}
                 for index, column in enumerate(parts["columns"]):
                     group = f"c{index}"
@@ -694,8 +762,8 @@ class Router:
                         span = trunk.clash(rect, self.r.space(layer))
                         if span:
                             spans.add((option.index, which, *span))
-            for other in self.trunks:
-                if other.net <= trunk.net or other.mode[1] != layer:
+            for other in self.trunks[which + 1:]:
+                if other.net == trunk.net or other.mode[1] != layer:
                     continue
                 for segment in other.segments:
                     span = trunk.clash(segment.rects[0], self.r.space(layer))
