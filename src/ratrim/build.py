@@ -3,7 +3,7 @@ import sys
 import tomllib
 from pathlib import Path
 
-from . import ROOT, BuildError, draw, lef, place, recipe, route
+from . import ROOT, BuildError, draw, lef, place, prove, recipe, route
 
 WIDENINGS = 3
 
@@ -23,12 +23,14 @@ def build_cell(recipe_path, out, rules=None, template=None, max_sites=place.MAX_
     name = Path(recipe_path).stem
     gds = Path(out) / "gds" / f"{name}.gds"
     lef_path = Path(out) / "lef" / f"{name}.lef"
-    for stale in (gds, lef_path):
+    proof = Path(out) / "proof" / f"{name}.toml"
+    for stale in (gds, lef_path, proof):
         stale.unlink(missing_ok=True)
 
     cell = recipe.load(recipe_path, rules)
     spacing = place.Spacing.from_rules(rules, template)
     placement = place.place(cell, spacing, max_sites=max_sites)
+    placements = [placement]
     tried = []
     while True:
         try:
@@ -39,15 +41,18 @@ def build_cell(recipe_path, out, rules=None, template=None, max_sites=place.MAX_
         if len(tried) > widenings or placement.sites >= max_sites:
             raise BuildError(cell.cell, "route", f"no routing at any width tried: {', '.join(tried)}")
         placement = place.place(cell, spacing, max_sites=max_sites, min_sites=placement.sites + 1, spread=True)
+        placements.append(placement)
     layout, top = draw.draw(routing, template)
     try:
         text = lef.abstract(layout, top, cell, template)
     except ValueError as error:
         raise BuildError(cell.cell, "lef", str(error))
+    claims = prove.prove(cell, spacing, placements, routing, rules, template)
     gds.parent.mkdir(parents=True, exist_ok=True)
     lef_path.parent.mkdir(parents=True, exist_ok=True)
     draw.write_gds(layout, gds)
     lef_path.write_text(text)
+    prove.write_record(proof, cell.cell, claims)
     return placement, routing
 
 
