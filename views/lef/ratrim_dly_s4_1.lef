@@ -15,7 +15,6 @@ MACRO ratrim_dly_s4_1
     PORT
       LAYER Metal1 ;
         RECT 1.705 1.33 2.135 1.54 ;
-        RECT 1.645 1.355 1.705 1.515 ;
     END
   END A
   PIN X
@@ -24,10 +23,10 @@ MACRO ratrim_dly_s4_1
     PORT
       LAYER Metal1 ;
         RECT 2.58 0.55 2.74 1.33 ;
-        RECT 2.58 1.33 2.665 1.515 ;
-        RECT 2.665 1.33 3.095 1.54 ;
-        RECT 2.7 1.54 2.86 2.27 ;
-        RECT 2.58 2.27 2.86 2.43 ;
+        RECT 2.58 1.33 2.8 1.515 ;
+        RECT 2.8 1.33 3.095 1.54 ;
+        RECT 2.64 1.515 2.8 2.27 ;
+        RECT 2.58 2.27 2.8 2.43 ;
         RECT 2.58 2.43 2.74 3.21 ;
     END
   END X
@@ -37,9 +36,9 @@ MACRO ratrim_dly_s4_1
     SHAPE ABUTMENT ;
     PORT
       LAYER Metal1 ;
-        RECT 1.07 1.355 1.33 1.515 ;
-        RECT 1.12 1.515 1.28 3.56 ;
-        RECT 2.07 2.325 2.23 3.56 ;
+        RECT 2.07 2.325 2.23 2.58 ;
+        RECT 2.045 2.58 2.255 3.01 ;
+        RECT 2.07 3.01 2.23 3.56 ;
         RECT 0 3.56 3.36 4 ;
     END
   END VDD
@@ -56,12 +55,14 @@ MACRO ratrim_dly_s4_1
   END VSS
   OBS
     LAYER Metal1 ;
-      RECT 0.18 0.5 0.34 1.72 ;
-      RECT 0.115 1.72 0.405 1.93 ;
-      RECT 2.075 1.72 2.505 1.93 ;
-      RECT 0.18 1.93 0.34 3.265 ;
+      RECT 0.18 0.5 0.34 1.745 ;
+      RECT 1.085 1.33 1.515 1.54 ;
+      RECT 2.285 1.695 2.445 1.955 ;
+      RECT 0.18 1.745 2.285 1.905 ;
+      RECT 0.18 1.905 0.34 3.265 ;
     LAYER Metal2 ;
-      RECT 0.115 1.725 2.435 1.925 ;
+      RECT 1.155 1.335 2.25 1.535 ;
+      RECT 2.05 1.535 2.25 2.94 ;
   END
 END ratrim_dly_s4_1
 
