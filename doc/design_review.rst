@@ -24,8 +24,9 @@ Findings of the first review
      - Single-source cells put the source between switch and starved node and weight it by length.
        Programmable legs stay on the rail side, share one length and take their weight by width or count.
      - The starved-stage study at three corners (``make study``, note ``doc/starved_study.md``) shows each ladder step at least 1.44 times slower, rise and fall, at every corner.
+       Its programmable-leg section runs ratrim_pdly2_1 at schematic level with every code at three corners and chooses the capacitor on m (NMOS, 0.30 by 2.40 um). The least step is 14.4 ps (fall, codes 10 to 11, fast_1p32V_m40C), so the 8 ps rule passes at every corner.
+       ``tests/test_study.py`` covers the step rule (a step just under 8 ps fails, a code that is not faster fails), the choice of load and the match between the bench cell and the hand-written CDL.
        The spec rows dly_s4_ladder and pdly2_step on the extracted cells need the delay and steps benches, which are not written yet.
-       The pdly2 step study belongs to ratrim_pdly2_1, which is not drawn yet.
    * - DR-2
      - Clock tree synthesis removes the planted skew of the test block (CTS-0036 buffers), or stops with ODB-0370 when the planted buffers are dont_touch.
      - high
@@ -41,7 +42,8 @@ Findings of the first review
      - high
      - The fault patch breaks the net where the drawing step draws it, in the shared Activ.
        In the current build MNS and MNA do share the diffusion na, with no contact on it.
-     - None yet. The fault patch and its unit test are not written.
+     - ``tests/faults/dly_s4_starve_cut.patch`` cuts a slit through the shared Activ, and sign-off plants it as a fault that lvs must catch (``signoff run signoff/ratrim.toml``).
+       ``tests/test_faults.py`` applies it to a copy, rebuilds ratrim_dly_s4_1 and fails if the GDS is unchanged. The patch stops the build if the two devices no longer share Activ or na gains a contact.
    * - DR-5
      - The first absolute delay limits were met by plain buffers (sg13g2_buf_1 66 to 78 ps at the fast corner).
      - medium

@@ -41,20 +41,24 @@ Every package the project imports comes from PyPI under the name it is imported 
 
 ## Cells
 
-| cell | function | status |
-| --- | --- | --- |
-| ratrim_dly_s4_1 | X = A, starved inverter with source weight 1/4, then output inverter | drawn, DRC, abutment and LVS clean |
-| ratrim_hold_1 | X = A, source weight 1/2, smallest area | not drawn yet |
-| ratrim_pdly2_1 | X = A, base leg and two switched legs | not drawn yet |
+| cell | function | sites | status |
+| --- | --- | --- | --- |
+| ratrim_dly_s4_1 | X = A, starved inverter with source weight 1/4, then output inverter | 7 | drawn, DRC, abutment, LVS, PEX and LEF clean |
+| ratrim_hold_1 | X = A, source weight 1/2, smallest area | 7 | drawn, DRC, abutment, LVS, PEX and LEF clean |
+| ratrim_pdly2_1 | X = A, base leg of weight 1/8 and legs of 1/8 (S0) and 2/8 (S1) | 32 | drawn, DRC, abutment, LVS, PEX and LEF clean |
 
+The programmable cell has one select inverter per pin instead of the two of the plan, because the generator found no routing for the larger cell (`doc/pdly2_layout.md`).
+No cell is characterised yet, and no delay, steps or select bench exists.
 Everything of the plan that is not built yet stands in `signoff/pending`.
 
 ## Layout generator
 
-A recipe in `cells/NAME.toml` lists the devices by role (switch, source, inverter), their nets and the cell's pins.
-The generator expands it with the sizes of `tech/rules.toml`, places the PMOS and NMOS rows with OR-Tools CP-SAT (width first, then diffusion breaks, then gate alignment, then net span), assigns channel tracks for Metal1 and Metal2 with CP-SAT, draws the layout with klayout.db, and writes the LEF abstract from the drawn shapes.
+A recipe in `cells/NAME.toml` lists the devices by role (switch, source, leg, inverter, load), their nets and the cell's pins. A source or leg names a rung of the ladder in the rule table (s1, s2, s4, s8); a source takes its weight by length, a leg by width at the legs' common length.
+The generator expands it with the sizes of `tech/rules.toml`, places the PMOS and NMOS rows with OR-Tools CP-SAT (width first, then diffusion breaks, then gate alignment, then net span, each solved in turn), assigns channel tracks for Metal1 and Metal2 and a Metal2 track over each row with CP-SAT, draws the layout with klayout.db, and writes the LEF abstract from the drawn shapes.
+Where the cell is wider than the simple lower bound of its rows, or routes a net on Metal2, z3 proves that one site less, or Metal1 alone, has no solution within the placer's rules and the router's options, and the outcome is written to `build/proof/NAME.toml`. A proof that z3 cannot decide within its resource count fails the build.
 Both solvers run with one worker, a fixed seed and deterministic limits, so every machine draws the same GDS.
-When the router finds no way at the placer's least width, the cell is placed again one site wider, with the spare room spread into the narrowest gaps between devices, and routed again.
+Every placer stage must reach a proven optimum except net span, which may keep its best placement at the limit (`doc/pdly2_layout.md`). Nets enter both models in the order the recipe and the frame meet them, never by name, so a renamed net gives the same layout.
+When the router finds no way at the placer's least width, the cell is placed again one site wider, with the spare room spread into the narrowest gaps between devices ahead of gate alignment, and routed again.
 After three widenings the build fails with an error that names the cell, the step and every width tried.
 Any other failed step, and any shape of the routed cell that breaks a width, space, notch, cut or area rule of the table, also names the cell and the step and leaves no GDS or LEF for that cell.
 

@@ -27,15 +27,15 @@ A hit is a fault of the router's model and fails the build with the cell and the
 ## Widths
 
 Placed is the placer's least width, routed the width the cell was drawn at.
-Figures from `make variants` and `signoff run signoff/variants.toml --only drc,lvs,lef` at commit 981db48.
+Figures from `make variants` and `signoff run signoff/variants.toml --only drc,lvs,lef` on the tree that adds ratrim_pdly2_1, after the router gained Metal2 row tracks, vias on contact pads and gate contacts off their track. At commit 981db48, before those, ratrim_var_s1, ratrim_var_s8 and ratrim_var_p2_n4 routed at 8, 10 and 8 sites.
 
 | case | change from ratrim_dly_s4_1 | placed (sites) | routed (sites) | area (um2) | drc, lvs, lef |
 | --- | --- | --- | --- | --- | --- |
-| ratrim_var_s1 | both sources weight 1/1 | 5 | 8 | 14.515 | pass |
+| ratrim_var_s1 | both sources weight 1/1 | 5 | 7 | 12.701 | pass |
 | ratrim_var_s2 | both sources weight 1/2 | 5 | 7 | 12.701 | pass |
 | ratrim_dly_s4_1 | none (product cell) | 7 | 7 | 12.701 | pass |
-| ratrim_var_s8 | both sources weight 1/8 | 9 | 10 | 18.144 | pass |
-| ratrim_var_p2_n4 | MPS weight 1/2 | 7 | 8 | 14.515 | pass |
+| ratrim_var_s8 | both sources weight 1/8 | 9 | 9 | 16.330 | pass |
+| ratrim_var_p2_n4 | MPS weight 1/2 | 7 | 7 | 12.701 | pass |
 | ratrim_var_p4_n2 | MNS weight 1/2 | 7 | 7 | 12.701 | pass |
 | ratrim_var_inv2 | output inverter of two fingers each | 8 | 9 | 16.330 | pass |
 | ratrim_var_narrow_pmos | unit PMOS width 0.81 um | 7 | 7 | 12.701 | pass |
@@ -43,7 +43,7 @@ Figures from `make variants` and `signoff run signoff/variants.toml --only drc,l
 | ratrim_var_loose_cntf | Cnt.f 0.09 um in the rule table | 6 | 7 | 12.701 | see below |
 
 ratrim_var_s2 has the circuit of ratrim_hold_1, and routes in 12.70 um2, under the goal of 14.5152 um2 for that cell.
-ratrim_var_s1 takes all three widenings, so a cell that needs one more site than that fails with the generator's error.
+ratrim_var_s1 and ratrim_var_s2 take two of the three widenings.
 Weight 1/4 on both sources is ratrim_dly_s4_1 itself, so the sweep has no separate case for it.
 
 ## The looser rule
