@@ -239,15 +239,12 @@ def place(recipe, spacing, max_sites=MAX_SITES, min_sites=1, spread=False):
         stages.append(("alignment", sum(built.pairs), -1))
     stages.append(("span", sum(built.spans), 1))
     solver = None
-    proven = True
     for name, expression, sense in stages:
         if sense > 0:
             model.Minimize(expression)
         else:
             model.Maximize(expression)
-        solver = _solve(recipe, model, name)
-        if solver.proven is False:
-            proven = False
+        solver, proven = _solve(recipe, model, name)
         model.Add(expression == round(solver.Value(expression)))
         model.ClearHints()
         for variable in list(built.x.values()) + list(built.flip.values()):
@@ -258,9 +255,9 @@ def place(recipe, spacing, max_sites=MAX_SITES, min_sites=1, spread=False):
 
 
 def _solve(recipe, model, stage):
-    """One stage at the fixed limits. Span alone may stop at its limit with a placement found
-    but not proven best; the plan's cells of more than a handful of devices need that (see the
-    placement note), and the placement then says so."""
+    """One stage at the fixed limits, and whether it reached a proven optimum. Span alone may
+    stop at its limit with the best placement found so far, because the programmable cells
+    are too large to prove it, and the placement then says so."""
     solver = cp_model.CpSolver()
     solver.parameters.num_workers = 1
     solver.parameters.random_seed = SEED
@@ -269,14 +266,13 @@ def _solve(recipe, model, stage):
     status = solver.Solve(model)
     if status == cp_model.INFEASIBLE:
         raise BuildError(recipe.cell, "place", "infeasible")
-    solver.proven = status == cp_model.OPTIMAL
     if status == cp_model.FEASIBLE and stage == "span":
-        return solver
+        return solver, False
     if status != cp_model.OPTIMAL:
         raise BuildError(recipe.cell, "place", f"stopped at its limit without a proven optimum of the "
                          f"{stage} stage ({solver.StatusName(status)}, best {solver.ObjectiveValue():g}, "
                          f"bound {solver.BestObjectiveBound():g})")
-    return solver
+    return solver, True
 
 
 def _aligned(rows):

@@ -60,6 +60,11 @@ def _joined(a, b):
             or (a.y0 <= b.y0 and b.y1 <= a.y1) or (b.y0 <= a.y0 and a.y1 <= b.y1))
 
 
+def _alone_cap(rules, side, cap):
+    """End cap of a via's Metal1, 2 * side wide, long enough to meet M1.d with nothing joined."""
+    return max(cap, _ceil5(-(-rules["M1.d"] * 1000 // (2 * side)) / 2))
+
+
 def _ceil5(value):
     return int(-(-value // 5) * 5)
 
@@ -169,7 +174,7 @@ def build_frame(recipe, placement, rules, template):
     # One Metal2 track over each row, through the contact pads of its narrowest device, for
     # nets that only join diffusions of that row. The via's Metal1 keeps clear of the rail.
     side = r["V1.a"] // 2 + r["V1.c"]
-    cap = max(r["V1.a"] // 2 + r["V1.c1"], _ceil5(-(-r["M1.d"] * 1000 // (2 * side)) / 2))
+    cap = _alone_cap(r, side, r["V1.a"] // 2 + r["V1.c1"])
     p_pad_top = p_top - r["Cnt.c"] + r["M1.c1"]
     n_pad_bottom = n_bottom + r["Cnt.c"] - r["M1.c1"]
     p_row = min((p_pad_bottom + p_pad_top) // 2, height - rail_half - r["M1.b"] - cap)
@@ -356,7 +361,7 @@ class Router:
         """Via1 with its Metal1 and Metal2 pads; the Metal1 end caps run along the stub."""
         side, cap = self.via_pad
         if alone:
-            cap = max(cap, _ceil5(-(-self.r["M1.d"] * 1000 // (2 * side)) / 2))
+            cap = _alone_cap(self.r, side, cap)
         m1 = (x - side, y - cap, x + side, y + cap) if vertical else (x - cap, y - side, x + cap, y + side)
         side2, cap2 = self.m2_pad
         return [Rect("Via1", x - self.via_half, y - self.via_half, x + self.via_half, y + self.via_half, net),
@@ -403,7 +408,7 @@ class Router:
             level -= level % 5
         side, cap = self.via_pad
         # a short pad may lie wholly inside the via's Metal1, which must then carry M1.d alone
-        cap = max(cap, _ceil5(-(-self.r["M1.d"] * 1000 // (2 * side)) / 2))
+        cap = _alone_cap(self.r, side, cap)
         side2, cap2 = self.m2_pad
         rects = [Rect("Via1", x - self.via_half, level - self.via_half, x + self.via_half, level + self.via_half, net),
                  Rect("Metal1", x - side, level - cap, x + side, level + cap, net),
@@ -450,8 +455,8 @@ class Router:
 
     def _pad_levels(self, net, x, y, pad):
         """The track's own height for a gate contact, and the nearest heights within PAD_SHIFT that
-        clear an active which the pad at track height would come too close to. The contact's
-        Metal1 still overlaps the trunk at every such height."""
+        clear an active, or another net's poly, which the pad at track height would come too
+        close to. The contact's Metal1 still overlaps the trunk at every such height."""
         blockers = [(activ, max(self.r["Gat.d"] + pad, self.r["Cnt.e"] + self.half)) for activ in self.f.activ]
         blockers += [(poly, self.r["Gat.b"] + pad) for poly in self.fixed_by_layer.get("GatPoly", []) if poly.net != net]
         levels = [y]
