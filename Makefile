@@ -22,8 +22,9 @@ $(VENV): pyproject.toml
 	touch $@
 
 # LAYOUT
+# One build per cell, side by side; the programmable cell takes the longest, so it starts first.
 gds: $(VENV)
-	scripts/stage generate $(PYTHON) -m ratrim.build $(RECIPES) --out build
+	scripts/stage generate sh -c 'ls -S $(RECIPES) | xargs -n 1 -P $(JOBS) $(PYTHON) -m ratrim.build --out build'
 
 extract: gds
 	signoff extract signoff/ratrim.toml $(CELLS)

@@ -108,22 +108,16 @@ def changed_layers(clean, patched):
 
 # REBUILDS
 
-def clean_and_patched(cell, names, scratch, planted):
-    """Clean build of one cell, then each planted fault on it; one lane per cell."""
-    results = {}
+def attempt(folder, cell):
     try:
-        clean = build(copy_sources(scratch / f"clean-{cell}"), cell)
+        return build(folder, cell)
     except RuntimeError as error:
-        return {name: NotBuilt(str(error)) for name in names}
-    for name in names:
-        if isinstance(planted[name], Exception):
-            results[name] = planted[name]
-            continue
-        try:
-            results[name] = (clean, build(planted[name], cell))
-        except RuntimeError as error:
-            results[name] = FaultError(f"the build fails with {name}, which is no catch: {error}")
-    return results
+        return error
+
+
+def devices(cell):
+    with open(ROOT / "cells" / f"{cell}.toml", "rb") as handle:
+        return len(tomllib.load(handle)["device"])
 
 
 @pytest.fixture(scope="session")
@@ -135,14 +129,29 @@ def rebuilt(tmp_path_factory):
             planted[name] = plant(FAULTS / f"{name}.patch", scratch / name)
         except FaultError as error:
             planted[name] = error
-    lanes = {}
-    for name, cell in TARGETS.items():
-        lanes.setdefault(cell, []).append(name)
+
+    # Every build is a job of its own, the largest cells first, so that the two builds of
+    # the programmable cell run side by side instead of one after the other.
+    cells = sorted(set(TARGETS.values()), key=lambda cell: (-devices(cell), cell))
     with ThreadPoolExecutor(max_workers=WORKERS) as pool:
-        jobs = [pool.submit(clean_and_patched, cell, names, scratch, planted) for cell, names in sorted(lanes.items())]
+        clean, patched = {}, {}
+        for cell in cells:
+            clean[cell] = pool.submit(attempt, copy_sources(scratch / f"clean-{cell}"), cell)
+            for name in (name for name, target in TARGETS.items() if target == cell):
+                if not isinstance(planted[name], Exception):
+                    patched[name] = pool.submit(attempt, planted[name], cell)
+
         results = {}
-        for job in jobs:
-            results.update(job.result())
+        for name, cell in TARGETS.items():
+            reference = clean[cell].result()
+            if isinstance(reference, Exception):
+                results[name] = NotBuilt(str(reference))
+            elif isinstance(planted[name], Exception):
+                results[name] = planted[name]
+            elif isinstance(patched[name].result(), Exception):
+                results[name] = FaultError(f"the build fails with {name}, which is no catch: {patched[name].result()}")
+            else:
+                results[name] = (reference, patched[name].result())
     return planted, results
 
 
