@@ -64,12 +64,13 @@ Findings of the first review
      - A select edge inside the A transition moves the delay of ratrim_pdly2_1 outside the range of every code.
      - medium
      - A select bench sweeps select edges across the A transition at every corner, the datasheet states the worst excursion, and the block loads its codes once after reset.
-     - None yet. ratrim_pdly2_1 and the select bench are not built.
+     - None yet. ratrim_pdly2_1 is drawn, but the select bench is not written.
    * - DR-9
      - The plan claimed less area per ps than the kit's delay gates without evidence.
      - medium
      - The claim is dropped, and area per ps of fast-corner delay is reported for every cell.
      - No datasheet yet. The study gives the schematic figures for a first comparison: ratrim_dly_s4_1 is drawn in 12.70 um2 (7 sites, sign-off area figure) against 16.33 um2 for sg13g2_dlygate4sd3_1, with 386 and 419 ps of fast-corner rise and fall delay against 271 and 277 ps.
+       ratrim_hold_1 is drawn in 12.70 um2 (7 sites), under its goal of 14.5152 um2, and ratrim_pdly2_1 in 59.88 um2 (33 sites); neither has a fast-corner delay on the extracted cell yet.
 
 Cases from the second review
 ----------------------------
@@ -95,4 +96,4 @@ Cases from the second review
      - A select code change while A is quiet can pull the starved node of a programmable cell far enough to pulse X.
      - not shown yet
      - The select bench must also hold A at 0 and at 1, run every code change at every corner with the fastest select edge, and fail if X leaves its rail by more than 10% of VDD.
-     - Not simulated. ratrim_pdly2_1 and ratrim_pdly3_1 are not drawn (``plan:case8.2:select_quiet_glitch``).
+     - Not simulated. The select bench is not written, and ratrim_pdly3_1 is not drawn (``plan:case8.2:select_quiet_glitch``).

@@ -99,19 +99,20 @@ The widths and the deck's findings are in `doc/recipe_variants.md`.
 ## Build notes
 
 `.ci/run` prints each stage's wall time.
-The whole run took 221 s on a fresh clone of commit a7069f1 under `taskset -c 0,1` (two cores), with CI=true and an empty HOME:
+The whole run took 2403 s on a fresh clone of commit ac04c5f under `taskset -c 0,1` (two cores), with CI=true and an empty HOME:
 
 | stage | wall time (s) |
 | --- | --- |
-| install (virtual environment and pip packages, made by `make check`) | 20 |
-| tests (pytest, with builds of four recipe variants) | 83 |
-| generate (ratrim_dly_s4_1) | 9 |
-| sign-off (including the pulse bench at three corners) | 27 |
-| variants (nine recipe variants, two builds at a time) | 72 |
-| variants-signoff (drc, lvs and lef of eight variants) | 10 |
-| total | 221 |
+| install (virtual environment and pip packages, made by `make check`) | 26 |
+| tests (pytest, with builds of the fault copies and of four recipe variants) | 810 |
+| generate (three cells, two builds at a time) | 374 |
+| sign-off (including the pulse bench at three corners and the three planted faults, 979 s of it) | 1007 |
+| variants (nine recipe variants, two builds at a time) | 175 |
+| variants-signoff (drc, lvs and lef of eight variants) | 11 |
+| total | 2403 |
 
-The generator's test library adds 82 s of the run (variants and variants-signoff).
-Characterisation and the block are not built yet, so the budget of 60 minutes on two cores is far from reached.
+One build of ratrim_pdly2_1 takes five to six minutes on one core. Our timing runs of it spent 50 to 90 s placing and 20 to 60 s routing at each of the three widths it tries (the span stage runs to its limit at each), and about a minute in the proofs.
+The run builds that cell six times: once for the library, twice in the fault tests and once in each planted fault of sign-off.
+Characterisation and the block are not built yet, and the plan budgets them at 13 minutes on two cores, so the build time of the programmable cell must come down before they are added to the 60 minutes.
 
-Notes on measurements that differ from the plan's assumptions are in `doc/`: the Metal2 track pitch of the block flow (`doc/metal2_tracks.md`), the shortest interval between input edges (`doc/pulse_interval.md`) and the widths at which recipe variants route, which can exceed the placer's least width (`doc/recipe_variants.md`).
+Notes on measurements that differ from the plan's assumptions are in `doc/`: the Metal2 track pitch of the block flow (`doc/metal2_tracks.md`), the shortest interval between input edges (`doc/pulse_interval.md`), the widths at which recipe variants route, which can exceed the placer's least width (`doc/recipe_variants.md`), and the layout of ratrim_pdly2_1 with its one select inverter per pin (`doc/pdly2_layout.md`).
