@@ -140,3 +140,42 @@ def test_real_recipe_keeps_its_netlist(rules):
         "MPO": ("pmos", "m", "VDD", "X"),
         "MNO": ("nmos", "m", "VSS", "X"),
     }
+
+
+# LEGS AND LOAD
+
+def test_leg_takes_its_weight_by_width_at_the_legs_length(data, rules):
+    entry(data, "MNS").update(role="leg", weight="s8")
+    entry(data, "MPS").update(role="leg", weight="s4")
+    cell = recipe.parse(data, rules)
+    sizes = {d.name: (d.w, d.l) for d in cell.devices}
+    legs_l = round(rules["legs"]["l"] * 1000)
+    unit = rules["unit_source"]
+    assert sizes["MNS"] == (round(unit["nmos_w"] / unit["nmos_l"] * 0.125 * legs_l), legs_l)
+    assert sizes["MPS"] == (round(unit["pmos_w"] / unit["pmos_l"] * 0.25 * legs_l), legs_l)
+
+
+def test_leg_by_length_fails(data, rules):
+    entry(data, "MNS").update(role="leg", weight="s8", by="length")
+    with pytest.raises(BuildError, match="device MNS: a leg takes its weight by width"):
+        recipe.parse(data, rules)
+
+
+def test_load_takes_the_table_size(data, rules):
+    entry(data, "MNS").update(role="load")
+    del entry(data, "MNS")["weight"]
+    cell = recipe.parse(data, rules)
+    device = next(d for d in cell.devices if d.name == "MNS")
+    assert (device.w, device.l) == (round(rules["load"]["nmos_w"] * 1000), round(rules["load"]["l"] * 1000))
+
+
+def test_pmos_load_fails(data, rules):
+    entry(data, "MPS").update(role="load")
+    with pytest.raises(BuildError, match="device MPS: a load is an NMOS"):
+        recipe.parse(data, rules)
+
+
+def test_nets_in_device_order():
+    cell = recipe.load(RECIPE, recipe.load_rules(ROOT / "tech" / "rules.toml"))
+    assert cell.ordered_nets()[:3] == ["pa", "A", "VDD"]
+    assert set(cell.ordered_nets()) == cell.nets()

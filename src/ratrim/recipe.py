@@ -39,10 +39,7 @@ class Recipe:
     devices: list
 
     def nets(self):
-        names = set()
-        for device in self.devices:
-            names.update(device.nets())
-        return names
+        return set(self.ordered_nets())
 
     def ordered_nets(self):
         """Nets in the order the devices first name them, so that no choice of the generator
