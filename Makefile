@@ -1,7 +1,14 @@
 PYTHON ?= .venv/bin/python
 CELLS := $(basename $(notdir $(wildcard cells/*.toml)))
 RECIPES := $(addprefix cells/,$(addsuffix .toml,$(CELLS)))
+CORNERS := typ_1p20V_25C slow_1p08V_125C fast_1p32V_m40C
 export PDK ?= ihp-sg13g2
+
+# A cell is drawn again when its recipe or any part of the generator is newer than its GDS,
+# so a planted fault rebuilds only the cells that it touches. The largest recipe goes first.
+GENERATOR := $(filter-out src/ratrim/characterise.py src/ratrim/liberty.py src/ratrim/verilog.py \
+	src/ratrim/spice.py src/ratrim/study.py,$(wildcard src/ratrim/*.py)) tech/rules.toml tech/template.toml
+CELL_GDS := $(patsubst cells/%.toml,build/gds/%.gds,$(shell ls -S $(RECIPES)))
 
 # Recipe variants of the generator's test library; a case with a table of its own in
 # tests/cases/recipes/rules is built with that table.
@@ -10,7 +17,7 @@ JOBS ?= $(shell nproc)
 
 VENV := .venv/installed
 
-.PHONY: all gds extract views variants check test signoff signoff-variants study clean
+.PHONY: all gds extract lib views variants check test signoff signoff-variants study clean
 
 all: gds views
 
@@ -22,17 +29,26 @@ $(VENV): pyproject.toml
 	touch $@
 
 # LAYOUT
-# One build per cell, side by side; the programmable cell takes the longest, so it starts first.
 gds: $(VENV)
-	scripts/stage generate sh -c 'ls -S $(RECIPES) | xargs -n 1 -P $(JOBS) $(PYTHON) -m ratrim.build --out build'
+	scripts/stage generate $(MAKE) --no-print-directory -j $(JOBS) $(CELL_GDS)
 
+build/gds/%.gds: cells/%.toml $(GENERATOR)
+	$(PYTHON) -m ratrim.build $< --out build
+
+# EXTRACTION AND CHARACTERISATION
 extract: gds
-	signoff extract signoff/ratrim.toml $(CELLS)
+	scripts/stage extract signoff extract signoff/ratrim.toml -j $(JOBS) $(CELLS)
+
+lib: extract
+	scripts/stage characterise $(PYTHON) -m ratrim.characterise --jobs $(JOBS) $(CELLS)
+	$(PYTHON) -m ratrim.verilog
 
 # COMMITTED VIEWS
-views: gds
-	mkdir -p views/lef
+views: gds lib
+	mkdir -p views/lef views/lib views/verilog
 	cp $(addprefix build/lef/,$(addsuffix .lef,$(CELLS))) views/lef/
+	cp $(addprefix build/lib/ratrim_,$(addsuffix .lib,$(CORNERS))) views/lib/
+	cp $(addprefix build/verilog/,$(addsuffix .v,$(CELLS))) views/verilog/
 
 # GENERATOR TEST LIBRARY
 # A case that the generator refuses leaves no GDS, and sign-off of the variants then
@@ -50,10 +66,11 @@ study: $(VENV)
 	$(PYTHON) -m ratrim.study --out doc/starved_study.md
 
 # TESTS AND SIGN-OFF
-test: $(VENV)
+# The characteriser's cross-check runs on the extracted cells, so the tests come after lib.
+test: $(VENV) lib
 	scripts/stage tests $(PYTHON) -m pytest -q tests
 
-signoff: gds
+signoff: gds lib
 	scripts/stage signoff signoff run signoff/ratrim.toml
 
 signoff-variants: variants

@@ -26,7 +26,7 @@ Findings of the first review
      - The starved-stage study at three corners (``make study``, note ``doc/starved_study.md``) shows each ladder step at least 1.44 times slower, rise and fall, at every corner.
        Its programmable-leg section runs ratrim_pdly2_1 at schematic level with every code at three corners and chooses the capacitor on m (NMOS, 0.30 by 2.40 um). The least step is 14.4 ps (fall, codes 10 to 11, fast_1p32V_m40C), so the 8 ps rule passes at every corner.
        ``tests/test_study.py`` covers the step rule (a step just under 8 ps fails, a code that is not faster fails), the choice of load and the match between the bench cell and the hand-written CDL.
-       The spec rows dly_s4_ladder and pdly2_step on the extracted cells need the delay and steps benches, which are not written yet.
+       On the extracted cells the delay and steps benches (``signoff run signoff/ratrim.toml``, spec table) give a ladder ratio of 1.86 to 1.97 (row dly_s4_ladder) and a least step of 14.9 ps (fall, codes 10 to 11, fast_1p32V_m40C, row pdly2_step) at the three corners.
    * - DR-2
      - Clock tree synthesis removes the planted skew of the test block (CTS-0036 buffers), or stops with ODB-0370 when the planted buffers are dont_touch.
      - high
@@ -48,29 +48,41 @@ Findings of the first review
      - The first absolute delay limits were met by plain buffers (sg13g2_buf_1 66 to 78 ps at the fast corner).
      - medium
      - Delay rows are relative to sg13g2_buf_1 and to the neighbouring ladder cell in the same run.
-     - The locked rows hold_1_added and dly_s4_ladder exist, but their delay bench and the fault that removes the starving are not written yet.
+     - ``benches/delay.sp`` runs sg13g2_buf_1, ratrim_hold_1, ratrim_dly_s4_1 and ratrim_pdly2_1 side by side, and ``tests/test_benches.py`` checks its least picks with stub cells, rise and fall each the smaller in turn.
+       On the extracted cells (``signoff run signoff/ratrim.toml``, spec table) ratrim_hold_1 adds 126 to 280 ps over the buffer and ratrim_dly_s4_1 is 1.86 to 1.97 times ratrim_hold_1 at the three corners.
+       ``tests/faults/hold_1_unstarved.patch`` puts both sources at 0.13 um in the recipe and the CDL. Sign-off plants it with ``fails = "spec:hold_1_added"``, its LVS still passes, and the row falls to 15.1 to 46.8 ps, under the limit at two of the three corners (faults check of the same run).
    * - DR-6
      - Release 2 overran 60 minutes of CI on two cores.
      - high
      - One ngspice run holds an instance per load, release 2 gets its own configuration without faults, and the budget is held from measured stage times.
      - ``.ci/run`` prints each stage's wall time, and the README's build notes hold a whole run under ``taskset -c 0,1``.
-       Characterisation does not exist yet, so its share of the budget is not measured.
+       Each characterisation run holds an instance of the cell for every load and select code, and ``make lib`` prints the wall time and ngspice time of every corner.
+       Release 1 characterised in 4 min 41 s with two jobs (note ``doc/characterisation.md``).
+       One run of four codes of ratrim_pdly2_1 takes 10 to 14 s at the slow corner, against the plan's 1.0 to 1.5 s for a run of the whole grid, so the cost of release 2 must be measured again before its budget is set.
    * - DR-7
      - Output slew leaves the kit's slew index (2.5074 ns) at the largest load at the slow corner.
      - medium
      - max_capacitance on X is set where the slow-corner slew reaches 2.5074 ns, and the load index stops there.
-     - None yet. The characteriser and its unit test are not written.
+     - ``python -m ratrim.characterise`` sets max_capacitance from a slow-corner sweep of nine loads at the largest input slew and stops where any table's transition passes 2.5074 ns.
+       ``tests/test_characterise.py`` fails a transition just past the index and a crossing just past it, and a deck written apart from the characteriser finds the slow transition at the committed max_capacitance of ratrim_hold_1 within 3% under 2.5074 ns.
+       The drawn 0.74/1.12 um output inverter gives max_capacitance of 0.375 to 0.399 pF, above the kit's 0.3 pF.
    * - DR-8
      - A select edge inside the A transition moves the delay of ratrim_pdly2_1 outside the range of every code.
      - medium
-     - A select bench sweeps select edges across the A transition at every corner, the datasheet states the worst excursion, and the block loads its codes once after reset.
-     - None yet. ratrim_pdly2_1 is drawn, but the select bench is not written.
+     - A select bench sweeps select edges across the A transition at every corner, the datasheet states the worst excursion and that a code must be set at least 4 ns before an A edge, and the block loads its codes once after reset.
+     - ``benches/select.sp`` sweeps one select pin across the A transition in all 16 cases (pin, direction, level of the other pin, edge of A) at 13 offsets from -1.6 to +1.6 ns.
+       Sign-off prints the worst excursion at every corner (stretch row pdly2_select_excursion): 432 to 691 ps on the extracted 31-site cell, S1 rising with S0 at 0, 200 ps after a falling A (``signoff run signoff/ratrim.toml``, spec table).
+       The review's 11 ps came from a select edge 17 ps after A; the drawn cell's schematic in the same bench gives 444 ps at the fast corner, so the placement of the edge matters more than extraction (note ``doc/select_bench.md``).
+       ``tests/test_benches.py`` checks the bench's worst-case picks and its refusals with stub cells.
+       A study on the extracted cell shows that a code change must precede an A edge by 4 ns (6 ns for 1%) for the timing views to hold within 5% at every corner; no limit of the specification bounds this yet (``finding:select_settling`` in the pending list), and the datasheet is not written.
    * - DR-9
      - The plan claimed less area per ps than the kit's delay gates without evidence.
      - medium
      - The claim is dropped, and area per ps of fast-corner delay is reported for every cell.
      - No datasheet yet. The study gives the schematic figures for a first comparison: ratrim_dly_s4_1 is drawn in 12.70 um2 (7 sites, sign-off area figure) against 16.33 um2 for sg13g2_dlygate4sd3_1, with 386 and 419 ps of fast-corner rise and fall delay against 271 and 277 ps.
-       ratrim_hold_1 is drawn in 12.70 um2 (7 sites), under its goal of 14.5152 um2, and ratrim_pdly2_1 in 59.88 um2 (33 sites); neither has a fast-corner delay on the extracted cell yet.
+       ratrim_hold_1 is drawn in 12.70 um2 (7 sites), under its goal of 14.5152 um2, and ratrim_pdly2_1 in 56.25 um2 (31 sites).
+       On the extracted cells the delay bench at the fast corner (``signoff run signoff/ratrim.toml``, 0.1 ns ramp, 10 fF) gives 374 and 406 ps for ratrim_dly_s4_1, 201 and 191 ps for ratrim_hold_1, and 498 and 292 ps (code 00) down to 222 and 129 ps (code 11) for ratrim_pdly2_1, rise and fall.
+       That is 0.031 to 0.034 um2/ps for ratrim_dly_s4_1 and 0.063 to 0.067 um2/ps for ratrim_hold_1, against the plan's 0.055 um2/ps for sg13g2_dlygate4sd3_1; the datasheets are not written yet.
 
 Cases from the second review
 ----------------------------
@@ -94,6 +106,7 @@ Cases from the second review
        Liberty, the datasheet and the block check do not use the figure yet (``plan:case8.1:pulse_interval`` in the pending list).
    * - R2-2
      - A select code change while A is quiet can pull the starved node of a programmable cell far enough to pulse X.
-     - not shown yet
+     - low
      - The select bench must also hold A at 0 and at 1, run every code change at every corner with the fastest select edge, and fail if X leaves its rail by more than 10% of VDD.
-     - Not simulated. The select bench is not written, and ratrim_pdly3_1 is not drawn (``plan:case8.2:select_quiet_glitch``).
+     - ``benches/select.sp`` does so for ratrim_pdly2_1 with select edges of 31 ps, and row pdly2_quiet_glitch holds it to 10% of VDD. X moves by 1.6 to 2.1% of VDD at the three corners (``signoff run signoff/ratrim.toml``, spec table).
+       ratrim_pdly3_1 is not drawn (``plan:case8.2:select_quiet_glitch``).

@@ -22,6 +22,15 @@ TARGETS = {
     "pdly2_select_swap": "ratrim_pdly2_1",
     "dly_s4_starve_cut": "ratrim_dly_s4_1",
     "ladder_weight_halved": "ratrim_hold_1",
+    "hold_1_unstarved": "ratrim_hold_1",
+}
+
+# What sign-off must see fail with each patch planted
+CATCHES = {
+    "pdly2_select_swap": "lvs",
+    "dly_s4_starve_cut": "lvs",
+    "ladder_weight_halved": "lvs",
+    "hold_1_unstarved": "spec:hold_1_added",
 }
 LISTED_MISSES = {}
 
@@ -189,8 +198,9 @@ def test_signoff_plants_every_patch():
         entries = tomllib.load(handle).get("fault", [])
     listed = {entry.get("patch"): entry for entry in entries}
     assert sorted(listed) == sorted(f"tests/faults/{name}.patch" for name in TARGETS)
-    for entry in listed.values():
-        assert (entry.get("build"), entry.get("fails")) == ("make gds", "lvs"), entry["patch"]
+    for name in TARGETS:
+        entry = listed[f"tests/faults/{name}.patch"]
+        assert (entry.get("build"), entry.get("fails")) == ("make gds", CATCHES[name]), name
 
 
 # CHECKER LIMITS

@@ -12,6 +12,7 @@ from ratrim import BuildError, build, place, recipe
 ROOT = Path(__file__).resolve().parent.parent
 RECIPE = ROOT / "cells" / "ratrim_dly_s4_1.toml"
 HOLD_RECIPE = ROOT / "cells" / "ratrim_hold_1.toml"
+PDLY2_RECIPE = ROOT / "cells" / "ratrim_pdly2_1.toml"
 CASES = ROOT / "tests" / "cases" / "recipes"
 RULES = recipe.load_rules(ROOT / "tech" / "rules.toml")
 SPACING = place.Spacing.from_rules(RULES, build.load_template(ROOT / "tech" / "template.toml"))
@@ -416,9 +417,58 @@ def test_spread_fills_the_narrowest_gap(cell, gaps):
     assert min(spare(spread)) >= SPACING.site // gaps // 5 * 5
 
 
+# A widened placement tries the narrower placement's order first. Whether that order still
+# fits (as placed) or not (every device flipped, which may cost breaks), the optimum is the same.
+@pytest.mark.parametrize("cell", [inverter(130, 130), recipe.load(CASES / "ratrim_var_s2.toml", RULES)],
+                         ids=["inverter", "both_sources_half"])
+@pytest.mark.parametrize("flipped", [False, True], ids=["as_placed", "flipped"])
+def test_previous_order_keeps_the_optimum(cell, flipped):
+    least = place.place(cell, SPACING)
+    previous = least
+    if flipped:
+        rows = {row: [replace(slot, flip=not slot.flip) for slot in slots] for row, slots in least.rows.items()}
+        previous = replace(least, rows=rows)
+    plain = place.place(cell, SPACING, min_sites=least.sites + 1, spread=True)
+    hinted = place.place(cell, SPACING, min_sites=least.sites + 1, spread=True, previous=previous)
+    assert plain.span_proven and hinted.span_proven
+    assert hinted.cost() == plain.cost()
+    assert min(spare(hinted)) == min(spare(plain))
+    assert placement_faults(cell, SPACING, hinted) == []
+
+
 def test_more_sites_than_allowed_fails():
     with pytest.raises(BuildError, match="at least 5 sites asked, at most 4 allowed"):
         place.place(inverter(130, 130), SPACING, max_sites=4, min_sites=5)
+
+
+# SPAN BOUNDS
+
+def chain(middle_length):
+    """MPA and MPB share no net, but each shares a contactless net with MPM between them."""
+    return parse("chain", ["A", "X"], [device("MPA", "pmos", "A", "VDD", "n1", 1120, 130),
+                                       device("MPM", "pmos", "VSS", "n1", "n2", 1120, middle_length),
+                                       device("MPB", "pmos", "A", "n2", "X", 1120, 130),
+                                       device("MN", "nmos", "A", "VSS", "X", 740, 130)])
+
+
+# Through MPM the gap between MPA and MPB is two shared gaps and MPM's length, which equals
+# a diffusion break at 530 nm.
+@pytest.mark.parametrize("length, expected", [(525, 885), (530, 890), (535, 890)])
+def test_least_gap_through_a_device_between(length, expected):
+    cell = chain(length)
+    devices = [d for d in cell.devices if d.row == "p"]
+    gaps = place.least_gaps(devices, SPACING, place.contactless_nets(cell))
+    assert 2 * SPACING.shared + 530 == SPACING.broken
+    assert gaps["MPA", "MPB"] == gaps["MPB", "MPA"] == expected
+    assert gaps["MPA", "MPM"] == gaps["MPM", "MPB"] == SPACING.shared
+
+
+@pytest.mark.parametrize("length", [130, 535])
+def test_span_bound_allows_the_chained_optimum(length):
+    cell = chain(length)
+    placement = place.place(cell, SPACING)
+    assert placement.span_proven
+    assert placement.cost() == enumerate_best(cell, SPACING)
 
 
 # INTERCHANGEABLE DEVICES
@@ -520,15 +570,29 @@ def test_span_stopped_without_a_placement_fails(monkeypatch):
         place.place(inverter(130, 130), SPACING)
 
 
-# One conflict is too few to prove the delay cell's width, but enough for the hold cell's
-# first three stages, whose span then stops unproven.
+# One conflict is too few to prove the delay cell's width. Fifty prove its first three stages
+# but not its span, which then stops unproven.
 def test_real_limits(monkeypatch):
+    cell = recipe.load(RECIPE, RULES)
     monkeypatch.setattr(place, "CONFLICT_LIMIT", 1)
     with pytest.raises(BuildError, match=r"of the width stage \(FEASIBLE,"):
-        place.place(recipe.load(RECIPE, RULES), SPACING)
-    cell = recipe.load(HOLD_RECIPE, RULES)
+        place.place(cell, SPACING)
+    monkeypatch.setattr(place, "CONFLICT_LIMIT", 50)
     placement = place.place(cell, SPACING)
     assert not placement.span_proven
     assert placement_faults(cell, SPACING, placement) == []
     monkeypatch.undo()
     assert place.place(cell, SPACING).span_proven
+
+
+# The span limit holds the span stage alone: at a tenth of a unit the programmable cell
+# still proves its width, breaks and alignment, and keeps the span it has found.
+def test_span_limit_holds_span_alone(monkeypatch):
+    cell = recipe.load(PDLY2_RECIPE, RULES)
+    names = recorded_stages(monkeypatch)
+    monkeypatch.setattr(place, "SPAN_LIMIT", 0.1)
+    placement = place.place(cell, SPACING)
+    assert names == ["width", "breaks", "alignment", "span"]
+    assert not placement.span_proven
+    assert placement_faults(cell, SPACING, placement) == []
+    assert (placement.breaks, placement.aligned) == measured(cell, placement)[:2]

@@ -31,6 +31,7 @@ def build_cell(recipe_path, out, rules=None, template=None, max_sites=place.MAX_
     spacing = place.Spacing.from_rules(rules, template)
     placement = place.place(cell, spacing, max_sites=max_sites)
     placements = [placement]
+    unrouted = []
     tried = []
     while True:
         try:
@@ -38,16 +39,18 @@ def build_cell(recipe_path, out, rules=None, template=None, max_sites=place.MAX_
             break
         except route.NoRoute as error:
             tried.append(f"{placement.sites} sites ({error.reason})")
+            unrouted.append(error.model)
         if len(tried) > widenings or placement.sites >= max_sites:
             raise BuildError(cell.cell, "route", f"no routing at any width tried: {', '.join(tried)}")
-        placement = place.place(cell, spacing, max_sites=max_sites, min_sites=placement.sites + 1, spread=True)
+        placement = place.place(cell, spacing, max_sites=max_sites, min_sites=placement.sites + 1, spread=True,
+                                previous=placement)
         placements.append(placement)
     layout, top = draw.draw(routing, template)
     try:
         text = lef.abstract(layout, top, cell, template)
     except ValueError as error:
         raise BuildError(cell.cell, "lef", str(error))
-    claims = prove.prove(cell, spacing, placements, routing, rules, template)
+    claims = prove.prove(cell, spacing, placements, routing, rules, template, unrouted=unrouted)
     gds.parent.mkdir(parents=True, exist_ok=True)
     lef_path.parent.mkdir(parents=True, exist_ok=True)
     draw.write_gds(layout, gds)

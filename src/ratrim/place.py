@@ -1,4 +1,5 @@
 from dataclasses import dataclass, field
+from itertools import pairwise
 
 from ortools.sat.python import cp_model
 
@@ -6,6 +7,7 @@ from . import GRID_NM, BuildError
 
 SEED = 7
 DETERMINISTIC_LIMIT = 60.0
+SPAN_LIMIT = 10.0       # net span may stop here with its best placement
 CONFLICT_LIMIT = 2_000_000
 MAX_SITES = 40
 
@@ -91,6 +93,34 @@ def _ends(device, flip):
     return (device.drain, device.source) if flip else (device.source, device.drain)
 
 
+def least_gaps(devices, spacing, contactless):
+    """Least distance in nm from the right end of one gate to the left end of another gate
+    to its right, over both flips and any devices between them, for each pair of a row."""
+    direct = {}
+    for a in devices:
+        for b in devices:
+            if a is not b:
+                direct[a.name, b.name] = min(gap(spacing, contactless, _ends(a, flip_a)[1], _ends(b, flip_b)[0])
+                                             for flip_a in (False, True) for flip_b in (False, True))
+    found = {}
+    for (a, b), least in direct.items():
+        others = [d.l for d in devices if d.name not in (a, b)]
+        if others:
+            least = min(least, 2 * min(direct.values()) + min(others))
+        found[a, b] = least
+    return found
+
+
+def _tree_weight(members, distance):
+    """Weight of the least spanning tree over members, which no path through them undercuts."""
+    inside, weight = {members[0]}, 0
+    while len(inside) < len(members):
+        step, member = min((distance(a, b), b) for a in inside for b in members if b not in inside)
+        inside.add(member)
+        weight += step
+    return weight
+
+
 @dataclass
 class Model:
     """The placer's CP-SAT model and the handles that the stages and the proofs need."""
@@ -126,6 +156,12 @@ def build_model(recipe, spacing, max_sites=MAX_SITES, min_sites=1, spread=False)
     # ROW ORDER
     break_terms = []
     slack = model.NewIntVar(0, horizon if spread else 0, "slack")
+
+    # Every gate lies between both ends of its row. The arcs imply it only through the first
+    # and last device, and said directly it bounds the x of every gate.
+    for device in recipe.devices:
+        model.Add(x[device.name] >= (spacing.edge + spacing.end) // g + slack)
+        model.Add(sites * (spacing.site // g) >= x[device.name] + (device.l + spacing.end + spacing.edge) // g + slack)
     arcs_of = {}
     for row in ("p", "n"):
         devices = [d for d in recipe.devices if d.row == row]
@@ -202,6 +238,9 @@ def build_model(recipe, spacing, max_sites=MAX_SITES, min_sites=1, spread=False)
     # NET SPAN
     spans = []
     reach_all = 2 * horizon + max(d.l for d in recipe.devices) // g
+    least = {row: least_gaps([d for d in recipe.devices if d.row == row], spacing, contactless) for row in ("p", "n")}
+    lengths = {d.name: d.l for d in recipe.devices}
+    rows = {d.name: d.row for d in recipe.devices}
     for net in recipe.ordered_nets():
         if net in ("VDD", "VSS"):
             continue
@@ -220,14 +259,25 @@ def build_model(recipe, spacing, max_sites=MAX_SITES, min_sites=1, spread=False)
         model.AddMinEquality(low, centres)
         spans.append(high - low)
 
+        # Members in one row stand apart by their gates and the least gaps between them, a
+        # bound that the solver's relaxation of the row order does not see.
+        for row, gaps in least.items():
+            inside = [name for name in members if rows[name] == row]
+            if len(inside) < 2:
+                continue
+            weight = _tree_weight(inside, lambda a, b: lengths[a] + lengths[b] + 2 * gaps[a, b])
+            model.Add(high - low >= weight // g + 2 * (len(inside) - 1) * slack)
+
     return Model(model, x, flip, sites, slack, break_terms, pairs, spans, contactless)
 
 
-def place(recipe, spacing, max_sites=MAX_SITES, min_sites=1, spread=False):
+def place(recipe, spacing, max_sites=MAX_SITES, min_sites=1, spread=False, previous=None):
     """Order, flip and x of every device. The stages solve in turn for width, diffusion breaks,
     gate alignment (or, with spread, the narrowest gap) and net span, each fixed at its optimum
     before the next. With spread, the room left over at the width asked for goes into the
-    narrowest gap of either row, which gives the router room where the devices stand."""
+    narrowest gap of either row, which gives the router room where the devices stand.
+    previous is a narrower placement of the same recipe, whose device order each stage
+    tries first."""
     built = build_model(recipe, spacing, max_sites, min_sites, spread)
     model = built.model
     stages = [("width", built.sites, 1), ("breaks", sum(built.break_terms), 1)]
@@ -244,25 +294,58 @@ def place(recipe, spacing, max_sites=MAX_SITES, min_sites=1, spread=False):
             model.Minimize(expression)
         else:
             model.Maximize(expression)
+        if previous is not None:
+            _hint_order(model, built, previous, name)
         solver, proven = _solve(recipe, model, name)
         model.Add(expression == round(solver.Value(expression)))
-        model.ClearHints()
-        for variable in list(built.x.values()) + list(built.flip.values()):
-            model.AddHint(variable, solver.Value(variable))
+        # The whole placement as the next stage's hint, which it meets, so that a stage that
+        # stops at its limit has a placement at least this good.
+        _hint(model, model, solver)
     placement = _placement(recipe, spacing, built, solver)
     placement.span_proven = proven
     return placement
+
+
+def _solver(stage):
+    solver = cp_model.CpSolver()
+    solver.parameters.num_workers = 1
+    solver.parameters.random_seed = SEED
+    solver.parameters.max_deterministic_time = SPAN_LIMIT if stage == "span" else DETERMINISTIC_LIMIT
+    solver.parameters.max_number_of_conflicts = CONFLICT_LIMIT
+    return solver
+
+
+def _hint_order(model, built, previous, stage):
+    """Hint the stage with its best placement in the order and flips of the previous width,
+    where that order still meets the stages fixed so far. A widened cell mostly keeps its
+    order, and the span stage, which may stop at its limit, then starts from that order's
+    span at this width and not from a poor first placement."""
+    fixed = model.Clone()
+    for row in previous.rows.values():
+        for slot in row:
+            fixed.Add(fixed.GetIntVarFromProtoIndex(built.flip[slot.device.name].Index()) == int(slot.flip))
+        for left, right in pairwise(row):
+            fixed.Add(fixed.GetIntVarFromProtoIndex(built.x[left.device.name].Index())
+                      < fixed.GetIntVarFromProtoIndex(built.x[right.device.name].Index()))
+    fixed.ClearHints()
+    solver = _solver(stage)
+    if solver.Solve(fixed) in (cp_model.OPTIMAL, cp_model.FEASIBLE):
+        _hint(model, fixed, solver)
+
+
+def _hint(model, solved, solver):
+    """Every variable of model at its value in the solution of solved, a model of the same
+    variables."""
+    model.ClearHints()
+    for index in range(len(model.Proto().variables)):
+        model.AddHint(model.GetIntVarFromProtoIndex(index), solver.Value(solved.GetIntVarFromProtoIndex(index)))
 
 
 def _solve(recipe, model, stage):
     """One stage at the fixed limits, and whether it reached a proven optimum. Span alone may
     stop at its limit with the best placement found so far, because the programmable cells
     are too large to prove it, and the placement then says so."""
-    solver = cp_model.CpSolver()
-    solver.parameters.num_workers = 1
-    solver.parameters.random_seed = SEED
-    solver.parameters.max_deterministic_time = DETERMINISTIC_LIMIT
-    solver.parameters.max_number_of_conflicts = CONFLICT_LIMIT
+    solver = _solver(stage)
     status = solver.Solve(model)
     if status == cp_model.INFEASIBLE:
         raise BuildError(recipe.cell, "place", "infeasible")

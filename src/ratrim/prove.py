@@ -347,9 +347,11 @@ def _router(recipe, placement, rules, template, layers):
     return router
 
 
-def prove(recipe, spacing, placements, routing, rules, template, rlimit=None):
+def prove(recipe, spacing, placements, routing, rules, template, rlimit=None, unrouted=None):
     """Claims for one built cell. placements are those the build tried, in order: the
-    placer's own first, the routed one last."""
+    placer's own first, the routed one last. unrouted holds the router's model of each
+    placement that found no routing, in the same order, and a model missing there is built
+    again."""
     cell = recipe.cell
     if not placements or routing is None:
         raise ProofError(cell, "no placement or routing to prove against")
@@ -373,9 +375,11 @@ def prove(recipe, spacing, placements, routing, rules, template, rlimit=None):
         tried = placements[-2] if len(placements) > 1 else None
         if tried is None or tried.sites != final.sites - 1:
             raise ProofError(cell, f"the placement tried at {final.sites - 1} sites is missing")
-        router = _router(recipe, tried, rules, template, ("Metal1", "Metal2"))
+        model = unrouted[len(placements) - 2] if unrouted and len(unrouted) == len(placements) - 1 else None
+        if model is None:
+            model = _router(recipe, tried, rules, template, ("Metal1", "Metal2")).model
         claim = Claim("narrower routing", ROUTER_SCOPE, tried.sites, ("Metal1", "Metal2"), "unsat")
-        claim.verdict, claim.used = decide(cell, f"routing at {tried.sites} sites", router.model, rlimit)
+        claim.verdict, claim.used = decide(cell, f"routing at {tried.sites} sites", model, rlimit)
     else:
         claim = Claim("narrower routing", ROUTER_SCOPE, final.sites - 1, ("Metal1", "Metal2"), "not needed",
                       note="routed at the placer's width")

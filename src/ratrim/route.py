@@ -20,11 +20,13 @@ RAILS = ("VDD", "VSS")
 
 
 class NoRoute(BuildError):
-    """The track assignment found no routing at this placement."""
+    """The track assignment found no routing at this placement. It keeps the router's model,
+    so that a proof about this placement need not build it again."""
 
-    def __init__(self, cell, reason):
+    def __init__(self, cell, reason, model=None):
         super().__init__(cell, "route", reason)
         self.reason = reason
+        self.model = model
 
 
 @dataclass(frozen=True)
@@ -67,6 +69,12 @@ def _alone_cap(rules, side, cap):
 
 def _ceil5(value):
     return int(-(-value // 5) * 5)
+
+
+def _codes(values):
+    """Each value as the number of its first appearance."""
+    table = {}
+    return np.array([table.setdefault(value, len(table)) for value in values], dtype=np.int64)
 
 
 class Rules:
@@ -333,6 +341,7 @@ class Router:
         self.options = []
         self.trunks = []      # Trunk of each net and mode that has segments
         self.modes = {}       # net -> {mode: literal}
+        self.joins = {}       # outcome of each join check, by its shapes
         half = rules["Cnt.a"] // 2
         self.half = half
         self.via_half = rules["V1.a"] // 2
@@ -734,26 +743,41 @@ class Router:
         choices = options + segments
         for index, option in enumerate(choices):
             option.index = index
-        clauses = set()
+        count = len(choices)
 
         # PIECE AGAINST PIECE
-        for rect_a, option_a, rect_b, option_b in self._near(choices):
-            if option_a is option_b:
-                continue
-            pair = (min(option_a.index, option_b.index), max(option_a.index, option_b.index))
-            if pair in clauses:
-                continue
-            if rect_a.net != rect_b.net:
-                if option_a.group != "trunk" and option_b.group != "trunk":
-                    clauses.add(pair)
-                continue
+        # Pieces of two nets clash wherever they come too close. Pieces of one net in one mode
+        # may join, which only the join check can tell, so those pairs are left to it.
+        net = _codes(option.net for option in choices)
+        mode = _codes(option.mode for option in choices)
+        group = _codes(option.group for option in choices)
+        trunk = np.array([option.group == "trunk" for option in choices], dtype=bool)
+        clauses = set()
+        joins = []
+        for items, first, second in self._near(choices):
+            owner = np.array([option.index for _, option in items], dtype=np.int64)
+            a, b = owner[first], owner[second]
+            apart = a != b
+            other = net[a] != net[b]
+            clash = apart & other & ~trunk[a] & ~trunk[b]
+            clauses.update((np.minimum(a, b)[clash] * count + np.maximum(a, b)[clash]).tolist())
             # one net takes one mode, and one option from each group
-            if option_a.mode != option_b.mode or option_a.group == option_b.group != "trunk":
-                continue
-            if not self._may_join(rect_a, rect_b, option_a, option_b):
-                clauses.add(pair)
-        for index_a, index_b in sorted(clauses):
-            model.AddBoolOr([choices[index_a].literal.Not(), choices[index_b].literal.Not()])
+            same = apart & ~other & (mode[a] == mode[b]) & ((group[a] != group[b]) | trunk[a])
+            joins += [(items[i], items[k]) for i, k in zip(first[same].tolist(), second[same].tolist())]
+        for (rect_a, option_a), (rect_b, option_b) in joins:
+            key = min(option_a.index, option_b.index) * count + max(option_a.index, option_b.index)
+            if key not in clauses and not self._may_join(rect_a, rect_b, option_a, option_b):
+                clauses.add(key)
+
+        # One constraint per option for every later option it excludes, which says what one
+        # clause per pair says in far fewer constraints.
+        negated = [option.literal.Not() for option in choices]
+        excluded = {}
+        for key in sorted(clauses):
+            index_a, index_b = divmod(key, count)
+            excluded.setdefault(index_a, []).append(negated[index_b])
+        for index_a, literals in excluded.items():
+            model.AddBoolAnd(literals).OnlyEnforceIf(choices[index_a].literal)
 
         # PIECE AGAINST ANOTHER NET'S TRUNK
         spans = set()
@@ -779,27 +803,35 @@ class Router:
             model.AddBoolOr([choices[index].literal.Not(), trunk.right[first].Not(), trunk.left[last].Not(),
                              trunk.point])
 
-    def _near(self, options):
-        """Every pair of same-layer pieces closer than the layer's spacing."""
+    def _near(self, choices, block=2_000_000):
+        """Pairs of same-layer pieces closer than the layer's spacing. For each layer it gives
+        the pieces as (rect, option) and two index arrays into them. Candidate pairs are taken
+        in blocks of about block pairs, which bounds the memory of the arrays."""
         by_layer = {}
-        for option in options:
+        for option in choices:
             for rect in option.rects:
                 by_layer.setdefault(rect.layer, []).append((rect, option))
         for layer, items in sorted(by_layer.items()):
             space = self.r.space(layer)
             items.sort(key=lambda item: (item[0].x0, item[0].y0, item[0].x1, item[0].y1, item[1].index))
             box = np.array([(a.x0, a.y0, a.x1, a.y1) for a, _ in items], dtype=np.int64)
-            starts = box[:, 0]
-            for i, (a, option_a) in enumerate(items):
-                stop = int(np.searchsorted(starts, a.x1 + space, side="left"))
-                if stop <= i + 1:
-                    continue
-                rest = box[i + 1:stop]
-                dx = np.maximum(0, np.maximum(rest[:, 0] - a.x1, a.x0 - rest[:, 2]))
-                dy = np.maximum(0, np.maximum(rest[:, 1] - a.y1, a.y0 - rest[:, 3]))
-                for k in np.nonzero(dx * dx + dy * dy < space * space)[0]:
-                    b, option_b = items[i + 1 + k]
-                    yield a, option_a, b, option_b
+            stops = np.searchsorted(box[:, 0], box[:, 2] + space, side="left")
+            counts = np.maximum(stops - np.arange(1, len(items) + 1), 0)
+            ends = np.cumsum(counts)
+            firsts, seconds = [], []
+            start = 0
+            while start < len(items):
+                stop = max(start + 1, int(np.searchsorted(ends, ends[start] - counts[start] + block, side="right")))
+                taken = counts[start:stop]
+                first = np.repeat(np.arange(start, stop), taken)
+                second = first + 1 + np.arange(len(first)) - np.repeat(np.cumsum(taken) - taken, taken)
+                dx = np.maximum(0, np.maximum(box[second, 0] - box[first, 2], box[first, 0] - box[second, 2]))
+                dy = np.maximum(0, np.maximum(box[second, 1] - box[first, 3], box[first, 1] - box[second, 3]))
+                close = dx * dx + dy * dy < space * space
+                firsts.append(first[close])
+                seconds.append(second[close])
+                start = stop
+            yield items, np.concatenate(firsts), np.concatenate(seconds)
 
     def _clean_join(self, layer, a, b, option_a, option_b):
         """Whether two pieces of one net that come closer than the spacing leave no notch,
@@ -821,11 +853,15 @@ class Router:
                 boxes.append(Rect(layer, low - half, y - half, high + half, y + half, net))
         near = (min(a.x0, b.x0) - space, min(a.y0, b.y0) - space, max(a.x1, b.x1) + space, max(a.y1, b.y1) + space)
         boxes += [r for r in self.fixed_by_layer.get(layer, []) if r.net == net and _overlap(near, r)]
-        region = db.Region([db.Box(r.x0, r.y0, r.x1, r.y1) for r in boxes]).merged()
-        window = db.Box(*near)
-        found = region.width_check(width, False, EUCLIDEAN)
-        found += region.space_check(space, False, EUCLIDEAN)
-        return not any(pair.bbox().touches(window) for pair in found.each())
+        # Many pairs of options draw the same shapes here, so each check is kept by its shapes.
+        key = (layer, near, frozenset((r.x0, r.y0, r.x1, r.y1) for r in boxes))
+        if key not in self.joins:
+            region = db.Region([db.Box(r.x0, r.y0, r.x1, r.y1) for r in boxes]).merged()
+            window = db.Box(*near)
+            found = region.width_check(width, False, EUCLIDEAN)
+            found += region.space_check(space, False, EUCLIDEAN)
+            self.joins[key] = not any(pair.bbox().touches(window) for pair in found.each())
+        return self.joins[key]
 
     def solve(self):
         solver = cp_model.CpSolver()
@@ -833,11 +869,15 @@ class Router:
         solver.parameters.random_seed = SEED
         solver.parameters.max_deterministic_time = DETERMINISTIC_LIMIT
         solver.parameters.max_number_of_conflicts = CONFLICT_LIMIT
+        # Presolve took most of the solve on the larger cells, expanding the conflicts into a
+        # million clauses, and the search proves the same optimum sooner without it.
+        solver.parameters.cp_model_presolve = False
         status = solver.Solve(self.model)
         if status == cp_model.INFEASIBLE:
-            raise NoRoute(self.f.cell, "infeasible")
+            raise NoRoute(self.f.cell, "infeasible", self.model)
         if status != cp_model.OPTIMAL:
-            raise NoRoute(self.f.cell, f"stopped at its limit without a proven optimum ({solver.StatusName(status)})")
+            raise NoRoute(self.f.cell, f"stopped at its limit without a proven optimum ({solver.StatusName(status)})",
+                          self.model)
         shapes = list(self.f.fixed)
         pin_shapes = {pin: [] for pin in self.f.pins}
         for option in self.options:

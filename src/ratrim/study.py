@@ -1,23 +1,20 @@
 import argparse
-import math
-import os
-import re
-import shutil
-import subprocess
 import sys
 import tomllib
-from concurrent.futures import ThreadPoolExecutor
-from dataclasses import dataclass, field
+from dataclasses import dataclass
 from fractions import Fraction
 from pathlib import Path
 from string import Template
+
+from . import spice
+from .spice import (CORNERS, Run, SpiceError, energy_from_charge, ngspice_version, number, parse_measures,
+                    require, spiceinit_path)
 
 ROOT = Path(__file__).resolve().parents[2]
 BENCHES = ROOT / "benches" / "study"
 BUILD = ROOT / "build" / "study"
 RULES = ROOT / "tech" / "rules.toml"
 COMMAND = "PYTHONPATH=src .venv/bin/python -m ratrim.study"
-KIT = "ihp-sg13g2"
 
 # DESIGN REVIEW DR-1
 LADDER_STEP_MIN = 1.30
@@ -53,33 +50,7 @@ LOAD_LENGTHS = (0.0, 0.6, 1.2, 1.8, 2.4, 3.0)       # 0 leaves out the load devi
 SELECT_PMOS_W = 0.45                                # select inverters, no rule table entry
 SELECT_NMOS_W = 0.30
 
-MARK_BEGIN = "study_begin"
-MARK_END = "study_end"
-MEASURE_LINE = re.compile(r"([a-z][a-z0-9_]*)\s*=\s*(\S+)")
-FATAL_MARKERS = ("Timestep too small", "simulation(s) aborted")
-
-
-class StudyError(Exception):
-    pass
-
-
-@dataclass(frozen=True)
-class Corner:
-    name: str
-    section: str
-    vdd: float
-    temp: float
-
-    @property
-    def half(self):
-        return self.vdd / 2
-
-
-CORNERS = (
-    Corner("typ_1p20V_25C", "mos_tt", 1.20, 25),
-    Corner("slow_1p08V_125C", "mos_ss", 1.08, 125),
-    Corner("fast_1p32V_m40C", "mos_ff", 1.32, -40),
-)
+StudyError = SpiceError
 
 
 @dataclass(frozen=True)
@@ -105,14 +76,6 @@ class Dut:
     cell: str
     params: str = ""
     starved: bool = False
-
-
-@dataclass(frozen=True)
-class Run:
-    name: str
-    deck: str
-    files: dict = field(default_factory=dict)
-    required: tuple = ()
 
 
 @dataclass(frozen=True)
@@ -211,116 +174,17 @@ def source_length(unit_length, weight):
     return round(float(Fraction(str(unit_length)) / weight), 4)
 
 
-# MEASURE PARSING
-
-def parse_measures(text):
-    lines = [line.strip() for line in text.splitlines()]
-    if MARK_BEGIN not in lines:
-        raise StudyError("ngspice output has no measure block (run stopped or output truncated)")
-    begin = lines.index(MARK_BEGIN)
-    if MARK_END not in lines[begin + 1:]:
-        raise StudyError("measure block is not closed (output truncated)")
-    end = lines.index(MARK_END, begin + 1)
-
-    measures = {}
-    for line in lines[begin + 1:end]:
-        if not line:
-            continue
-        match = MEASURE_LINE.fullmatch(line)
-        if not match:
-            raise StudyError(f"garbled measure line {line!r}")
-        name, text_value = match.groups()
-        try:
-            number = float(text_value)
-        except ValueError:
-            raise StudyError(f"garbled measure line {line!r}") from None
-        if not math.isfinite(number):
-            raise StudyError(f"measure {name} is not finite ({text_value})")
-        if name in measures:
-            raise StudyError(f"measure {name} is printed twice")
-        measures[name] = number
-    return measures
-
-
-def require(measures, names):
-    missing = [name for name in names if name not in measures]
-    if missing:
-        raise StudyError(f"missing measure(s): {', '.join(missing)}")
-
-
 # NGSPICE RUNS
 
-def ngspice_path():
-    path = shutil.which("ngspice")
-    if path is None:
-        raise StudyError("ngspice is not on PATH")
-    return path
-
-
-def spiceinit_path():
-    pdk_root = os.environ.get("PDK_ROOT")
-    if not pdk_root:
-        raise StudyError("PDK_ROOT is not set")
-    path = Path(pdk_root) / KIT / "libs.tech" / "ngspice" / ".spiceinit"
-    if not path.is_file():
-        raise StudyError(f"kit ngspice init file not found under $PDK_ROOT ({path})")
-    return path
-
-
-def ngspice_version():
-    result = subprocess.run([ngspice_path(), "--version"], capture_output=True, text=True)
-    for line in result.stdout.splitlines():
-        match = re.search(r"ngspice-\S+", line)
-        if match:
-            return match.group(0)
-    raise StudyError("ngspice --version printed no version")
-
-
 def run_deck(run, build=BUILD):
-    ngspice = ngspice_path()
-    spiceinit = spiceinit_path()
-
-    folder = Path(build) / run.name
-    shutil.rmtree(folder, ignore_errors=True)
-    folder.mkdir(parents=True)
-    shutil.copy(spiceinit, folder / ".spiceinit")
-    (folder / "deck.cir").write_text(run.deck)
-    for name, text in run.files.items():
-        (folder / name).write_text(text)
-
-    environment = dict(os.environ, PDK=KIT, OMP_NUM_THREADS="1")
-    result = subprocess.run([ngspice, "-b", "deck.cir"], cwd=folder, env=environment,
-                            capture_output=True, text=True)
-    (folder / "ngspice.log").write_text(result.stdout)
-    (folder / "ngspice.err").write_text(result.stderr)
-
-    if result.returncode != 0:
-        detail = (result.stderr.strip().splitlines() or ["no message"])[0]
-        raise StudyError(f"run {run.name}: ngspice exited with {result.returncode} ({detail})")
-    for marker in FATAL_MARKERS:
-        if marker in result.stdout or marker in result.stderr:
-            raise StudyError(f"run {run.name}: ngspice reported '{marker}'")
-    try:
-        measures = parse_measures(result.stdout)
-        require(measures, run.required)
-    except StudyError as error:
-        raise StudyError(f"run {run.name}: {error}") from None
-    return measures
+    return spice.run_deck(run, build)
 
 
 def run_all(runs, jobs, build=BUILD):
-    names = [run.name for run in runs]
-    if len(set(names)) != len(names):
-        raise StudyError("two runs share a name")
-    with ThreadPoolExecutor(max_workers=jobs) as pool:
-        return dict(zip(names, pool.map(lambda run: run_deck(run, build), runs)))
+    return spice.run_all(runs, jobs, build)
 
 
 # DECKS
-
-def number(value):
-    return f"{value:.6g}"
-
 
 def render(path, **fields):
     path = Path(path)
@@ -356,12 +220,6 @@ def kit_duts():
 
 def charge_measure(name, source, start, stop):
     return f"meas tran {name} integ i({source}) from={number(start)} to={number(stop)}"
-
-
-def energy_from_charge(charge, vdd):
-    # ngspice counts source current flowing in at the positive terminal, so a supply that
-    # delivers charge integrates to a negative value
-    return -charge * vdd
 
 
 def edge_times():

@@ -49,7 +49,7 @@ MACRO ratrim_dly_s4_1
     PORT
       LAYER Metal1 ;
         RECT 0 -0.22 3.36 0.22 ;
-        RECT 0.52 0.22 0.68 1.565 ;
+        RECT 0.72 0.22 0.88 1.565 ;
         RECT 2.07 0.22 2.23 0.76 ;
     END
   END VSS

@@ -14,9 +14,9 @@ MACRO ratrim_hold_1
     USE SIGNAL ;
     PORT
       LAYER Metal1 ;
-        RECT 1.385 1.695 1.545 1.955 ;
-        RECT 1.225 1.72 1.385 1.93 ;
-        RECT 1.545 1.72 1.655 1.93 ;
+        RECT 1.385 1.31 1.545 1.57 ;
+        RECT 1.225 1.33 1.385 1.54 ;
+        RECT 1.545 1.33 1.655 1.54 ;
     END
   END A
   PIN X
@@ -24,12 +24,11 @@ MACRO ratrim_hold_1
     USE SIGNAL ;
     PORT
       LAYER Metal1 ;
-        RECT 0.44 0.55 0.6 1.15 ;
-        RECT 0.38 0.99 0.44 1.72 ;
-        RECT 0.44 1.15 0.54 1.72 ;
-        RECT 0.265 1.72 0.44 1.93 ;
-        RECT 0.44 1.72 0.695 1.93 ;
-        RECT 0.44 1.93 0.6 3.21 ;
+        RECT 0.44 0.55 0.6 1.33 ;
+        RECT 0.265 1.33 0.695 1.54 ;
+        RECT 0.38 1.54 0.54 2.27 ;
+        RECT 0.38 2.27 0.6 2.43 ;
+        RECT 0.44 2.43 0.6 3.21 ;
     END
   END X
   PIN VDD
@@ -58,12 +57,12 @@ MACRO ratrim_hold_1
   END VSS
   OBS
     LAYER Metal1 ;
-      RECT 2.76 0.5 2.92 1.29 ;
-      RECT 2.735 1.29 2.945 1.58 ;
-      RECT 0.72 1.33 1.15 1.54 ;
-      RECT 2.76 1.58 2.92 3.265 ;
+      RECT 2.76 0.5 2.92 1.68 ;
+      RECT 2.735 1.68 2.945 1.97 ;
+      RECT 0.72 1.72 1.15 1.93 ;
+      RECT 2.76 1.97 2.92 3.265 ;
     LAYER Metal2 ;
-      RECT 0.79 1.335 2.985 1.535 ;
+      RECT 0.79 1.725 2.985 1.925 ;
   END
 END ratrim_hold_1
 

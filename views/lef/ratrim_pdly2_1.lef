@@ -6,7 +6,7 @@ MACRO ratrim_pdly2_1
   CLASS CORE ;
   ORIGIN 0 0 ;
   FOREIGN ratrim_pdly2_1 0 0 ;
-  SIZE 15.84 BY 3.78 ;
+  SIZE 14.88 BY 3.78 ;
   SYMMETRY X Y ;
   SITE CoreSite ;
   PIN A
@@ -14,8 +14,8 @@ MACRO ratrim_pdly2_1
     USE SIGNAL ;
     PORT
       LAYER Metal1 ;
-        RECT 7.405 1.695 7.565 1.955 ;
-        RECT 6.985 1.72 7.405 1.93 ;
+        RECT 3.145 1.72 3.575 1.93 ;
+        RECT 3.575 1.745 3.775 1.905 ;
     END
   END A
   PIN S0
@@ -23,9 +23,9 @@ MACRO ratrim_pdly2_1
     USE SIGNAL ;
     PORT
       LAYER Metal1 ;
-        RECT 14.665 0.94 15.095 1.15 ;
-        RECT 14.405 0.965 14.665 1.125 ;
-        RECT 15.095 0.965 15.19 1.125 ;
+        RECT 1.03 0.915 1.19 1.175 ;
+        RECT 0.745 0.94 1.03 1.15 ;
+        RECT 0.465 0.965 0.745 1.125 ;
     END
   END S0
   PIN S1
@@ -33,9 +33,9 @@ MACRO ratrim_pdly2_1
     USE SIGNAL ;
     PORT
       LAYER Metal1 ;
-        RECT 8.79 1.305 8.95 1.565 ;
-        RECT 8.95 1.33 9.335 1.54 ;
-        RECT 9.335 1.355 9.6 1.515 ;
+        RECT 13.705 1.33 14.135 1.54 ;
+        RECT 13.46 1.355 13.705 1.515 ;
+        RECT 14.135 1.355 14.235 1.515 ;
     END
   END S1
   PIN X
@@ -43,9 +43,13 @@ MACRO ratrim_pdly2_1
     USE SIGNAL ;
     PORT
       LAYER Metal1 ;
-        RECT 0.315 0.55 0.475 1.72 ;
-        RECT 0.265 1.72 0.695 1.93 ;
-        RECT 0.315 1.93 0.475 3.21 ;
+        RECT 4.49 0.55 4.65 0.99 ;
+        RECT 4.43 0.99 4.65 1.15 ;
+        RECT 4.43 1.15 4.59 1.905 ;
+        RECT 4.59 1.72 5.015 1.905 ;
+        RECT 5.015 1.745 5.16 1.905 ;
+        RECT 4.585 1.905 5.16 1.93 ;
+        RECT 5 1.93 5.16 3.21 ;
     END
   END X
   PIN VDD
@@ -54,16 +58,13 @@ MACRO ratrim_pdly2_1
     SHAPE ABUTMENT ;
     PORT
       LAYER Metal1 ;
-        RECT 4.655 1.7 4.915 1.86 ;
-        RECT 4.42 1.745 4.655 1.905 ;
-        RECT 4.655 1.86 4.865 1.905 ;
-        RECT 4.42 1.905 4.58 2.325 ;
-        RECT 0.825 2.27 0.985 3.56 ;
-        RECT 4.3 2.325 4.58 2.485 ;
-        RECT 4.3 2.485 4.46 3.56 ;
-        RECT 8.985 2.945 9.145 3.56 ;
-        RECT 14.795 2.945 14.955 3.56 ;
-        RECT 0 3.56 15.84 4 ;
+        RECT 8.43 1.65 8.59 1.745 ;
+        RECT 8.29 1.745 8.59 1.91 ;
+        RECT 8.29 1.91 8.45 3.56 ;
+        RECT 4.49 2.27 4.65 3.56 ;
+        RECT 0.69 2.945 0.85 3.56 ;
+        RECT 13.85 2.945 14.01 3.56 ;
+        RECT 0 3.56 14.88 4 ;
     END
   END VDD
   PIN VSS
@@ -72,54 +73,53 @@ MACRO ratrim_pdly2_1
     SHAPE ABUTMENT ;
     PORT
       LAYER Metal1 ;
-        RECT 0 -0.22 15.84 0.22 ;
-        RECT 1.085 0.22 1.245 0.76 ;
-        RECT 4.245 0.22 4.405 0.415 ;
-        RECT 8.985 0.22 9.145 0.76 ;
-        RECT 14.795 0.22 14.955 0.76 ;
-        RECT 4.22 0.415 4.43 0.845 ;
+        RECT 0 -0.22 14.88 0.22 ;
+        RECT 0.69 0.22 0.85 0.76 ;
+        RECT 5 0.22 5.16 0.76 ;
+        RECT 7.78 0.22 7.94 1.355 ;
+        RECT 13.85 0.22 14.01 0.76 ;
+        RECT 7.78 1.355 8.16 1.515 ;
     END
   END VSS
   OBS
     LAYER Metal1 ;
-      RECT 7.18 0.415 7.39 0.845 ;
-      RECT 11.865 0.415 12.075 0.845 ;
-      RECT 7.78 0.5 7.94 3.265 ;
-      RECT 8.415 0.5 8.575 1.68 ;
-      RECT 15.37 0.5 15.53 3.205 ;
-      RECT 2.285 1.305 2.445 1.355 ;
-      RECT 0.705 1.355 7.78 1.36 ;
-      RECT 0.655 1.36 7.78 1.515 ;
-      RECT 0.655 1.515 0.915 1.52 ;
-      RECT 2.285 1.515 2.445 1.565 ;
-      RECT 9.865 1.61 10.075 2.04 ;
-      RECT 8.39 1.68 8.6 1.97 ;
-      RECT 14.395 1.695 14.555 1.745 ;
-      RECT 3.765 1.72 4.195 1.93 ;
-      RECT 5.9 1.72 6.33 1.93 ;
-      RECT 14.395 1.745 15.37 1.905 ;
-      RECT 14.395 1.905 14.555 1.955 ;
-      RECT 8.415 1.97 8.575 3.205 ;
-      RECT 1.46 2.325 1.62 2.86 ;
-      RECT 7.205 2.325 7.365 2.86 ;
-      RECT 11.89 2.325 12.05 2.86 ;
-      RECT 1.435 2.86 1.645 3.29 ;
-      RECT 7.18 2.86 7.39 3.29 ;
-      RECT 11.865 2.86 12.075 3.29 ;
+      RECT 3.445 0.415 3.655 0.845 ;
+      RECT 10.79 0.415 11 0.845 ;
+      RECT 0.18 0.5 0.34 0.76 ;
+      RECT 3.98 0.5 4.14 1.29 ;
+      RECT 14.36 0.5 14.52 0.6 ;
+      RECT 0.12 0.6 0.18 1.745 ;
+      RECT 14.36 0.6 14.58 0.76 ;
+      RECT 0.18 0.76 0.28 1.745 ;
+      RECT 14.42 0.76 14.58 1.905 ;
+      RECT 5.415 1.22 5.625 1.65 ;
+      RECT 3.955 1.29 4.165 1.58 ;
+      RECT 4.77 1.33 5.2 1.54 ;
+      RECT 3.98 1.58 4.14 3.265 ;
+      RECT 10.73 1.695 10.89 1.745 ;
+      RECT 0.12 1.745 1.04 1.905 ;
+      RECT 10.73 1.745 14.42 1.905 ;
+      RECT 0.18 1.905 0.34 3.205 ;
+      RECT 10.73 1.905 10.89 1.955 ;
+      RECT 14.36 1.905 14.52 3.205 ;
+      RECT 3.47 2.325 3.63 2.86 ;
+      RECT 5.51 2.325 5.67 2.86 ;
+      RECT 11.07 2.325 11.23 2.86 ;
+      RECT 3.445 2.86 3.655 3.29 ;
+      RECT 5.485 2.86 5.695 3.29 ;
+      RECT 11.045 2.86 11.255 3.29 ;
     LAYER Metal2 ;
-      RECT 4.225 0.485 4.425 1.725 ;
-      RECT 7.185 0.485 7.385 0.53 ;
-      RECT 11.87 0.485 12.07 0.775 ;
-      RECT 7.185 0.53 11.87 0.73 ;
-      RECT 7.185 0.73 7.385 0.775 ;
-      RECT 3.835 1.725 4.425 1.925 ;
-      RECT 5.97 1.725 10.115 1.925 ;
-      RECT 1.44 2.93 1.64 2.975 ;
-      RECT 7.185 2.93 7.385 2.975 ;
-      RECT 11.87 2.93 12.07 3.22 ;
-      RECT 1.44 2.975 11.87 3.175 ;
-      RECT 1.44 3.175 1.64 3.22 ;
-      RECT 7.185 3.175 7.385 3.22 ;
+      RECT 3.45 0.485 3.65 0.53 ;
+      RECT 10.795 0.485 10.995 0.775 ;
+      RECT 3.45 0.53 10.795 0.73 ;
+      RECT 3.45 0.73 3.65 0.775 ;
+      RECT 3.915 1.335 5.665 1.535 ;
+      RECT 3.45 2.93 3.65 2.975 ;
+      RECT 5.49 2.93 5.69 2.975 ;
+      RECT 11.05 2.93 11.25 3.22 ;
+      RECT 3.45 2.975 11.05 3.175 ;
+      RECT 3.45 3.175 3.65 3.22 ;
+      RECT 5.49 3.175 5.69 3.22 ;
   END
 END ratrim_pdly2_1
 

@@ -1,0 +1,762 @@
+import argparse
+import itertools
+import math
+import os
+import re
+import sys
+import time
+import tomllib
+from dataclasses import dataclass
+from pathlib import Path
+
+from . import ROOT, liberty, spice
+from .spice import CORNERS, Run, SpiceError, energy_from_charge, number
+
+# KIT TABLES
+# Index values of the kit's own NLDM tables, so that a block flow reads both libraries alike.
+SLEWS = (0.0186e-9, 0.0966e-9, 0.174e-9, 0.3294e-9, 0.6408e-9, 1.263e-9, 2.5074e-9)
+KIT_LOADS = (0.001e-12, 0.0234e-12, 0.039e-12, 0.0648e-12, 0.108e-12, 0.18e-12, 0.3e-12)
+MAX_SLEW = SLEWS[-1]
+SLEW_LOW, SLEW_HIGH = 0.2, 0.8
+MIN_LOAD = KIT_LOADS[0]
+
+# MAX_CAPACITANCE SEARCH
+SEARCH_CORNER = "slow_1p08V_125C"
+SEARCH_LOADS = tuple(float(f"{0.1e-12 * 1.25 ** step:.4g}") for step in range(9))   # 0.1 to 0.6 pF
+SEARCH_SLEWS = (SLEWS[-1],)
+LOAD_GRID = 1e-15               # max_capacitance is rounded down to this
+
+# BENDS
+# The runs of the small loads also hold the midpoint of each of their intervals, which joins
+# the index where straight-line interpolation misses it by more than the limit. Elsewhere a
+# parabola through three neighbouring table points flags an interval whose chord it strays
+# from by more than the limit, and that interval's midpoint is simulated and joins the index.
+BEND_LIMIT = 0.03
+BEND_FLOOR = 2e-12              # misses under 2 ps are never a bend
+
+# SELECT PINS
+SELECT_SLEWS = (SLEWS[0], SLEWS[3], SLEWS[-1])
+
+# TRANSIENT
+# Small loads switch X in tens of ps, which a coarse time step smears by 20% or more, so
+# they run apart from the larger loads with a fine step and a short window. Each window
+# runs on past the end of the input ramp by a settle time that covers the slowest code at
+# the largest load of its corner; the settle check at the window's end guards it.
+EDGE_START = 1e-9
+SETTLE = {"typ_1p20V_25C": 8e-9, "slow_1p08V_125C": 12e-9, "fast_1p32V_m40C": 6e-9}
+SEARCH_SETTLE = 20e-9           # the search goes to loads with transitions of several ns
+SEARCH_MAX_STEP = 50e-12
+STEP = 5e-12
+MAX_STEP = 20e-12
+SMALL_LOAD = 0.04e-12
+SMALL_SETTLE = {"typ_1p20V_25C": 2e-9, "slow_1p08V_125C": 3e-9, "fast_1p32V_m40C": 1.5e-9}
+SMALL_MAX_STEP = 10e-12
+SETTLED_SWING = 0.01            # share of VDD an output may sit off its rail at a window's end
+PIN_SLEW = SLEWS[1]             # input ramp of the capacitance measurement
+STATIC_SETTLE = 3e-9            # after each ramp of a capacitance or select pin energy run
+
+EXTRACTED = ROOT / "build" / "extracted"
+OUT = ROOT / "build" / "lib"
+RUNS = ROOT / "build" / "characterise"
+CELLS = ROOT / "cells"
+LEF = ROOT / "build" / "lef"
+
+
+class CharacteriseError(Exception):
+    pass
+
+
+# CELLS
+
+@dataclass(frozen=True)
+class Cell:
+    name: str
+    inputs: tuple               # data input first, then selects in weight order
+    output: str
+    function: str               # Liberty function of the output
+    area: float                 # um2
+    netlist: Path
+    ports: tuple                # order of the extracted subcircuit
+
+    @property
+    def selects(self):
+        return self.inputs[1:]
+
+    def codes(self):
+        """Select states, slowest first: S0 is the least weight."""
+        if not self.selects:
+            return [()]
+        return [tuple(reversed(bits)) for bits in itertools.product((0, 1), repeat=len(self.selects))]
+
+
+def subckt_ports(text, name):
+    for line in text.splitlines():
+        words = line.split()
+        if len(words) >= 2 and words[0].lower() == ".subckt" and words[1] == name:
+            return tuple(words[2:])
+    raise CharacteriseError(f"{name}: no .subckt {name} in the extracted netlist")
+
+
+def lef_area(path, name):
+    try:
+        text = Path(path).read_text()
+    except OSError as error:
+        raise CharacteriseError(f"{name}: LEF: {error}") from None
+    match = re.search(r"^\s*SIZE\s+(\S+)\s+BY\s+(\S+)\s*;", text, re.MULTILINE)
+    if not match:
+        raise CharacteriseError(f"{name}: LEF {path} has no SIZE")
+    return round(float(match.group(1)) * float(match.group(2)), 6)
+
+
+def liberty_function(text, output):
+    """'X = A' of a recipe as a Liberty function of X. The decks and the Liberty writer take
+    X to follow A, so any other function is refused."""
+    match = re.fullmatch(rf"\s*{output}\s*=\s*(.+?)\s*", text)
+    if not match:
+        raise CharacteriseError(f"function {text!r} does not define {output}")
+    if match.group(1) != "A":
+        raise CharacteriseError(f"function {text!r}: only cells with {output} = A are characterised")
+    return match.group(1)
+
+
+def load_cell(name, extracted=EXTRACTED, cells=CELLS, lef=LEF):
+    recipe_path = Path(cells) / f"{name}.toml"
+    try:
+        with open(recipe_path, "rb") as handle:
+            recipe = tomllib.load(handle)
+    except (OSError, tomllib.TOMLDecodeError) as error:
+        raise CharacteriseError(f"{name}: recipe: {error}") from None
+    pins = recipe.get("pins", [])
+    if "A" not in pins or "X" not in pins:
+        raise CharacteriseError(f"{name}: the recipe has no A and X pins")
+    selects = sorted((pin for pin in pins if re.fullmatch(r"S\d+", pin)), key=lambda pin: int(pin[1:]))
+    others = set(pins) - {"A", "X"} - set(selects)
+    if others:
+        raise CharacteriseError(f"{name}: pins {sorted(others)} have no characterisation")
+    if [int(pin[1:]) for pin in selects] != list(range(len(selects))):
+        raise CharacteriseError(f"{name}: select pins {selects} are not S0 upwards")
+
+    netlist = Path(extracted) / f"{name}.spice"
+    try:
+        text = netlist.read_text()
+    except OSError as error:
+        raise CharacteriseError(f"{name}: extracted netlist: {error} (run make extract)") from None
+    ports = subckt_ports(text, name)
+    missing = set(pins) | {"VDD", "VSS"}
+    if missing - set(ports):
+        raise CharacteriseError(f"{name}: the extracted subcircuit lacks {sorted(missing - set(ports))}")
+    return Cell(name, ("A", *selects), "X", liberty_function(recipe.get("function", ""), "X"),
+                lef_area(Path(lef) / f"{name}.lef", name), netlist.resolve(), ports)
+
+
+def code_label(code):
+    return "".join(str(bit) for bit in reversed(code)) if code else "none"
+
+
+# DECKS
+
+def ramp_time(slew):
+    """Full 0 to 100% time of a straight ramp whose 20% to 80% time is slew."""
+    return slew / (SLEW_HIGH - SLEW_LOW)
+
+
+def instance(cell, tag, nodes):
+    """An instance line in the port order of the extracted subcircuit."""
+    try:
+        return f"x{tag} " + " ".join(nodes[port] for port in cell.ports) + f" {cell.name}"
+    except KeyError as error:
+        raise CharacteriseError(f"{cell.name}: port {error} is not connected") from None
+
+
+def header(title, cell, corner):
+    return "\n".join([
+        title,
+        f".lib cornerMOSlv.lib {corner.section}",
+        f".include {cell.netlist}",
+        f".temp {number(corner.temp)}",
+        ".option itl1=200 itl4=20",
+    ])
+
+
+def deck(title, cell, corner, lines, stop, max_step, measures, names, before=()):
+    """A whole deck around the element lines. An operating point may go before the transient
+    in before; measures then read it from its own plot (op1.NAME)."""
+    return "\n".join([
+        header(title, cell, corner),
+        "",
+        *lines,
+        "",
+        f".tran {number(STEP)} {number(stop)} 0 {number(max_step)}",
+        ".control",
+        "set num_threads=1",
+        *before,
+        "run",
+        *measures,
+        f"echo {spice.MARK_BEGIN}",
+        *(f"print {name}" for name in names),
+        f"echo {spice.MARK_END}",
+        "quit",
+        ".endc",
+        ".end",
+    ])
+
+
+@dataclass(frozen=True)
+class Edges:
+    """Times of an input that rises at start and falls one window later."""
+    slew: float
+    settle: float = STATIC_SETTLE
+
+    @property
+    def ramp(self):
+        return ramp_time(self.slew)
+
+    @property
+    def window(self):
+        return self.ramp + self.settle
+
+    @property
+    def rise(self):
+        return EDGE_START
+
+    @property
+    def fall(self):
+        return EDGE_START + self.window
+
+    @property
+    def end(self):
+        return EDGE_START + 2 * self.window
+
+    def pwl(self, vdd):
+        return (f"pwl(0 0 {number(self.rise)} 0 {number(self.rise + self.ramp)} {number(vdd)} "
+                f"{number(self.fall)} {number(vdd)} {number(self.fall + self.ramp)} 0)")
+
+
+def grid_run(cell, corner, code, slew, loads, tag="", settle=None, max_step=MAX_STEP):
+    """One run: an instance of the cell for every load, all fed by one ideal ramp on A."""
+    return batch_run(cell, corner, slew, [(code, load) for load in loads], tag, settle, max_step)
+
+
+def batch_run(cell, corner, slew, pairs, tag="", settle=None, max_step=MAX_STEP):
+    """An instance for every (select code, load) pair, all fed by one ideal ramp on A; the
+    measures are numbered in the order of pairs."""
+    edges = Edges(slew, SETTLE[corner.name] if settle is None else settle)
+    vdd, half = corner.vdd, number(corner.half)
+    low, high = number(SLEW_LOW * vdd), number(SLEW_HIGH * vdd)
+    lines = [f"va a 0 {edges.pwl(vdd)}"]
+    codes = sorted({code for code, _ in pairs})
+    for code in codes:
+        for pin, bit in zip(cell.selects, code):
+            lines.append(f"v{pin.lower()}_{code_label(code)} {pin.lower()}_{code_label(code)} 0 {number(vdd * bit)}")
+
+    measures, names = [], []
+    for index, (code, load) in enumerate(pairs):
+        nodes = {"A": "a", "X": f"x{index}", "VDD": f"vdd{index}", "VSS": "0"}
+        nodes.update({pin: f"{pin.lower()}_{code_label(code)}" for pin in cell.selects})
+        lines += [
+            f"vdd{index} vdd{index} 0 {number(vdd)}",
+            instance(cell, index, nodes),
+            f"cl{index} x{index} 0 {number(load)}",
+        ]
+        x = f"v(x{index})"
+        measures += [
+            f"meas tran dr{index} trig v(a) val={half} rise=1 targ {x} val={half} rise=1",
+            f"meas tran df{index} trig v(a) val={half} fall=1 targ {x} val={half} fall=1",
+            f"meas tran tr{index} trig {x} val={low} rise=1 targ {x} val={high} rise=1",
+            f"meas tran tf{index} trig {x} val={high} fall=1 targ {x} val={low} fall=1",
+            f"meas tran qr{index} integ i(vdd{index}) from={number(edges.rise)} to={number(edges.fall)}",
+            f"meas tran qf{index} integ i(vdd{index}) from={number(edges.fall)} to={number(edges.end)}",
+            f"meas tran xs{index} find {x} at={number(edges.rise)}",
+            f"meas tran xh{index} find {x} at={number(edges.fall)}",
+            f"meas tran xl{index} find {x} at={number(edges.end)}",
+        ]
+        names += [f"{kind}{index}" for kind in ("dr", "df", "tr", "tf", "qr", "qf", "xs", "xh", "xl")]
+
+    labels = ", ".join(code_label(code) for code in codes)
+    title = f"{cell.name} at {corner.name}, codes {labels}, input slew {slew * 1e9:.4g} ns, {len(pairs)} instances"
+    tags = "_".join(code_label(code) for code in codes)
+    name = f"{corner.name}/{cell.name}/code{tags}_slew{slew * 1e12:.1f}ps{tag}"
+    text = deck(title, cell, corner, lines, edges.end + 1e-9, max_step, measures, names)
+    return Run(name, text, required=tuple(names))
+
+
+def static_run(cell, corner):
+    """Leakage of every input state, pin capacitance, and the energy of a select pin's edges."""
+    vdd = corner.vdd
+    states = list(itertools.product((0, 1), repeat=len(cell.inputs)))
+    lines, leak_names, measures, names = [], [], [], []
+
+    # LEAKAGE
+    # Every source of the instance counts, so gate current drawn through a high input is in.
+    for index, state in enumerate(states):
+        nodes = {"X": f"lx{index}", "VDD": f"lvdd{index}", "VSS": "0"}
+        for pin, bit in zip(cell.inputs, state):
+            nodes[pin] = f"l{pin.lower()}{index}"
+            lines.append(f"vl{pin.lower()}{index} l{pin.lower()}{index} 0 {number(vdd * bit)}")
+        lines += [f"vlvdd{index} lvdd{index} 0 {number(vdd)}", instance(cell, f"l{index}", nodes)]
+        leak_names.append(f"leak{index}")
+    drawn = [" + ".join([f"i(vlvdd{index})"] + [f"i(vl{pin.lower()}{index})"
+                                                for pin, bit in zip(cell.inputs, state) if bit])
+             for index, state in enumerate(states)]
+
+    # PIN CAPACITANCE
+    # Each input gets an instance of its own, with the other inputs low and the output unloaded.
+    edges = Edges(PIN_SLEW)
+    for pin in cell.inputs:
+        tag = pin.lower()
+        nodes = {"X": f"cx{tag}", "VDD": f"cvdd{tag}", "VSS": "0"}
+        for other in cell.inputs:
+            nodes[other] = f"c{tag}{other.lower()}" if other != pin else f"cin{tag}"
+            if other != pin:
+                lines.append(f"vc{tag}{other.lower()} c{tag}{other.lower()} 0 0")
+        lines += [f"vcin{tag} cin{tag} 0 {edges.pwl(vdd)}", f"vcvdd{tag} cvdd{tag} 0 {number(vdd)}",
+                  instance(cell, f"c{tag}", nodes)]
+        measures += [
+            f"meas tran cr{tag} integ i(vcin{tag}) from={number(edges.rise)} to={number(edges.fall)}",
+            f"meas tran cf{tag} integ i(vcin{tag}) from={number(edges.fall)} to={number(edges.end)}",
+        ]
+        names += [f"cr{tag}", f"cf{tag}"]
+
+    # SELECT PIN ENERGY
+    # One instance per select pin and slew, A and the other selects low, so X stays low.
+    for pin in cell.selects:
+        for step, slew in enumerate(SELECT_SLEWS):
+            tag = f"{pin.lower()}s{step}"
+            pin_edges = Edges(slew)
+            nodes = {"X": f"ex{tag}", "VDD": f"evdd{tag}", "VSS": "0"}
+            for other in cell.inputs:
+                nodes[other] = f"ein{tag}" if other == pin else "0"
+            lines += [f"vein{tag} ein{tag} 0 {pin_edges.pwl(vdd)}", f"vevdd{tag} evdd{tag} 0 {number(vdd)}",
+                      instance(cell, f"e{tag}", nodes)]
+            measures += [
+                f"meas tran er{tag} integ i(vevdd{tag}) from={number(pin_edges.rise)} to={number(pin_edges.fall)}",
+                f"meas tran ef{tag} integ i(vevdd{tag}) from={number(pin_edges.fall)} to={number(pin_edges.end)}",
+                f"meas tran ex{tag} find v(ex{tag}) at={number(pin_edges.end)}",
+            ]
+            names += [f"er{tag}", f"ef{tag}", f"ex{tag}"]
+
+    longest = Edges(SELECT_SLEWS[-1] if cell.selects else PIN_SLEW)
+    before = ["op"] + [f"let leak{index} = {current}" for index, current in enumerate(drawn)]
+    measures += [f"let leak{index} = op1.leak{index}" for index in range(len(states))]
+    title = f"{cell.name} at {corner.name}, leakage, pin capacitance and select pin energy"
+    text = deck(title, cell, corner, lines, longest.end + 1e-9, MAX_STEP, measures, leak_names + names, before)
+    return Run(f"{corner.name}/{cell.name}/static", text, required=tuple(leak_names + names))
+
+
+# RESULTS
+
+@dataclass
+class Point:
+    delay_rise: float
+    delay_fall: float
+    slew_rise: float
+    slew_fall: float
+    energy_rise: float          # supply energy over each window, leakage and load not taken off
+    energy_fall: float
+    window: float = 0.0         # length of each window
+
+
+def settled(measures, index, vdd, where):
+    """The output must sit at its expected rail at each window's edge; a cell of the wrong sense
+    or one that has not finished switching fails here."""
+    swing = SETTLED_SWING * vdd
+    for kind, rail, moment in (("xs", 0.0, "before A rises"), ("xh", vdd, "before A falls"),
+                               ("xl", 0.0, "at the end")):
+        value = measures[f"{kind}{index}"]
+        if abs(value - rail) > swing:
+            raise CharacteriseError(f"{where}: X of load {index} is at {value:.4g} V {moment}, "
+                                    f"not within {swing:.3g} V of {rail:g} V")
+
+
+def grouped_runs(cell, corner, slew, pairs, tag=""):
+    """The runs of one slew: small loads with a fine step and a short window, then the rest.
+    Each comes with its (code, load) pairs and its window."""
+    settle = {"small": SMALL_SETTLE[corner.name], "large": SETTLE[corner.name]}
+    step = {"small": SMALL_MAX_STEP, "large": MAX_STEP}
+    runs = []
+    for group in ("small", "large"):
+        chosen = [(code, load) for code, load in pairs if (load <= SMALL_LOAD) == (group == "small")]
+        if chosen:
+            run = batch_run(cell, corner, slew, chosen, f"{tag}_{group}", settle[group], step[group])
+            runs.append((run, chosen, Edges(slew, settle[group]).window))
+    return runs
+
+
+def grid_points(measures, count, vdd, where, window=0.0):
+    points = []
+    for index in range(count):
+        spice.require(measures, [f"{kind}{index}" for kind in ("dr", "df", "tr", "tf", "qr", "qf")])
+        settled(measures, index, vdd, where)
+        point = Point(measures[f"dr{index}"], measures[f"df{index}"], measures[f"tr{index}"], measures[f"tf{index}"],
+                      energy_from_charge(measures[f"qr{index}"], vdd),
+                      energy_from_charge(measures[f"qf{index}"], vdd), window)
+        for label, value in (("rise delay", point.delay_rise), ("fall delay", point.delay_fall),
+                             ("rise transition", point.slew_rise), ("fall transition", point.slew_fall)):
+            if value <= 0:
+                raise CharacteriseError(f"{where}: load {index}: {label} {value:.4g} s is not positive")
+        points.append(point)
+    return points
+
+
+@dataclass
+class Static:
+    leakage: dict               # input state: W
+    capacitance: dict           # pin: (rise, fall) in F
+    select_energy: dict         # pin: [(rise, fall) J per slew of select_slews]
+    select_slews: tuple = SELECT_SLEWS
+
+
+def leakage_result(cell, corner, measures, where):
+    """Static power of every input state, by state in the order of cell.inputs."""
+    states = list(itertools.product((0, 1), repeat=len(cell.inputs)))
+    spice.require(measures, [f"leak{index}" for index in range(len(states))])
+    leakage = {}
+    for index, state in enumerate(states):
+        power = energy_from_charge(measures[f"leak{index}"], corner.vdd)
+        if power < 0:
+            raise CharacteriseError(f"{where}: state {state} returns power to the supply ({power:.4g} W)")
+        leakage[state] = power
+    return leakage
+
+
+def static_result(cell, corner, measures, where):
+    vdd = corner.vdd
+    states = list(itertools.product((0, 1), repeat=len(cell.inputs)))
+    leakage = leakage_result(cell, corner, measures, where)
+    capacitance = {}
+    for pin in cell.inputs:
+        tag = pin.lower()
+        rise, fall = -measures[f"cr{tag}"] / vdd, measures[f"cf{tag}"] / vdd
+        if rise <= 0 or fall <= 0:
+            raise CharacteriseError(f"{where}: pin {pin} draws no charge ({rise:.4g}, {fall:.4g} F)")
+        capacitance[pin] = (rise, fall)
+    select_energy = {}
+    for pin in cell.selects:
+        rows = []
+        for step, slew in enumerate(SELECT_SLEWS):
+            tag = f"{pin.lower()}s{step}"
+            if abs(measures[f"ex{tag}"]) > SETTLED_SWING * vdd:
+                raise CharacteriseError(f"{where}: X moves when {pin} switches with A low")
+            window = Edges(slew).window
+            base = sum(leakage[state] for state in states
+                       if state[0] == 0 and all(bit == 0 for other, bit in zip(cell.inputs, state) if other != pin))
+            rows.append((energy_from_charge(measures[f"er{tag}"], vdd) - base / 2 * window,
+                         energy_from_charge(measures[f"ef{tag}"], vdd) - base / 2 * window))
+        select_energy[pin] = rows
+    return Static(leakage, capacitance, select_energy, SELECT_SLEWS)
+
+
+def internal_energy(point, load, vdd, leakage_power):
+    """Rise and fall energy less leakage, and less the load's C V^2 on the edge that charges it."""
+    rise = point.energy_rise - leakage_power * point.window - load * vdd * vdd
+    fall = point.energy_fall - leakage_power * point.window
+    return rise, fall
+
+
+# MAX_CAPACITANCE
+
+def crossing(loads, slews, limit=MAX_SLEW):
+    """Load at which an output transition first reaches limit, by linear interpolation between
+    the two loads around it."""
+    if len(loads) != len(slews) or len(loads) < 2:
+        raise CharacteriseError("max_capacitance search needs two or more loads")
+    if list(loads) != sorted(loads):
+        raise CharacteriseError("max_capacitance search loads are not in rising order")
+    if slews[0] >= limit:
+        raise CharacteriseError(f"the transition at the smallest load {loads[0]:.4g} F already reaches "
+                                f"{limit * 1e9:.4f} ns")
+    for index in range(1, len(loads)):
+        if slews[index] >= limit:
+            low, high = slews[index - 1], slews[index]
+            return loads[index - 1] + (limit - low) / (high - low) * (loads[index] - loads[index - 1])
+    raise CharacteriseError(f"the transition stays under {limit * 1e9:.4f} ns up to {loads[-1]:.4g} F; "
+                            "widen the search")
+
+
+def max_capacitance(curves, grid=LOAD_GRID):
+    """The least crossing over every search curve (code and input slew), rounded down."""
+    if not curves:
+        raise CharacteriseError("no max_capacitance search curve")
+    least = min(crossing(loads, slews) for loads, slews in curves)
+    return math.floor(least / grid + 1e-9) * grid
+
+
+def load_index(max_cap):
+    """The kit's loads under max_capacitance, then max_capacitance itself; a kit load within
+    10% of it is left out, so that the last interval is not a sliver."""
+    if max_cap <= KIT_LOADS[1]:
+        raise CharacteriseError(f"max_capacitance {max_cap:.4g} F leaves no room for a load index")
+    return (*(load for load in KIT_LOADS if load < 0.9 * max_cap), max_cap)
+
+
+def search_run(cell, corner, code, slew):
+    return grid_run(cell, corner, code, slew, SEARCH_LOADS, "_search", SEARCH_SETTLE, SEARCH_MAX_STEP)
+
+
+# TABLES
+
+def midpoint(low, high):
+    return float(f"{(low + high) / 2:.4g}")
+
+
+def off_line(low, high, middle, limit=BEND_LIMIT, floor=BEND_FLOOR):
+    """Whether a simulated midpoint lies too far off the straight line between its neighbours."""
+    miss = abs(middle - (low + high) / 2)
+    return miss > floor and miss > limit * abs(middle)
+
+
+def missed_midpoints(candidates, rows):
+    """Candidate midpoints that a timing table misses; candidates map a midpoint to the two
+    index loads around it, rows hold a dict of Points by load for each slew."""
+    kept = set()
+    for middle, (low, high) in candidates.items():
+        for points in rows:
+            values = [point_values(points[load]) for load in (low, middle, high)]
+            if any(off_line(values[0][kind], values[2][kind], values[1][kind]) for kind in TIMING_TABLES):
+                kept.add(middle)
+    return kept
+
+
+def estimated_bends(index, values, limit=BEND_LIMIT, floor=BEND_FLOOR):
+    """Intervals (as left indices) where a parabola through three neighbouring points strays
+    from the chord by more than the limit; its largest stray over an interval h is |a| h^2 / 4."""
+    marked = set()
+    for i in range(1, len(index) - 1):
+        x0, x1, x2 = index[i - 1:i + 2]
+        y0, y1, y2 = values[i - 1:i + 2]
+        curvature = ((y2 - y1) / (x2 - x1) - (y1 - y0) / (x1 - x0)) / (x2 - x0)
+        for left, width in ((i - 1, x1 - x0), (i, x2 - x1)):
+            stray = abs(curvature) * width * width / 4
+            if stray > floor and stray > limit * abs((values[left] + values[left + 1]) / 2):
+                marked.add(left)
+    return marked
+
+
+def check_transitions(tables, where, limit=MAX_SLEW):
+    for name in ("rise_transition", "fall_transition"):
+        table = tables[name]
+        worst = max(max(row) for row in table)
+        if worst > limit:
+            raise CharacteriseError(f"{where}: {name} reaches {worst * 1e9:.4f} ns, past the largest "
+                                    f"slew index {limit * 1e9:.4f} ns")
+
+
+@dataclass
+class Arc:
+    code: tuple
+    slews: tuple
+    loads: tuple
+    tables: dict                # cell_rise, rise_transition, cell_fall, fall_transition: [slew][load] s
+    energy: dict                # rise_power, fall_power: [slew][load] J
+
+
+@dataclass
+class CellResult:
+    cell: Cell
+    corner: object
+    max_capacitance: float
+    arcs: list
+    static: Static
+    runs: int = 0
+
+
+def arc_tables(points_by_slew, slews, loads, leakage_power, vdd):
+    tables = {"cell_rise": [], "rise_transition": [], "cell_fall": [], "fall_transition": []}
+    energy = {"rise_power": [], "fall_power": []}
+    for slew in slews:
+        points = points_by_slew[slew]
+        tables["cell_rise"].append([point.delay_rise for point in points])
+        tables["rise_transition"].append([point.slew_rise for point in points])
+        tables["cell_fall"].append([point.delay_fall for point in points])
+        tables["fall_transition"].append([point.slew_fall for point in points])
+        pairs = [internal_energy(point, load, vdd, leakage_power) for point, load in zip(points, loads)]
+        energy["rise_power"].append([pair[0] for pair in pairs])
+        energy["fall_power"].append([pair[1] for pair in pairs])
+    return tables, energy
+
+
+TIMING_TABLES = ("cell_rise", "rise_transition", "cell_fall", "fall_transition")
+
+
+def point_values(point):
+    return dict(zip(TIMING_TABLES, (point.delay_rise, point.slew_rise, point.delay_fall, point.slew_fall)))
+
+
+def table_bends(slews, loads, points):
+    """Slew and load intervals flagged by curvature in any timing table; points map
+    (slew, load) to a Point."""
+    along_slew, along_load = set(), set()
+    for kind in TIMING_TABLES:
+        for load in loads:
+            along_slew |= estimated_bends(slews, [point_values(points[(slew, load)])[kind] for slew in slews])
+        for slew in slews:
+            along_load |= estimated_bends(loads, [point_values(points[(slew, load)])[kind] for load in loads])
+    return along_slew, along_load
+
+
+# RUNNING
+
+@dataclass
+class Plan:
+    cells: list
+    jobs: int
+    runs: Path
+    seconds: float = 0.0        # run time summed over every run so far
+
+
+def run_batch(runs, plan):
+    try:
+        measures = spice.run_all(runs, plan.jobs, plan.runs)
+        plan.seconds += sum(spice.run_seconds(run, plan.runs) for run in runs)
+    except SpiceError as error:
+        raise CharacteriseError(str(error)) from None
+    return measures
+
+
+def search(plan, corner):
+    runs = {}
+    for cell in plan.cells:
+        for code in cell.codes():
+            for slew in SEARCH_SLEWS:
+                runs[(cell.name, code, slew)] = search_run(cell, corner, code, slew)
+    measures = run_batch(list(runs.values()), plan)
+    limits = {}
+    for cell in plan.cells:
+        curves = []
+        for code in cell.codes():
+            for slew in SEARCH_SLEWS:
+                run = runs[(cell.name, code, slew)]
+                points = grid_points(measures[run.name], len(SEARCH_LOADS), corner.vdd, run.name,
+                                     Edges(slew, SEARCH_SETTLE).window)
+                curves.append((SEARCH_LOADS, [max(point.slew_rise, point.slew_fall) for point in points]))
+        limits[cell.name] = max_capacitance(curves)
+    return limits
+
+
+def characterise_corner(plan, corner, limits):
+    """Every cell at one corner: the grid, then the midpoints of any interval that bends."""
+    points = {}                 # (cell, code, slew, load): Point
+
+    def gather(wanted):
+        """wanted holds (cell, slew, [(code, load)], tag); the codes of one slew share runs."""
+        runs = []
+        for cell, slew, pairs, tag in wanted:
+            for run, chosen, window in grouped_runs(cell, corner, slew, pairs, tag):
+                runs.append((run, cell, slew, chosen, window))
+        runs.sort(key=lambda item: (-len(item[3]) * len(item[1].inputs), -item[2], item[0].name))
+        measures = run_batch([item[0] for item in runs], plan)
+        for run, cell, slew, chosen, window in runs:
+            found = grid_points(measures[run.name], len(chosen), corner.vdd, run.name, window)
+            for (code, load), point in zip(chosen, found):
+                points[(cell.name, code, slew, load)] = point
+        return len(runs)
+
+    static = {}
+    static_runs = [static_run(cell, corner) for cell in plan.cells]
+    measured = run_batch(static_runs, plan)
+    for cell, run in zip(plan.cells, static_runs):
+        static[cell.name] = static_result(cell, corner, measured[run.name], run.name)
+    count = len(static_runs)
+
+    # GRID AND SMALL-LOAD MIDPOINTS
+    base, candidates = {}, {}
+    for cell in plan.cells:
+        loads = load_index(limits[cell.name])
+        candidates[cell.name] = {midpoint(low, high): (low, high) for low, high in zip(loads, loads[1:])
+                                 if high <= SMALL_LOAD}
+        base[cell.name] = loads
+    count += gather([(cell, slew, [(code, load) for code in cell.codes()
+                                   for load in sorted(base[cell.name] + tuple(candidates[cell.name]))], "")
+                     for cell in plan.cells for slew in SLEWS])
+
+    # BENDS
+    # Each select code keeps its own index, so a bend in one arc costs no runs for the others.
+    indices, wanted = {}, {}
+    for cell in plan.cells:
+        simulated = base[cell.name] + tuple(candidates[cell.name])
+        for code in cell.codes():
+            rows = [{load: points[(cell.name, code, slew, load)] for load in simulated} for slew in SLEWS]
+            loads = tuple(sorted(base[cell.name] + tuple(missed_midpoints(candidates[cell.name], rows))))
+            grid = {(slew, load): points[(cell.name, code, slew, load)] for slew in SLEWS for load in loads}
+            along_slew, along_load = table_bends(SLEWS, loads, grid)
+            added_loads = tuple(midpoint(loads[i], loads[i + 1]) for i in sorted(along_load)
+                                if loads[i + 1] > SMALL_LOAD)
+            added_slews = tuple(midpoint(SLEWS[i], SLEWS[i + 1]) for i in sorted(along_slew))
+            every_load = tuple(sorted(loads + added_loads))
+            for slew in SLEWS:
+                wanted.setdefault((cell, slew), []).extend((code, load) for load in added_loads)
+            for slew in added_slews:
+                wanted.setdefault((cell, slew), []).extend((code, load) for load in every_load)
+            indices[(cell.name, code)] = (tuple(sorted(SLEWS + added_slews)), every_load)
+    wanted = [(cell, slew, pairs, "_bend") for (cell, slew), pairs in wanted.items() if pairs]
+    if wanted:
+        count += gather(wanted)
+
+    results = []
+    for cell in plan.cells:
+        leak = static[cell.name].leakage
+        arcs = []
+        for code in cell.codes():
+            slews, loads = indices[(cell.name, code)]
+            grid = {slew: [points[(cell.name, code, slew, load)] for load in loads] for slew in slews}
+            states = [state for state in leak if tuple(state[1:]) == code]
+            tables, energy = arc_tables(grid, slews, loads, sum(leak[state] for state in states) / len(states),
+                                        corner.vdd)
+            check_transitions(tables, f"{cell.name} at {corner.name}, code {code_label(code)}")
+            arcs.append(Arc(code, slews, loads, tables, energy))
+        results.append(CellResult(cell, corner, limits[cell.name], arcs, static[cell.name], count))
+    return results, count
+
+
+def characterise(names, out=OUT, jobs=None, corners=None, extracted=EXTRACTED, runs=RUNS, lef=LEF):
+    jobs = jobs or os.cpu_count() or 1
+    corners = [spice.corner_named(name) for name in corners] if corners else list(CORNERS)
+    for corner in corners:
+        (Path(out) / f"ratrim_{corner.name}.lib").unlink(missing_ok=True)
+    failed = []
+    cells = []
+    for name in names:
+        try:
+            cells.append(load_cell(name, extracted, lef=lef))
+        except CharacteriseError as error:
+            print(f"error: {error}", file=sys.stderr)
+            failed.append(name)
+    plan = Plan(cells, jobs, Path(runs))
+
+    start, used = time.monotonic(), plan.seconds
+    limits = search(plan, spice.corner_named(SEARCH_CORNER))
+    print(f"max_capacitance search at {SEARCH_CORNER}: {time.monotonic() - start:.0f} s "
+          f"({plan.seconds - used:.0f} s of ngspice runs on {plan.jobs} jobs)")
+    written = []
+    for corner in corners:
+        start, used = time.monotonic(), plan.seconds
+        results, count = characterise_corner(plan, corner, limits)
+        path = Path(out) / f"ratrim_{corner.name}.lib"
+        path.parent.mkdir(parents=True, exist_ok=True)
+        path.write_text(liberty.library(corner, results, SLEW_LOW, SLEW_HIGH))
+        written.append(path)
+        print(f"{corner.name}: {count} runs, {time.monotonic() - start:.0f} s "
+              f"({plan.seconds - used:.0f} s of ngspice runs on {plan.jobs} jobs), {path}")
+    if failed:
+        raise CharacteriseError(f"no Liberty for {', '.join(failed)}")
+    return written
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="ratrim-characterise",
+                                     description="NLDM Liberty of the extracted cells at the kit's corners.")
+    parser.add_argument("cells", nargs="+")
+    parser.add_argument("--out", default=str(OUT))
+    parser.add_argument("--jobs", type=int, default=None)
+    parser.add_argument("--corner", action="append", default=None)
+    args = parser.parse_args(argv)
+    try:
+        characterise(args.cells, args.out, args.jobs, args.corner)
+    except CharacteriseError as error:
+        print(f"error: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

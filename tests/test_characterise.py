@@ -1,0 +1,416 @@
+import itertools
+import re
+import string
+import math
+from pathlib import Path
+
+import pytest
+
+from ratrim import characterise, liberty, spice, verilog
+from ratrim.characterise import (MAX_SLEW, SLEWS, Arc, Cell, CellResult, CharacteriseError, Edges, Static,
+                                 check_transitions, crossing, estimated_bends, grid_points, grid_run,
+                                 internal_energy, load_index, max_capacitance, static_result, static_run,
+                                 table_bends)
+
+ROOT = Path(__file__).resolve().parent.parent
+CASES = ROOT / "tests" / "cases" / "characterise"
+BUILD = ROOT / "build" / "tests" / "characterise"
+TYPICAL = spice.corner_named("typ_1p20V_25C")
+SLOW = spice.corner_named("slow_1p08V_125C")
+
+
+def fixture_cell(name, inputs=("A",)):
+    netlist = CASES / f"{name}.spice"
+    ports = characterise.subckt_ports(netlist.read_text(), name)
+    return Cell(name, inputs, "X", "A", 1.0, netlist, ports)
+
+
+def run(deck_run):
+    return spice.run_deck(deck_run, BUILD)
+
+
+# HAND CALCULATIONS
+
+def ramp_rc(t, ramp, tau, vdd):
+    """Output of an RC low-pass driven by a ramp from 0 to vdd over ramp, t from its start."""
+    if t <= 0:
+        return 0.0
+    if t <= ramp:
+        return vdd / ramp * (t - tau * (1 - math.exp(-t / tau)))
+    return vdd * (1 - tau / ramp * (math.exp(ramp / tau) - 1) * math.exp(-t / tau))
+
+
+def time_at(level, ramp, tau, vdd):
+    low, high = 0.0, ramp + 50 * tau
+    for _ in range(200):
+        middle = (low + high) / 2
+        if ramp_rc(middle, ramp, tau, vdd) < level:
+            low = middle
+        else:
+            high = middle
+    return (low + high) / 2
+
+
+def test_rc_delay_and_slew_match_the_closed_form():
+    cell = fixture_cell("rc_cell")
+    loads = (20e-15, 60e-15)
+    slew = SLEWS[3]
+    result = run(grid_run(cell, TYPICAL, (), slew, loads))
+    points = grid_points(result, len(loads), TYPICAL.vdd, "rc_cell")
+    ramp, vdd = Edges(slew).ramp, TYPICAL.vdd
+    for point, load in zip(points, loads):
+        tau = 10e3 * load
+        delay = time_at(vdd / 2, ramp, tau, vdd) - ramp / 2
+        transition = time_at(0.8 * vdd, ramp, tau, vdd) - time_at(0.2 * vdd, ramp, tau, vdd)
+        assert point.delay_rise == pytest.approx(delay, rel=0.01)
+        assert point.delay_fall == pytest.approx(delay, rel=0.01)
+        assert point.slew_rise == pytest.approx(transition, rel=0.01)
+        assert point.slew_fall == pytest.approx(transition, rel=0.01)
+
+
+def test_capacitor_energy_is_c_v_squared():
+    """5 fF inside the cell: C V^2 on the edge that charges it from VDD, nothing on the other."""
+    cell = fixture_cell("cap_cell")
+    load = 10e-15
+    slew = SLEWS[1]
+    result = run(grid_run(cell, TYPICAL, (), slew, (load,)))
+    point = grid_points(result, 1, TYPICAL.vdd, "cap_cell")[0]
+    vdd = TYPICAL.vdd
+    assert point.energy_rise == pytest.approx((5e-15 + load) * vdd ** 2, rel=0.02)
+    rise, fall = internal_energy(point, load, vdd, 0.0)
+    assert rise == pytest.approx(5e-15 * vdd ** 2, rel=0.03)
+    assert abs(fall) < 0.01 * 5e-15 * vdd ** 2
+
+
+def test_resistor_leakage_and_pin_capacitance():
+    cell = fixture_cell("leak_cell")
+    measures = run(static_run(cell, TYPICAL))
+    static = static_result(cell, TYPICAL, measures, "leak_cell")
+    for power in static.leakage.values():
+        assert power == pytest.approx(TYPICAL.vdd ** 2 / 1e6, rel=1e-3)
+    rise, fall = static.capacitance["A"]
+    assert rise == pytest.approx(3e-15, rel=0.01)
+    assert fall == pytest.approx(3e-15, rel=0.01)
+
+
+def test_leakage_counts_the_current_a_high_input_feeds():
+    cell = fixture_cell("gate_cell")
+    leakage = characterise.leakage_result(cell, TYPICAL, run(static_run(cell, TYPICAL)), "gate_cell")
+    vdd = TYPICAL.vdd
+    assert leakage[(0,)] == pytest.approx(vdd ** 2 / 1e6, rel=1e-3)
+    assert leakage[(1,)] == pytest.approx(vdd ** 2 / 1e6 + vdd ** 2 / 2e6, rel=1e-3)
+
+
+def test_swapped_edge_is_caught():
+    cell = fixture_cell("inv_cell")
+    result = run(grid_run(cell, TYPICAL, (), SLEWS[1], (10e-15,)))
+    with pytest.raises(CharacteriseError, match="before A rises"):
+        grid_points(result, 1, TYPICAL.vdd, "inv_cell")
+
+
+# OUTPUT PARSING
+
+def test_truncated_output_fails():
+    with pytest.raises(spice.SpiceError, match="truncated"):
+        spice.parse_measures("study_begin\ndr0 = 1e-10\n")
+
+
+def test_garbled_output_fails():
+    with pytest.raises(spice.SpiceError, match="garbled"):
+        spice.parse_measures("study_begin\ndr0 = 1e-10x\nstudy_end\n")
+
+
+def test_missing_measure_fails():
+    with pytest.raises(spice.SpiceError, match="tf0"):
+        grid_points({"dr0": 1e-10, "df0": 1e-10, "tr0": 1e-10, "qr0": -1e-13, "qf0": -1e-13,
+                     "xs0": 0.0, "xh0": 1.2, "xl0": 0.0}, 1, 1.2, "case")
+
+
+def test_unsettled_output_fails():
+    measures = {"dr0": 1e-10, "df0": 1e-10, "tr0": 1e-10, "tf0": 1e-10, "qr0": -1e-13, "qf0": -1e-13,
+                "xs0": 0.0, "xh0": 1.2 * 0.985, "xl0": 0.0}
+    with pytest.raises(CharacteriseError, match="before A falls"):
+        grid_points(measures, 1, 1.2, "case")
+    measures["xh0"] = 1.2 * 0.995
+    assert grid_points(measures, 1, 1.2, "case")
+
+
+def test_failed_run_fails():
+    broken = spice.Run("broken", "broken deck\nx1 a b nosuchcell\n.tran 1p 1n\n.end\n", required=("dr0",))
+    with pytest.raises(spice.SpiceError):
+        run(broken)
+
+
+# MAX_CAPACITANCE
+
+def test_crossing_interpolates_between_the_loads_around_the_limit():
+    loads = (0.1e-12, 0.2e-12, 0.4e-12)
+    slews = (1.0e-9, 2.0e-9, 3.0e-9)
+    assert crossing(loads, slews) == pytest.approx(0.2e-12 + 0.5074 * 0.2e-12)
+
+
+def test_crossing_just_past_the_limit():
+    loads = (0.1e-12, 0.2e-12)
+    assert crossing(loads, (1e-9, MAX_SLEW)) == pytest.approx(0.2e-12)
+    with pytest.raises(CharacteriseError, match="already"):
+        crossing(loads, (MAX_SLEW, 3e-9))
+    with pytest.raises(CharacteriseError, match="widen"):
+        crossing(loads, (1e-9, MAX_SLEW - 1e-13))
+
+
+def test_max_capacitance_takes_the_least_curve_in_either_order():
+    loads = (0.1e-12, 0.3e-12, 0.5e-12)
+    early = (loads, (1e-9, 3e-9, 4e-9))
+    late = (loads, (1e-9, 2e-9, 3e-9))
+    first = max_capacitance([early, late])
+    assert first == max_capacitance([late, early])
+    assert first == pytest.approx(math.floor(crossing(*early) / 1e-15 + 1e-9) * 1e-15)
+    assert first < crossing(*late)
+
+
+def test_max_capacitance_is_rounded_down():
+    loads = (0.1e-12, 0.2e-12)
+    value = max_capacitance([(loads, (2.0e-9, 2.6e-9))])
+    assert value <= crossing(loads, (2.0e-9, 2.6e-9))
+    assert value == pytest.approx(0.184e-12)
+
+
+def test_max_capacitance_without_curves_fails():
+    with pytest.raises(CharacteriseError):
+        max_capacitance([])
+
+
+def test_load_index_ends_at_max_capacitance():
+    index = load_index(0.25e-12)
+    assert index == (*characterise.KIT_LOADS[:-1], 0.25e-12)
+    assert load_index(0.4e-12) == (*characterise.KIT_LOADS, 0.4e-12)
+    with pytest.raises(CharacteriseError):
+        load_index(characterise.KIT_LOADS[1])
+
+
+def test_load_index_leaves_out_a_kit_load_just_under_max_capacitance():
+    assert load_index(0.3e-12 / 0.9 * 1.001)[-2] == 0.3e-12
+    assert load_index(0.3e-12 / 0.9 * 0.999)[-2] == 0.18e-12
+
+
+# TABLE CHECKS
+
+def test_transition_just_past_the_slew_index_fails():
+    tables = {"cell_rise": [[3e-9, 4e-9]], "rise_transition": [[1e-9, MAX_SLEW]], "fall_transition": [[1e-9, 1e-9]]}
+    check_transitions(tables, "case")
+    for kind in ("rise_transition", "fall_transition"):
+        past = dict(tables, **{kind: [[1e-9, MAX_SLEW * 1.0001]]})
+        with pytest.raises(CharacteriseError, match=f"{kind} reaches"):
+            check_transitions(past, "case")
+
+
+def test_transition_past_the_index_is_found_anywhere_in_the_table():
+    for rows in ([[MAX_SLEW * 1.0001, 1e-9], [1e-9, 1e-9]], [[1e-9, 1e-9], [1e-9, MAX_SLEW * 1.0001]]):
+        tables = {"rise_transition": [[1e-9, 1e-9], [1e-9, 1e-9]], "fall_transition": rows}
+        with pytest.raises(CharacteriseError, match="fall_transition reaches"):
+            check_transitions(tables, "case")
+
+
+def test_bend_just_past_the_limit():
+    """Through (0, y), (1, y + d), (2, y) the parabola strays d / 4 from the chord of either
+    interval, against the limit times that interval's mean value, y + d / 2."""
+    index = (0.0, 1.0, 2.0)
+    level, limit = 1000e-12, characterise.BEND_LIMIT
+    edge = limit * level / (0.25 - limit / 2)
+    assert estimated_bends(index, (level, level + 0.99 * edge, level)) == set()
+    assert estimated_bends(index, (level, level + 1.01 * edge, level)) == {0, 1}
+    assert estimated_bends(index, (level, level - 1.01 * edge * (0.25 - limit / 2) / (0.25 + limit / 2), level)) \
+        == {0, 1}
+
+
+def test_midpoint_just_past_the_bend_limit():
+    limit = characterise.BEND_LIMIT
+    low, high = 100e-12, 200e-12
+    line = (low + high) / 2
+    assert not characterise.off_line(low, high, line / (1 - limit) * 0.999)
+    assert characterise.off_line(low, high, line / (1 - limit) * 1.001)
+    assert not characterise.off_line(low, high, line / (1 + limit) * 1.001)
+    assert characterise.off_line(low, high, line / (1 + limit) * 0.999)
+    assert not characterise.off_line(10e-12, 20e-12, 16.9e-12)
+
+
+def test_missed_midpoint_is_kept_from_any_slew_row():
+    def point(value):
+        return characterise.Point(value, value, value, value, 0.0, 0.0)
+    candidates = {1.5: (1.0, 2.0), 2.5: (2.0, 3.0)}
+    straight = {1.0: point(100e-12), 1.5: point(150e-12), 2.0: point(200e-12), 2.5: point(250e-12),
+                3.0: point(300e-12)}
+    bent = {**straight, 2.5: point(280e-12)}
+    assert characterise.missed_midpoints(candidates, [straight]) == set()
+    assert characterise.missed_midpoints(candidates, [straight, bent]) == {2.5}
+    assert characterise.missed_midpoints(candidates, [bent, straight]) == {2.5}
+
+
+def test_small_stray_under_the_floor_is_no_bend():
+    assert estimated_bends((0.0, 1.0, 2.0), (10e-12, 13e-12, 10e-12)) == set()
+
+
+def test_table_bends_reads_every_timing_table_on_both_axes():
+    slews, loads = (1.0, 2.0, 3.0), (1.0, 2.0, 3.0)
+
+    def grid(kink_slew, kink_load):
+        points = {}
+        for slew in slews:
+            for load in loads:
+                value = 100e-12 * (slew + load)
+                bent = value + (50e-12 if (slew, load) in ((2.0, kink_load), (kink_slew, 2.0)) else 0)
+                points[(slew, load)] = characterise.Point(value, value, bent, value, 0.0, 0.0)
+        return points
+
+    assert table_bends(slews, loads, grid(None, None)) == (set(), set())
+    assert table_bends(slews, loads, grid(None, 1.0)) == ({0, 1}, set())
+    assert table_bends(slews, loads, grid(1.0, None)) == (set(), {0, 1})
+
+
+def test_parabola_flags_the_intervals_beside_a_kink():
+    index = (0.0, 1.0, 2.0, 3.0)
+    assert estimated_bends(index, (0.0, 100e-12, 200e-12, 300e-12)) == set()
+    assert estimated_bends(index, (0.0, 100e-12, 130e-12, 160e-12)) == {0, 1}
+
+
+# LIBERTY AND VERILOG
+
+def synthetic_result(selects=()):
+    inputs = ("A", *selects)
+    cell = Cell("case_cell", inputs, "X", "A", 12.7008, CASES / "rc_cell.spice", ("A", *selects, "X", "VDD", "VSS"))
+    slews, loads = SLEWS[:3], (1e-15, 10e-15, 40e-15)
+    arcs = []
+    for number, code in enumerate(cell.codes()):
+        scale = 1 + number
+        tables = {kind: [[scale * (100e-12 + 1e-12 * i + 2e-9 * load * (1 + j)) for j, load in enumerate(loads)]
+                         for i, _ in enumerate(slews)]
+                  for kind in ("cell_rise", "rise_transition", "cell_fall", "fall_transition")}
+        tables["cell_fall"] = [[value * 0.8 for value in row] for row in tables["cell_fall"]]
+        energy = {kind: [[5e-15] * len(loads) for _ in slews] for kind in ("rise_power", "fall_power")}
+        arcs.append(Arc(code, slews, loads, tables, energy))
+    states = {state: 100e-12 for state in itertools.product((0, 1), repeat=len(inputs))}
+    static = Static(states, {pin: (2e-15, 2e-15) for pin in inputs},
+                    {pin: [(1e-15, 1e-15)] * len(SLEWS) for pin in selects})
+    return CellResult(cell, TYPICAL, 40e-15, arcs, static)
+
+
+def test_liberty_reads_back_its_tables():
+    result = synthetic_result()
+    top = liberty.parse(liberty.library(TYPICAL, [result], 0.2, 0.8))
+    cell = top.one("cell", "case_cell")
+    assert float(cell.attributes["area"]) == pytest.approx(12.7008)
+    timing = cell.one("pin", "X").one("timing")
+    slews, loads, rows = liberty.table(timing.one("cell_rise"))
+    assert slews == pytest.approx([slew * 1e9 for slew in SLEWS[:3]])
+    assert rows[1][2] == pytest.approx(result.arcs[0].tables["cell_rise"][1][2] * 1e9, rel=1e-5)
+    fall = liberty.table(timing.one("cell_fall"))[2]
+    assert fall[0][0] < rows[0][0]
+
+
+def test_pin_capacitance_is_the_larger_edge_in_either_order():
+    for rise, fall in ((2e-15, 3e-15), (3e-15, 2e-15)):
+        result = synthetic_result()
+        result.static.capacitance["A"] = (rise, fall)
+        pin = liberty.parse(liberty.library(TYPICAL, [result], 0.2, 0.8)).one("cell", "case_cell").one("pin", "A")
+        assert float(pin.attributes["capacitance"]) == pytest.approx(0.003)
+        assert float(pin.attributes["rise_capacitance"]) == pytest.approx(rise * 1e12)
+
+
+def test_liberty_arcs_per_select_code():
+    result = synthetic_result(("S0", "S1"))
+    top = liberty.parse(liberty.library(TYPICAL, [result], 0.2, 0.8))
+    timings = top.one("cell", "case_cell").one("pin", "X").find("timing")
+    assert [timing.attributes["when"] for timing in timings] == ["!S0&!S1", "S0&!S1", "!S0&S1", "S0&S1"]
+    assert timings[1].attributes["sdf_cond"] == "S1 == 1'b0 && S0 == 1'b1"
+    select = top.one("cell", "case_cell").one("pin", "S0")
+    assert not select.find("timing") and "capacitance" in select.attributes
+
+
+def test_garbled_liberty_fails():
+    text = liberty.library(TYPICAL, [synthetic_result()], 0.2, 0.8)
+    with pytest.raises(liberty.LibertyError):
+        liberty.parse(text.replace("index_2 (", "index_2 ", 1))
+    with pytest.raises(liberty.LibertyError):
+        liberty.parse(text[: len(text) // 2])
+
+
+def test_lookup_refuses_a_point_outside_the_table():
+    slews, loads, rows = (0.1, 0.2), (0.01, 0.02), [[1.0, 2.0], [3.0, 4.0]]
+    assert liberty.lookup(slews, loads, rows, 0.15, 0.015) == pytest.approx(2.5)
+    with pytest.raises(liberty.LibertyError, match="outside"):
+        liberty.lookup(slews, loads, rows, 0.25, 0.015)
+
+
+def test_verilog_has_one_path_per_select_code():
+    result = synthetic_result(("S0", "S1"))
+    top = liberty.parse(liberty.library(TYPICAL, [result], 0.2, 0.8))
+    cell = top.one("cell", "case_cell")
+    text = verilog.module(cell, slew=0.05, load=0.005)
+    paths = [line.strip() for line in text.splitlines() if "=>" in line]
+    assert len(paths) == 4
+    assert paths[0].startswith("if (S1 == 1'b0 && S0 == 1'b0) (A => X)")
+    rise = liberty.lookup(*liberty.table(cell.one("pin", "X").find("timing")[3].one("cell_rise")), 0.05, 0.005)
+    assert f"{rise:.4f}" in paths[3]
+
+
+def test_verilog_delay_outside_the_table_fails():
+    cell = liberty.parse(liberty.library(TYPICAL, [synthetic_result()], 0.2, 0.8)).one("cell", "case_cell")
+    with pytest.raises(verilog.VerilogError, match="outside"):
+        verilog.module(cell, slew=0.5, load=0.005)
+
+
+# SECOND RUN
+# The committed typical Verilog delay of ratrim_hold_1 is a point of its table, and the
+# committed slow max_capacitance is where the output transition meets the slew index, so a
+# deck written apart from the characteriser must give both again.
+
+def crosscheck(corner, slew, load):
+    netlist = ROOT / "build" / "extracted" / "ratrim_hold_1.spice"
+    assert netlist.is_file(), "build/extracted/ratrim_hold_1.spice is missing (run make lib first)"
+    deck = string.Template((CASES / "crosscheck.sp").read_text()).substitute(
+        section=corner.section, netlist=netlist, temp=corner.temp, vdd=corner.vdd, slew=slew, load=load)
+    return run(spice.Run(f"crosscheck_{corner.name}", deck, required=("rise", "fall", "rise_slew", "fall_slew")))
+
+
+def test_typical_verilog_delay_matches_a_second_run():
+    text = (ROOT / "views" / "verilog" / "ratrim_hold_1.v").read_text()
+    rise, fall = (float(value) for value in re.search(r"\(A => X\) = \((\S+), (\S+)\);", text).groups())
+    measured = crosscheck(TYPICAL, verilog.SLEW_NS * 1e-9, verilog.LOAD_PF * 1e-12)
+    assert measured["rise"] * 1e9 == pytest.approx(rise, rel=0.01)
+    assert measured["fall"] * 1e9 == pytest.approx(fall, rel=0.01)
+
+
+def test_slow_max_capacitance_matches_a_second_run():
+    top = liberty.parse((ROOT / "views" / "lib" / "ratrim_slow_1p08V_125C.lib").read_text())
+    load = float(top.one("cell", "ratrim_hold_1").one("pin", "X").attributes["max_capacitance"]) * 1e-12
+    measured = crosscheck(SLOW, MAX_SLEW, load)
+    worst = max(measured["rise_slew"], measured["fall_slew"])
+    assert 0.97 * MAX_SLEW < worst <= MAX_SLEW
+
+
+# MISSING INPUTS
+
+def test_missing_extracted_netlist_fails(tmp_path):
+    with pytest.raises(CharacteriseError, match="make extract"):
+        characterise.load_cell("ratrim_hold_1", extracted=tmp_path)
+
+
+def test_netlist_without_the_cell_fails(tmp_path):
+    (tmp_path / "ratrim_hold_1.spice").write_text(".subckt other A X VDD VSS\n.ends\n")
+    with pytest.raises(CharacteriseError, match="no .subckt ratrim_hold_1"):
+        characterise.load_cell("ratrim_hold_1", extracted=tmp_path)
+
+
+def test_lef_without_size_fails(tmp_path):
+    (tmp_path / "ratrim_hold_1.lef").write_text("MACRO ratrim_hold_1\nEND ratrim_hold_1\n")
+    (tmp_path / "ratrim_hold_1.spice").write_text(".subckt ratrim_hold_1 A X VDD VSS\n.ends\n")
+    with pytest.raises(CharacteriseError, match="no SIZE"):
+        characterise.load_cell("ratrim_hold_1", extracted=tmp_path, lef=tmp_path)
+
+
+def test_inverting_function_is_refused():
+    assert characterise.liberty_function("X = A", "X") == "A"
+    with pytest.raises(CharacteriseError, match="only cells with X = A"):
+        characterise.liberty_function("X = !A", "X")
+    with pytest.raises(CharacteriseError, match="does not define X"):
+        characterise.liberty_function("Y = A", "X")

@@ -10,7 +10,7 @@ Area, delay and energy are measured against the kit's own cells and reported bes
 ## Commands
 
 ```sh
-make          # builds the library: GDS and LEF from every recipe in cells/, and the committed views
+make          # builds the library: GDS and LEF from every recipe in cells/, Liberty and Verilog, and the committed views
 make check    # runs the unit tests, sign-off of the library and sign-off of the generator's test library
 ```
 
@@ -32,7 +32,7 @@ It then runs `signoff run signoff/variants.toml --only drc,lvs,lef` on the gener
 | --- | --- |
 | IHP SG13G2 PDK under `$PDK_ROOT/ihp-sg13g2` | layer map, design rules, device models, kit cells |
 | Python 3.11 with ortools, z3-solver, klayout, numpy, pytest (pinned in `pyproject.toml`) | generator, studies, tests |
-| ngspice 45 | studies and benches |
+| ngspice 45 | characterisation, studies and benches |
 | KLayout, Magic, Netgen | DRC, extraction and LVS inside sign-off |
 | `signoff` | the project's sign-off |
 | make, rsync, patch, git | build and fault planting |
@@ -43,13 +43,25 @@ Every package the project imports comes from PyPI under the name it is imported 
 
 | cell | function | sites | status |
 | --- | --- | --- | --- |
-| ratrim_dly_s4_1 | X = A, starved inverter with source weight 1/4, then output inverter | 7 | drawn, DRC, abutment, LVS, PEX and LEF clean |
-| ratrim_hold_1 | X = A, source weight 1/2, smallest area | 7 | drawn, DRC, abutment, LVS, PEX and LEF clean |
-| ratrim_pdly2_1 | X = A, base leg of weight 1/8 and legs of 1/8 (S0) and 2/8 (S1) | 32 | drawn, DRC, abutment, LVS, PEX and LEF clean |
+| ratrim_dly_s4_1 | X = A, starved inverter with source weight 1/4, then output inverter | 7 | drawn and characterised; DRC, abutment, LVS, PEX, LEF, logic, Liberty and arcs clean |
+| ratrim_hold_1 | X = A, source weight 1/2, smallest area | 7 | drawn and characterised; DRC, abutment, LVS, PEX, LEF, logic, Liberty and arcs clean |
+| ratrim_pdly2_1 | X = A, base leg of weight 1/8 and legs of 1/8 (S0) and 2/8 (S1) | 31 | drawn and characterised; DRC, abutment, LVS, PEX, LEF, logic, Liberty and arcs clean |
 
 The programmable cell has one select inverter per pin instead of the two of the plan, because the generator found no routing for the larger cell (`doc/pdly2_layout.md`).
-No cell is characterised yet, and no delay, steps or select bench exists.
 Everything of the plan that is not built yet stands in `signoff/pending`.
+
+## Views
+
+| view | committed in | made by |
+| --- | --- | --- |
+| LEF | `views/lef/NAME.lef` | the generator |
+| Liberty | `views/lib/ratrim_CORNER.lib` for typ_1p20V_25C, slow_1p08V_125C and fast_1p32V_m40C | `python -m ratrim.characterise` on the extracted cells |
+| Verilog | `views/verilog/NAME.v` | `python -m ratrim.verilog` from the typical Liberty |
+
+`make` extracts the cells with `signoff extract`, characterises them into `build/lib` and writes the Verilog into `build/verilog`, then copies all views into `views/`, and sign-off compares the committed views with the ones just built.
+The Liberty uses the kit's units, thresholds and index values, and ratrim_pdly2_1 has one arc from A to X for each select code, with `when` and `sdf_cond`.
+Each Verilog model is a `buf` with a specify block whose delays are read from the typical tables at 0.0966 ns and 0.0234 pF, with one conditional path per select code.
+How the tables are made, and what max_capacitance each cell has, is in `doc/characterisation.md`.
 
 ## Layout generator
 
@@ -80,16 +92,25 @@ The widths and the deck's findings are in `doc/recipe_variants.md`.
 ## Studies and benches
 
 `make study` reruns the starved-stage schematic study and rewrites `doc/starved_study.md`.
-`benches/pulse.sp` measures the shortest interval between input edges at which the settled fall delay holds, on the extracted cell at every corner (`doc/pulse_interval.md`).
+Sign-off runs every bench in `benches/` on the extracted cells at the three corners, and the specification's rows read their figures.
+
+| bench | figures |
+| --- | --- |
+| `delay.sp` | rise and fall delay of sg13g2_buf_1, ratrim_hold_1, ratrim_dly_s4_1 and ratrim_pdly2_1 (codes 00 and 11) in one run, 0.1 ns ramp, 10 fF; the delay ratrim_hold_1 adds over the buffer and the ladder ratio of ratrim_dly_s4_1 over ratrim_hold_1 |
+| `steps.sp` | delay of ratrim_pdly2_1 at every code and the least step between neighbouring codes |
+| `select.sp` | the worst delay of ratrim_pdly2_1 outside the range of its codes when a select pin switches during the A transition, and the largest excursion of X while A is quiet and the code changes (`doc/select_bench.md`) |
+| `pulse.sp` | the shortest interval between input edges at which the settled fall delay of ratrim_dly_s4_1 holds (`doc/pulse_interval.md`) |
+
+The fault `tests/faults/hold_1_unstarved.patch` gives ratrim_hold_1 sources of minimum length in the recipe and the CDL alike, so it passes LVS, and sign-off must see the delay row hold_1_added fail.
 
 ## Repository
 
 | path | holds |
 | --- | --- |
-| src/ratrim/ | generator, studies, kit readers |
+| src/ratrim/ | generator, characteriser, Liberty and Verilog writers, studies, kit readers |
 | tech/ | row template and rule table |
 | cells/ | recipes and hand-written CDL |
-| views/lef/ | committed LEF, rebuilt by `make views` |
+| views/ | committed LEF, Liberty and Verilog, rebuilt by `make views` |
 | benches/ | ngspice decks |
 | signoff/ | sign-off configurations of the library and of the generator's test library, locked limits, pending list |
 | tests/ | unit tests, tests/cases (inputs we wrote, among them the generator's test library), tests/fixtures (files taken from elsewhere), tests/faults |

@@ -15,7 +15,9 @@ ratrim_pdly2_1 is drawn from cells/ratrim_pdly2_1.toml with 16 devices. The legs
 | MPO, MNO | PMOS, NMOS | 1.12 and 0.74 x 0.13 | m | VDD or VSS to X |
 | MPI0, MNI0, MPI1, MNI1 | PMOS, NMOS | 0.45 and 0.30 x 0.13 | S0, S1 | VDD or VSS to s0b, s1b |
 
-The cell is 33 sites wide (15.84 um, 59.88 um2) and routes nets pl, nl, s1b and VSS on Metal2. These figures come from `make all` on the tree of this note, The placer's least width is 31 sites, and the router found no way at 31 or 32. The proof record of that build (build/proof/ratrim_pdly2_1.toml) holds three results from z3, each unsat: no placement fits 30 sites, the placement tried at 32 sites has no routing among the router's options, and the drawn placement has no routing in Metal1 alone among those options.
+The cell is 31 sites wide (14.88 um, 56.25 um2) and routes nets m, nl and pl on Metal2. These figures come from `make gds` on the tree of this note. It routes at the placer's least width, so no widening is tried. The proof record (build/proof/ratrim_pdly2_1.toml) holds two results from z3, each unsat: no placement fits 30 sites, and the drawn placement has no routing in Metal1 alone among the router's options. A narrower-routing claim is not needed.
+
+One build takes about 80 s on one core. About 30 s goes to the span stage, which stops at its own limit, about 35 s to routing and about 15 s to the proofs. Earlier builds of this cell took 15 minutes on this machine, because the span stage ran to the common limit at each of three widths and the router failed at 31 and 32 sites before it routed at 33.
 
 The least step of the study (14.4 ps, fall, codes 10 to 11, fast_1p32V_m40C) was first found with a separate deck written by hand, outside the study code and not committed, which held the four codes of the same circuit with the two-inverter selects at DC. It gave 14.4 ps at the same step, edge and corner, and steps of 119.9 and 22.0 ps for the two codes below, as the study's table does.
 
@@ -31,9 +33,10 @@ The built cell therefore has one inverter per select pin. S0 and S1 drive the ga
 
 Two more measurements changed the generator:
 
-- Gate alignment stacks the long legs of both rows over each other, and a long PMOS gate over a long NMOS gate can only reach the middle tracks. With alignment ranked before the narrowest gap, the 16-device cell had no routing at 32, 33 or 34 sites. A widened placement now ranks the narrowest gap after breaks and leaves alignment out, and the cell routes at 32 sites. Cells that route at the placer's width keep their aligned placement.
-- The span stage of the placer does not prove its optimum for this cell within its limit (the other stages do). The placement keeps the best span found at the limit, which is deterministic, and reports `span_proven = false`. The plan asks for an error there, and we keep that error for every stage but span.
-- The planted fault that swaps S0 and S1 in the recipe first made the generator fail at 31 to 34 sites, so sign-off saw a failed build rather than an LVS mismatch. The swap only renames two nets, but both models took their nets in name order, so the solvers searched a different model. Nets now enter both models in the order the devices and the frame meet them. The swapped recipe then draws the same shapes as the clean one with the labels S0 and S1 exchanged, and the clean cell moved from 32 to 33 sites.
+- Gate alignment stacks the long legs of both rows over each other, and a long PMOS gate over a long NMOS gate can only reach the middle tracks. With alignment ranked before the narrowest gap, the 16-device cell had no routing at 32, 33 or 34 sites. A widened placement now ranks the narrowest gap after breaks and leaves alignment out. Cells that route at the placer's width, as this one now does, keep their aligned placement.
+- The span stage of the placer does not prove its optimum for this cell within its limit (the other stages do). The placement keeps the best span found at the limit, which is deterministic, and reports `span_proven = false`. The plan asks for an error there, and we keep that error for every stage but span. The span stage now has a limit of its own (10 deterministic units against 60 for the other stages), each stage hands its whole solution to the next as a hint, and a lower bound on each net's span from its members in one row is added to the model.
+- The router's conflict search between pieces is done on arrays, each option carries one constraint that lists every later option it excludes, and CP-SAT presolve is off for the route solve. Presolve took 44 of 57 s on this cell, and an infeasible width now proves in about 2 s. A widened cell first tries the previous width's device order as a hint. With these changes the cell routes at 31 sites.
+- The planted fault that swaps S0 and S1 in the recipe first made the generator fail at 31 to 34 sites, so sign-off saw a failed build rather than an LVS mismatch. The swap only renames two nets, but both models took their nets in name order, so the solvers searched a different model. Nets now enter both models in the order the devices and the frame meet them. The swapped recipe then draws the same shapes as the clean one with the labels S0 and S1 exchanged, which still holds at 31 sites.
 
 ## Router additions
 
