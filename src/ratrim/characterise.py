@@ -27,12 +27,14 @@ SEARCH_SLEWS = (SLEWS[-1],)
 LOAD_GRID = 1e-15               # max_capacitance is rounded down to this
 
 # BENDS
-# The runs of the small loads also hold the midpoint of each of their intervals, which joins
-# the index where straight-line interpolation misses it by more than the limit. Elsewhere a
+# The runs of the small loads also hold the midpoint of each of their intervals wider than
+# a factor of WIDE_INTERVAL, which joins the index where straight-line interpolation misses
+# it by more than the limit. Elsewhere a
 # parabola through three neighbouring table points flags an interval whose chord it strays
 # from by more than the limit, and that interval's midpoint is simulated and joins the index.
 BEND_LIMIT = 0.03
 BEND_FLOOR = 2e-12              # misses under 2 ps are never a bend
+WIDE_INTERVAL = 2.0
 
 # SELECT PINS
 SELECT_SLEWS = (SLEWS[0], SLEWS[3], SLEWS[-1])
@@ -42,12 +44,12 @@ SELECT_SLEWS = (SLEWS[0], SLEWS[3], SLEWS[-1])
 # they run apart from the larger loads with a fine step and a short window. Each window
 # runs on past the end of the input ramp by a settle time that covers the slowest code at
 # the largest load of its corner; the settle check at the window's end guards it.
-EDGE_START = 1e-9
-SETTLE = {"typ_1p20V_25C": 8e-9, "slow_1p08V_125C": 12e-9, "fast_1p32V_m40C": 6e-9}
+EDGE_START = 0.5e-9
+SETTLE = {"typ_1p20V_25C": 7e-9, "slow_1p08V_125C": 12e-9, "fast_1p32V_m40C": 5e-9}
 SEARCH_SETTLE = 20e-9           # the search goes to loads with transitions of several ns
 SEARCH_MAX_STEP = 50e-12
 STEP = 5e-12
-MAX_STEP = 20e-12
+MAX_STEP = 30e-12              # within 1% of a 2 ps run at 65 fF, fast corner
 SMALL_LOAD = 0.04e-12
 SMALL_SETTLE = {"typ_1p20V_25C": 2e-9, "slow_1p08V_125C": 3e-9, "fast_1p32V_m40C": 1.5e-9}
 SMALL_MAX_STEP = 10e-12
@@ -663,7 +665,7 @@ def characterise_corner(plan, corner, limits):
     for cell in plan.cells:
         loads = load_index(limits[cell.name])
         candidates[cell.name] = {midpoint(low, high): (low, high) for low, high in zip(loads, loads[1:])
-                                 if high <= SMALL_LOAD}
+                                 if high <= SMALL_LOAD and high > WIDE_INTERVAL * low}
         base[cell.name] = loads
     count += gather([(cell, slew, [(code, load) for code in cell.codes()
                                    for load in sorted(base[cell.name] + tuple(candidates[cell.name]))], "")

@@ -10,7 +10,7 @@ A failed run, an unparsed line or a missing measure stops the characteriser, and
 Delay is taken from 50% of A to 50% of X and transition from 20% to 80%, as in the kit's libraries.
 A is driven by an ideal straight ramp whose 0 to 100% time is the slew index divided by 0.6, so that its 20% to 80% time is the index value.
 Each run holds one instance of the cell for every load of the table and every select code, all fed by the same ramp, each with a supply of its own.
-A rises at 1 ns and falls one window later, and each window is the ramp plus a settle time.
+A rises at 0.5 ns and falls one window later, and each window is the ramp plus a settle time.
 At the end of each window X must sit within 1% of VDD of its expected rail, which catches an unsettled output and an edge of the wrong sense.
 
 | axis | values |
@@ -19,13 +19,13 @@ At the end of each window X must sit within 1% of VDD of its expected rail, whic
 | load (pF) | the kit's 0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3 below 90% of max_capacitance, then max_capacitance |
 
 Loads up to 0.04 pF run apart from the larger ones, with a time step of at most 10 ps and a short settle time.
-The larger loads run with a step of at most 20 ps and a settle time of 8 ns (typical), 12 ns (slow) or 6 ns (fast).
+The larger loads run with a step of at most 30 ps, which keeps delay and transition at 65 fF within 1% of a run at 2 ps at the fast corner, and a settle time of 7 ns (typical), 12 ns (slow) or 5 ns (fast), enough for the slowest code at max_capacitance.
 A coarser step is not good enough at small loads, because X then switches in 30 to 60 ps.
 With a 50 ps step the 1 fF transitions of ratrim_hold_1 came out 20% to 70% high against sign-off's own simulation, and a 10 ps step keeps them within 2% of a 1 ps reference run.
 
 ## Bends
 
-The small-load runs also hold the load halfway between each pair of index loads up to 0.04 pF.
+The small-load runs also hold the load halfway between each pair of index loads up to 0.04 pF that lie more than a factor of 2 apart, which among the kit's loads is only the first pair.
 Such a midpoint joins the index where straight-line interpolation between its neighbours misses it by more than 3% and 2 ps in any delay or transition table.
 Elsewhere, a parabola through three neighbouring points of a table flags the intervals that it strays from by more than 3% and 2 ps, and the midpoint of each flagged interval is simulated and added.
 Each select code keeps its own index, so that a bend in one arc costs no runs for the others.
