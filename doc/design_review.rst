@@ -55,17 +55,17 @@ Findings of the first review
      - Release 2 overran 60 minutes of CI on two cores.
      - high
      - One ngspice run holds an instance per load, release 2 gets its own configuration without faults, and the budget is held from measured stage times.
-     - ``.ci/run`` prints each stage's wall time, and the README's build notes hold a whole run under ``taskset -c 0,1``.
+     - ``.ci/run`` prints each stage's wall time, and the README's build notes hold a whole run on two cores: 1263 s on a fresh clone of df34ec1, within the 50 minutes of this row.
        Each characterisation run holds an instance of the cell for every load and select code, and ``make lib`` prints the wall time and ngspice time of every corner.
-       Release 1 characterised in 4 min 41 s with two jobs (note ``doc/characterisation.md``).
-       One run of four codes of ratrim_pdly2_1 takes 10 to 14 s at the slow corner, against the plan's 1.0 to 1.5 s for a run of the whole grid, so the cost of release 2 must be measured again before its budget is set.
+       Release 1 characterised in 246 s on two cores, the characterise stage of ``.ci/run`` on a fresh clone of df34ec1 (note ``doc/characterisation.md``).
+       A run of the four codes of ratrim_pdly2_1 takes up to 12 s at the slow corner, against the plan's 1.0 to 1.5 s for a run of the whole grid, so the cost of release 2 must be measured again before its budget is set.
    * - DR-7
      - Output slew leaves the kit's slew index (2.5074 ns) at the largest load at the slow corner.
      - medium
      - max_capacitance on X is set where the slow-corner slew reaches 2.5074 ns, and the load index stops there.
      - ``python -m ratrim.characterise`` sets max_capacitance from a slow-corner sweep of nine loads at the largest input slew and stops where any table's transition passes 2.5074 ns.
        ``tests/test_characterise.py`` fails a transition just past the index and a crossing just past it, and a deck written apart from the characteriser finds the slow transition at the committed max_capacitance of ratrim_hold_1 within 3% under 2.5074 ns.
-       The drawn 0.74/1.12 um output inverter gives max_capacitance of 0.375 to 0.399 pF, above the kit's 0.3 pF.
+       The drawn 0.74/1.12 um output inverter gives max_capacitance of 0.373 to 0.399 pF, above the kit's 0.3 pF.
    * - DR-8
      - A select edge inside the A transition moves the delay of ratrim_pdly2_1 outside the range of every code.
      - medium

@@ -120,20 +120,25 @@ The fault `tests/faults/hold_1_unstarved.patch` gives ratrim_hold_1 sources of m
 ## Build notes
 
 `.ci/run` prints each stage's wall time.
-The whole run took 2403 s on a fresh clone of commit ac04c5f under `taskset -c 0,1` (two cores), with CI=true and an empty HOME:
+The whole run took 1263 s on a fresh clone of commit df34ec1 under `taskset -c 2,3` (two cores), with CI=true and an empty HOME:
 
 | stage | wall time (s) |
 | --- | --- |
-| install (virtual environment and pip packages, made by `make check`) | 26 |
-| tests (pytest, with builds of the fault copies and of four recipe variants) | 810 |
-| generate (three cells, two builds at a time) | 374 |
-| sign-off (including the pulse bench at three corners and the three planted faults, 979 s of it) | 1007 |
-| variants (nine recipe variants, two builds at a time) | 175 |
-| variants-signoff (drc, lvs and lef of eight variants) | 11 |
-| total | 2403 |
+| install (virtual environment and pip packages, made by `make check`) | 37 |
+| generate (three cells, two builds at a time) | 106 |
+| extract (`signoff extract` of the three cells) | 3 |
+| characterise (three cells at three corners, two ngspice runs at a time) | 245 |
+| tests (pytest, with builds of the fault copies and of four recipe variants) | 313 |
+| sign-off (benches at three corners, models, and the four planted faults, 265 s of it) | 443 |
+| variants (nine recipe variants, two builds at a time) | 94 |
+| variants-signoff (drc, lvs and lef of eight variants) | 22 |
+| total | 1263 |
 
-One build of ratrim_pdly2_1 takes five to six minutes on one core. Our timing runs of it spent 50 to 90 s placing and 20 to 60 s routing at each of the three widths it tries (the span stage runs to its limit at each), and about a minute in the proofs.
-The run builds that cell six times: once for the library, twice in the fault tests and once in each planted fault of sign-off.
-Characterisation and the block are not built yet, and the plan budgets them at 13 minutes on two cores, so the build time of the programmable cell must come down before they are added to the 60 minutes.
+Release 1 characterises within the plan's 5 minutes on two cores, and the time of each corner is in `doc/characterisation.md`.
+One build of ratrim_pdly2_1 takes about 80 s on one core, and the other two cells 15 to 25 s.
+The programmable cell routes at the placer's least width of 31 sites, so no widening is tried; a recipe change that makes it widen to 33 sites brings the build back to about 5 minutes.
+A planted fault rebuilds only the cells whose recipe, or any part of the generator, is newer than their GDS, so hold_1_unstarved rebuilds ratrim_hold_1 alone.
+The select bench takes about 50 s per corner on one core at the slow corner, the largest share of the spec check.
+The block of the next release is budgeted at 9 minutes on two cores in the plan, which leaves room under the 60 minutes.
 
-Notes on measurements that differ from the plan's assumptions are in `doc/`: the Metal2 track pitch of the block flow (`doc/metal2_tracks.md`), the shortest interval between input edges (`doc/pulse_interval.md`), the widths at which recipe variants route, which can exceed the placer's least width (`doc/recipe_variants.md`), and the layout of ratrim_pdly2_1 with its one select inverter per pin (`doc/pdly2_layout.md`).
+Notes on measurements that differ from the plan's assumptions are in `doc/`: the Metal2 track pitch of the block flow (`doc/metal2_tracks.md`), the shortest interval between input edges (`doc/pulse_interval.md`), the widths at which recipe variants route, which can exceed the placer's least width (`doc/recipe_variants.md`), the layout of ratrim_pdly2_1 with its one select inverter per pin (`doc/pdly2_layout.md`), the characterisation and its max_capacitance above the kit's 0.3 pF (`doc/characterisation.md`), and the select bench, whose worst excursion of 432 to 691 ps far exceeds the plan's 11 ps, with the settling time after a code change (`doc/select_bench.md`).

@@ -41,7 +41,7 @@ Every table is then checked, and a transition past 2.5074 ns at any corner stops
 | --- | --- |
 | ratrim_dly_s4_1 | 0.389 |
 | ratrim_hold_1 | 0.399 |
-| ratrim_pdly2_1 | 0.375 |
+| ratrim_pdly2_1 | 0.373 |
 
 The plan expected the output inverter to limit the load near the kit's 0.3 pF (design review DR-7, measured on an earlier 0.30/0.60 um inverter).
 The drawn 0.74/1.12 um inverter drives more, so the load index goes past the kit's last point.
@@ -68,15 +68,15 @@ The typical Verilog delays (0.0966 ns and 0.0234 pF, a point of every index) agr
 ## Run time
 
 `make lib` prints the wall time of each corner and the ngspice time it used.
-The run below was made on this machine with `--jobs 2` while other work shared the cores.
+The run below is the characterise stage of `.ci/run` on a fresh clone of commit df34ec1 under `taskset -c 2,3` (two cores), with two jobs.
 
 | step | runs | wall time (s) | ngspice time (s) |
 | --- | --- | --- | --- |
-| max_capacitance search, slow corner | 6 | 9 | 18 |
-| typ_1p20V_25C | 51 | 87 | 166 |
-| slow_1p08V_125C | 51 | 119 | 231 |
-| fast_1p32V_m40C | 49 | 66 | 126 |
-| total | 157 | 281 | 541 |
+| max_capacitance search, slow corner | 6 | 11 | 21 |
+| typ_1p20V_25C | 51 | 75 | 143 |
+| slow_1p08V_125C | 51 | 96 | 183 |
+| fast_1p32V_m40C | 49 | 64 | 120 |
+| total | 157 | 246 | 467 |
 
-ratrim_pdly2_1 takes about 85% of it, because its extracted netlist holds 16 devices and 44 capacitors against 6 and 15 for ratrim_hold_1, and it has four codes.
-The plan's estimate of 1.0 to 1.5 s for a run of the whole grid held for ratrim_hold_1, whose runs take about 1 s, but a run of four codes of ratrim_pdly2_1 takes 10 to 14 s at the slow corner.
+ratrim_pdly2_1 takes 84% of the ngspice time, because its extracted netlist holds 16 devices and 44 capacitors against 6 and 15 for ratrim_hold_1, and it has four codes.
+The plan's estimate of 1.0 to 1.5 s for a run of the whole grid holds for ratrim_hold_1, whose runs take 0.8 s on average, but a run of the four codes of ratrim_pdly2_1 takes up to 12 s at the slow corner.
