@@ -414,3 +414,21 @@ def test_inverting_function_is_refused():
         characterise.liberty_function("X = !A", "X")
     with pytest.raises(CharacteriseError, match="does not define X"):
         characterise.liberty_function("Y = A", "X")
+
+
+def test_a_failure_at_a_later_corner_leaves_no_library(tmp_path, monkeypatch):
+    stale = tmp_path / "ratrim_typ_1p20V_25C.lib"
+    stale.write_text("library (stale) { }\n")
+    monkeypatch.setattr(characterise, "load_cell", lambda name, *args, **kwargs: fixture_cell("rc_cell"))
+    monkeypatch.setattr(characterise, "search", lambda plan, corner: {"rc_cell": 0.2e-12})
+    result = synthetic_result()
+
+    def corner_run(plan, corner, limits):
+        if corner.name == "fast_1p32V_m40C":
+            raise CharacteriseError("run failed")
+        return [result], 1
+
+    monkeypatch.setattr(characterise, "characterise_corner", corner_run)
+    with pytest.raises(CharacteriseError, match="run failed"):
+        characterise.characterise(["rc_cell"], out=tmp_path, jobs=1, runs=tmp_path / "runs")
+    assert not list(tmp_path.glob("*.lib"))

@@ -711,36 +711,33 @@ def characterise_corner(plan, corner, limits):
 
 
 def characterise(names, out=OUT, jobs=None, corners=None, extracted=EXTRACTED, runs=RUNS, lef=LEF):
+    """Liberty of every corner, written only once every cell has passed at every corner, so a
+    failure anywhere leaves no library behind."""
     jobs = jobs or os.cpu_count() or 1
     corners = [spice.corner_named(name) for name in corners] if corners else list(CORNERS)
     for corner in corners:
         (Path(out) / f"ratrim_{corner.name}.lib").unlink(missing_ok=True)
-    failed = []
-    cells = []
-    for name in names:
-        try:
-            cells.append(load_cell(name, extracted, lef=lef))
-        except CharacteriseError as error:
-            print(f"error: {error}", file=sys.stderr)
-            failed.append(name)
-    plan = Plan(cells, jobs, Path(runs))
+    plan = Plan([load_cell(name, extracted, lef=lef) for name in names], jobs, Path(runs))
 
     start, used = time.monotonic(), plan.seconds
     limits = search(plan, spice.corner_named(SEARCH_CORNER))
     print(f"max_capacitance search at {SEARCH_CORNER}: {time.monotonic() - start:.0f} s "
           f"({plan.seconds - used:.0f} s of ngspice runs on {plan.jobs} jobs)")
-    written = []
+    done = []
     for corner in corners:
         start, used = time.monotonic(), plan.seconds
         results, count = characterise_corner(plan, corner, limits)
+        done.append((corner, results))
+        print(f"{corner.name}: {count} runs, {time.monotonic() - start:.0f} s "
+              f"({plan.seconds - used:.0f} s of ngspice runs on {plan.jobs} jobs)")
+
+    written = []
+    for corner, results in done:
         path = Path(out) / f"ratrim_{corner.name}.lib"
         path.parent.mkdir(parents=True, exist_ok=True)
         path.write_text(liberty.library(corner, results, SLEW_LOW, SLEW_HIGH))
         written.append(path)
-        print(f"{corner.name}: {count} runs, {time.monotonic() - start:.0f} s "
-              f"({plan.seconds - used:.0f} s of ngspice runs on {plan.jobs} jobs), {path}")
-    if failed:
-        raise CharacteriseError(f"no Liberty for {', '.join(failed)}")
+        print(f"wrote {path}")
     return written
 
 

@@ -2,7 +2,7 @@
 
 The Liberty views are made by `python -m ratrim.characterise` (`make lib`) from the netlists that `signoff extract` writes to `build/extracted`, with the kit's MOS corner sections and the kit's ngspice init file.
 Every run is a plain ngspice deck in its own folder under `build/characterise/CORNER/CELL`, with one thread, and the runs of a corner are spread over `--jobs` workers in a fixed order, largest first.
-A failed run, an unparsed line or a missing measure stops the characteriser, and no Liberty is written for that corner.
+A failed run, an unparsed line or a missing measure stops the characteriser, and no Liberty is written for any corner.
 `python -m ratrim.verilog` then writes the Verilog models from the typical Liberty.
 
 ## Tables
