@@ -126,6 +126,12 @@ def test_missing_measure_fails():
                      "xs0": 0.0, "xh0": 1.2, "xl0": 0.0}, 1, 1.2, "case")
 
 
+def test_missing_level_measure_fails():
+    with pytest.raises(spice.SpiceError, match="xl0"):
+        grid_points({"dr0": 1e-10, "df0": 1e-10, "tr0": 1e-10, "tf0": 1e-10, "qr0": -1e-13, "qf0": -1e-13,
+                     "xs0": 0.0, "xh0": 1.2}, 1, 1.2, "case")
+
+
 def test_unsettled_output_fails():
     measures = {"dr0": 1e-10, "df0": 1e-10, "tr0": 1e-10, "tf0": 1e-10, "qr0": -1e-13, "qf0": -1e-13,
                 "xs0": 0.0, "xh0": 1.2 * 0.985, "xl0": 0.0}
@@ -291,7 +297,7 @@ def synthetic_result(selects=()):
     states = {state: 100e-12 for state in itertools.product((0, 1), repeat=len(inputs))}
     static = Static(states, {pin: (2e-15, 2e-15) for pin in inputs},
                     {pin: [(1e-15, 1e-15)] * len(SLEWS) for pin in selects})
-    return CellResult(cell, TYPICAL, 40e-15, arcs, static)
+    return CellResult(cell, 40e-15, arcs, static)
 
 
 def test_liberty_reads_back_its_tables():

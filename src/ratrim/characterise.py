@@ -18,7 +18,6 @@ SLEWS = (0.0186e-9, 0.0966e-9, 0.174e-9, 0.3294e-9, 0.6408e-9, 1.263e-9, 2.5074e
 KIT_LOADS = (0.001e-12, 0.0234e-12, 0.039e-12, 0.0648e-12, 0.108e-12, 0.18e-12, 0.3e-12)
 MAX_SLEW = SLEWS[-1]
 SLEW_LOW, SLEW_HIGH = 0.2, 0.8
-MIN_LOAD = KIT_LOADS[0]
 
 # MAX_CAPACITANCE SEARCH
 SEARCH_CORNER = "slow_1p08V_125C"
@@ -234,6 +233,10 @@ class Edges:
                 f"{number(self.fall)} {number(vdd)} {number(self.fall + self.ramp)} 0)")
 
 
+# delays, transitions, supply charges and X at each window's edges, for each instance
+MEASURES = ("dr", "df", "tr", "tf", "qr", "qf", "xs", "xh", "xl")
+
+
 def grid_run(cell, corner, code, slew, loads, tag="", settle=None, max_step=MAX_STEP):
     """One run: an instance of the cell for every load, all fed by one ideal ramp on A."""
     return batch_run(cell, corner, slew, [(code, load) for load in loads], tag, settle, max_step)
@@ -272,7 +275,7 @@ def batch_run(cell, corner, slew, pairs, tag="", settle=None, max_step=MAX_STEP)
             f"meas tran xh{index} find {x} at={number(edges.fall)}",
             f"meas tran xl{index} find {x} at={number(edges.end)}",
         ]
-        names += [f"{kind}{index}" for kind in ("dr", "df", "tr", "tf", "qr", "qf", "xs", "xh", "xl")]
+        names += [f"{kind}{index}" for kind in MEASURES]
 
     labels = ", ".join(code_label(code) for code in codes)
     title = f"{cell.name} at {corner.name}, codes {labels}, input slew {slew * 1e9:.4g} ns, {len(pairs)} instances"
@@ -387,7 +390,7 @@ def grouped_runs(cell, corner, slew, pairs, tag=""):
 def grid_points(measures, count, vdd, where, window=0.0):
     points = []
     for index in range(count):
-        spice.require(measures, [f"{kind}{index}" for kind in ("dr", "df", "tr", "tf", "qr", "qf")])
+        spice.require(measures, [f"{kind}{index}" for kind in MEASURES])
         settled(measures, index, vdd, where)
         point = Point(measures[f"dr{index}"], measures[f"df{index}"], measures[f"tr{index}"], measures[f"tf{index}"],
                       energy_from_charge(measures[f"qr{index}"], vdd),
@@ -555,22 +558,19 @@ class Arc:
 @dataclass
 class CellResult:
     cell: Cell
-    corner: object
     max_capacitance: float
     arcs: list
     static: Static
-    runs: int = 0
 
 
 def arc_tables(points_by_slew, slews, loads, leakage_power, vdd):
-    tables = {"cell_rise": [], "rise_transition": [], "cell_fall": [], "fall_transition": []}
+    tables = {kind: [] for kind in TIMING_TABLES}
     energy = {"rise_power": [], "fall_power": []}
     for slew in slews:
         points = points_by_slew[slew]
-        tables["cell_rise"].append([point.delay_rise for point in points])
-        tables["rise_transition"].append([point.slew_rise for point in points])
-        tables["cell_fall"].append([point.delay_fall for point in points])
-        tables["fall_transition"].append([point.slew_fall for point in points])
+        values = [point_values(point) for point in points]
+        for kind in TIMING_TABLES:
+            tables[kind].append([value[kind] for value in values])
         pairs = [internal_energy(point, load, vdd, leakage_power) for point, load in zip(points, loads)]
         energy["rise_power"].append([pair[0] for pair in pairs])
         energy["fall_power"].append([pair[1] for pair in pairs])
@@ -706,7 +706,7 @@ def characterise_corner(plan, corner, limits):
                                         corner.vdd)
             check_transitions(tables, f"{cell.name} at {corner.name}, code {code_label(code)}")
             arcs.append(Arc(code, slews, loads, tables, energy))
-        results.append(CellResult(cell, corner, limits[cell.name], arcs, static[cell.name], count))
+        results.append(CellResult(cell, limits[cell.name], arcs, static[cell.name]))
     return results, count
 
 

@@ -41,32 +41,32 @@ def passive_template(slews):
     return f"ratrim_passive_{len(slews)}"
 
 
+def _template(group, name, variables, indices):
+    """A template whose index values are placeholders; every table states its own."""
+    lines = [f"  {group} ({name}) {{"]
+    lines += [f"    variable_{number} : {variable};" for number, variable in enumerate(variables, 1)]
+    lines += [f'    index_{number} ("{", ".join(str(step + 1) for step in range(len(index)))}");'
+              for number, index in enumerate(indices, 1)]
+    return lines + ["  }"]
+
+
 def templates(results):
-    delays, powers, passives = set(), set(), set()
+    grids, passives = {}, {}
     for result in results:
         for arc in result.arcs:
-            delays.add((len(arc.slews), len(arc.loads)))
+            grids.setdefault((len(arc.slews), len(arc.loads)), (arc.slews, arc.loads))
         if result.static.select_energy:
-            passives.add(len(result.static.select_slews))
+            passives.setdefault(len(result.static.select_slews), result.static.select_slews)
     lines = []
-    for slews, loads in sorted(delays):
-        lines += [f"  lu_table_template (ratrim_delay_{slews}x{loads}) {{",
-                  "    variable_1 : input_net_transition;",
-                  "    variable_2 : total_output_net_capacitance;",
-                  f'    index_1 ("{", ".join(str(step + 1) for step in range(slews))}");',
-                  f'    index_2 ("{", ".join(str(step + 1) for step in range(loads))}");',
-                  "  }",
-                  f"  power_lut_template (ratrim_power_{slews}x{loads}) {{",
-                  "    variable_1 : input_transition_time;",
-                  "    variable_2 : total_output_net_capacitance;",
-                  f'    index_1 ("{", ".join(str(step + 1) for step in range(slews))}");',
-                  f'    index_2 ("{", ".join(str(step + 1) for step in range(loads))}");',
-                  "  }"]
-    for slews in sorted(passives):
-        lines += [f"  power_lut_template (ratrim_passive_{slews}) {{",
-                  "    variable_1 : input_transition_time;",
-                  f'    index_1 ("{", ".join(str(step + 1) for step in range(slews))}");',
-                  "  }"]
+    for size in sorted(grids):
+        slews, loads = grids[size]
+        lines += _template("lu_table_template", delay_template(slews, loads),
+                           ("input_net_transition", "total_output_net_capacitance"), (slews, loads))
+        lines += _template("power_lut_template", power_template(slews, loads),
+                           ("input_transition_time", "total_output_net_capacitance"), (slews, loads))
+    for size in sorted(passives):
+        slews = passives[size]
+        lines += _template("power_lut_template", passive_template(slews), ("input_transition_time",), (slews,))
     return lines
 
 
@@ -111,9 +111,9 @@ def header(name, corner, slew_low, slew_high):
     ]
 
 
-def when(selects, code):
-    """Liberty condition of a select code; code holds the bits in the order of selects."""
-    return "&".join(pin if bit else f"!{pin}" for pin, bit in zip(selects, code))
+def when(pins, bits):
+    """Liberty condition of a state; bits are in the order of pins."""
+    return "&".join(pin if bit else f"!{pin}" for pin, bit in zip(pins, bits))
 
 
 def sdf_cond(selects, code):
@@ -130,10 +130,9 @@ def _cell(result):
 
     # LEAKAGE
     for state, power in static.leakage.items():
-        terms = [pin if bit else f"!{pin}" for pin, bit in zip(cell.inputs, state)]
         lines += ["    leakage_power () {",
                   f"      value : {_value(power * PW)};",
-                  f'      when : "{"&".join(terms)}";',
+                  f'      when : "{when(cell.inputs, state)}";',
                   "    }"]
 
     # INPUTS
