@@ -196,6 +196,102 @@ def test_uneven_psd_overhang_fails(views, template):
         kit.compare_template(template, views)
 
 
+# FLOW PLATFORM
+
+def flow_home(root, case):
+    folder = root / "platforms" / kit.PLATFORM
+    folder.mkdir(parents=True)
+    shutil.copy(CASES / case, folder / kit.MAKE_TRACKS)
+    return str(root)
+
+
+def test_platform_metal2_tracks():
+    assert kit.platform_tracks()["Metal2"] == {"x_offset": 0.0, "x_pitch": 0.42, "y_offset": 0.0, "y_pitch": 0.42}
+
+
+def test_make_tracks_options_in_any_order_pass(monkeypatch, tmp_path):
+    monkeypatch.setenv("FLOW_HOME", flow_home(tmp_path, "make_tracks_reordered.tcl"))
+    assert kit.platform_tracks()["Metal2"] == {"x_offset": 0.0, "x_pitch": 0.42, "y_offset": 0.0, "y_pitch": 0.42}
+    assert kit.check_template(TEMPLATE) > 0
+
+
+@pytest.mark.parametrize("case, message", [
+    ("make_tracks_garbled.tcl", "line 2 is not a make_tracks line"),
+    ("make_tracks_short.tcl", "line 2 is not a make_tracks line"),
+    ("make_tracks_option_twice.tcl", "line 2 is not a make_tracks line"),
+    ("make_tracks_other_command.tcl", "line 3 is not a make_tracks line"),
+    ("make_tracks_metal2_twice.tcl", "line 4 makes Metal2 tracks a second time"),
+    ("make_tracks_empty.tcl", "makes no tracks"),
+    ("make_tracks_no_metal2.tcl", "platform_tracks: make_tracks.tcl has no Metal2 line"),
+])
+def test_bad_make_tracks_fails(monkeypatch, tmp_path, case, message):
+    monkeypatch.setenv("FLOW_HOME", flow_home(tmp_path, case))
+    with pytest.raises(KitError, match=message):
+        kit.check_template(TEMPLATE)
+
+
+def test_missing_make_tracks_fails(monkeypatch, tmp_path):
+    monkeypatch.setenv("FLOW_HOME", str(tmp_path))
+    with pytest.raises(KitError, match="platform ihp-sg13g2 has no make_tracks.tcl"):
+        kit.check_template(TEMPLATE)
+    with pytest.raises(KitError, match="not found"):
+        kit.read_make_tracks(tmp_path / kit.MAKE_TRACKS)
+
+
+def test_unset_flow_home_fails(monkeypatch):
+    monkeypatch.delenv("FLOW_HOME", raising=False)
+    with pytest.raises(KitError, match="FLOW_HOME is not set"):
+        kit.check_template(TEMPLATE)
+
+
+@pytest.mark.parametrize("key, value, message", [
+    ("x_pitch", 0.425, "platform_tracks.x_pitch = 0.425, platform ihp-sg13g2 make_tracks.tcl Metal2 has 0.42"),
+    ("x_offset", 0.005, "platform_tracks.x_offset = 0.005, platform ihp-sg13g2 make_tracks.tcl Metal2 has 0"),
+])
+def test_platform_value_one_step_off_fails(views, template, key, value, message):
+    template["platform_tracks"][key] = value
+    with pytest.raises(KitError, match=re.escape(message)):
+        kit.compare_template(template, views)
+
+
+PLATFORM_PITCH = "platform_tracks.x_pitch = 0.48, platform ihp-sg13g2 make_tracks.tcl Metal2 has 0.42"
+LEF_PITCH = "pins.m2_pitch = 0.42, technology LEF LAYER Metal2 has 0.48"
+
+
+@pytest.mark.parametrize("swapped, messages", [
+    ([("platform_tracks", "x_pitch", 0.48)], [PLATFORM_PITCH]),
+    ([("pins", "m2_pitch", 0.42)], [LEF_PITCH]),
+    ([("platform_tracks", "x_pitch", 0.48), ("pins", "m2_pitch", 0.42)], [PLATFORM_PITCH, LEF_PITCH]),
+])
+def test_pitch_of_the_other_grid_fails(views, template, swapped, messages):
+    for table, key, value in swapped:
+        template[table][key] = value
+    with pytest.raises(KitError) as failure:
+        kit.compare_template(template, views)
+    for message in messages:
+        assert message in str(failure.value)
+    others = {PLATFORM_PITCH, LEF_PITCH} - set(messages)
+    assert not any(message in str(failure.value) for message in others)
+
+
+def test_missing_platform_table_fails(views, template):
+    del template["platform_tracks"]
+    with pytest.raises(KitError, match="\\[platform_tracks\\] is missing"):
+        kit.compare_template(template, views)
+
+
+def test_platform_from_without_file_fails(views, template):
+    template["platform_tracks"]["from"] = "Metal2 tracks of the ihp-sg13g2 platform"
+    with pytest.raises(KitError, match="platform_tracks: from does not name make_tracks.tcl of platform ihp-sg13g2"):
+        kit.compare_template(template, views)
+
+
+def test_platform_from_naming_kit_cell_fails(views, template):
+    template["platform_tracks"]["from"] += " and sg13g2_inv_1"
+    with pytest.raises(KitError, match="platform_tracks: from names kit cells"):
+        kit.compare_template(template, views)
+
+
 # MEASUREMENTS
 
 @pytest.mark.parametrize("boxes", [

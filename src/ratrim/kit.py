@@ -14,8 +14,13 @@ CELL_GDS = "libs.ref/sg13g2_stdcell/gds/sg13g2_stdcell.gds"
 CELL_LEF = "libs.ref/sg13g2_stdcell/lef/sg13g2_stdcell.lef"
 TECH_LEF = "libs.ref/sg13g2_stdcell/lef/sg13g2_tech.lef"
 
+PLATFORM = "ihp-sg13g2"
+MAKE_TRACKS = "make_tracks.tcl"
+TRACK_OPTIONS = ("-x_offset", "-x_pitch", "-y_offset", "-y_pitch")
+
 TOLERANCE = 1e-6  # um, well below the 1 nm database unit
 CELL_NAME = re.compile(r"\bsg13g2_[a-z0-9_]+\b")
+NUMBER = re.compile(r"-?(\d+\.?\d*|\.\d+)")
 METALN = range(2, 6)
 VIAN = range(2, 5)
 
@@ -205,6 +210,52 @@ def read_lef(kit, relative):
         raise KitError("kit %s: %s cannot be read: %s" % (kit, relative, error)) from None
 
 
+# FLOW PLATFORM
+
+def platform_file(name, platform=PLATFORM):
+    flow_home = os.environ.get("FLOW_HOME")
+    if not flow_home:
+        raise KitError("FLOW_HOME is not set, so platform %s cannot be found" % platform)
+    path = Path(flow_home) / "platforms" / platform / name
+    if not path.is_file():
+        raise KitError("platform %s has no %s under FLOW_HOME (%s)" % (platform, name, flow_home))
+    return path
+
+
+def read_make_tracks(path):
+    try:
+        text = Path(path).read_text()
+    except FileNotFoundError:
+        raise KitError("%s not found" % path) from None
+    except (OSError, UnicodeDecodeError) as error:
+        raise KitError("%s cannot be read: %s" % (path, error)) from None
+
+    tracks = {}
+    problems = []
+    for number, line in enumerate(text.splitlines(), 1):
+        words = line.split()
+        if not words or words[0].startswith("#"):
+            continue
+        options, values = words[2::2], words[3::2]
+        if (len(words) != 2 + 2 * len(TRACK_OPTIONS) or words[0] != "make_tracks"
+                or not re.fullmatch(r"\w+", words[1]) or sorted(options) != sorted(TRACK_OPTIONS)
+                or not all(NUMBER.fullmatch(value) for value in values)):
+            problems.append("line %d is not a make_tracks line: %s" % (number, line.strip()))
+        elif words[1] in tracks:
+            problems.append("line %d makes %s tracks a second time" % (number, words[1]))
+        else:
+            tracks[words[1]] = {option[1:]: float(value) for option, value in zip(options, values)}
+    if problems:
+        raise KitError("%s: %s" % (path, "; ".join(problems)))
+    if not tracks:
+        raise KitError("%s makes no tracks" % path)
+    return tracks
+
+
+def platform_tracks(platform=PLATFORM):
+    return read_make_tracks(platform_file(MAKE_TRACKS, platform))
+
+
 # LAYOUT MEASUREMENTS
 
 def klayout_db():
@@ -319,7 +370,11 @@ TEMPLATE_KEYS = {
     "boundary": {"layer": str, "purpose": str, "from": str},
     "pins": {"layer": str, "purpose": str, "label_purpose": str, "m2_pitch": float,
              "m2_offset": float, "from": str},
+    "platform_tracks": {"layer": str, "x_pitch": float, "x_offset": float, "from": str},
 }
+
+# Tables read from the flow platform rather than from kit cells
+PLATFORM_TABLES = {"platform_tracks"}
 
 
 def template_tables(template):
@@ -368,6 +423,7 @@ class KitViews:
     sites: dict
     macros: dict
     tech_layers: dict
+    platform_tracks: dict
 
 
 def kit_views(kit=DEFAULT_KIT):
@@ -376,7 +432,7 @@ def kit_views(kit=DEFAULT_KIT):
     cell_lef = read_lef(kit, CELL_LEF)
     tech_lef = read_lef(kit, TECH_LEF)
     return KitViews(kit, layers, layout, lef_blocks(cell_lef, "SITE"),
-                    lef_blocks(cell_lef, "MACRO"), lef_blocks(tech_lef, "LAYER"))
+                    lef_blocks(cell_lef, "MACRO"), lef_blocks(tech_lef, "LAYER"), platform_tracks())
 
 
 def compare_template(template, views):
@@ -427,6 +483,16 @@ def compare_template(template, views):
         compare("pins", "m2_offset", offset, "technology LEF LAYER Metal2")
     except KitError as error:
         problems.append("pins: %s" % error)
+
+    # FLOW PLATFORM
+    platform = tables["platform_tracks"]
+    source = "platform %s %s %s" % (PLATFORM, MAKE_TRACKS, platform["layer"])
+    line = views.platform_tracks.get(platform["layer"])
+    if line is None:
+        problems.append("platform_tracks: %s has no %s line" % (MAKE_TRACKS, platform["layer"]))
+    else:
+        compare("platform_tracks", "x_pitch", line["x_pitch"], source)
+        compare("platform_tracks", "x_offset", line["x_offset"], source)
 
     # CELL LEF SITE
     row = tables["row"]
@@ -544,6 +610,17 @@ def compare_template(template, views):
 
     for name, table in tables.items():
         cells = CELL_NAME.findall(table["from"])
+
+        # A platform table is compared above and no cell is measured for it, so its
+        # from must name the platform file and no kit cell.
+        if name in PLATFORM_TABLES:
+            if MAKE_TRACKS not in table["from"] or PLATFORM not in table["from"]:
+                problems.append("%s: from does not name %s of platform %s" % (name, MAKE_TRACKS, PLATFORM))
+            if cells:
+                problems.append("%s: from names kit cells, but the table is read from platform %s"
+                                % (name, PLATFORM))
+            continue
+
         if not cells:
             problems.append("%s: from names no kit cell" % name)
         for cell_name in cells:

@@ -1,6 +1,25 @@
+import re
+from dataclasses import dataclass, field
+from pathlib import Path
+
 import klayout.db as db
 
 from . import kit
+
+NUMBER = re.compile(r"-?(\d+\.?\d*|\.\d+)")
+
+
+class LefError(ValueError):
+    pass
+
+
+@dataclass
+class Macro:
+    """A macro of a LEF abstract, coordinates in nm."""
+    name: str
+    size: tuple = None                                  # width, height
+    pins: dict = field(default_factory=dict)            # pin to [(layer, rect)]
+    obstructions: dict = field(default_factory=dict)    # layer to [rect]
 
 
 def _um(value):
@@ -91,3 +110,115 @@ def abstract(layout, top, recipe, template, kit_name="ihp-sg13g2"):
         lines.append("  END")
     lines += [f"END {top.name}", "", "END LIBRARY", ""]
     return "\n".join(lines)
+
+
+def _nm(word):
+    if not NUMBER.fullmatch(word):
+        raise ValueError(word)
+    value = float(word) * 1000
+    if abs(value - round(value)) > 1e-6:
+        raise ValueError(word)
+    return round(value)
+
+
+def read_lef(text):
+    """Macros of one of our abstracts by name; refuses anything it cannot follow."""
+    macros, blocks, layer, ended = {}, [], None, False
+
+    def fail(number, why):
+        raise LefError(f"line {number}: {why}")
+
+    def numbers(number, words, what):
+        try:
+            return [_nm(word) for word in words]
+        except ValueError:
+            fail(number, f"garbled {what}")
+
+    for number, line in enumerate(text.splitlines(), 1):
+        words = line.split()
+        if not words or words[0].startswith("#"):
+            continue
+        if ended:
+            fail(number, "text after END LIBRARY")
+        kinds = [kind for kind, _ in blocks]
+        macro = macros[blocks[0][1]] if blocks else None
+        if words[0] == "MACRO":
+            if blocks or len(words) != 2 or words[1] in macros:
+                fail(number, "misplaced MACRO")
+            macros[words[1]] = Macro(words[1])
+            blocks.append(("MACRO", words[1]))
+        elif words[0] == "PIN":
+            if kinds != ["MACRO"] or len(words) != 2 or words[1] in macro.pins:
+                fail(number, "misplaced PIN")
+            macro.pins[words[1]] = []
+            blocks.append(("PIN", words[1]))
+        elif words == ["PORT"] or words == ["OBS"]:
+            if kinds != (["MACRO", "PIN"] if words[0] == "PORT" else ["MACRO"]):
+                fail(number, f"misplaced {words[0]}")
+            blocks.append((words[0], None))
+            layer = None
+        elif words[0] == "END":
+            if words == ["END", "LIBRARY"] and not blocks:
+                ended = True
+            elif len(words) == 1 and kinds and kinds[-1] in ("PORT", "OBS"):
+                blocks.pop()
+            elif len(words) == 2 and blocks and blocks[-1][1] == words[1]:
+                blocks.pop()
+            else:
+                fail(number, f"unexpected {' '.join(words)}")
+        elif words[-1] != ";":
+            fail(number, "statement without ;")
+
+        # MACRO FRAME
+        elif words[0] == "SIZE":
+            if kinds != ["MACRO"] or macro.size is not None or len(words) != 5 or words[2] != "BY":
+                fail(number, "misplaced or garbled SIZE")
+            width, height = numbers(number, words[1:4:2], "SIZE")
+            if width <= 0 or height <= 0:
+                fail(number, "empty SIZE")
+            macro.size = (width, height)
+        elif words[0] == "ORIGIN":
+            # Shapes are taken as written, which holds only for an origin at 0 0.
+            if kinds != ["MACRO"] or words[1:] != ["0", "0", ";"]:
+                fail(number, "misplaced ORIGIN or one other than 0 0")
+
+        # SHAPES
+        elif words[0] == "LAYER":
+            if not kinds or kinds[-1] not in ("PORT", "OBS") or len(words) != 3:
+                fail(number, "misplaced LAYER")
+            layer = words[1]
+        elif words[0] == "RECT":
+            if not kinds or kinds[-1] not in ("PORT", "OBS") or layer is None or len(words) != 6:
+                fail(number, "garbled RECT")
+            x0, y0, x1, y1 = numbers(number, words[1:5], "RECT")
+            if x0 >= x1 or y0 >= y1:
+                fail(number, "empty RECT")
+            if kinds[-1] == "PORT":
+                macro.pins[blocks[1][1]].append((layer, (x0, y0, x1, y1)))
+            else:
+                macro.obstructions.setdefault(layer, []).append((x0, y0, x1, y1))
+        elif kinds and kinds[-1] in ("PORT", "OBS"):
+            fail(number, f"unexpected {words[0]} in {kinds[-1]}")
+    if blocks:
+        raise LefError(f"{' '.join(filter(None, blocks[-1]))} has no END")
+    if not ended:
+        raise LefError("no END LIBRARY")
+    if not macros:
+        raise LefError("no MACRO")
+    unsized = sorted(name for name, macro in macros.items() if macro.size is None)
+    if unsized:
+        raise LefError(f"no SIZE for {', '.join(unsized)}")
+    return macros
+
+
+def load_lef(path):
+    try:
+        text = Path(path).read_text()
+    except FileNotFoundError:
+        raise LefError(f"{path} not found") from None
+    except (OSError, UnicodeDecodeError) as error:
+        raise LefError(f"{path} cannot be read: {error}") from None
+    try:
+        return read_lef(text)
+    except LefError as error:
+        raise LefError(f"{path}: {error}") from None

@@ -65,3 +65,11 @@ label_purpose = "text"
 m2_pitch = 0.48
 m2_offset = 0.0
 from = "technology LEF LAYER Metal2 PITCH and OFFSET, and the Metal1 pin shapes and labels of sg13g2_inv_1, sg13g2_buf_1 and sg13g2_dlygate4sd3_1"
+
+# Blocks are routed on the platform's Metal2 tracks, which differ from the
+# technology LEF pitch in [pins]. Both grids are kept, each checked at its source.
+[platform_tracks]
+layer = "Metal2"
+x_pitch = 0.42
+x_offset = 0.0
+from = "Metal2 line of make_tracks.tcl in the OpenROAD-flow-scripts ihp-sg13g2 platform"
