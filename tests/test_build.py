@@ -2,13 +2,12 @@ import os
 import shutil
 import subprocess
 import sys
-import tomllib
 from pathlib import Path
 
 import klayout.db as db
 import pytest
 
-from ratrim import BuildError, build, place, recipe
+from ratrim import BuildError, build, lef, place, recipe
 
 ROOT = Path(__file__).resolve().parent.parent
 RECIPE = ROOT / "cells" / "ratrim_dly_s4_1.toml"
@@ -94,37 +93,6 @@ def test_one_site_short_fails_and_leaves_nothing(builds, optimum, tmp_path):
 
 # PIN ACCESS
 
-def lef_pins(text):
-    """Pin name to a list of (layer, (x0, y0, x1, y1)) in nm."""
-    pins, name, layer = {}, None, None
-    for number, line in enumerate(text.splitlines(), 1):
-        words = line.split()
-        if not words:
-            continue
-        if words[0] == "PIN":
-            if name or len(words) != 2:
-                raise ValueError(f"line {number}: unexpected PIN")
-            name, layer = words[1], None
-            pins[name] = []
-        elif name and words == ["END", name]:
-            name = None
-        elif name and words[0] == "LAYER":
-            layer = words[1]
-        elif name and words[0] == "RECT":
-            if len(words) != 6 or words[5] != ";" or layer is None:
-                raise ValueError(f"line {number}: garbled RECT")
-            try:
-                x0, y0, x1, y1 = (nm(float(word)) for word in words[1:5])
-            except ValueError:
-                raise ValueError(f"line {number}: garbled RECT")
-            if x0 >= x1 or y0 >= y1:
-                raise ValueError(f"line {number}: empty RECT")
-            pins[name].append((layer, (x0, y0, x1, y1)))
-    if name:
-        raise ValueError(f"PIN {name} has no END")
-    return pins
-
-
 def via_spots(rects):
     """Metal2 grid x and bottom y where a Via1 with its Metal1 enclosure fits inside the rectangles."""
     metal = db.Region()
@@ -150,7 +118,7 @@ def via_spots(rects):
 
 @pytest.fixture(scope="module")
 def built_pins(builds):
-    return lef_pins(views(builds[0])[1].read_text())
+    return lef.read_lef(views(builds[0])[1].read_text())[CELL].pins
 
 
 @pytest.mark.parametrize("pin", ["A", "X"])
@@ -182,26 +150,3 @@ def test_via_spot_across_joined_rectangles():
     assert via_spots([left]) == [] and via_spots([right]) == []
     assert via_spots([left, right]) == [(x, 400)]
     assert via_spots([right, left]) == [(x, 400)]
-
-
-def test_lef_reader_reads_the_committed_lef():
-    pins = lef_pins(COMMITTED_LEF.read_text())
-    assert sorted(pins) == ["A", "VDD", "VSS", "X"]
-    assert pins["A"][0] == ("Metal1", (1705, 1330, 2135, 1540))
-
-
-@pytest.mark.parametrize("text", [
-    "PIN A\n  PORT\n    LAYER Metal1 ;\n      RECT 0 0 1 ;\n  END\nEND A\n",
-    "PIN A\n  PORT\n    LAYER Metal1 ;\n      RECT 0 0 one 1 ;\n  END\nEND A\n",
-    "PIN A\n  PORT\n    LAYER Metal1 ;\n      RECT 1 0 0 1 ;\n  END\nEND A\n",
-    "PIN A\n  PORT\n      RECT 0 0 1 1 ;\n  END\nEND A\n",
-    "PIN A\n  PORT\n    LAYER Metal1 ;\n      RECT 0 0 1 1 ;\n  END\n",
-], ids=["short", "word", "empty", "no_layer", "unclosed"])
-def test_lef_reader_refuses_garbled_text(text):
-    with pytest.raises(ValueError):
-        lef_pins(text)
-
-
-def test_missing_lef_fails(tmp_path):
-    with pytest.raises(FileNotFoundError):
-        lef_pins((tmp_path / f"{CELL}.lef").read_text())

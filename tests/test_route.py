@@ -5,6 +5,7 @@ from itertools import pairwise
 from pathlib import Path
 
 import pytest
+from ortools.sat.python import cp_model
 
 from ratrim import BuildError, build, place, recipe, route
 from ratrim.route import Option, Rect, Router, Rules, Trunk, _closer, _joined
@@ -45,9 +46,7 @@ RAIL_SHAPES = [Rect("Metal1", 0, -220, 3360, 220, "VSS"), Rect("Metal1", 0, 3560
 def hand_router(table=RULES):
     frame = route.Frame("hand", 3360, 3780, TRACKS, [], [], list(RAIL_SHAPES), [], ["A"])
     router = Router(frame, Rules(table), nm(TEMPLATE["pins"]["m2_pitch"]), nm(TEMPLATE["pins"]["m2_offset"]))
-    router.fixed_by_layer = {}
-    for rect in frame.fixed:
-        router.fixed_by_layer.setdefault(rect.layer, []).append(rect)
+    router.index_fixed()
     return router
 
 
@@ -174,22 +173,26 @@ def test_frame_alone_has_a_pad_under_metal1_area(routed):
         router._check_drawn(list(router.f.fixed))
 
 
-CONT = Rect("Cont", 1695, 965, 1855, 1125, "A")
+def gate_contact(routing):
+    (contact,) = [r for r in routing.shapes if r.layer == "Cont" and r.net == "A"]
+    return contact
 
 
 def test_overlapping_contacts_fail(routed):
     router, routing = routed
-    shifted = Rect("Cont", 1620, 965, 1780, 1125, "A")
-    with pytest.raises(BuildError, match=r"Cont at \(1620,965;1855,1125\) is not a 160 nm square"):
-        router._check_drawn(list(routing.shapes) + [CONT, shifted])
+    contact = gate_contact(routing)
+    shifted = replace(contact, x0=contact.x0 - 75, x1=contact.x1 - 75)
+    with pytest.raises(BuildError, match=rf"Cont at \({shifted.x0},{contact.y0};{contact.x1},{contact.y1}\) "
+                                         r"is not a 160 nm square"):
+        router._check_drawn(list(routing.shapes) + [shifted])
 
 
-@pytest.mark.parametrize("other", [CONT, Rect("Cont", 1695 - CONT_SPACE - CONT_SIZE, 965, 1695 - CONT_SPACE, 1125, "A")],
-                         ids=["same_square", "at_spacing"])
-def test_separate_contacts_pass(routed, other):
+@pytest.mark.parametrize("step", [0, CONT_SPACE + CONT_SIZE], ids=["same_square", "at_spacing"])
+def test_separate_contacts_pass(routed, step):
     router, routing = routed
+    contact = gate_contact(routing)
     router._check_drawn(list(routing.shapes))
-    router._check_drawn(list(routing.shapes) + [CONT, other])
+    router._check_drawn(list(routing.shapes) + [replace(contact, x0=contact.x0 - step, x1=contact.x1 - step)])
 
 
 @pytest.mark.parametrize("layer, size, space", [("Cont", CONT_SIZE, CONT_SPACE), ("Via1", 190, 220)])
@@ -207,6 +210,186 @@ def test_cuts_a_step_inside_their_spacing_fail(routed, layer, size, space):
                 router._check_drawn(list(routing.shapes) + pair)
 
 
+# VIA1 PADS ON A PIN
+
+M2_SPACE = 210       # M2.b
+VIA_PAD = (105, 145)     # Via1's Metal1 pad, side and end, from V1.a, V1.c and V1.c1
+M2_PAD = (100, 145)      # Via1's Metal2 pad, side and end, from V1.a, M2.c and V1.c1
+
+# Pin A of the first ratrim_hold_1 layout: a 0.43 um bar with a gate pad through its middle
+HOLD_PIN = [Rect("Metal1", 1385, 1310, 1545, 1570, "A"), Rect("Metal1", 1225, 1330, 1385, 1540, "A"),
+            Rect("Metal1", 1545, 1330, 1655, 1540, "A")]
+
+
+def boxes(pads):
+    return [(r.x0, r.y0, r.x1, r.y1) for r in pads]
+
+
+def test_via_pad_sizes():
+    router = hand_router()
+    assert (router.via_pad, router.m2_pad) == (VIA_PAD, M2_PAD)
+
+
+# Centres run from x = 1370 to 1510 at y = 1435; the pads of Via1_XX and Via1_XY give a cross.
+def test_pads_on_a_pin_bar():
+    pads = route.via_pads(HOLD_PIN, VIA_PAD, M2_PAD)
+    assert boxes(pads) == [(1270, 1290, 1610, 1335), (1225, 1335, 1655, 1535), (1270, 1535, 1610, 1580)]
+    assert all(isinstance(pad, route.Keepout) and pad.layer == "Metal2" and pad.net == "A" for pad in pads)
+    assert boxes(route.via_pads(list(reversed(HOLD_PIN)), VIA_PAD, M2_PAD)) == boxes(pads)
+
+
+@pytest.mark.parametrize("rect, found", [
+    (Rect("Metal1", 0, 0, 290, 210, "X"), [(45, -40, 245, 5), (0, 5, 290, 205), (45, 205, 245, 250)]),
+    (Rect("Metal1", 0, 0, 210, 290, "X"), [(5, 0, 205, 45), (-40, 45, 250, 245), (5, 245, 205, 290)]),
+    (Rect("Metal1", 0, 0, 285, 210, "X"), []),
+    (Rect("Metal1", 0, 0, 290, 205, "X"), []),
+    (Rect("Metal1", 0, 0, 160, 3000, "X"), []),
+], ids=["horizontal_fit", "vertical_fit", "one_step_short", "one_step_low", "column_stub"])
+def test_pads_of_one_rectangle(rect, found):
+    assert boxes(route.via_pads([rect], VIA_PAD, M2_PAD)) == found
+
+
+# Two pieces that each hold no Via1 can hold one together
+def test_pads_need_the_whole_pin():
+    left, right = Rect("Metal1", 0, 0, 150, 210, "X"), Rect("Metal1", 150, 0, 290, 210, "X")
+    assert route.via_pads([left], VIA_PAD, M2_PAD) == route.via_pads([right], VIA_PAD, M2_PAD) == []
+    assert len(route.via_pads([left, right], VIA_PAD, M2_PAD)) == 3
+
+
+def test_pads_refuse_off_grid_metal():
+    with pytest.raises(ValueError, match="off the 5 nm grid"):
+        route.via_pads([Rect("Metal1", 0, 0, 292, 210, "X")], VIA_PAD, M2_PAD)
+    assert route.via_pads([], VIA_PAD, M2_PAD) == []
+
+
+def pin_router():
+    frame = route.Frame("hand", 3360, 3780, TRACKS, [], [], list(RAIL_SHAPES) + HOLD_PIN, [], ["A"])
+    router = Router(frame, Rules(RULES), nm(TEMPLATE["pins"]["m2_pitch"]), nm(TEMPLATE["pins"]["m2_offset"]))
+    router.index_fixed()
+    return router
+
+
+# Another net's Metal2 above, below, left and right of the pads on a fixed pin
+@pytest.mark.parametrize("side", ["above", "below", "left", "right"])
+@pytest.mark.parametrize("gap, clear", [(M2_SPACE, True), (M2_SPACE - 5, False)])
+def test_other_metal2_beside_a_fixed_pin(side, gap, clear):
+    router = pin_router()
+    rect = {"above": Rect("Metal2", 1340, 1580 + gap, 1540, 2400, "m"),
+            "below": Rect("Metal2", 1340, 400, 1540, 1290 - gap, "m"),
+            "left": Rect("Metal2", 425, 1300, 1225 - gap, 1500, "m"),
+            "right": Rect("Metal2", 1655 + gap, 1300, 2455, 1500, "m")}[side]
+    assert router._clear_of_fixed(rect, None) is clear
+    assert router._clear_of_fixed(replace(rect, net="A"), None) is True
+
+
+# The drawn check takes the pin's Metal1 as routed, so it also sees pads that need two pieces
+@pytest.mark.parametrize("gap, clear", [(M2_SPACE, True), (M2_SPACE - 5, False)])
+def test_drawn_metal2_beside_a_routed_pin(routed, gap, clear):
+    router, routing = routed
+    pads = route.via_pads([r for r in routing.shapes if r.layer == "Metal1" and r.net == "A"], VIA_PAD, M2_PAD)
+    top = max(pads, key=lambda pad: pad.y1)
+    above = Rect("Metal2", top.x0, top.y1 + gap, top.x0 + 200, top.y1 + gap + 800, "m")
+    left = Rect("Metal2", min(p.x0 for p in pads) - gap - 200, 1000, min(p.x0 for p in pads) - gap, 1800, "m")
+    for rect in (above, left):
+        if clear:
+            router._check_drawn(list(routing.shapes) + [rect])
+        else:
+            with pytest.raises(BuildError, match="Metal2 of m at .* is within M2.b of a Via1 pad on pin A"):
+                router._check_drawn(list(routing.shapes) + [rect])
+
+
+def test_pin_options_carry_their_pads(routed):
+    router, _ = routed
+    for option in router.options:
+        metal1 = [r for r in option.rects if r.layer == "Metal1"]
+        if option.net in router.f.pins and route.via_pads(metal1, VIA_PAD, M2_PAD):
+            assert option.keepout
+        if option.net not in router.f.pins:
+            assert option.keepout == []
+    assert any(option.keepout for option in router.options if option.group == "pin")
+
+
+# A pin option and another net's Metal2 within M2.b of its pads cannot both be chosen
+def test_model_keeps_metal2_off_pin_pads(routed):
+    router, _ = routed
+    found = 0
+    for pin in (o for o in router.options if o.group == "pin" and o.keepout):
+        for other in router.options:
+            metal2 = [r for r in other.rects if r.layer == "Metal2"]
+            if other.net == pin.net or not any(_closer(r, pad, M2_SPACE) for r in metal2 for pad in pin.keepout):
+                continue
+            model = router.model.Clone()
+            model.Add(model.GetBoolVarFromProtoIndex(pin.literal.Index()) == 1)
+            model.Add(model.GetBoolVarFromProtoIndex(other.literal.Index()) == 1)
+            solver = cp_model.CpSolver()
+            solver.parameters.num_workers = 1
+            assert solver.Solve(model) == cp_model.INFEASIBLE
+            found += 1
+            if found == 3:
+                return
+    assert found, "no pin option with another net's Metal2 near its pads"
+
+
+# JUMPERS
+
+def test_jumper_shapes():
+    router = drop_router()
+    router.index_fixed()
+    for column, track in ((P_COLUMN, 0), (N_COLUMN, 2)):
+        y = router.f.tracks[track]
+        level = (column.pad[0] + column.pad[1]) // 2 // 5 * 5
+        option = router._jumper("pp", column, (track, "Metal1"), "c0")
+        assert option.needs_trunk and option.cost == route.JUMPER_COST + abs(y - level)
+        vias = [r for r in option.rects if r.layer == "Via1"]
+        metal1 = [r for r in option.rects if r.layer == "Metal1"]
+        (metal2,) = [r for r in option.rects if r.layer == "Metal2"]
+        assert len(vias) == len(metal1) == 2
+        assert {(v.y0 + v.y1) // 2 for v in vias} == {y, level}
+        for via in vias:
+            assert (via.x1 - via.x0, via.y1 - via.y0) == (V1_SIZE, V1_SIZE)
+            assert via.x0 - metal2.x0 >= M2_C and metal2.x1 - via.x1 >= M2_C
+            assert via.y0 - metal2.y0 >= V1_C1 and metal2.y1 - via.y1 >= V1_C1
+            (pad,) = [m for m in metal1 if m.x0 <= via.x0 and via.x1 <= m.x1 and m.y0 <= via.y0 and via.y1 <= m.y1]
+            sides = sorted((via.x0 - pad.x0, pad.x1 - via.x1, via.y0 - pad.y0, pad.y1 - via.y1))
+            assert sides[0] >= V1_C and sides[2] >= V1_C1
+        # Metal1 on the contact pad holds M1.d alone, and Metal2 is one vertical strip
+        assert any((m.x1 - m.x0) * (m.y1 - m.y0) >= M1_AREA for m in metal1)
+        assert metal2.x1 - metal2.x0 == M2_WIDTH and metal2.y1 - metal2.y0 > M2_WIDTH
+
+
+def jumpers(router):
+    return [o for o in router.options if o.needs_trunk]
+
+
+def test_jumpers_only_for_metal1_trunks_of_inner_nets(routed):
+    router, _ = routed
+    found = jumpers(router)
+    assert found
+    for option in found:
+        assert option.mode[1] == "Metal1" and option.net not in router.f.pins
+        assert [r.layer for r in option.rects].count("Metal2") == 1
+
+
+def test_no_jumper_in_metal1_alone():
+    cell = recipe.load(DELAY, RULES)
+    placement = place.place(cell, place.Spacing.from_rules(RULES, TEMPLATE))
+    rules = Rules(RULES)
+    frame = route.build_frame(cell, placement, rules, TEMPLATE)
+    router = Router(frame, rules, nm(TEMPLATE["pins"]["m2_pitch"]), nm(TEMPLATE["pins"]["m2_offset"]),
+                    layers=("Metal1",))
+    router.build()
+    assert jumpers(router) == []
+    assert not any(r.layer in ("Metal2", "Via1") for o in router.options for r in o.rects)
+
+
+# A jumper lands its via on the trunk, whose Metal1 it needs for M1.d
+def test_chosen_jumper_draws_its_trunk(routed):
+    router, routing = routed
+    chosen = [r for r in routing.shapes if r.layer == "Metal2"]
+    assert chosen and all(r.y1 - r.y0 > r.x1 - r.x0 for r in chosen)
+    assert routing.m2_nets == sorted({r.net for r in chosen})
+
+
 # WIDENING
 
 @pytest.fixture(scope="module")
@@ -220,12 +403,25 @@ def widened_views(out):
     return out / "gds" / f"{WIDENED.stem}.gds", out / "lef" / f"{WIDENED.stem}.lef"
 
 
+@pytest.mark.xfail(strict=True, reason="with Metal2 kept clear of the Via1 pads on pin X, ratrim_var_inv2 routes "
+                                       "at 11 sites after three widenings, not at 9 after one")
 def test_unroutable_width_is_widened_one_site(widened):
     out, placement = widened
     least = place.place(recipe.load(WIDENED, RULES), place.Spacing.from_rules(RULES, TEMPLATE))
     assert least.sites == 8
     assert placement.sites == least.sites + 1
     assert all(view.stat().st_size for view in widened_views(out))
+
+
+def test_each_widening_adds_one_site(widened, tmp_path):
+    out, placement = widened
+    least = place.place(recipe.load(WIDENED, RULES), place.Spacing.from_rules(RULES, TEMPLATE))
+    assert least.sites < placement.sites <= least.sites + build.WIDENINGS
+    assert all(view.stat().st_size for view in widened_views(out))
+    steps = placement.sites - least.sites
+    with pytest.raises(BuildError, match="no routing at any width tried: " + ", ".join(
+            rf"{sites} sites \(infeasible\)" for sites in range(least.sites, placement.sites)) + "$"):
+        build.build_cell(WIDENED, tmp_path, rules=RULES, template=TEMPLATE, widenings=steps - 1)
 
 
 def test_no_widening_fails_and_leaves_nothing(widened, tmp_path):
@@ -291,9 +487,7 @@ def level_router(blockers):
     fixed = list(RAIL_SHAPES) + [rect for rect in blockers if rect.layer == "GatPoly"]
     frame = route.Frame("hand", 3360, 3780, TRACKS, [], [], fixed, activ, ["A"])
     router = Router(frame, Rules(RULES), nm(TEMPLATE["pins"]["m2_pitch"]), nm(TEMPLATE["pins"]["m2_offset"]))
-    router.fixed_by_layer = {}
-    for rect in frame.fixed:
-        router.fixed_by_layer.setdefault(rect.layer, []).append(rect)
+    router.index_fixed()
     return router
 
 

@@ -12,6 +12,7 @@ SEED = 11
 DETERMINISTIC_LIMIT = 120.0
 CONFLICT_LIMIT = 4_000_000
 M2_PENALTY = 1_000_000
+JUMPER_COST = 100_000  # a vertical Metal2 jumper, preferred to a Metal2 trunk across the cell
 RAIL_STEP = 50
 PAD_SHIFT = 60        # most a gate contact may sit off its track
 CUTS = ("Cont", "Via1")
@@ -40,6 +41,50 @@ class Rect:
 
     def grown(self, by):
         return (self.x0 - by, self.y0 - by, self.x1 + by, self.y1 + by)
+
+
+class Keepout(Rect):
+    """Metal2 pads of the Via1 positions on a pin. Never drawn; another net's Metal2 must keep
+    M2.b from it."""
+
+
+def via_pads(rects, via_pad, m2_pad, grid=5):
+    """Metal2 pads of every Via1 whose Metal1 pad fits wholly on the given Metal1, in both
+    orientations of the kit's single-cut Via1 definitions, as Keepout boxes of the first
+    rect's net. Via centres are taken on the manufacturing grid."""
+    if not rects:
+        return []
+    net = rects[0].net
+    if any(value % grid for r in rects for value in (r.x0, r.y0, r.x1, r.y1)):
+        raise ValueError(f"Metal1 of {net} is off the {grid} nm grid")
+    x0, y0 = min(r.x0 for r in rects), min(r.y0 for r in rects)
+    x1, y1 = max(r.x1 for r in rects), max(r.y1 for r in rects)
+    covered = np.zeros(((x1 - x0) // grid, (y1 - y0) // grid), dtype=np.int32)
+    for r in rects:
+        covered[(r.x0 - x0) // grid:(r.x1 - x0) // grid, (r.y0 - y0) // grid:(r.y1 - y0) // grid] = 1
+    total = np.zeros((covered.shape[0] + 1, covered.shape[1] + 1), dtype=np.int64)
+    total[1:, 1:] = covered.cumsum(0).cumsum(1)
+    side, cap = via_pad
+    pads = db.Region()
+    for half_x, half_y in {(cap, side), (side, cap)}:
+        hx, hy = half_x // grid, half_y // grid
+        if 2 * hx > covered.shape[0] or 2 * hy > covered.shape[1]:
+            continue
+        # grid points i, j are centres x0 + i * grid, y0 + j * grid
+        i = np.arange(hx, covered.shape[0] - hx + 1)
+        j = np.arange(hy, covered.shape[1] - hy + 1)
+        inside = (total[np.ix_(i + hx, j + hy)] - total[np.ix_(i - hx, j + hy)]
+                  - total[np.ix_(i + hx, j - hy)] + total[np.ix_(i - hx, j - hy)]) == 4 * hx * hy
+        for column in range(inside.shape[1]):
+            y = y0 + int(j[column]) * grid
+            runs = np.flatnonzero(np.diff(np.concatenate(([0], inside[:, column].astype(np.int8), [0]))))
+            for start, stop in zip(runs[::2], runs[1::2]):
+                left, right = x0 + int(i[start]) * grid, x0 + int(i[stop - 1]) * grid
+                for pad_x, pad_y in {(m2_pad[1], m2_pad[0]), (m2_pad[0], m2_pad[1])}:
+                    pads.insert(db.Box(left - pad_x, y - pad_y, right + pad_x, y + pad_y))
+    boxes = pads.merged().decompose_trapezoids_to_region(db.Polygon.TD_htrapezoids)
+    found = [Keepout("Metal2", b.left, b.bottom, b.right, b.top, net) for b in (p.bbox() for p in boxes.each())]
+    return sorted(found, key=lambda r: (r.y0, r.x0, r.y1, r.x1))
 
 
 def _overlap(box, rect):
@@ -298,6 +343,8 @@ class Option:
     literal: object = None
     end: int = None          # right end of a trunk segment
     index: int = -1
+    keepout: list = field(default_factory=list)    # Via1 pads on a pin's Metal1, never drawn
+    needs_trunk: bool = False                      # its Metal1 meets M1.d only with a trunk drawn
 
     @property
     def reach(self):
@@ -405,7 +452,28 @@ class Router:
                 options.append(Option(net, mode, group, x, rects, length))
         if mode[1] == "Metal2":
             options.append(self._drop(net, column, mode, group))
+        elif "Metal2" in self.layers and net not in self.f.pins:
+            options.append(self._jumper(net, column, mode, group))
         return options
+
+    def _jumper(self, net, column, mode, group):
+        """A vertical Metal2 jumper from a via on the contact pad to a via on the net's Metal1
+        trunk, which crosses the Metal1 trunks of other nets in between and blocks no more
+        than one vertical Metal2 track of a block."""
+        y = self.f.tracks[mode[0]]
+        x = column.x
+        level = (column.pad[0] + column.pad[1]) // 2
+        level -= level % 5
+        side, cap = self.via_pad
+        side2, cap2 = self.m2_pad
+        cut = self.via_half
+        rects = [Rect("Via1", x - cut, level - cut, x + cut, level + cut, net),
+                 Rect("Metal1", x - side, level - _alone_cap(self.r, side, cap), x + side,
+                      level + _alone_cap(self.r, side, cap), net),
+                 Rect("Via1", x - cut, y - cut, x + cut, y + cut, net),
+                 Rect("Metal1", x - cap, y - side, x + cap, y + side, net),
+                 Rect("Metal2", x - side2, min(level, y) - cap2, x + side2, max(level, y) + cap2, net)]
+        return Option(net, mode, group, x, rects, JUMPER_COST + abs(y - level), needs_trunk=True)
 
     def _drop(self, net, column, mode, group, level=None):
         """A Metal2 trunk reaching down or up to a via on the contact pad itself, which leaves
@@ -591,9 +659,7 @@ class Router:
     def build(self):
         model = cp_model.CpModel()
         self.model = model
-        self.fixed_by_layer = {}
-        for rect in self.f.fixed:
-            self.fixed_by_layer.setdefault(rect.layer, []).append(rect)
+        self.index_fixed()
         # Nets go into the model in the order the frame meets them, never by name, so that a
         # renamed net gives the same model and the same layout.
         nets = self.channel_nets()
@@ -641,6 +707,16 @@ class Router:
         self._add_conflicts()
         model.Minimize(sum(objective))
 
+    def index_fixed(self):
+        """Fixed shapes by layer, and the Via1 pads on the fixed Metal1 of every signal pin."""
+        self.fixed_by_layer = {}
+        for rect in self.f.fixed:
+            self.fixed_by_layer.setdefault(rect.layer, []).append(rect)
+        self.keepouts = {}
+        self.fixed_keepout = []
+        for pin in self.f.pins:
+            self.fixed_keepout += self._pin_pads([r for r in self.f.fixed if r.net == pin and r.layer == "Metal1"])
+
     def _inside(self, rect):
         margin = {"Metal1": self.r["M1.b"], "Metal2": self.r["M2.b"], "GatPoly": self.r["Gat.b"],
                   "Cont": 0, "Via1": 0}[rect.layer]
@@ -669,7 +745,26 @@ class Router:
                 continue
             if fixed.net != rect.net or not self._may_join(rect, fixed, option, None):
                 return False
+        if rect.layer == "Metal2":
+            for pad in self.fixed_keepout:
+                if pad.net != rect.net and _closer(rect, pad, space):
+                    return False
         return True
+
+    def _pin_pads(self, metal1):
+        """Via1 Metal2 pads on a pin's Metal1 that lies in one piece with the given shapes."""
+        if not metal1:
+            return []
+        net = metal1[0].net
+        near = (min(r.x0 for r in metal1), min(r.y0 for r in metal1), max(r.x1 for r in metal1),
+                max(r.y1 for r in metal1))
+        shapes = set(metal1) | {r for r in self.fixed_by_layer.get("Metal1", [])
+                                if r.net == net and _overlap(near, r)}
+        key = frozenset(shapes)
+        if key not in self.keepouts:
+            self.keepouts[key] = via_pads(sorted(shapes, key=lambda r: (r.x0, r.y0, r.x1, r.y1)),
+                                          self.via_pad, self.m2_pad)
+        return self.keepouts[key]
 
     def _may_join(self, a, b, option_a, option_b):
         """Two pieces of one net closer than the spacing: a cut only with its own square,
@@ -692,6 +787,10 @@ class Router:
         index = {x: i for i, x in enumerate(xs)}
         low = model.NewIntVar(0, len(xs) - 1, f"lo_{net}_{mode}")
         high = model.NewIntVar(0, len(xs) - 1, f"hi_{net}_{mode}")
+        # low == high draws no trunk at all
+        point = model.NewBoolVar(f"point_{net}_{mode}")
+        model.Add(low == high).OnlyEnforceIf(point)
+        model.Add(low != high).OnlyEnforceIf(point.Not())
         for group, options in groups.items():
             literals = []
             for option in options:
@@ -699,16 +798,16 @@ class Router:
                 literals.append(option.literal)
                 model.Add(low <= index[option.x]).OnlyEnforceIf(option.literal)
                 model.Add(high >= index[option.x]).OnlyEnforceIf(option.literal)
+                if option.needs_trunk:
+                    model.AddImplication(option.literal, point.Not())
+                if net in self.f.pins:
+                    option.keepout = self._pin_pads([r for r in option.rects if r.layer == "Metal1"])
                 objective.append(option.cost * option.literal)
                 self.options.append(option)
             model.Add(sum(literals) == chosen)
 
         y = self.f.tracks[mode[0]]
         half = (self.r["M1.a"] if mode[1] == "Metal1" else self.r["M2.a"]) // 2
-        # low == high draws no trunk at all
-        point = model.NewBoolVar(f"point_{net}_{mode}")
-        model.Add(low == high).OnlyEnforceIf(point)
-        model.Add(low != high).OnlyEnforceIf(point.Not())
         trunk = Trunk(net, mode, y, half, xs, point)
         for i in range(len(xs) - 1):
             covered = model.NewBoolVar(f"cov_{net}_{mode}_{i}")
@@ -756,13 +855,15 @@ class Router:
         joins = []
         for items, first, second in self._near(choices):
             owner = np.array([option.index for _, option in items], dtype=np.int64)
+            virtual = np.array([isinstance(rect, Keepout) for rect, _ in items], dtype=bool)
             a, b = owner[first], owner[second]
             apart = a != b
             other = net[a] != net[b]
-            clash = apart & other & ~trunk[a] & ~trunk[b]
+            drawn = ~virtual[first] & ~virtual[second]
+            clash = apart & other & ~trunk[a] & ~trunk[b] & ~(virtual[first] & virtual[second])
             clauses.update((np.minimum(a, b)[clash] * count + np.maximum(a, b)[clash]).tolist())
             # one net takes one mode, and one option from each group
-            same = apart & ~other & (mode[a] == mode[b]) & ((group[a] != group[b]) | trunk[a])
+            same = apart & ~other & drawn & (mode[a] == mode[b]) & ((group[a] != group[b]) | trunk[a])
             joins += [(items[i], items[k]) for i, k in zip(first[same].tolist(), second[same].tolist())]
         for (rect_a, option_a), (rect_b, option_b) in joins:
             key = min(option_a.index, option_b.index) * count + max(option_a.index, option_b.index)
@@ -786,7 +887,7 @@ class Router:
             for option in options:
                 if option.net == trunk.net:
                     continue
-                for rect in option.rects:
+                for rect in option.rects + option.keepout:
                     if rect.layer == layer:
                         span = trunk.clash(rect, self.r.space(layer))
                         if span:
@@ -809,7 +910,7 @@ class Router:
         in blocks of about block pairs, which bounds the memory of the arrays."""
         by_layer = {}
         for option in choices:
-            for rect in option.rects:
+            for rect in option.rects + option.keepout:
                 by_layer.setdefault(rect.layer, []).append((rect, option))
         for layer, items in sorted(by_layer.items()):
             space = self.r.space(layer)
@@ -887,9 +988,8 @@ class Router:
             for segment in trunk.segments:
                 if solver.Value(segment.literal):
                     shapes += segment.rects
-        m2 = sorted(net for net, modes in self.modes.items()
-                    for mode, literal in modes.items() if mode[1] == "Metal2" and solver.Value(literal))
         shapes = list(dict.fromkeys(shapes))
+        m2 = sorted({rect.net for rect in shapes if rect.layer == "Metal2"})
         for rect in shapes:
             if rect.layer == "Metal1" and rect.net in pin_shapes:
                 pin_shapes[rect.net].append(rect)
@@ -925,6 +1025,17 @@ class Router:
             for polygon in region(layer).each():
                 if polygon.area() < self.r[rule] * 1000:
                     raise BuildError(self.f.cell, "route", f"{layer} piece at {polygon.bbox()} is under {rule}")
+
+        # Metal2 clear of every Via1 pad on a signal pin, with the pin's whole Metal1 at once
+        space = self.r.space("Metal2")
+        metal2 = [r for r in shapes if r.layer == "Metal2"]
+        for pin in self.f.pins:
+            metal1 = [r for r in shapes if r.layer == "Metal1" and r.net == pin]
+            for pad in via_pads(sorted(metal1, key=lambda r: (r.x0, r.y0, r.x1, r.y1)), self.via_pad, self.m2_pad):
+                for rect in metal2:
+                    if rect.net != pin and _closer(rect, pad, space):
+                        raise BuildError(self.f.cell, "route", f"Metal2 of {rect.net} at {rect.grown(0)} is within "
+                                         f"M2.b of a Via1 pad on pin {pin} at {pad.grown(0)}")
 
 
 def route(recipe, placement, rules_table, template):

@@ -14,7 +14,8 @@ MACRO ratrim_dly_s4_1
     USE SIGNAL ;
     PORT
       LAYER Metal1 ;
-        RECT 1.705 1.33 2.135 1.54 ;
+        RECT 1.225 1.33 1.655 1.54 ;
+        RECT 1.655 1.355 1.905 1.515 ;
     END
   END A
   PIN X
@@ -22,12 +23,8 @@ MACRO ratrim_dly_s4_1
     USE SIGNAL ;
     PORT
       LAYER Metal1 ;
-        RECT 2.58 0.55 2.74 1.33 ;
-        RECT 2.58 1.33 2.8 1.515 ;
-        RECT 2.8 1.33 3.095 1.54 ;
-        RECT 2.64 1.515 2.8 2.27 ;
-        RECT 2.58 2.27 2.8 2.43 ;
-        RECT 2.58 2.43 2.74 3.21 ;
+        RECT 2.58 0.55 2.74 3.21 ;
+        RECT 2.74 1.72 3.095 1.93 ;
     END
   END X
   PIN VDD
@@ -49,20 +46,20 @@ MACRO ratrim_dly_s4_1
     PORT
       LAYER Metal1 ;
         RECT 0 -0.22 3.36 0.22 ;
-        RECT 0.72 0.22 0.88 1.565 ;
+        RECT 0.52 0.22 0.68 1.565 ;
         RECT 2.07 0.22 2.23 0.76 ;
     END
   END VSS
   OBS
     LAYER Metal1 ;
       RECT 0.18 0.5 0.34 1.745 ;
-      RECT 1.085 1.33 1.515 1.54 ;
-      RECT 2.285 1.695 2.445 1.955 ;
-      RECT 0.18 1.745 2.285 1.905 ;
+      RECT 2.005 0.94 2.295 1.15 ;
+      RECT 1.17 0.965 2.005 1.125 ;
+      RECT 2.21 1.695 2.37 1.955 ;
+      RECT 0.18 1.745 2.21 1.905 ;
       RECT 0.18 1.905 0.34 3.265 ;
     LAYER Metal2 ;
-      RECT 1.155 1.335 2.25 1.535 ;
-      RECT 2.05 1.535 2.25 2.94 ;
+      RECT 2.05 0.9 2.25 2.94 ;
   END
 END ratrim_dly_s4_1
 

@@ -14,8 +14,8 @@ MACRO ratrim_pdly2_1
     USE SIGNAL ;
     PORT
       LAYER Metal1 ;
-        RECT 3.145 1.72 3.575 1.93 ;
-        RECT 3.575 1.745 3.775 1.905 ;
+        RECT 3.145 1.33 3.575 1.54 ;
+        RECT 3.575 1.355 3.775 1.515 ;
     END
   END A
   PIN S0
@@ -23,9 +23,9 @@ MACRO ratrim_pdly2_1
     USE SIGNAL ;
     PORT
       LAYER Metal1 ;
-        RECT 1.03 0.915 1.19 1.175 ;
-        RECT 0.745 0.94 1.03 1.15 ;
+        RECT 0.745 0.94 1.175 1.15 ;
         RECT 0.465 0.965 0.745 1.125 ;
+        RECT 1.175 0.965 1.24 1.125 ;
     END
   END S0
   PIN S1
@@ -43,13 +43,12 @@ MACRO ratrim_pdly2_1
     USE SIGNAL ;
     PORT
       LAYER Metal1 ;
-        RECT 4.49 0.55 4.65 0.99 ;
-        RECT 4.43 0.99 4.65 1.15 ;
-        RECT 4.43 1.15 4.59 1.905 ;
-        RECT 4.59 1.72 5.015 1.905 ;
-        RECT 5.015 1.745 5.16 1.905 ;
-        RECT 4.585 1.905 5.16 1.93 ;
-        RECT 5 1.93 5.16 3.21 ;
+        RECT 4.49 0.55 4.65 1.355 ;
+        RECT 6.025 1.33 6.455 1.54 ;
+        RECT 4.49 1.355 6.025 1.515 ;
+        RECT 5.06 1.515 5.22 2.27 ;
+        RECT 5 2.27 5.22 2.43 ;
+        RECT 5 2.43 5.16 3.21 ;
     END
   END X
   PIN VDD
@@ -58,9 +57,10 @@ MACRO ratrim_pdly2_1
     SHAPE ABUTMENT ;
     PORT
       LAYER Metal1 ;
-        RECT 8.43 1.65 8.59 1.745 ;
-        RECT 8.29 1.745 8.59 1.91 ;
-        RECT 8.29 1.91 8.45 3.56 ;
+        RECT 8.38 1.7 8.64 1.86 ;
+        RECT 8.29 1.745 8.38 1.905 ;
+        RECT 8.38 1.86 8.59 1.905 ;
+        RECT 8.29 1.905 8.45 3.56 ;
         RECT 4.49 2.27 4.65 3.56 ;
         RECT 0.69 2.945 0.85 3.56 ;
         RECT 13.85 2.945 14.01 3.56 ;
@@ -86,22 +86,23 @@ MACRO ratrim_pdly2_1
       RECT 3.445 0.415 3.655 0.845 ;
       RECT 10.79 0.415 11 0.845 ;
       RECT 0.18 0.5 0.34 0.76 ;
-      RECT 3.98 0.5 4.14 1.29 ;
+      RECT 3.98 0.5 4.14 1.68 ;
       RECT 14.36 0.5 14.52 0.6 ;
       RECT 0.12 0.6 0.18 1.745 ;
       RECT 14.36 0.6 14.58 0.76 ;
       RECT 0.18 0.76 0.28 1.745 ;
       RECT 14.42 0.76 14.58 1.905 ;
-      RECT 5.415 1.22 5.625 1.65 ;
-      RECT 3.955 1.29 4.165 1.58 ;
-      RECT 4.77 1.33 5.2 1.54 ;
-      RECT 3.98 1.58 4.14 3.265 ;
+      RECT 3.955 1.68 4.165 1.97 ;
       RECT 10.73 1.695 10.89 1.745 ;
+      RECT 5.49 1.7 5.75 1.72 ;
+      RECT 4.45 1.72 4.88 1.93 ;
+      RECT 5.405 1.72 5.835 1.93 ;
       RECT 0.12 1.745 1.04 1.905 ;
       RECT 10.73 1.745 14.42 1.905 ;
       RECT 0.18 1.905 0.34 3.205 ;
       RECT 10.73 1.905 10.89 1.955 ;
       RECT 14.36 1.905 14.52 3.205 ;
+      RECT 3.98 1.97 4.14 3.265 ;
       RECT 3.47 2.325 3.63 2.86 ;
       RECT 5.51 2.325 5.67 2.86 ;
       RECT 11.07 2.325 11.23 2.86 ;
@@ -113,7 +114,7 @@ MACRO ratrim_pdly2_1
       RECT 10.795 0.485 10.995 0.775 ;
       RECT 3.45 0.53 10.795 0.73 ;
       RECT 3.45 0.73 3.65 0.775 ;
-      RECT 3.915 1.335 5.665 1.535 ;
+      RECT 3.915 1.725 5.765 1.925 ;
       RECT 3.45 2.93 3.65 2.975 ;
       RECT 5.49 2.93 5.69 2.975 ;
       RECT 11.05 2.93 11.25 3.22 ;

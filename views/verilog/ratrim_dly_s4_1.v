@@ -9,7 +9,7 @@ module ratrim_dly_s4_1 (X, A);
   buf (X, A);
 
   specify
-    (A => X) = (0.6496, 0.6398);
+    (A => X) = (0.6554, 0.6462);
   endspecify
 endmodule
 `endcelldefine

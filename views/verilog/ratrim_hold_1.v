@@ -9,7 +9,7 @@ module ratrim_hold_1 (X, A);
   buf (X, A);
 
   specify
-    (A => X) = (0.3622, 0.3303);
+    (A => X) = (0.3662, 0.3346);
   endspecify
 endmodule
 `endcelldefine
