@@ -66,9 +66,10 @@ study: $(VENV)
 	$(PYTHON) -m ratrim.study --out doc/starved_study.md
 
 # TESTS AND SIGN-OFF
-# The characteriser's cross-check runs on the extracted cells, so the tests come after lib.
-test: $(VENV) lib
-	scripts/stage tests $(PYTHON) -m pytest -q tests
+# The characteriser's cross-check runs on the extracted cells and the pin access test on the
+# variants' LEF, so the tests come after lib and variants.
+test: $(VENV) lib variants
+	JOBS=$(JOBS) scripts/stage tests $(PYTHON) -m pytest -q tests
 
 signoff: gds lib
 	scripts/stage signoff signoff run signoff/ratrim.toml

@@ -110,3 +110,35 @@ Cases from the second review
      - The select bench must also hold A at 0 and at 1, run every code change at every corner with the fastest select edge, and fail if X leaves its rail by more than 10% of VDD.
      - ``benches/select.sp`` does so for ratrim_pdly2_1 with select edges of 31 ps, and row pdly2_quiet_glitch holds it to 10% of VDD. X moves by 1.6 to 2.1% of VDD at the three corners (``signoff run signoff/ratrim.toml``, spec table).
        ratrim_pdly3_1 is not drawn (``plan:case8.2:select_quiet_glitch``).
+
+Findings after release 1's cells were built
+-------------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 26 30
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - test or run
+   * - DR-10
+     - Cells that pass every drawn check cannot be routed in a block.
+       One instance of ratrim_hold_1 or ratrim_dly_s4_1 between two sg13g2_inv_1, routed by OpenROAD on the ihp-sg13g2 platform, stops with DRT-0073 (no access point on A), because the cell's own Metal2 lies over pin A or within M2.b of every Via1 Metal2 pad on it.
+       On the old views: ratrim_hold_1 failed 14 of 28 placements with the platform's settings (every flipped row) and 28 of 28 with every via on the pin, ratrim_dly_s4_1 28 of 28 either way, and ratrim_pdly2_1 28 of 28 on X with every via on the pin.
+     - high
+     - The router keeps every other net's Metal2 at least M2.b from the Metal2 pad of every Via1 that fits wholly on a signal pin, in the model and again in a check of the drawn cell, and offers vertical Metal2 jumpers so that internal Metal2 runs vertically where it can (note ``doc/metal2_tracks.md``).
+     - ``tests/test_pin_access.py`` runs OpenROAD on every cell of the library and of the generator's test library at the seven site offsets in four orientations, in both modes, and fails on any DRT-0073 or detailed-route violation; every cell passes.
+       Its fixtures are the old ratrim_hold_1 LEF (must fail), a copy with the Metal2 OBS exactly M2.b clear of every Via1 pad on A (must pass) and one 5 nm short (must fail).
+       ``tests/test_route.py`` covers the pad positions, the model's exclusion and the drawn check at M2.b and one step inside it.
+   * - DR-11
+     - The first pin rule asked for a Metal1 crossing of the 0.48 um grid, which says nothing of the cell's own Metal2 and does not hold for the kit's cells on the platform's tracks.
+     - high
+     - The rule is what the router checks: an access point on every signal pin at every offset and a clean detailed route.
+     - The same pin-access test, which replaced the test of Metal1 crossing a track.
+   * - DR-12
+     - The platform's 0.42 um Metal2 tracks could be taken for the kit's 0.48 um Metal2 pitch in the template, or the other way round.
+     - medium
+     - The template holds both: ``[pins]`` m2_pitch from the technology LEF, used for the pin bars, and ``[platform_tracks]`` from the platform's make_tracks.tcl, used by the pin-access test and the track count.
+     - ``tests/test_template.py`` checks each against its own source, and fails a value one 5 nm step off and the two pitches swapped.

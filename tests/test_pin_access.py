@@ -1,184 +1,286 @@
-import tomllib
+import os
+import time
 from pathlib import Path
 
-import klayout.db as db
 import pytest
+
+from ratrim import kit, pin_access
+from ratrim.pin_access import MODES, ORIENTS, PinAccessError
 
 ROOT = Path(__file__).resolve().parent.parent
 CASES = ROOT / "tests" / "cases" / "lef"
 COMMITTED = sorted((ROOT / "views" / "lef").glob("*.lef"))
+RECIPES = sorted((ROOT / "tests" / "cases" / "recipes").glob("ratrim_var_*.toml"))
+VARIANTS = [ROOT / "build" / "variants" / "lef" / f"{recipe.stem}.lef" for recipe in RECIPES]
+LIBRARY = COMMITTED + VARIANTS
+HOLD_CASES = [CASES / f"{case}.lef" for case in ("hold_1_committed", "hold_1_m2b_exact", "hold_1_m2b_short")]
+
+EVERY = [f"u{offset}_{orient}" for orient in ORIENTS for offset in range(pin_access.OFFSETS)]
+FLIPPED_ROWS = [name for name in EVERY if name.endswith(("_MX", "_R180"))]
 
 
-def nm(value):
-    return round(float(value) * 1000)
+def job_count():
+    text = os.environ.get("JOBS")
+    if text is None:
+        return pin_access.available_cores()
+    if not text.isdigit() or int(text) < 1:
+        raise ValueError(f"JOBS={text!r} is not a job count")
+    return int(text)
 
 
-with open(ROOT / "tech" / "template.toml", "rb") as handle:
-    TEMPLATE = tomllib.load(handle)
-with open(ROOT / "tech" / "rules.toml", "rb") as handle:
-    RULES = tomllib.load(handle)
-PIN_LAYER = TEMPLATE["pins"]["layer"]
-TRACK_PITCH = nm(TEMPLATE["pins"]["m2_pitch"])
-TRACK_OFFSET = nm(TEMPLATE["pins"]["m2_offset"])
-TRACK_HALF = nm(RULES["rules"]["M2.a"]) // 2     # a minimum-width Metal2 track
+def lef_size(path):
+    return path.stat().st_size if path.is_file() else 0
 
 
-# LEF READER
-
-def read_lef(text):
-    """Macro name to {pin: [(layer, (x0, y0, x1, y1))]} in nm; refuses anything it cannot follow."""
-    macros, blocks, layer, ended = {}, [], None, False
-
-    def fail(number, why):
-        raise ValueError(f"line {number}: {why}")
-
-    for number, line in enumerate(text.splitlines(), 1):
-        words = line.split()
-        if not words or words[0].startswith("#"):
-            continue
-        if ended:
-            fail(number, "text after END LIBRARY")
-        kinds = [kind for kind, _ in blocks]
-        if words[0] == "MACRO":
-            if blocks or len(words) != 2 or words[1] in macros:
-                fail(number, "misplaced MACRO")
-            macros[words[1]] = {}
-            blocks.append(("MACRO", words[1]))
-        elif words[0] == "PIN":
-            if kinds != ["MACRO"] or len(words) != 2 or words[1] in macros[blocks[0][1]]:
-                fail(number, "misplaced PIN")
-            macros[blocks[0][1]][words[1]] = []
-            blocks.append(("PIN", words[1]))
-        elif words == ["PORT"] or words == ["OBS"]:
-            if kinds != (["MACRO", "PIN"] if words[0] == "PORT" else ["MACRO"]):
-                fail(number, f"misplaced {words[0]}")
-            blocks.append((words[0], None))
-            layer = None
-        elif words[0] == "END":
-            if words == ["END", "LIBRARY"] and not blocks:
-                ended = True
-            elif len(words) == 1 and kinds and kinds[-1] in ("PORT", "OBS"):
-                blocks.pop()
-            elif len(words) == 2 and blocks and blocks[-1][1] == words[1]:
-                blocks.pop()
-            else:
-                fail(number, f"unexpected {' '.join(words)}")
-        elif words[-1] != ";":
-            fail(number, "statement without ;")
-        elif words[0] == "LAYER":
-            if not kinds or kinds[-1] not in ("PORT", "OBS") or len(words) != 3:
-                fail(number, "misplaced LAYER")
-            layer = words[1]
-        elif words[0] == "RECT":
-            if not kinds or kinds[-1] not in ("PORT", "OBS") or layer is None or len(words) != 6:
-                fail(number, "garbled RECT")
-            try:
-                x0, y0, x1, y1 = (nm(word) for word in words[1:5])
-            except (ValueError, OverflowError):
-                fail(number, "garbled RECT")
-            if x0 >= x1 or y0 >= y1:
-                fail(number, "empty RECT")
-            if kinds[-1] == "PORT":
-                macros[blocks[0][1]][blocks[1][1]].append((layer, (x0, y0, x1, y1)))
-        elif kinds and kinds[-1] in ("PORT", "OBS"):
-            fail(number, f"unexpected {words[0]} in {kinds[-1]}")
-    if blocks:
-        raise ValueError(f"{blocks[-1][0]} {blocks[-1][1] or ''} has no END")
-    if not ended:
-        raise ValueError("no END LIBRARY")
-    if not macros:
-        raise ValueError("no MACRO")
-    return macros
+@pytest.fixture(scope="module")
+def runs(tmp_path_factory):
+    # Largest cells first, so that the long runs do not end up alone at the finish.
+    lefs = sorted(LIBRARY + HOLD_CASES, key=lef_size, reverse=True)
+    return pin_access.run_all(lefs, MODES, job_count(), tmp_path_factory.mktemp("pin_access"))
 
 
-# TRACK CROSSINGS
-
-def tracks_crossed(rects):
-    """Metal2 track x where the pin's metal spans the whole track width at some height."""
-    if not rects:
-        return []
-    metal = db.Region([db.Box(*rect) for rect in rects]).merged()
-    outline = metal.bbox()
-    heights = sorted({y for rect in rects for y in (rect[1], rect[3])})
-    crossed = set()
-    # bands between successive rectangle edges, so that every piece spans its band's height
-    for bottom, top in zip(heights, heights[1:]):
-        band = (metal & db.Region(db.Box(outline.left, bottom, outline.right, top))).merged()
-        for piece in band.each():
-            box = piece.bbox()
-            k = -(-(box.left + TRACK_HALF - TRACK_OFFSET) // TRACK_PITCH)
-            while TRACK_OFFSET + k * TRACK_PITCH + TRACK_HALF <= box.right:
-                x = TRACK_OFFSET + k * TRACK_PITCH
-                if (db.Region(db.Box(x - TRACK_HALF, bottom, x + TRACK_HALF, top)) - metal).is_empty():
-                    crossed.add(x)
-                k += 1
-    return sorted(crossed)
+def outcome(runs, lef, mode):
+    result = runs[(lef, mode)]
+    if not lef.is_file():
+        pytest.fail(f"{lef.relative_to(ROOT)} is missing, and make variants builds it")
+    if isinstance(result, PinAccessError):
+        pytest.fail(str(result))
+    return result
 
 
-def pins_off_track(path):
-    """(macro, pin) of every pin whose pin-layer metal crosses no Metal2 track."""
-    missed = []
-    for macro, pins in read_lef(Path(path).read_text()).items():
-        if not pins:
-            raise ValueError(f"{macro} has no pins")
-        for pin, shapes in pins.items():
-            if not tracks_crossed([rect for layer, rect in shapes if layer == PIN_LAYER]):
-                missed.append((macro, pin))
-    return missed
-
-
-# COMMITTED VIEWS
+# LIBRARY
 
 def test_views_hold_lefs():
     assert COMMITTED, "views/lef holds no LEF"
 
 
-@pytest.mark.parametrize("path", COMMITTED, ids=[path.stem for path in COMMITTED])
-def test_every_pin_crosses_a_track(path):
-    assert pins_off_track(path) == []
+def test_recipes_hold_variants():
+    assert RECIPES, "tests/cases/recipes holds no ratrim_var_ recipe"
 
 
-# CHECKER LIMITS
+@pytest.mark.parametrize("mode", MODES)
+@pytest.mark.parametrize("lef", LIBRARY, ids=[path.stem for path in LIBRARY])
+def test_every_pin_has_access(runs, lef, mode):
+    result = outcome(runs, lef, mode)
+    assert result.no_access == [], (f"{len(result.failing)} of {result.cases} instances without access "
+                                    f"({pin_access.describe(result)}), log in {result.folder}")
+    assert result.violations == 0, f"log in {result.folder}"
 
-@pytest.mark.parametrize("case, missed", [
-    ("track_exact", []),
-    ("track_short_left", [("probe", "A")]),
-    ("track_short_right", [("probe", "A")]),
-    ("track_between", [("probe", "A")]),
-    ("track_joined", []),
-    ("track_apart", [("probe", "A")]),
-    ("track_second_pin_off", [("probe", "B")]),
-    ("track_first_pin_off", [("probe", "A")]),
-    ("track_metal2_only", [("probe", "A")]),
+
+# METAL2 SPACE TO THE PIN'S VIA
+# hold_1_committed is a ratrim_hold_1 abstract whose Metal2 OBS lies within M2.b of every Via1
+# that fits on pin A, and the other two move that OBS up. The Metal2 pad of each such Via1 ends
+# at y = 1.535, so an OBS bottom at 1.745 keeps exactly M2.b and one at 1.740 is a step short.
+
+@pytest.mark.parametrize("case, mode, failing", [
+    ("hold_1_committed", "flow", FLIPPED_ROWS),
+    ("hold_1_committed", "pin", EVERY),
+    ("hold_1_m2b_exact", "flow", []),
+    ("hold_1_m2b_exact", "pin", []),
+    ("hold_1_m2b_short", "flow", FLIPPED_ROWS),
+    ("hold_1_m2b_short", "pin", EVERY),
 ])
-def test_track_crossing_at_its_limits(case, missed):
-    assert pins_off_track(CASES / f"{case}.lef") == missed
+def test_obstruction_at_metal2_space(runs, case, mode, failing):
+    result = outcome(runs, CASES / f"{case}.lef", mode)
+    assert result.failing == failing
+    assert sorted(result.no_access) == sorted((name, "A", "ratrim_hold_1") for name in failing)
+    assert result.passed == (failing == [])
+    assert result.violations == (0 if not failing else None)
 
 
-def test_track_crossing_needs_one_height():
-    # Each piece covers one half of the track, at heights that never meet.
-    x = TRACK_OFFSET + 2 * TRACK_PITCH
-    low = (x - TRACK_HALF, 0, x, 200)
-    high = (x, 300, x + TRACK_HALF, 500)
-    assert tracks_crossed([low, high]) == []
-    assert tracks_crossed([low, (x, 195, x + TRACK_HALF, 500)]) == [x]
-
-
-def test_reader_reads_a_committed_lef():
-    macros = read_lef((ROOT / "views" / "lef" / "ratrim_dly_s4_1.lef").read_text())
-    pins = macros["ratrim_dly_s4_1"]
-    assert sorted(pins) == ["A", "VDD", "VSS", "X"]
-    assert pins["A"][0] == ("Metal1", (1705, 1330, 2135, 1540))
-
-
-@pytest.mark.parametrize("case", [
-    "garbled_rect", "garbled_number", "unclosed_pin", "truncated", "stray_end", "no_macro", "empty_rect",
-])
-def test_garbled_lef_fails(case):
-    with pytest.raises(ValueError):
-        pins_off_track(CASES / f"{case}.lef")
-
+# INPUT REFUSALS
 
 def test_missing_lef_fails(tmp_path):
-    with pytest.raises(FileNotFoundError):
-        pins_off_track(tmp_path / "ratrim_dly_s4_1.lef")
+    with pytest.raises(PinAccessError, match="ratrim_hold_1.lef not found"):
+        pin_access.run(tmp_path / "ratrim_hold_1.lef", "flow", tmp_path / "run")
+
+
+def test_two_macros_fail(tmp_path):
+    text = (CASES / "hold_1_m2b_exact.lef").read_text()
+    macro = text[text.index("MACRO"):text.index("END LIBRARY")]
+    lef = tmp_path / "twice.lef"
+    lef.write_text(text.replace("END LIBRARY", macro.replace("ratrim_hold_1", "ratrim_hold_2") + "END LIBRARY"))
+    with pytest.raises(PinAccessError, match="2 MACRO statements"):
+        pin_access.run(lef, "flow", tmp_path / "run")
+
+
+# Every one is refused by our own reader before OpenROAD runs.
+@pytest.mark.parametrize("case, message", [
+    ("no_macro", "no MACRO"),
+    ("garbled_rect", "line 17: garbled RECT"),
+    ("garbled_number", "line 17: garbled RECT"),
+    ("empty_rect", "line 17: empty RECT"),
+    ("unclosed_pin", "line 19: unexpected END probe"),
+    ("truncated", "PORT has no END"),
+    ("stray_end", "line 20: unexpected END B"),
+])
+def test_garbled_lef_fails(tmp_path, case, message):
+    with pytest.raises(PinAccessError, match=message):
+        pin_access.run(CASES / f"{case}.lef", "flow", tmp_path / "run")
+
+
+def test_unknown_mode_fails(tmp_path):
+    with pytest.raises(PinAccessError, match="unknown mode 'block'"):
+        pin_access.run(CASES / "hold_1_m2b_exact.lef", "block", tmp_path / "run")
+
+
+def test_missing_openroad_fails(monkeypatch, tmp_path):
+    monkeypatch.setenv("PATH", str(tmp_path))
+    with pytest.raises(PinAccessError, match="openroad is not on PATH"):
+        pin_access.run(CASES / "hold_1_m2b_exact.lef", "flow", tmp_path / "run")
+
+
+def test_unset_flow_home_fails(monkeypatch, tmp_path):
+    monkeypatch.delenv("FLOW_HOME", raising=False)
+    with pytest.raises(PinAccessError, match="FLOW_HOME is not set"):
+        pin_access.run(CASES / "hold_1_m2b_exact.lef", "flow", tmp_path / "run")
+
+
+def fake_platform(root, leave_out=None):
+    for name in pin_access.PLATFORM_FILES:
+        if name != leave_out:
+            path = root / "platforms" / kit.PLATFORM / name
+            path.parent.mkdir(parents=True, exist_ok=True)
+            path.write_text("")
+    return root
+
+
+@pytest.mark.parametrize("name", pin_access.PLATFORM_FILES)
+def test_missing_platform_file_fails(monkeypatch, tmp_path, name):
+    monkeypatch.setenv("FLOW_HOME", str(fake_platform(tmp_path / "flow", leave_out=name)))
+    with pytest.raises(PinAccessError, match=f"has no {name} under FLOW_HOME"):
+        pin_access.run(CASES / "hold_1_m2b_exact.lef", "flow", tmp_path / "run")
+
+
+# RUNS OF A STAND-IN OPENROAD
+
+def fake_openroad(monkeypatch, tmp_path, body):
+    folder = tmp_path / "bin"
+    folder.mkdir()
+    script = folder / "openroad"
+    script.write_text("#!/bin/sh\n" + body)
+    script.chmod(0o755)
+    monkeypatch.setenv("PATH", f"{folder}{os.pathsep}{os.environ['PATH']}")
+    monkeypatch.setenv("FLOW_HOME", str(fake_platform(tmp_path / "flow")))
+
+
+STOPPED_RUN = """echo "$MODE $CELL" > inputs.txt
+echo "pin_access: cases 28"
+echo "[ERROR DRT-0073] No access point for u3_MY/A ($CELL)."
+echo "[ERROR DRT-0073] No access point for u0_R180/A ($CELL)."
+echo "[ERROR DRT-0073] No access point for u0_R180_l/Y (sg13g2_inv_1)."
+echo "pin_access: stopped on DRT-0073"
+"""
+
+
+def test_run_passes_cell_and_mode(monkeypatch, tmp_path):
+    fake_openroad(monkeypatch, tmp_path, STOPPED_RUN)
+    result = pin_access.run(CASES / "hold_1_m2b_exact.lef", "pin", tmp_path / "run")
+    assert (tmp_path / "run" / "inputs.txt").read_text() == "pin ratrim_hold_1\n"
+    assert result.failing == ["u3_MY", "u0_R180"]
+    assert len(result.no_access) == 3 and len(result.errors) == 3
+    assert result.violations is None and not result.passed
+    assert pin_access.describe(result) == "MY:3 R180:0 +1 pins of other cells"
+
+
+def test_each_run_keeps_its_own_failure(monkeypatch, tmp_path):
+    fake_openroad(monkeypatch, tmp_path, STOPPED_RUN)
+    missing = tmp_path / "ratrim_var_s4.lef"
+    results = pin_access.run_all([missing, CASES / "hold_1_m2b_exact.lef"], ["flow"], 2, tmp_path / "out")
+    assert isinstance(results[(missing, "flow")], PinAccessError)
+    assert results[(CASES / "hold_1_m2b_exact.lef", "flow")].failing == ["u3_MY", "u0_R180"]
+
+
+def test_lef_files_of_one_name_fail(tmp_path):
+    with pytest.raises(PinAccessError, match="share a name"):
+        pin_access.run_all([CASES / "no_macro.lef", tmp_path / "no_macro.lef"], ["flow"], 1, tmp_path / "out")
+
+
+@pytest.mark.parametrize("no_access", [
+    [("u5_R0", "A", "probe"), ("u0_MX", "A", "probe"), ("u1_R0", "A", "probe")],
+    [("u1_R0", "A", "probe"), ("u0_MX", "A", "probe"), ("u5_R0", "A", "probe")],
+])
+def test_failing_instances_in_either_order(no_access):
+    result = pin_access.Result("probe", "flow", Path("run"), 28, no_access, None, [])
+    assert result.failing == ["u1_R0", "u5_R0", "u0_MX"]
+    assert pin_access.describe(result) == "R0:15 MX:0"
+
+
+@pytest.mark.parametrize("body, message", [
+    ('echo "pin_access: cases 28"\necho "pin_access: violations 0"\nexit 1\n', "exited with 1 "),
+    ('echo "pin_access: cases 28"\nkill -SEGV $$\n', "exited with -11 "),
+    ('echo "Error: pin_access.tcl, 27 pin_access: no macro"\nexit 1\n', "exited with 1 \\(Error: pin_access"),
+    ('echo "pin_access: cases 28"\n', "does not end in the violation count"),
+])
+def test_broken_run_fails(monkeypatch, tmp_path, body, message):
+    fake_openroad(monkeypatch, tmp_path, body)
+    with pytest.raises(PinAccessError, match=message):
+        pin_access.run(CASES / "hold_1_m2b_exact.lef", "flow", tmp_path / "run")
+
+
+def test_time_out_fails(monkeypatch, tmp_path):
+    fake_openroad(monkeypatch, tmp_path, 'echo "pin_access: cases 28"\nsleep 60\necho "pin_access: violations 0"\n')
+    start = time.monotonic()
+    with pytest.raises(PinAccessError, match="did not end within 1 s"):
+        pin_access.run(CASES / "hold_1_m2b_exact.lef", "flow", tmp_path / "run", guard=1)
+    assert time.monotonic() - start < 30
+
+
+def test_command_line_table(monkeypatch, tmp_path, capsys):
+    fake_openroad(monkeypatch, tmp_path, STOPPED_RUN)
+    code = pin_access.main([str(CASES / "hold_1_m2b_exact.lef"), str(CASES / "no_macro.lef"),
+                            "--mode", "flow", "--jobs", "2", "--out", str(tmp_path / "out")])
+    rows = [line.split() for line in capsys.readouterr().out.splitlines()]
+    assert code == 1
+    assert rows[0] == ["cell", "mode", "no", "access", "violations", "instances"]
+    assert rows[1] == ["hold_1_m2b_exact", "flow", "2/28", "-", "MY:3", "R180:0", "+1", "pins", "of", "other", "cells"]
+    assert rows[2][:4] == ["no_macro", "flow", "error", "-"]
+    assert (tmp_path / "out" / "hold_1_m2b_exact.flow" / "openroad.log").is_file()
+
+
+def test_command_line_passes_clean_runs(monkeypatch, tmp_path, capsys):
+    fake_openroad(monkeypatch, tmp_path, 'echo "pin_access: cases 28"\necho "pin_access: violations 0"\n')
+    code = pin_access.main([str(CASES / "hold_1_m2b_exact.lef"), "--jobs", "2", "--out", str(tmp_path / "out")])
+    assert code == 0
+    assert "hold_1_m2b_exact  pin   0/28" in capsys.readouterr().out
+
+
+# LOG PARSER
+
+CLEAN = "pin_access: cases 28\n[WARNING GRT-0300] Timing is not available.\npin_access: violations 0\n"
+
+
+def test_clean_log_passes():
+    assert pin_access.parse_log(CLEAN) == (28, [], 0, [])
+
+
+def test_violations_are_counted():
+    assert pin_access.parse_log(CLEAN.replace("violations 0", "violations 3"))[2] == 3
+
+
+def test_stopped_log_lists_pins():
+    text = ("pin_access: cases 28\n[ERROR DRT-0073] No access point for u6_MX/X (ratrim_pdly2_1).\n"
+            "pin_access: stopped on DRT-0073\n")
+    assert pin_access.parse_log(text) == (
+        28, [("u6_MX", "X", "ratrim_pdly2_1")], None,
+        ["[ERROR DRT-0073] No access point for u6_MX/X (ratrim_pdly2_1)."])
+
+
+@pytest.mark.parametrize("text, message", [
+    (CLEAN.replace("[WARNING", "[ERROR GRT-0118] Routing congestion too high.\n[WARNING"), "ERROR GRT-0118"),
+    (CLEAN + "Error: pin_access.tcl, 112 GRT-0118\n", "Error: pin_access.tcl"),
+    ("[WARNING ODB-0219] Error: ERROR (LEFPARS-1): Lef parser has encountered an error\n" + CLEAN, "LEFPARS-1"),
+    (CLEAN.replace("pin_access: violations 0\n", ""), "does not end in the violation count"),
+    (CLEAN + "Signal 11 received\n", "does not end in the violation count"),
+    (CLEAN.replace("violations 0", "violations -1"), "does not end in the violation count"),
+    ("", "no case count"),
+    (CLEAN.replace("cases 28", "cases 27"), "27 cases placed, not 28"),
+    (CLEAN.replace("pin_access: cases 28\n", ""), "no case count"),
+    ("pin_access: cases 28\n" + CLEAN, "two case counts"),
+    ("pin_access: cases 28\npin_access: stopped on DRT-0073\n", "without naming a pin"),
+    ("pin_access: cases 28\n[ERROR DRT-0073] No access point for u6_MX.\npin_access: stopped on DRT-0073\n",
+     "unparsed DRT-0073 line"),
+])
+def test_broken_log_fails(text, message):
+    with pytest.raises(PinAccessError, match=message):
+        pin_access.parse_log(text)

@@ -34,6 +34,7 @@ It then runs `signoff run signoff/variants.toml --only drc,lvs,lef` on the gener
 | Python 3.11 with ortools, z3-solver, klayout, numpy, pytest (pinned in `pyproject.toml`) | generator, studies, tests |
 | ngspice 45 | characterisation, studies and benches |
 | KLayout, Magic, Netgen | DRC, extraction and LVS inside sign-off |
+| OpenROAD, with the ihp-sg13g2 platform of OpenROAD-flow-scripts under `$FLOW_HOME` | pin-access test, Metal2 track grid of the template |
 | `signoff` | the project's sign-off |
 | make, rsync, patch, git | build and fault planting |
 
@@ -43,9 +44,9 @@ Every package the project imports comes from PyPI under the name it is imported 
 
 | cell | function | sites | status |
 | --- | --- | --- | --- |
-| ratrim_dly_s4_1 | X = A, starved inverter with source weight 1/4, then output inverter | 7 | drawn and characterised; DRC, abutment, LVS, PEX, LEF, logic, Liberty and arcs clean |
-| ratrim_hold_1 | X = A, source weight 1/2, smallest area | 7 | drawn and characterised; DRC, abutment, LVS, PEX, LEF, logic, Liberty and arcs clean |
-| ratrim_pdly2_1 | X = A, base leg of weight 1/8 and legs of 1/8 (S0) and 2/8 (S1) | 31 | drawn and characterised; DRC, abutment, LVS, PEX, LEF, logic, Liberty and arcs clean |
+| ratrim_dly_s4_1 | X = A, starved inverter with source weight 1/4, then output inverter | 7 | drawn and characterised; DRC, abutment, LVS, PEX, LEF, logic, Liberty and arcs clean; pin access at every offset |
+| ratrim_hold_1 | X = A, source weight 1/2, smallest area | 7 | drawn and characterised; DRC, abutment, LVS, PEX, LEF, logic, Liberty and arcs clean; pin access at every offset |
+| ratrim_pdly2_1 | X = A, base leg of weight 1/8 and legs of 1/8 (S0) and 2/8 (S1) | 31 | drawn and characterised; DRC, abutment, LVS, PEX, LEF, logic, Liberty and arcs clean; pin access at every offset |
 
 The programmable cell has one select inverter per pin instead of the two of the plan, because the generator found no routing for the larger cell (`doc/pdly2_layout.md`).
 Everything of the plan that is not built yet stands in `signoff/pending`.
@@ -67,6 +68,7 @@ How the tables are made, and what max_capacitance each cell has, is in `doc/char
 
 A recipe in `cells/NAME.toml` lists the devices by role (switch, source, leg, inverter, load), their nets and the cell's pins. A source or leg names a rung of the ladder in the rule table (s1, s2, s4, s8); a source takes its weight by length, a leg by width at the legs' common length.
 The generator expands it with the sizes of `tech/rules.toml`, places the PMOS and NMOS rows with OR-Tools CP-SAT (width first, then diffusion breaks, then gate alignment, then net span, each solved in turn), assigns channel tracks for Metal1 and Metal2 and a Metal2 track over each row with CP-SAT, draws the layout with klayout.db, and writes the LEF abstract from the drawn shapes.
+Each signal pin gets a Metal1 bar centred on the kit's 0.48 um Metal2 grid. The cell's own Metal2 keeps M2.b from the Metal2 pad of every Via1 that fits wholly on a signal pin, and a net on a Metal1 trunk may cross other trunks with a vertical Metal2 jumper, so internal Metal2 runs vertically where the cell allows it (`doc/metal2_tracks.md`).
 Where the cell is wider than the simple lower bound of its rows, or routes a net on Metal2, z3 proves that one site less, or Metal1 alone, has no solution within the placer's rules and the router's options, and the outcome is written to `build/proof/NAME.toml`. A proof that z3 cannot decide within its resource count fails the build.
 Both solvers run with one worker, a fixed seed and deterministic limits, so every machine draws the same GDS.
 Every placer stage must reach a proven optimum except net span, which may keep its best placement at the limit (`doc/pdly2_layout.md`). Nets enter both models in the order the recipe and the frame meet them, never by name, so a renamed net gives the same layout.
@@ -101,6 +103,9 @@ Sign-off runs every bench in `benches/` on the extracted cells at the three corn
 | `select.sp` | the worst delay of ratrim_pdly2_1 outside the range of its codes when a select pin switches during the A transition, and the largest excursion of X while A is quiet and the code changes (`doc/select_bench.md`) |
 | `pulse.sp` | the shortest interval between input edges at which the settled fall delay of ratrim_dly_s4_1 holds (`doc/pulse_interval.md`) |
 
+`tests/test_pin_access.py` places 28 instances of every cell of both libraries between two sg13g2_inv_1 in OpenROAD, at the seven site offsets against the platform's 0.42 um Metal2 tracks in four orientations, and fails on any pin without an access point (DRT-0073) or any detailed-route violation, with the platform's own settings and with every Via1 wholly on its pin (`scripts/pin_access.tcl`).
+`python -m ratrim.pin_access LEF...` runs the same check from the command line, and `python -m ratrim.tracks LEF...` counts the Metal2 tracks over each cell that its own Metal2 blocks, on both grids.
+
 The fault `tests/faults/hold_1_unstarved.patch` gives ratrim_hold_1 sources of minimum length in the recipe and the CDL alike, so it passes LVS, and sign-off must see the delay row hold_1_added fail.
 
 ## Repository
@@ -115,7 +120,7 @@ The fault `tests/faults/hold_1_unstarved.patch` gives ratrim_hold_1 sources of m
 | signoff/ | sign-off configurations of the library and of the generator's test library, locked limits, pending list |
 | tests/ | unit tests, tests/cases (inputs we wrote, among them the generator's test library), tests/fixtures (files taken from elsewhere), tests/faults |
 | doc/ | study notes and the design review table |
-| scripts/ | build helpers |
+| scripts/ | build helpers and the OpenROAD pin-access script |
 
 ## Build notes
 
@@ -141,4 +146,4 @@ A planted fault rebuilds only the cells whose recipe, or any part of the generat
 The select bench takes about 50 s per corner on one core at the slow corner, the largest share of the spec check.
 The block of the next release is budgeted at 9 minutes on two cores in the plan, which leaves room under the 60 minutes.
 
-Notes on measurements that differ from the plan's assumptions are in `doc/`: the Metal2 track pitch of the block flow (`doc/metal2_tracks.md`), the shortest interval between input edges (`doc/pulse_interval.md`), the widths at which recipe variants route, which can exceed the placer's least width (`doc/recipe_variants.md`), the layout of ratrim_pdly2_1 with its one select inverter per pin (`doc/pdly2_layout.md`), the characterisation and its max_capacitance above the kit's 0.3 pF (`doc/characterisation.md`), and the select bench, whose worst excursion of 432 to 691 ps far exceeds the plan's 11 ps, with the settling time after a code change (`doc/select_bench.md`).
+Notes on measurements that differ from the plan's assumptions are in `doc/`: the Metal2 track grids and pin access in a block, with the Metal2 tracks each cell blocks (`doc/metal2_tracks.md`), the shortest interval between input edges (`doc/pulse_interval.md`), the widths at which recipe variants route, which can exceed the placer's least width (`doc/recipe_variants.md`), the layout of ratrim_pdly2_1 with its one select inverter per pin (`doc/pdly2_layout.md`), the characterisation and its max_capacitance above the kit's 0.3 pF (`doc/characterisation.md`), and the select bench, whose worst excursion of 432 to 691 ps far exceeds the plan's 11 ps, with the settling time after a code change (`doc/select_bench.md`).
