@@ -112,6 +112,12 @@ def _alone_cap(rules, side, cap):
     return max(cap, _ceil5(-(-rules["M1.d"] * 1000 // (2 * side)) / 2))
 
 
+def _pad_level(column):
+    """Middle of a column's contact pad, on the 5 nm grid."""
+    level = (column.pad[0] + column.pad[1]) // 2
+    return level - level % 5
+
+
 def _ceil5(value):
     return int(-(-value // 5) * 5)
 
@@ -458,18 +464,17 @@ class Router:
 
     def _jumper(self, net, column, mode, group):
         """A vertical Metal2 jumper from a via on the contact pad to a via on the net's Metal1
-        trunk, which crosses the Metal1 trunks of other nets in between and blocks no more
-        than one vertical Metal2 track of a block."""
+        trunk. It crosses the Metal1 trunks of other nets in between and blocks one or two
+        vertical Metal2 tracks of a block, where a Metal2 trunk would block every track it spans."""
         y = self.f.tracks[mode[0]]
         x = column.x
-        level = (column.pad[0] + column.pad[1]) // 2
-        level -= level % 5
+        level = _pad_level(column)
         side, cap = self.via_pad
+        alone = _alone_cap(self.r, side, cap)
         side2, cap2 = self.m2_pad
         cut = self.via_half
         rects = [Rect("Via1", x - cut, level - cut, x + cut, level + cut, net),
-                 Rect("Metal1", x - side, level - _alone_cap(self.r, side, cap), x + side,
-                      level + _alone_cap(self.r, side, cap), net),
+                 Rect("Metal1", x - side, level - alone, x + side, level + alone, net),
                  Rect("Via1", x - cut, y - cut, x + cut, y + cut, net),
                  Rect("Metal1", x - cap, y - side, x + cap, y + side, net),
                  Rect("Metal2", x - side2, min(level, y) - cap2, x + side2, max(level, y) + cap2, net)]
@@ -481,8 +486,7 @@ class Router:
         y = self.f.tracks[mode[0]]
         x = column.x
         if level is None:
-            level = (column.pad[0] + column.pad[1]) // 2
-            level -= level % 5
+            level = _pad_level(column)
         side, cap = self.via_pad
         # a short pad may lie wholly inside the via's Metal1, which must then carry M1.d alone
         cap = _alone_cap(self.r, side, cap)
@@ -762,8 +766,7 @@ class Router:
                                 if r.net == net and _overlap(near, r)}
         key = frozenset(shapes)
         if key not in self.keepouts:
-            self.keepouts[key] = via_pads(sorted(shapes, key=lambda r: (r.x0, r.y0, r.x1, r.y1)),
-                                          self.via_pad, self.m2_pad)
+            self.keepouts[key] = via_pads(list(shapes), self.via_pad, self.m2_pad)
         return self.keepouts[key]
 
     def _may_join(self, a, b, option_a, option_b):
@@ -859,6 +862,7 @@ class Router:
             a, b = owner[first], owner[second]
             apart = a != b
             other = net[a] != net[b]
+            # a pad on a pin only stands against pieces that are drawn
             drawn = ~virtual[first] & ~virtual[second]
             clash = apart & other & ~trunk[a] & ~trunk[b] & ~(virtual[first] & virtual[second])
             clauses.update((np.minimum(a, b)[clash] * count + np.maximum(a, b)[clash]).tolist())
@@ -1031,7 +1035,7 @@ class Router:
         metal2 = [r for r in shapes if r.layer == "Metal2"]
         for pin in self.f.pins:
             metal1 = [r for r in shapes if r.layer == "Metal1" and r.net == pin]
-            for pad in via_pads(sorted(metal1, key=lambda r: (r.x0, r.y0, r.x1, r.y1)), self.via_pad, self.m2_pad):
+            for pad in via_pads(metal1, self.via_pad, self.m2_pad):
                 for rect in metal2:
                     if rect.net != pin and _closer(rect, pad, space):
                         raise BuildError(self.f.cell, "route", f"Metal2 of {rect.net} at {rect.grown(0)} is within "
