@@ -26,7 +26,7 @@ Findings of the first review
      - The starved-stage study at three corners (``make study``, note ``doc/starved_study.md``) shows each ladder step at least 1.44 times slower, rise and fall, at every corner.
        Its programmable-leg section runs ratrim_pdly2_1 at schematic level with every code at three corners and chooses the capacitor on m (NMOS, 0.30 by 2.40 um). The least step is 14.4 ps (fall, codes 10 to 11, fast_1p32V_m40C), so the 8 ps rule passes at every corner.
        ``tests/test_study.py`` covers the step rule (a step just under 8 ps fails, a code that is not faster fails), the choice of load and the match between the bench cell and the hand-written CDL.
-       On the extracted cells the delay and steps benches (``signoff run signoff/ratrim.toml``, spec table) give a ladder ratio of 1.86 to 1.97 (row dly_s4_ladder) and a least step of 14.9 ps (fall, codes 10 to 11, fast_1p32V_m40C, row pdly2_step) at the three corners.
+       On the extracted cells the delay and steps benches (``signoff run signoff/ratrim.toml`` on commit 75524af, spec table) give a ladder ratio of 1.852 to 1.959 (row dly_s4_ladder) and a least step of 15.285 ps (fall, codes 10 to 11, fast_1p32V_m40C, row pdly2_step) at the three corners.
    * - DR-2
      - Clock tree synthesis removes the planted skew of the test block (CTS-0036 buffers), or stops with ODB-0370 when the planted buffers are dont_touch.
      - high
@@ -41,7 +41,7 @@ Findings of the first review
      - The two devices on the NMOS starving net of ratrim_dly_s4_1 abut and share Activ, so the net has no wire and a routing patch cannot cut it.
      - high
      - The fault patch breaks the net where the drawing step draws it, in the shared Activ.
-       In the current build MNS and MNA do share the diffusion na, with no contact on it.
+       In the build of commit 75524af MNS and MNA do share the diffusion na, with no contact on it.
      - ``tests/faults/dly_s4_starve_cut.patch`` cuts a slit through the shared Activ, and sign-off plants it as a fault that lvs must catch (``signoff run signoff/ratrim.toml``).
        ``tests/test_faults.py`` applies it to a copy, rebuilds ratrim_dly_s4_1 and fails if the GDS is unchanged. The patch stops the build if the two devices no longer share Activ or na gains a contact.
    * - DR-5
@@ -49,8 +49,8 @@ Findings of the first review
      - medium
      - Delay rows are relative to sg13g2_buf_1 and to the neighbouring ladder cell in the same run.
      - ``benches/delay.sp`` runs sg13g2_buf_1, ratrim_hold_1, ratrim_dly_s4_1 and ratrim_pdly2_1 side by side, and ``tests/test_benches.py`` checks its least picks with stub cells, rise and fall each the smaller in turn.
-       On the extracted cells (``signoff run signoff/ratrim.toml``, spec table) ratrim_hold_1 adds 126 to 280 ps over the buffer and ratrim_dly_s4_1 is 1.86 to 1.97 times ratrim_hold_1 at the three corners.
-       ``tests/faults/hold_1_unstarved.patch`` puts both sources at 0.13 um in the recipe and the CDL. Sign-off plants it with ``fails = "spec:hold_1_added"``, its LVS still passes, and the row falls to 15.1 to 46.8 ps, under the limit at two of the three corners (faults check of the same run).
+       On the extracted cells (``signoff run signoff/ratrim.toml`` on commit 75524af, spec table) ratrim_hold_1 adds 128.67 to 288.16 ps over the buffer and ratrim_dly_s4_1 is 1.852 to 1.959 times ratrim_hold_1 at the three corners.
+       ``tests/faults/hold_1_unstarved.patch`` puts both sources at 0.13 um in the recipe and the CDL. Sign-off plants it with ``fails = "spec:hold_1_added"``, its LVS still passes, and the row falls to 16.36 to 50.10 ps, under the limit at two of the three corners (faults check of the same run).
    * - DR-6
      - Release 2 overran 60 minutes of CI on two cores.
      - high
@@ -65,24 +65,24 @@ Findings of the first review
      - max_capacitance on X is set where the slow-corner slew reaches 2.5074 ns, and the load index stops there.
      - ``python -m ratrim.characterise`` sets max_capacitance from a slow-corner sweep of nine loads at the largest input slew and stops where any table's transition passes 2.5074 ns.
        ``tests/test_characterise.py`` fails a transition just past the index and a crossing just past it, and a deck written apart from the characteriser finds the slow transition at the committed max_capacitance of ratrim_hold_1 within 3% under 2.5074 ns.
-       The drawn 0.74/1.12 um output inverter gives max_capacitance of 0.373 to 0.399 pF, above the kit's 0.3 pF.
+       The drawn 0.74/1.12 um output inverter gives max_capacitance of 0.370 to 0.399 pF in the Liberty of commit 75524af, above the kit's 0.3 pF.
    * - DR-8
      - A select edge inside the A transition moves the delay of ratrim_pdly2_1 outside the range of every code.
      - medium
      - A select bench sweeps select edges across the A transition at every corner, the datasheet states the worst excursion and that a code must be set at least 4 ns before an A edge, and the block loads its codes once after reset.
      - ``benches/select.sp`` sweeps one select pin across the A transition in all 16 cases (pin, direction, level of the other pin, edge of A) at 13 offsets from -1.6 to +1.6 ns.
-       Sign-off prints the worst excursion at every corner (stretch row pdly2_select_excursion): 432 to 691 ps on the extracted 31-site cell, S1 rising with S0 at 0, 200 ps after a falling A (``signoff run signoff/ratrim.toml``, spec table).
-       The review's 11 ps came from a select edge 17 ps after A; the drawn cell's schematic in the same bench gives 444 ps at the fast corner, so the placement of the edge matters more than extraction (note ``doc/select_bench.md``).
+       Sign-off prints the worst excursion at every corner (stretch row pdly2_select_excursion): 431.41 to 689.13 ps on the extracted 31-site cell, S1 rising with S0 at 0, 200 ps after a falling A (``signoff run signoff/ratrim.toml`` on commit 75524af, spec table).
+       The review's 11 ps came from a select edge 17 ps after A; the drawn cell's schematic in the same bench gave 444 ps at the fast corner on the tree of commit 3125a46, so the placement of the edge matters more than extraction (note ``doc/select_bench.md``).
        ``tests/test_benches.py`` checks the bench's worst-case picks and its refusals with stub cells.
-       A study on the extracted cell shows that a code change must precede an A edge by 4 ns (6 ns for 1%) for the timing views to hold within 5% at every corner; no limit of the specification bounds this yet (``finding:select_settling`` in the pending list), and the datasheet is not written.
+       A study on the extracted cell of commit 3125a46, before the rerouting, shows that a code change must precede an A edge by 4 ns (6 ns for 1%) for the timing views to hold within 5% at every corner; no limit of the specification bounds this yet (``finding:select_settling`` in the pending list), and the datasheet is not written.
    * - DR-9
      - The plan claimed less area per ps than the kit's delay gates without evidence.
      - medium
      - The claim is dropped, and area per ps of fast-corner delay is reported for every cell.
-     - No datasheet yet. The study gives the schematic figures for a first comparison: ratrim_dly_s4_1 is drawn in 12.70 um2 (7 sites, sign-off area figure) against 16.33 um2 for sg13g2_dlygate4sd3_1, with 386 and 419 ps of fast-corner rise and fall delay against 271 and 277 ps.
+     - No datasheet yet. The study gives the schematic figures for a first comparison: ratrim_dly_s4_1 is drawn in 12.70 um2 (7 sites, area figure of the sign-off of commit 75524af) against 16.33 um2 for sg13g2_dlygate4sd3_1, with 386 and 419 ps of fast-corner rise and fall delay against 271 and 277 ps.
        ratrim_hold_1 is drawn in 12.70 um2 (7 sites), under its goal of 14.5152 um2, and ratrim_pdly2_1 in 56.25 um2 (31 sites).
-       On the extracted cells the delay bench at the fast corner (``signoff run signoff/ratrim.toml``, 0.1 ns ramp, 10 fF) gives 374 and 406 ps for ratrim_dly_s4_1, 201 and 191 ps for ratrim_hold_1, and 498 and 292 ps (code 00) down to 222 and 129 ps (code 11) for ratrim_pdly2_1, rise and fall.
-       That is 0.031 to 0.034 um2/ps for ratrim_dly_s4_1 and 0.063 to 0.067 um2/ps for ratrim_hold_1, against the plan's 0.055 um2/ps for sg13g2_dlygate4sd3_1; the datasheets are not written yet.
+       On the extracted cells the delay bench at the fast corner (``signoff run signoff/ratrim.toml`` on commit 75524af, 0.1 ns ramp, 10 fF) gives 377 and 410 ps for ratrim_dly_s4_1, 204 and 193 ps for ratrim_hold_1, and 505 and 299 ps (code 00) down to 225 and 131 ps (code 11) for ratrim_pdly2_1, rise and fall.
+       That is 0.031 to 0.034 um2/ps for ratrim_dly_s4_1 and 0.062 to 0.066 um2/ps for ratrim_hold_1, against the plan's 0.055 um2/ps for sg13g2_dlygate4sd3_1; the datasheets are not written yet.
 
 Cases from the second review
 ----------------------------
@@ -102,13 +102,13 @@ Cases from the second review
        This held in simulation: for the weight-1/4 stage at the slow corner (schematic), the fall delay comes within 5% of its settled value only 2.20 D after the previous edge, a pulse of 1.1 D leaves X 42.6% short, and a pulse of 0.85 D or less is lost (D is 943 ps).
      - high
      - The datasheet and Liberty must state the shortest interval between A edges at which the Liberty delay holds within 5%, at every corner, and the block check must fail where A can switch sooner.
-     - The starved-stage study's pulse section (``make study``) at schematic level, and the pulse bench on the extracted cell at every corner (stretch row dly_s4_settle, note ``doc/pulse_interval.md``): 950 to 1850 ps, about 2.3 times the settled fall delay.
+     - The starved-stage study's pulse section (``make study``) at schematic level, and the pulse bench on the extracted cell at every corner (stretch row dly_s4_settle, note ``doc/pulse_interval.md``): 950 to 1850 ps in ``signoff run signoff/ratrim.toml`` on commit 75524af, about 2.3 times the settled fall delay.
        Liberty, the datasheet and the block check do not use the figure yet (``plan:case8.1:pulse_interval`` in the pending list).
    * - R2-2
      - A select code change while A is quiet can pull the starved node of a programmable cell far enough to pulse X.
      - low
      - The select bench must also hold A at 0 and at 1, run every code change at every corner with the fastest select edge, and fail if X leaves its rail by more than 10% of VDD.
-     - ``benches/select.sp`` does so for ratrim_pdly2_1 with select edges of 31 ps, and row pdly2_quiet_glitch holds it to 10% of VDD. X moves by 1.6 to 2.1% of VDD at the three corners (``signoff run signoff/ratrim.toml``, spec table).
+     - ``benches/select.sp`` does so for ratrim_pdly2_1 with select edges of 31 ps, and row pdly2_quiet_glitch holds it to 10% of VDD. X moves by 1.675 to 2.286% of VDD at the three corners (``signoff run signoff/ratrim.toml`` on commit 75524af, spec table).
        ratrim_pdly3_1 is not drawn (``plan:case8.2:select_quiet_glitch``).
 
 Findings after release 1's cells were built
@@ -126,7 +126,7 @@ Findings after release 1's cells were built
    * - DR-10
      - Cells that pass every drawn check cannot be routed in a block.
        One instance of ratrim_hold_1 or ratrim_dly_s4_1 between two sg13g2_inv_1, routed by OpenROAD on the ihp-sg13g2 platform, stops with DRT-0073 (no access point on A), because the cell's own Metal2 lies over pin A or within M2.b of every Via1 Metal2 pad on it.
-       On the old views: ratrim_hold_1 failed 14 of 28 placements with the platform's settings (every flipped row) and 28 of 28 with every via on the pin, ratrim_dly_s4_1 28 of 28 either way, and ratrim_pdly2_1 28 of 28 on X with every via on the pin.
+       On the views of commit 3125a46: ratrim_hold_1 failed 14 of 28 placements with the platform's settings (every flipped row) and 28 of 28 with every via on the pin, ratrim_dly_s4_1 28 of 28 either way, and ratrim_pdly2_1 28 of 28 on X with every via on the pin.
      - high
      - The router keeps every other net's Metal2 at least M2.b from the Metal2 pad of every Via1 that fits wholly on a signal pin, in the model and again in a check of the drawn cell, and offers vertical Metal2 jumpers so that internal Metal2 runs vertically where it can (note ``doc/metal2_tracks.md``).
      - ``tests/test_pin_access.py`` runs OpenROAD on every cell of the library and of the generator's test library at the seven site offsets in four orientations, in both modes, and fails on any DRT-0073 or detailed-route violation; every cell passes.

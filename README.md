@@ -140,10 +140,10 @@ The whole run took 1263 s on a fresh clone of commit df34ec1 under `taskset -c 2
 | total | 1263 |
 
 Release 1 characterises within the plan's 5 minutes on two cores, and the time of each corner is in `doc/characterisation.md`.
-One build of ratrim_pdly2_1 takes about 80 s on one core, and the other two cells 15 to 25 s.
-The programmable cell routes at the placer's least width of 31 sites, so no widening is tried; a recipe change that makes it widen to 33 sites brings the build back to about 5 minutes.
+On the tree of commit 153509c one build of ratrim_pdly2_1 takes about 60 s on one core, and the other two cells 7 s (ratrim_dly_s4_1) and 16 s (ratrim_hold_1), each measured with `python -m ratrim.build cells/NAME.toml`.
+The programmable cell routes at the placer's least width of 31 sites, so no widening is tried; a recipe change that made it widen to 33 sites brought the build back to about 5 minutes on the tree of commit 3125a46.
 A planted fault rebuilds only the cells whose recipe, or any part of the generator, is newer than their GDS, so hold_1_unstarved rebuilds ratrim_hold_1 alone.
-The select bench takes about 50 s per corner on one core at the slow corner, the largest share of the spec check.
+The select bench took about 50 s per corner on one core at the slow corner on the tree of commit 3125a46, the largest share of the spec check.
 The block of the next release is budgeted at 9 minutes on two cores in the plan, which leaves room under the 60 minutes.
 
-Notes on measurements that differ from the plan's assumptions are in `doc/`: the Metal2 track grids and pin access in a block, with the Metal2 tracks each cell blocks (`doc/metal2_tracks.md`), the shortest interval between input edges (`doc/pulse_interval.md`), the widths at which recipe variants route, which can exceed the placer's least width (`doc/recipe_variants.md`), the layout of ratrim_pdly2_1 with its one select inverter per pin (`doc/pdly2_layout.md`), the characterisation and its max_capacitance above the kit's 0.3 pF (`doc/characterisation.md`), and the select bench, whose worst excursion of 432 to 691 ps far exceeds the plan's 11 ps, with the settling time after a code change (`doc/select_bench.md`).
+Notes on measurements that differ from the plan's assumptions are in `doc/`: the Metal2 track grids and pin access in a block, with the Metal2 tracks each cell blocks (`doc/metal2_tracks.md`), the shortest interval between input edges (`doc/pulse_interval.md`), the widths at which recipe variants route, which can exceed the placer's least width (`doc/recipe_variants.md`), the layout of ratrim_pdly2_1 with its one select inverter per pin (`doc/pdly2_layout.md`), the characterisation and its max_capacitance above the kit's 0.3 pF (`doc/characterisation.md`), and the select bench, whose worst excursion of 431.41 to 689.13 ps (`signoff run signoff/ratrim.toml` on commit 75524af) far exceeds the plan's 11 ps, with the settling time after a code change (`doc/select_bench.md`).

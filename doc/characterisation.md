@@ -22,6 +22,7 @@ Loads up to 0.04 pF run apart from the larger ones, with a time step of at most 
 The larger loads run with a step of at most 30 ps, which keeps delay and transition at 65 fF within 1% of a run at 2 ps at the fast corner, and a settle time of 7 ns (typical), 12 ns (slow) or 5 ns (fast), enough for the slowest code at max_capacitance.
 A coarser step is not good enough at small loads, because X then switches in 30 to 60 ps.
 With a 50 ps step the 1 fF transitions of ratrim_hold_1 came out 20% to 70% high against sign-off's own simulation, and a 10 ps step keeps them within 2% of a 1 ps reference run.
+These step comparisons were run on the extracted cells of commit 3125a46, before the rerouting, and have not been repeated.
 
 ## Bends
 
@@ -29,7 +30,7 @@ The small-load runs also hold the load halfway between each pair of index loads 
 Such a midpoint joins the index where straight-line interpolation between its neighbours misses it by more than 3% and 2 ps in any delay or transition table.
 Elsewhere, a parabola through three neighbouring points of a table flags the intervals that it strays from by more than 3% and 2 ps, and the midpoint of each flagged interval is simulated and added.
 Each select code keeps its own index, so that a bend in one arc costs no runs for the others.
-The first load interval (1 to 23.4 fF) bends in every cell, and ratrim_pdly2_1 gains slew points between 0.3294 and 2.5074 ns, where its transition at small loads first falls and then rises with the input slew.
+In the Liberty of commit 75524af the first load interval (1 to 23.4 fF) bends in every cell, and ratrim_pdly2_1 gains slew points between 0.3294 and 2.5074 ns, where its transition at small loads first falls and then rises with the input slew.
 
 ## max_capacitance
 
@@ -37,11 +38,13 @@ max_capacitance on X is the load at which the output transition at the slow corn
 It is found by linear interpolation in a sweep of nine loads from 0.1 to 0.6 pF, rounded down to 1 fF, and stated in all three libraries.
 Every table is then checked, and a transition past 2.5074 ns at any corner stops the characteriser.
 
+The Liberty of commit 75524af states:
+
 | cell | max_capacitance (pF) |
 | --- | --- |
 | ratrim_dly_s4_1 | 0.389 |
 | ratrim_hold_1 | 0.399 |
-| ratrim_pdly2_1 | 0.373 |
+| ratrim_pdly2_1 | 0.370 |
 
 The plan expected the output inverter to limit the load near the kit's 0.3 pF (design review DR-7, measured on an earlier 0.30/0.60 um inverter).
 The drawn 0.74/1.12 um inverter drives more, so the load index goes past the kit's last point.
@@ -78,5 +81,5 @@ The run below is the characterise stage of `.ci/run` on a fresh clone of commit 
 | fast_1p32V_m40C | 49 | 64 | 120 |
 | total | 157 | 246 | 467 |
 
-ratrim_pdly2_1 takes 84% of the ngspice time, because its extracted netlist holds 16 devices and 44 capacitors against 6 and 15 for ratrim_hold_1, and it has four codes.
+ratrim_pdly2_1 takes 84% of the ngspice time in that run, because its extracted netlist holds 16 devices and 41 capacitors against 6 and 15 for ratrim_hold_1 (`signoff extract` on commit 75524af), and it has four codes.
 The plan's estimate of 1.0 to 1.5 s for a run of the whole grid holds for ratrim_hold_1, whose runs take 0.8 s on average, but a run of the four codes of ratrim_pdly2_1 takes up to 12 s at the slow corner.

@@ -90,9 +90,20 @@ The platform grid gives the least and greatest count over the seven offsets, wit
 | ratrim_dly_s4_1 | 7 | 2 of 8 | 1 to 2 of 8 to 9 | 4 | 4 |
 | ratrim_hold_1 | 7 | 3 of 8 | 4 of 8 to 9 | 5 | 6 to 7 |
 | ratrim_pdly2_1 | 31 | 18 of 32 | 20 of 35 to 36 | 18 | 20 |
+| ratrim_var_inv2 | 11 | 9 of 12 | 11 of 12 to 13 | 9 | 10 to 11 |
+| ratrim_var_loose_cntf | 8 | 2 of 9 | 2 of 9 to 10 | 7 | 7 to 8 |
+| ratrim_var_mns_gate_a | 7 | 0 of 8 | 0 of 8 to 9 | 0 | 0 |
+| ratrim_var_narrow_pmos | 7 | 2 of 8 | 1 to 2 of 8 to 9 | 6 | 6 to 7 |
+| ratrim_var_p2_n4 | 8 | 2 of 9 | 2 of 9 to 10 | 5 | 5 |
+| ratrim_var_p4_n2 | 7 | 5 of 8 | 5 to 6 of 8 to 9 | 3 | 3 to 4 |
+| ratrim_var_s1 | 7 | 4 of 8 | 3 to 4 of 8 to 9 | 5 | 6 to 7 |
+| ratrim_var_s2 | 7 | 3 of 8 | 4 of 8 to 9 | 5 | 6 to 7 |
+| ratrim_var_s8 | 10 | 1 of 11 | 1 to 2 of 11 to 12 | 4 | 4 |
 
+The widths of four variants changed with the repair, so their counts before and after are over different widths.
 ratrim_dly_s4_1 and ratrim_hold_1 now hold vertical Metal2 only (one jumper on VDD, and jumpers on VDD and m).
 ratrim_pdly2_1 keeps its Metal2 trunks, which now clear pin X.
+ratrim_var_p4_n2 blocks more tracks than before: its VDD trunk stays on Metal2 and now runs 1.72 um along the lowest channel track, clear of the pins, where it ran 0.90 um before.
 
 ## Where the measurements differ from the issue
 

@@ -15,11 +15,11 @@ ratrim_pdly2_1 is drawn from cells/ratrim_pdly2_1.toml with 16 devices. The legs
 | MPO, MNO | PMOS, NMOS | 1.12 and 0.74 x 0.13 | m | VDD or VSS to X |
 | MPI0, MNI0, MPI1, MNI1 | PMOS, NMOS | 0.45 and 0.30 x 0.13 | S0, S1 | VDD or VSS to s0b, s1b |
 
-The cell is 31 sites wide (14.88 um, 56.25 um2) and routes nets m, nl and pl on Metal2. These figures come from `make gds` on the tree of this note. It routes at the placer's least width, so no widening is tried. The proof record (build/proof/ratrim_pdly2_1.toml) holds two results from z3, each unsat: no placement fits 30 sites, and the drawn placement has no routing in Metal1 alone among the router's options. A narrower-routing claim is not needed.
+The cell is 31 sites wide (14.88 um, 56.25 um2) and routes nets m, nl and pl on Metal2. These figures come from `make gds` on the tree of commit 75524af. Its m trunk lies one Metal2 track higher than on the tree of commit 3125a46, clear of the Via1 pads on X. It routes at the placer's least width, so no widening is tried. The proof record (build/proof/ratrim_pdly2_1.toml) holds two results from z3, each unsat: no placement fits 30 sites, and the drawn placement has no routing in Metal1 alone among the router's options. A narrower-routing claim is not needed.
 
-One build takes about 80 s on one core. About 30 s goes to the span stage, which stops at its own limit, about 35 s to routing and about 15 s to the proofs. Earlier builds of this cell took 15 minutes on this machine, because the span stage ran to the common limit at each of three widths and the router failed at 31 and 32 sites before it routed at 33.
+One build takes about 60 s on one core (`python -m ratrim.build cells/ratrim_pdly2_1.toml` on the tree of commit 153509c, which draws the same GDS as commit 75524af). About 22 s goes to the span stage, which stops at its own limit, about 24 s to routing and about 10 s to the proofs. Earlier builds of this cell took 15 minutes on this machine, because the span stage ran to the common limit at each of three widths and the router failed at 31 and 32 sites before it routed at 33.
 
-The least step of the study (14.4 ps, fall, codes 10 to 11, fast_1p32V_m40C) was first found with a separate deck written by hand, outside the study code and not committed, which held the four codes of the same circuit with the two-inverter selects at DC. It gave 14.4 ps at the same step, edge and corner, and steps of 119.9 and 22.0 ps for the two codes below, as the study's table does.
+The least step of the study (14.4 ps, fall, codes 10 to 11, fast_1p32V_m40C) was first found with a separate deck written by hand on the tree of commit 3125a46, outside the study code and not committed, which held the four codes of the same circuit with the two-inverter selects at DC. It gave 14.4 ps at the same step, edge and corner, and steps of 119.9 and 22.0 ps for the two codes below, as the study's table does.
 
 ## Where the layout departs from the plan
 
@@ -29,7 +29,7 @@ The plan gives every select pin two local inverters. We built that version first
 - The router found the cell infeasible at 34, 35, 36 and 37 sites.
 - With each net's track made optional and the number of routed nets maximised, at most 11 of the 13 channel nets could be routed at 34 sites, and with the channel nets pl and nl taken out, 10 of 11.
 
-The built cell therefore has one inverter per select pin. S0 and S1 drive the gates of their NMOS legs directly, and the inverter output (s0b, s1b) drives the PMOS legs. The select pins now carry the NMOS leg gates, 0.72 um2 of gate on S0 and 1.44 um2 on S1 plus the inverter, which the Liberty pin capacitance will show. The selects are loaded once after reset, so this load costs no timing on the data path.
+The built cell therefore has one inverter per select pin. S0 and S1 drive the gates of their NMOS legs directly, and the inverter output (s0b, s1b) drives the PMOS legs. The select pins now carry the NMOS leg gates, 0.72 um2 of gate on S0 and 1.44 um2 on S1 plus the inverter, which the Liberty pin capacitance shows (9.52 fF on S0 and 16.70 fF on S1 against 2.24 fF on A, typical Liberty of commit 75524af). The selects are loaded once after reset, so this load costs no timing on the data path.
 
 Two more measurements changed the generator:
 

@@ -19,19 +19,19 @@ It is a stretch row, printed and gating nothing, because the specification has n
 
 ## Results
 
-`signoff sim signoff/ratrim.toml pulse`, extracted netlist from `signoff extract`:
+The pulse bench of `signoff run signoff/ratrim.toml` on commit 75524af, extracted netlist from `signoff extract`:
 
 | corner | settled fall delay (ps) | shortest interval (ps) | interval over settled delay |
 | --- | --- | --- | --- |
-| typ_1p20V_25C | 567.7 | 1250 | 2.2 |
-| slow_1p08V_125C | 845.5 | 1850 | 2.2 |
-| fast_1p32V_m40C | 405.3 | 950 | 2.3 |
+| typ_1p20V_25C | 575.4 | 1250 | 2.2 |
+| slow_1p08V_125C | 858.2 | 1850 | 2.2 |
+| fast_1p32V_m40C | 410.2 | 950 | 2.3 |
 
 An A edge must follow the previous one by at least 2.3 times the settled fall delay for that delay to hold within 5%.
 
 ## Second simulation
 
-The same bench on the schematic (`signoff sim signoff/ratrim.toml pulse --corner slow_1p08V_125C --schematic`) gives a settled fall delay of 865.7 ps and a shortest interval of 2050 ps.
+The same bench on the schematic (`signoff sim signoff/ratrim.toml pulse --corner slow_1p08V_125C --schematic`, run on the tree of commit 3125a46) gave a settled fall delay of 865.7 ps and a shortest interval of 2050 ps.
 The study's own sweep of the same schematic gives 865.3 ps, and its fall delay crosses 95% of the settled value between T = 2027 ps (0.950) and T = 2074 ps (0.952), so the two benches agree to within one step.
 The extracted cell settles sooner (1850 ps) than the schematic, because the schematic counts the shared diffusion of node pa in full on both devices and so gives pa more capacitance than the drawn cell has.
 

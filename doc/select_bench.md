@@ -15,7 +15,7 @@ The deck is one transient run with three groups of cells, each cell loaded with 
 | quiet A | 24 | A held at 0 and at 1, every change from one code to another, 31 ps select ramps |
 
 The 16 cases are every combination of the pin that switches, its direction, the level of the other pin and the A edge.
-The offsets are -1.6, -1.1, -0.7, -0.4, -0.2, 0, 0.1, 0.2, 0.3, 0.4, 0.6, 1.0 and 1.6 ns, so the window reaches past the slowest code (1.43 ns at the slow corner) on both sides of A.
+The offsets are -1.6, -1.1, -0.7, -0.4, -0.2, 0, 0.1, 0.2, 0.3, 0.4, 0.6, 1.0 and 1.6 ns, so the window reaches past the slowest code (1.45 ns at the slow corner in `signoff run signoff/ratrim.toml` on commit 75524af) on both sides of A.
 
 For every swept cell the deck measures the delay from the 50% point of A to the first and to the last crossing of X through 50% in the direction of A.
 The excursion is the distance of either crossing outside the range of the four static codes for the same A edge, and the row takes the greatest one over all cells.
@@ -33,6 +33,7 @@ It checks the greatest excursion with S1 before S0 and rise before fall and then
 
 ## Offsets and run time
 
+The measurements of this section were made on the extracted cell of commit 3125a46, before the rerouting, and the sign-off of commit 75524af does not repeat them.
 The first version of the deck swept 33 offsets 100 ps apart (552 cells) and ended 3 ns after the latest select edge.
 It took about 150 to 200 s per corner on one core, which three corners in sign-off could not afford.
 
@@ -57,24 +58,25 @@ The deck tests with stub cells went from 134 s to 34 s on two workers.
 
 ## Results
 
-`signoff sim signoff/ratrim.toml select` on the extracted 31-site cell:
+The select bench of `signoff run signoff/ratrim.toml` on commit 75524af, on the extracted 31-site cell:
 
 | corner | static rise (ps) | static fall (ps) | worst excursion (ps) | case | offset (ps) | quiet A (% of VDD) |
 | --- | --- | --- | --- | --- | --- | --- |
-| typ_1p20V_25C | 341.4 to 793.7 | 184.9 to 421.1 | 501.8 | S1 rising, S0 at 0, A falling | +200 | 1.99 |
-| slow_1p08V_125C | 583.7 to 1425.8 | 283.7 to 673.6 | 690.6 | S1 rising, S0 at 0, A falling | +200 | 2.13 |
-| fast_1p32V_m40C | 220.5 to 497.0 | 129.1 to 292.6 | 432.1 | S1 rising, S0 at 0, A falling | +200 | 1.55 |
+| typ_1p20V_25C | 346.7 to 806.8 | 187.8 to 431.1 | 502.7 | S1 rising, S0 at 0, A falling | +200 | 2.14 |
+| slow_1p08V_125C | 593.4 to 1450.1 | 288.6 to 689.7 | 689.1 | S1 rising, S0 at 0, A falling | +200 | 2.29 |
+| fast_1p32V_m40C | 223.6 to 504.6 | 131.1 to 299.6 | 431.4 | S1 rising, S0 at 0, A falling | +200 | 1.68 |
 
 The quiet-A figure is far inside its 10% limit.
 
 The plan expected about 11 ps outside the range of the codes.
 That was a schematic figure, from a run with the select edge 17 ps after A.
-The extracted cell moves far more, by up to 691 ps at the slow corner, which is longer than the fall delay of its slowest code.
-The schematic of the drawn cell in the same bench gives 444 ps at the fast corner (`signoff sim signoff/ratrim.toml select --schematic --corner fast_1p32V_m40C`), so most of the difference comes from where the select edge lands and not from the parasitics.
+The extracted cell moves far more, by up to 689.1 ps at the slow corner, within 1 ps of the fall delay of its slowest code (689.7 ps).
+The schematic of the drawn cell in the same bench gave 444 ps at the fast corner on the tree of commit 3125a46 (`signoff sim signoff/ratrim.toml select --schematic --corner fast_1p32V_m40C`), so most of the difference comes from where the select edge lands and not from the parasitics.
 
 ## Why S1 rising disturbs X
 
 The study deck below also holds one cell of the worst case with the edge at +200 ps, beside code 00 held.
+It was run on the extracted cell of commit 3125a46, before the rerouting, and the figures of this section come from that run.
 At the typical corner, with times from the 50% point of A:
 
 | time (ps) | s1b (V) | pl (V) | m (V) | X (V) | X of code 00 (V) |
@@ -106,6 +108,7 @@ X then carries two falling edges for one edge of A, and the bench reports the se
 
 `benches/study/select_settling.sp` changes one select pin a lead time ahead of the 50% point of A, in every one of the 16 cases, and compares the delay with a copy held at the new code.
 It is run with `signoff sim benches/study/select_settling.toml select_settling`, which extracts the same cell, and CI does not run it.
+The figures below were measured on the tree of commit 3125a46, before the rerouting, and have not been measured again.
 The delay counts to the last crossing of X, at a time step of at most 20 ps.
 
 At every corner the case that stays away longest is S1 falling with S0 at 0 while A rises, the change from code 10 to code 00:
