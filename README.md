@@ -125,19 +125,29 @@ The fault `tests/faults/hold_1_unstarved.patch` gives ratrim_hold_1 sources of m
 ## Build notes
 
 `.ci/run` prints each stage's wall time.
-The whole run took 1263 s on a fresh clone of commit df34ec1 under `taskset -c 2,3` (two cores), with CI=true and an empty HOME:
+The whole run took 877 s on a fresh clone of commit 153509c under `taskset -c 0,1` (two cores), with CI=true and an empty HOME:
 
 | stage | wall time (s) |
 | --- | --- |
-| install (virtual environment and pip packages, made by `make check`) | 37 |
-| generate (three cells, two builds at a time) | 106 |
-| extract (`signoff extract` of the three cells) | 3 |
-| characterise (three cells at three corners, two ngspice runs at a time) | 245 |
-| tests (pytest, with builds of the fault copies and of four recipe variants) | 313 |
-| sign-off (benches at three corners, models, and the four planted faults, 265 s of it) | 443 |
-| variants (nine recipe variants, two builds at a time) | 94 |
-| variants-signoff (drc, lvs and lef of eight variants) | 22 |
-| total | 1263 |
+| install (virtual environment and pip packages, made by `make check`) | 29 |
+| generate (three cells, two builds at a time) | 60 |
+| extract (`signoff extract` of the three cells) | 2 |
+| characterise (three cells at three corners, two ngspice runs at a time) | 157 |
+| variants (nine recipe variants, two builds at a time, ahead of the tests that read them) | 59 |
+| tests (pytest, with builds of the fault copies and of four recipe variants, and the pin-access test) | 304 |
+| sign-off (benches at three corners, models, and the four planted faults, 145 s of it) | 253 |
+| variants-signoff (drc, lvs and lef of eight variants) | 13 |
+| total | 877 |
+
+The pin-access test alone (`tests/test_pin_access.py`, 24 OpenROAD runs of the twelve cells and six of the fixtures, two at a time) took 81 s in the same clone under `taskset -c 0,1` with JOBS=2.
+
+Metal2 tracks over each cell that its own Metal2 blocks, from `python -m ratrim.tracks views/lef/*.lef` on the same commit (the kit's 0.48 um grid has one alignment; the platform's 0.42 um grid gives the least and greatest over the seven site offsets, drawn and mirrored; the variants are in `doc/metal2_tracks.md`):
+
+| cell | tracks over the cell, 0.48 um grid | blocked | tracks over the cell, 0.42 um grid | blocked |
+| --- | --- | --- | --- | --- |
+| ratrim_dly_s4_1 | 8 | 2 | 8 to 9 | 1 to 2 |
+| ratrim_hold_1 | 8 | 3 | 8 to 9 | 4 |
+| ratrim_pdly2_1 | 32 | 18 | 35 to 36 | 20 |
 
 Release 1 characterises within the plan's 5 minutes on two cores, and the time of each corner is in `doc/characterisation.md`.
 On the tree of commit 153509c one build of ratrim_pdly2_1 takes about 60 s on one core, and the other two cells 7 s (ratrim_dly_s4_1) and 16 s (ratrim_hold_1), each measured with `python -m ratrim.build cells/NAME.toml`.

@@ -79,9 +79,9 @@ Before the repair, on the committed views and on `make variants` of the same tre
 | ratrim_var_s2 | 14 (A, MX and R180) | 28 (A) |
 | ratrim_var_mns_gate_a, p4_n2 | 0 | 0 |
 
-After the repair every cell of both libraries passes both modes with no violation (the test run of the commit that adds this note).
+After the repair every cell of both libraries passes both modes with no violation (`tests/test_pin_access.py` in `.ci/run` on a fresh clone of commit 153509c).
 
-Metal2 tracks over each cell that its own Metal2 blocks (`python -m ratrim.tracks views/lef/*.lef build/variants/lef/*.lef`).
+Metal2 tracks over each cell that its own Metal2 blocks (`python -m ratrim.tracks views/lef/*.lef build/variants/lef/*.lef` on commit 153509c).
 A track is blocked where a 0.20 um Metal2 wire on it, running the full row height, would come closer than M2.b to the cell's Metal2.
 The platform grid gives the least and greatest count over the seven offsets, with the cell as drawn and mirrored.
 
