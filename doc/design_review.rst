@@ -74,7 +74,7 @@ Findings of the first review
        Sign-off prints the worst excursion at every corner (stretch row pdly2_select_excursion): 431.41 to 689.13 ps on the extracted 31-site cell, S1 rising with S0 at 0, 200 ps after a falling A (``signoff run signoff/ratrim.toml`` on commit 75524af, spec table).
        The review's 11 ps came from a select edge 17 ps after A; the drawn cell's schematic in the same bench gave 444 ps at the fast corner on the tree of commit 3125a46, so the placement of the edge matters more than extraction (note ``doc/select_bench.md``).
        ``tests/test_benches.py`` checks the bench's worst-case picks and its refusals with stub cells.
-       A study on the extracted cell of commit 3125a46, before the rerouting, shows that a code change must precede an A edge by 4 ns (6 ns for 1%) for the timing views to hold within 5% at every corner; no limit of the specification bounds this yet (``finding:select_settling`` in the pending list), and the datasheet is not written.
+       A study on the extracted cell (``benches/study/select_settling.toml`` on commit cedf848, the same lead times as on commit 3125a46 before the rerouting) shows that a code change must precede an A edge by 4 ns (6 ns for 1%) for the timing views to hold within 5% at every corner; no limit of the specification bounds this yet (``finding:select_settling`` in the pending list), and the datasheet is not written.
    * - DR-9
      - The plan claimed less area per ps than the kit's delay gates without evidence.
      - medium

@@ -108,25 +108,25 @@ X then carries two falling edges for one edge of A, and the bench reports the se
 
 `benches/study/select_settling.sp` changes one select pin a lead time ahead of the 50% point of A, in every one of the 16 cases, and compares the delay with a copy held at the new code.
 It is run with `signoff sim benches/study/select_settling.toml select_settling`, which extracts the same cell, and CI does not run it.
-The figures below were measured on the tree of commit 3125a46, before the rerouting, and have not been measured again.
+The figures below come from that run on commit cedf848, after the rerouting; the run on commit 3125a46 gave the same lead times, with delays 1 to 2% shorter.
 The delay counts to the last crossing of X, at a time step of at most 20 ps.
 
 At every corner the case that stays away longest is S1 falling with S0 at 0 while A rises, the change from code 10 to code 00:
 
 | lead (ns) | typ delay (ps) | typ change | slow delay (ps) | slow change | fast delay (ps) | fast change |
 | --- | --- | --- | --- | --- | --- | --- |
-| held | 794.5 | | 1428.7 | | 497.3 | |
-| 0.5 | 1084.8 | +36.5% | 1711.4 | +19.8% | 718.6 | +44.5% |
-| 1 | 1073.3 | +35.1% | 1976.1 | +38.3% | 644.6 | +29.6% |
-| 1.5 | 965.7 | +21.6% | 1892.0 | +32.4% | 570.9 | +14.8% |
-| 2 | 889.3 | +11.9% | 1754.0 | +22.8% | 531.8 | +6.9% |
-| 3 | 824.0 | +3.7% | 1572.4 | +10.1% | 505.0 | +1.5% |
-| 4 | 803.8 | +1.2% | 1492.3 | +4.5% | 499.1 | +0.4% |
-| 6 | 795.4 | +0.1% | 1441.4 | +0.9% | 497.4 | 0.0% |
-| 8 | 794.6 | 0.0% | 1431.2 | +0.2% | 497.3 | 0.0% |
+| held | 807.1 | | 1452.9 | | 504.8 | |
+| 0.5 | 1099.3 | +36.2% | 1737.6 | +19.6% | 727.5 | +44.1% |
+| 1 | 1088.3 | +34.8% | 2004.7 | +38.0% | 653.4 | +29.4% |
+| 1.5 | 980.1 | +21.4% | 1920.5 | +32.2% | 579.3 | +14.8% |
+| 2 | 903.0 | +11.9% | 1781.5 | +22.6% | 539.9 | +6.9% |
+| 3 | 837.0 | +3.7% | 1598.5 | +10.0% | 512.6 | +1.5% |
+| 4 | 816.6 | +1.2% | 1517.5 | +4.4% | 506.6 | +0.3% |
+| 6 | 808.1 | +0.1% | 1465.8 | +0.9% | 504.9 | 0.0% |
+| 8 | 807.2 | 0.0% | 1455.5 | +0.2% | 504.8 | 0.0% |
 
 At leads under 2 ns other cases move further but settle sooner.
-At the slow corner S1 rising with S0 at 0 before a falling A gives 937 ps against 325 ps at 0.5 ns, and S1 falling with S0 at 0 before a falling A gives 193 ps against 677 ps at 1 ns.
+At the slow corner S1 rising with S0 at 0 before a falling A gives 945 ps against 331 ps at 0.5 ns, and S1 falling with S0 at 0 before a falling A gives 198 ps against 693 ps at 1 ns.
 
 Taking every case into account, the delay stays within 5% of the held code from a lead of 3 ns (typical and fast) and 4 ns (slow), and within 1% from 6 ns (typical and slow) and 4 ns (fast).
 A code change must therefore precede an A edge by at least 4 ns for the timing views to hold within 5% at every corner, and by 6 ns for 1%.
