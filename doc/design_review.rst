@@ -133,7 +133,7 @@ Findings after release 1's cells were built
        Its fixtures are the old ratrim_hold_1 LEF (must fail), a copy with the Metal2 OBS exactly M2.b clear of every Via1 pad on A (must pass) and one 5 nm short (must fail).
        ``tests/test_route.py`` covers the pad positions, the model's exclusion and the drawn check at M2.b and one step inside it.
    * - DR-11
-     - The first pin rule asked for a Metal1 crossing of the 0.48 um grid, which says nothing of the cell's own Metal2 and does not hold for the kit's cells on the platform's tracks.
+     - The first pin test asked only that a pin's Metal1 crosses a track of the 0.48 um grid and ignored the cell's own Metal2, so it passed ratrim_hold_1 and ratrim_dly_s4_1 while a block router could not reach their pin A.
      - high
      - The rule is what the router checks: an access point on every signal pin at every offset and a clean detailed route.
      - The same pin-access test, which replaced the test of Metal1 crossing a track.

@@ -41,7 +41,7 @@ def test_reader_reads_committed_lef(path):
 
 
 def test_reader_reads_a_generated_pin():
-    macros = lef.load_lef(ROOT / "tests" / "cases" / "lef" / "hold_1_committed.lef")
+    macros = lef.load_lef(CASES / "hold_1_committed.lef")
     pins = macros["ratrim_hold_1"].pins
     assert sorted(pins) == ["A", "VDD", "VSS", "X"]
     assert pins["A"] == [("Metal1", (1385, 1310, 1545, 1570)), ("Metal1", (1225, 1330, 1385, 1540)),

@@ -4,7 +4,7 @@ from pathlib import Path
 
 import pytest
 
-from ratrim import kit, pin_access
+from ratrim import kit, pin_access, tracks
 from ratrim.pin_access import MODES, ORIENTS, PinAccessError
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -128,6 +128,16 @@ def test_missing_openroad_fails(monkeypatch, tmp_path):
     monkeypatch.setenv("PATH", str(tmp_path))
     with pytest.raises(PinAccessError, match="openroad is not on PATH"):
         pin_access.run(CASES / "hold_1_m2b_exact.lef", "flow", tmp_path / "run")
+
+
+def test_template_without_platform_grid_fails(monkeypatch, tmp_path):
+    monkeypatch.setattr(tracks, "ROOT", tmp_path)
+    with pytest.raises(PinAccessError, match="template.toml not found"):
+        pin_access.metal2_pitch()
+
+
+def test_platform_grid_from_the_template():
+    assert pin_access.metal2_pitch() == 420
 
 
 def test_unset_flow_home_fails(monkeypatch, tmp_path):

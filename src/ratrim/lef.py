@@ -1,12 +1,9 @@
-import re
 from dataclasses import dataclass, field
 from pathlib import Path
 
 import klayout.db as db
 
 from . import kit
-
-NUMBER = re.compile(r"-?(\d+\.?\d*|\.\d+)")
 
 
 class LefError(ValueError):
@@ -113,7 +110,7 @@ def abstract(layout, top, recipe, template, kit_name="ihp-sg13g2"):
 
 
 def _nm(word):
-    if not NUMBER.fullmatch(word):
+    if not kit.NUMBER.fullmatch(word):
         raise ValueError(word)
     value = float(word) * 1000
     if abs(value - round(value)) > 1e-6:

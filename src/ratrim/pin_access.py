@@ -10,8 +10,7 @@ from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
 from pathlib import Path
 
-from . import ROOT, kit, lef as lef_reader
-from .build import load_template
+from . import ROOT, kit, lef as lef_reader, tracks
 
 SCRIPT = ROOT / "scripts" / "pin_access.tcl"
 OUT = ROOT / "build" / "pin_access"
@@ -93,7 +92,10 @@ def macro_name(lef):
 
 def metal2_pitch():
     """x pitch of the platform's Metal2 tracks in nm, as the template holds it."""
-    return round(load_template()["platform_tracks"]["x_pitch"] * 1000)
+    try:
+        return tracks.load_setup().grids[1].pitch
+    except tracks.TrackError as error:
+        raise PinAccessError(str(error)) from None
 
 
 def available_cores():
