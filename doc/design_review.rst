@@ -142,3 +142,32 @@ Findings after release 1's cells were built
      - medium
      - The template holds both: ``[pins]`` m2_pitch from the technology LEF, used for the pin bars, and ``[platform_tracks]`` from the platform's make_tracks.tcl, used by the pin-access test and the track count.
      - ``tests/test_template.py`` checks each against its own source, and fails a value one 5 nm step off and the two pitches swapped.
+   * - DR-13
+     - A block that loads the kit's Liberty beside ours never offers a ratrim cell to hold repair.
+       OpenROAD 26Q2 keeps only buffers whose footprint marks a delay cell once any loaded buffer has one, as the kit's dlygate4sd1 to dlygate4sd3 do, and our Liberty had no cell_footprint while it set ``in_place_swap_mode : match_footprint``.
+       With the committed typical Liberty of commit b100463 beside the kit's, the resizer kept the three kit delay gates alone.
+     - high
+     - Every cell has a footprint that holds ``dlygate``, named after its width in sites and its pins, so that ratrim_hold_1 and ratrim_dly_s4_1 share ``ratrim_dlygate7_a_x`` (note ``doc/block_views.md``).
+     - ``tests/test_hold_buffers.py`` loads the kit's and our typical Liberty and LEF into OpenROAD, lists the buffers kept for hold repair and finds ratrim_hold_1 and ratrim_dly_s4_1 among them, and finds both missing with a copy of our Liberty stripped of its footprints.
+       With the footprints the resizer chooses ratrim_dly_s4_1 as its hold buffer; the block's hold study is not built yet.
+   * - DR-14
+     - ``w=1.0u`` for ``w=1.01u`` on MPA in the hand-written CDL of ratrim_hold_1 passes sign-off's lvs, whose size tolerance is 1%.
+       It was the one survivor of a random draw of seven faults (seed 20261220) from nineteen candidates over the three recipes, the rule table and the CDL, as reported with the issue that asked for this row; the draw was not rerun here.
+       One 5 nm grid step is within 1% of every size of 0.50 um or more, so the same slip passes on the widths 0.60, 0.74, 1.01 and 1.12 um and the lengths 0.60, 1.20 and 2.40 um of the three cells (arithmetic on the CDL, not a run).
+     - low
+     - None. The tolerance is sign-off's and stays as it is.
+     - ``tests/faults/hold_1_mpa_1u.patch`` is planted by sign-off with ``fails = "lvs"`` and stays as a listed miss in ``signoff/pending``, beside the row ``finding:lvs_size_tolerance``.
+       ``tests/test_faults.py`` checks that the patch applies and changes the CDL alone.
+   * - DR-15
+     - A unit NMOS length of 0.40 um makes an NMOS leg of weight 1/8 0.225 um wide, narrower than a contacted Activ (Cnt.a plus twice Cnt.c, 0.30 um), and the generator's own shape check does not look at Activ enclosure of Cont.
+       The case ``tests/cases/recipes/nmos_l40_leg.toml``, ratrim_dly_s4_1 with its NMOS source as such a leg, with its own rule table and CDL, built at 11 sites with the generator of commit b100463; the kit's DRC then reported Cnt.c twice and lvs passed.
+       ratrim_pdly2_1 under the same rule table found no routing at 31 to 34 sites.
+     - high
+     - The recipe step refuses any device narrower than Cnt.a plus twice Cnt.c, read from the rule table, before the placer runs, and names the device, its width and the rule.
+     - ``tests/test_recipe.py`` builds the case and expects the refusal at the recipe step with no GDS or LEF left, loads a device exactly 0.30 um wide, refuses one at 0.295 um, follows a looser Cnt.c in the table, and fails a table without Cnt.a or Cnt.c.
+   * - DR-16
+     - OpenROAD's antenna check could not see our gates, because no LEF pin had an antenna area, and the model of ratrim_pdly2_1 gave X zero delay after A in simulation while S0 or S1 was unknown.
+     - medium
+     - The generator writes ``ANTENNAGATEAREA`` and ``ANTENNADIFFAREA`` from the drawn shapes, and the model has an ``ifnone`` path with the delay of code 11, the least of any code (note ``doc/block_views.md``).
+     - ``tests/test_lef.py`` compares the gate area of A of ratrim_hold_1 and S1 of ratrim_pdly2_1 with sums over the recipe's devices and the diffusion area of X of ratrim_hold_1 with a sum from the drawn Activ, and the same tracing on four kit cells with the kit's own LEF.
+       ``tests/test_simulation.py`` runs Icarus on the model at every known and unknown select state, and shows the zero delay again on a copy without the ``ifnone`` path.

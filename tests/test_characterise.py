@@ -22,7 +22,7 @@ SLOW = spice.corner_named("slow_1p08V_125C")
 def fixture_cell(name, inputs=("A",)):
     netlist = CASES / f"{name}.spice"
     ports = characterise.subckt_ports(netlist.read_text(), name)
-    return Cell(name, inputs, "X", "A", 1.0, netlist, ports)
+    return Cell(name, inputs, "X", "A", 1.0, netlist, ports, "ratrim_dlygate1_a_x")
 
 
 def run(deck_run):
@@ -283,7 +283,8 @@ def test_parabola_flags_the_intervals_beside_a_kink():
 
 def synthetic_result(selects=()):
     inputs = ("A", *selects)
-    cell = Cell("case_cell", inputs, "X", "A", 12.7008, CASES / "rc_cell.spice", ("A", *selects, "X", "VDD", "VSS"))
+    cell = Cell("case_cell", inputs, "X", "A", 12.7008, CASES / "rc_cell.spice", ("A", *selects, "X", "VDD", "VSS"),
+                characterise.cell_footprint((*inputs, "X"), 3.36, 0.48))
     slews, loads = SLEWS[:3], (1e-15, 10e-15, 40e-15)
     arcs = []
     for number, code in enumerate(cell.codes()):
@@ -305,6 +306,7 @@ def test_liberty_reads_back_its_tables():
     top = liberty.parse(liberty.library(TYPICAL, [result], 0.2, 0.8))
     cell = top.one("cell", "case_cell")
     assert float(cell.attributes["area"]) == pytest.approx(12.7008)
+    assert cell.attributes["cell_footprint"] == "ratrim_dlygate7_a_x"
     timing = cell.one("pin", "X").one("timing")
     slews, loads, rows = liberty.table(timing.one("cell_rise"))
     assert slews == pytest.approx([slew * 1e9 for slew in SLEWS[:3]])
@@ -352,11 +354,36 @@ def test_verilog_has_one_path_per_select_code():
     top = liberty.parse(liberty.library(TYPICAL, [result], 0.2, 0.8))
     cell = top.one("cell", "case_cell")
     text = verilog.module(cell, slew=0.05, load=0.005)
-    paths = [line.strip() for line in text.splitlines() if "=>" in line]
+    paths = [line.strip() for line in text.splitlines() if line.strip().startswith("if (")]
     assert len(paths) == 4
     assert paths[0].startswith("if (S1 == 1'b0 && S0 == 1'b0) (A => X)")
     rise = liberty.lookup(*liberty.table(cell.one("pin", "X").find("timing")[3].one("cell_rise")), 0.05, 0.005)
     assert f"{rise:.4f}" in paths[3]
+
+
+def test_verilog_ifnone_carries_the_fastest_code():
+    result = synthetic_result(("S0", "S1"))
+    cell = liberty.parse(liberty.library(TYPICAL, [result], 0.2, 0.8)).one("cell", "case_cell")
+    text = verilog.module(cell, slew=0.05, load=0.005)
+    paths = [line.strip() for line in text.splitlines() if "=>" in line]
+    # The synthetic tables grow with the code, so code 00 is the fastest.
+    assert paths[-1] == "ifnone " + paths[0].split(") ", 1)[1]
+    assert "that of code S1 S0 = 00," in text
+    plain = liberty.parse(liberty.library(TYPICAL, [synthetic_result()], 0.2, 0.8)).one("cell", "case_cell")
+    assert "ifnone" not in verilog.module(plain, slew=0.05, load=0.005)
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_verilog_fastest_takes_the_least_in_either_order(order):
+    found = [("S1 == 1'b0 && S0 == 1'b0", 0.9, 0.5), ("S1 == 1'b1 && S0 == 1'b1", 0.4, 0.2)][::order]
+    assert verilog.fastest(found) == ((0.4, "S1 S0 = 11"), (0.2, "S1 S0 = 11"))
+
+
+def test_verilog_fastest_names_two_codes_when_the_edges_differ():
+    found = [("S0 == 1'b0", 0.4, 0.3), ("S0 == 1'b1", 0.5, 0.2)]
+    assert verilog.fastest(found) == ((0.4, "S0 = 0"), (0.2, "S0 = 1"))
+    with pytest.raises(verilog.VerilogError, match="names no select"):
+        verilog.fastest([(None, 0.4, 0.3)])
 
 
 def test_verilog_delay_outside_the_table_fails():
@@ -412,6 +439,36 @@ def test_lef_without_size_fails(tmp_path):
     (tmp_path / "ratrim_hold_1.spice").write_text(".subckt ratrim_hold_1 A X VDD VSS\n.ends\n")
     with pytest.raises(CharacteriseError, match="no SIZE"):
         characterise.load_cell("ratrim_hold_1", extracted=tmp_path, lef=tmp_path)
+
+
+def test_lef_with_garbled_size_fails(tmp_path):
+    (tmp_path / "ratrim_hold_1.lef").write_text("MACRO ratrim_hold_1\n  SIZE 3,36 BY 3.78 ;\nEND ratrim_hold_1\n")
+    (tmp_path / "ratrim_hold_1.spice").write_text(".subckt ratrim_hold_1 A X VDD VSS\n.ends\n")
+    with pytest.raises(CharacteriseError, match="garbled SIZE"):
+        characterise.load_cell("ratrim_hold_1", extracted=tmp_path, lef=tmp_path)
+
+
+# FOOTPRINTS
+
+def test_footprint_follows_sites_and_pins():
+    assert characterise.cell_footprint(("A", "X"), 3.36, 0.48) == "ratrim_dlygate7_a_x"
+    assert characterise.cell_footprint(("A", "S0", "S1", "X"), 14.88, 0.48) == "ratrim_dlygate31_a_s0_s1_x"
+    assert characterise.cell_footprint(("A", "X"), 3.84, 0.48) != characterise.cell_footprint(("A", "X"), 3.36, 0.48)
+
+
+@pytest.mark.parametrize("width", [3.365, 3.355, 0.24])
+def test_width_off_the_site_grid_has_no_footprint(width):
+    with pytest.raises(CharacteriseError, match="not a whole number"):
+        characterise.cell_footprint(("A", "X"), width, 0.48)
+
+
+def test_missing_site_width_fails(tmp_path):
+    template = tmp_path / "template.toml"
+    template.write_text('[row]\nsite = "CoreSite"\n')
+    with pytest.raises(CharacteriseError, match="no site width"):
+        characterise.site_width(template)
+    with pytest.raises(CharacteriseError, match="no site width"):
+        characterise.site_width(tmp_path / "absent.toml")
 
 
 def test_inverting_function_is_refused():

@@ -25,14 +25,21 @@ TARGETS = {
     "hold_1_unstarved": "ratrim_hold_1",
 }
 
+# Patches of the hand-written CDL alone, and the one file each may change
+SCHEMATIC_ONLY = {
+    "hold_1_mpa_1u": "cells/ratrim_hold_1.cdl",
+}
+
 # What sign-off must see fail with each patch planted
 CATCHES = {
     "pdly2_select_swap": "lvs",
     "dly_s4_starve_cut": "lvs",
     "ladder_weight_halved": "lvs",
     "hold_1_unstarved": "spec:hold_1_added",
+    "hold_1_mpa_1u": "lvs",
 }
 LISTED_MISSES = {}
+ALL_PATCHES = [*TARGETS, *SCHEMATIC_ONLY]
 
 
 class FaultError(Exception):
@@ -188,7 +195,16 @@ def test_patch_changes_its_cell(rebuilt, name):
     assert changed_layers(clean, patched), f"{name} leaves the GDS of {TARGETS[name]} unchanged"
 
 
-@pytest.mark.parametrize("name", TARGETS)
+@pytest.mark.parametrize("name", SCHEMATIC_ONLY)
+def test_schematic_patch_changes_its_file_alone(tmp_path, name):
+    planted = plant(FAULTS / f"{name}.patch", tmp_path / "copy")
+    changed = [str(path.relative_to(planted)) for folder in COPIED for path in sorted((planted / folder).rglob("*"))
+               if path.is_file() and "__pycache__" not in path.parts
+               and path.read_bytes() != (ROOT / path.relative_to(planted)).read_bytes()]
+    assert changed == [SCHEMATIC_ONLY[name]]
+
+
+@pytest.mark.parametrize("name", ALL_PATCHES)
 def test_patch_says_it_is_a_test_bug(name):
     assert says_test_bug(FAULTS / f"{name}.patch")
 
@@ -197,8 +213,9 @@ def test_signoff_plants_every_patch():
     with open(CONFIG, "rb") as handle:
         entries = tomllib.load(handle).get("fault", [])
     listed = {entry.get("patch"): entry for entry in entries}
-    assert sorted(listed) == sorted(f"tests/faults/{name}.patch" for name in TARGETS)
-    for name in TARGETS:
+    assert sorted(listed) == sorted(f"tests/faults/{name}.patch" for name in ALL_PATCHES)
+    assert sorted(path.stem for path in FAULTS.glob("*.patch")) == sorted(ALL_PATCHES)
+    for name in ALL_PATCHES:
         entry = listed[f"tests/faults/{name}.patch"]
         assert (entry.get("build"), entry.get("fails")) == ("make gds", CATCHES[name]), name
 

@@ -7,7 +7,7 @@ import pytest
 import z3
 from ortools.sat.python import cp_model
 
-from ratrim import BuildError, build, place, recipe
+from ratrim import GRID_NM, BuildError, build, place, recipe
 
 ROOT = Path(__file__).resolve().parent.parent
 RECIPE = ROOT / "cells" / "ratrim_dly_s4_1.toml"
@@ -108,7 +108,9 @@ def span_nets(cell):
 def least_span(cell, rows, pairs, width, spacing):
     optimizer = z3.Optimize()
     optimizer.set(random_seed=Z3_SEED, rlimit=Z3_RLIMIT)
-    x = {d.name: z3.Int(f"x_{d.name}") for d in cell.devices}
+    # Devices stand on the 5 nm drawing grid, as the placer puts them.
+    steps = {d.name: z3.Int(f"k_{d.name}") for d in cell.devices}
+    x = {name: GRID_NM * step for name, step in steps.items()}
     for row in rows:
         optimizer.add(x[row.order[0].name] >= spacing.edge + spacing.end)
         for a, b, distance in row.links:
@@ -211,6 +213,9 @@ def parse(name, pins, devices):
     return recipe.parse(data, RULES)
 
 
+CONTACTED = recipe.contacted_width("random", RULES)
+
+
 def random_cells(seed=2026, count=6):
     rng = random.Random(seed)
     cells = []
@@ -223,8 +228,11 @@ def random_cells(seed=2026, count=6):
             rail = "VDD" if kind == "pmos" else "VSS"
             diffusion = (rail, rail, "X", "n1", "n2", "n3")
             gate = rng.choice(("A", "A", "n1", "n2", "n3", "VDD", "VSS"))
+            # Narrower draws are raised to a contacted Activ, the least width the recipe step takes,
+            # so that the draw itself, and with it every cell's nets, stays as it was.
+            width = max(rng.randrange(150, 1205, 5), CONTACTED)
             devices.append(device(f"M{index}", kind, gate, rng.choice(diffusion), rng.choice(diffusion),
-                                  rng.randrange(150, 1205, 5), rng.choice((130, 130, 150, 200, 455))))
+                                  width, rng.choice((130, 130, 150, 200, 455))))
         terminals = [entry[key] for entry in devices for key in ("gate", "source", "drain")]
         nets = set(terminals)
         if not {"VDD", "VSS"} <= nets:

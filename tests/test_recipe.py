@@ -61,7 +61,45 @@ def test_refused_before_any_solver(name, message, tmp_path, no_solver):
     assert not any(tmp_path.rglob("*.gds")) and not any(tmp_path.rglob("*.lef"))
 
 
+def test_leg_narrower_than_a_contacted_activ_is_refused(tmp_path, no_solver):
+    # At a unit NMOS length of 0.40 um an s8 leg comes out 0.225 um wide.
+    path = CASES / "nmos_l40_leg.toml"
+    rules = recipe.load_rules(CASES / "rules" / "nmos_l40_leg.toml")
+    with pytest.raises(BuildError, match=r"device MNS: w = 0\.225 um is narrower than a contacted Activ "
+                                         r"\(0\.3 um, Cnt\.a plus twice Cnt\.c\)") as caught:
+        build.build_cell(path, tmp_path, rules=rules)
+    assert caught.value.step == "recipe"
+    assert not any(tmp_path.rglob("*.gds")) and not any(tmp_path.rglob("*.lef"))
+
+
 # LIMITS OF THE REFUSALS
+
+def test_device_exactly_as_wide_as_a_contacted_activ_loads(data, rules):
+    entry(data, "MNA")["w"] = 0.30
+    cell = recipe.parse(data, rules)
+    assert next(d for d in cell.devices if d.name == "MNA").w == 300
+
+
+def test_device_one_step_narrower_than_a_contacted_activ_fails(data, rules):
+    entry(data, "MNA")["w"] = 0.295
+    with pytest.raises(BuildError, match=r"device MNA: w = 0\.295 um is narrower than a contacted Activ"):
+        recipe.parse(data, rules)
+
+
+def test_contacted_width_follows_the_rule_table(data, rules):
+    looser = {**rules, "rules": {**rules["rules"], "Cnt.c": 0.05}}
+    entry(data, "MNA")["w"] = 0.26
+    assert next(d for d in recipe.parse(data, looser).devices if d.name == "MNA").w == 260
+    with pytest.raises(BuildError, match=r"narrower than a contacted Activ \(0\.3 um"):
+        recipe.parse(data, rules)
+
+
+@pytest.mark.parametrize("rule", ["Cnt.a", "Cnt.c"])
+def test_rule_table_without_a_contact_rule_fails(data, rules, rule):
+    table = {name: value for name, value in rules["rules"].items() if name != rule}
+    with pytest.raises(BuildError, match=f"the rule table has no {rule}"):
+        recipe.parse(data, {**rules, "rules": table})
+
 
 def test_size_on_the_grid_loads(data, rules):
     entry(data, "MNA")["w"] = 0.305

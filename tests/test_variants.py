@@ -54,13 +54,14 @@ def test_case_has_its_own_schematic(path):
 @pytest.mark.parametrize("case, changed", [
     ("ratrim_var_narrow_pmos", ["unit_source.pmos_w"]),
     ("ratrim_var_loose_cntf", ["rules.Cnt.f"]),
+    ("nmos_l40_leg", ["unit_source.nmos_l"]),
 ])
 def test_case_table_differs_in_one_value(case, changed):
     assert differences(load(TABLES / f"{case}.toml"), load(PRODUCT_RULES)) == changed
 
 
 def test_every_case_table_has_its_case():
-    assert sorted(path.name for path in TABLES.glob("*.toml")) == ["ratrim_var_loose_cntf.toml",
+    assert sorted(path.name for path in TABLES.glob("*.toml")) == ["nmos_l40_leg.toml", "ratrim_var_loose_cntf.toml",
                                                                    "ratrim_var_narrow_pmos.toml"]
     assert all((CASES / path.name).exists() for path in TABLES.glob("*.toml"))
 

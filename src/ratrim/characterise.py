@@ -61,6 +61,11 @@ OUT = ROOT / "build" / "lib"
 RUNS = ROOT / "build" / "characterise"
 CELLS = ROOT / "cells"
 LEF = ROOT / "build" / "lef"
+TEMPLATE = ROOT / "tech" / "template.toml"
+
+# OpenROAD's hold repair, once any loaded buffer has a delay-cell footprint (one that holds
+# "dlygate", as the kit's do), takes only buffers with such a footprint.
+FOOTPRINT = "ratrim_dlygate"
 
 
 class CharacteriseError(Exception):
@@ -78,6 +83,7 @@ class Cell:
     area: float                 # um2
     netlist: Path
     ports: tuple                # order of the extracted subcircuit
+    footprint: str
 
     @property
     def selects(self):
@@ -98,7 +104,8 @@ def subckt_ports(text, name):
     raise CharacteriseError(f"{name}: no .subckt {name} in the extracted netlist")
 
 
-def lef_area(path, name):
+def lef_size(path, name):
+    """Width and height in um."""
     try:
         text = Path(path).read_text()
     except OSError as error:
@@ -106,7 +113,26 @@ def lef_area(path, name):
     match = re.search(r"^\s*SIZE\s+(\S+)\s+BY\s+(\S+)\s*;", text, re.MULTILINE)
     if not match:
         raise CharacteriseError(f"{name}: LEF {path} has no SIZE")
-    return round(float(match.group(1)) * float(match.group(2)), 6)
+    try:
+        return float(match.group(1)), float(match.group(2))
+    except ValueError:
+        raise CharacteriseError(f"{name}: LEF {path} has a garbled SIZE") from None
+
+
+def site_width(template=TEMPLATE):
+    try:
+        with open(template, "rb") as handle:
+            return float(tomllib.load(handle)["row"]["site_width"])
+    except (OSError, tomllib.TOMLDecodeError, KeyError, TypeError, ValueError) as error:
+        raise CharacteriseError(f"row template {template}: no site width ({error})") from None
+
+
+def cell_footprint(pins, width, site):
+    """One footprint for every cell of the same width in sites and the same pins."""
+    sites = width / site
+    if sites < 1 or abs(sites - round(sites)) > 1e-6:
+        raise CharacteriseError(f"a width of {width:g} um is not a whole number of {site:g} um sites")
+    return f"{FOOTPRINT}{round(sites)}_{'_'.join(pin.lower() for pin in pins)}"
 
 
 def liberty_function(text, output):
@@ -146,8 +172,13 @@ def load_cell(name, extracted=EXTRACTED, cells=CELLS, lef=LEF):
     missing = set(pins) | {"VDD", "VSS"}
     if missing - set(ports):
         raise CharacteriseError(f"{name}: the extracted subcircuit lacks {sorted(missing - set(ports))}")
+    width, height = lef_size(Path(lef) / f"{name}.lef", name)
+    try:
+        footprint = cell_footprint(("A", *selects, "X"), width, site_width())
+    except CharacteriseError as error:
+        raise CharacteriseError(f"{name}: {error}") from None
     return Cell(name, ("A", *selects), "X", liberty_function(recipe.get("function", ""), "X"),
-                lef_area(Path(lef) / f"{name}.lef", name), netlist.resolve(), ports)
+                round(width * height, 6), netlist.resolve(), ports, footprint)
 
 
 def code_label(code):

@@ -17,11 +17,17 @@ class Macro:
     size: tuple = None                                  # width, height
     pins: dict = field(default_factory=dict)            # pin to [(layer, rect)]
     obstructions: dict = field(default_factory=dict)    # layer to [rect]
+    antenna: dict = field(default_factory=dict)         # pin to {"gate" or "diff": um2}
 
 
 def _um(value):
     text = f"{value / 1000:.3f}".rstrip("0").rstrip(".")
     return text if text not in ("-0", "") else "0"
+
+
+def _area(nm2):
+    text = f"{nm2 / 1e6:.6f}".rstrip("0").rstrip(".")
+    return text or "0"
 
 
 def _rects(region):
@@ -32,6 +38,50 @@ def _rects(region):
             raise ValueError(f"non-rectangular piece at {box}")
         boxes.append(box)
     return sorted(boxes, key=lambda b: (b.bottom, b.left, b.top, b.right))
+
+
+# ANTENNA AREAS
+# Gate area is GatPoly over Activ on the pin's net; diffusion area is the net's Activ
+# outside GatPoly. Nets are traced through Cont, Metal1, Via1 and Metal2.
+CONDUCTORS = ("Activ", "GatPoly", "Cont", "Metal1", "Via1", "Metal2")
+CONNECTIONS = (("GatPoly", "Cont"), ("diffusion", "Cont"), ("Cont", "Metal1"), ("Metal1", "Via1"),
+               ("Via1", "Metal2"))
+
+
+def _inside(region):
+    boxes = _rects(region)
+    if not boxes:
+        raise ValueError("empty pin shape")
+    return boxes[0].center()
+
+
+def antenna_areas(layout, top, pins, kit_name="ihp-sg13g2"):
+    """Gate and diffusion area in nm2 on the net of each pin, given as a Metal1 region."""
+    layers = kit.layer_map(kit_name)
+    netlist = db.LayoutToNetlist(db.RecursiveShapeIterator(layout, top, []))
+    found = {}
+    for name in CONDUCTORS:
+        index = layout.find_layer(*layers[f"{name}.drawing"])
+        found[name] = netlist.make_layer(index, name) if index is not None else netlist.make_layer(name)
+    index = layout.find_layer(*layers["Activ.drawing"])
+    active = db.Region(top.begin_shapes_rec(index)) if index is not None else db.Region()
+    found["diffusion"] = found["Activ"] - found["GatPoly"]
+    netlist.register(found["diffusion"], "diffusion")
+    for name in ("GatPoly", "diffusion", "Cont", "Metal1", "Via1", "Metal2"):
+        netlist.connect(found[name])
+    for first, second in CONNECTIONS:
+        netlist.connect(found[first], found[second])
+    netlist.extract_netlist()
+
+    areas = {}
+    for name, region in pins.items():
+        net = netlist.probe_net(found["Metal1"], _inside(region))
+        if net is None:
+            raise ValueError(f"{top.name}: pin {name} lies on no Metal1 of the cell")
+        poly = netlist.shapes_of_net(net, found["GatPoly"], True)
+        diffusion = netlist.shapes_of_net(net, found["diffusion"], True)
+        areas[name] = ((poly & active).area(), diffusion.merged().area())
+    return areas
 
 
 def directions(recipe):
@@ -69,6 +119,8 @@ def abstract(layout, top, recipe, template, kit_name="ihp-sg13g2"):
         name = names.pop()
         pins.setdefault(name, db.Region()).insert(polygon)
 
+    signals = {name: shapes for name, shapes in pins.items() if name not in ("VDD", "VSS")}
+    antenna = antenna_areas(layout, top, signals, kit_name)
     bbox = top.bbox_per_layer(layout.find_layer(*layers["prBoundary.boundary"]))
     width, height = bbox.width(), bbox.height()
     direction = directions(recipe)
@@ -89,6 +141,11 @@ def abstract(layout, top, recipe, template, kit_name="ihp-sg13g2"):
             if name not in direction:
                 raise ValueError(f"{top.name}: labelled pin {name} is not a pin of the recipe")
             lines += [f"    DIRECTION {direction[name]} ;", "    USE SIGNAL ;"]
+            gate, diffusion = antenna[name]
+            if gate:
+                lines += ["    ANTENNAMODEL OXIDE1 ;", f"      ANTENNAGATEAREA {_area(gate)} LAYER Metal1 ;"]
+            if diffusion:
+                lines.append(f"    ANTENNADIFFAREA {_area(diffusion)} LAYER Metal1 ;")
         lines += ["    PORT", "      LAYER Metal1 ;"]
         lines += [f"        RECT {_um(b.left)} {_um(b.bottom)} {_um(b.right)} {_um(b.top)} ;" for b in _rects(metal)]
         lines += ["    END", f"  END {name}"]
@@ -174,6 +231,16 @@ def read_lef(text):
             if width <= 0 or height <= 0:
                 fail(number, "empty SIZE")
             macro.size = (width, height)
+        elif words[0] in ("ANTENNAGATEAREA", "ANTENNADIFFAREA"):
+            if kinds != ["MACRO", "PIN"] or len(words) not in (3, 5) or (len(words) == 5 and words[2] != "LAYER"):
+                fail(number, f"misplaced or garbled {words[0]}")
+            if not kit.NUMBER.fullmatch(words[1]) or float(words[1]) <= 0:
+                fail(number, f"garbled {words[0]}")
+            kind = "gate" if words[0] == "ANTENNAGATEAREA" else "diff"
+            areas = macro.antenna.setdefault(blocks[1][1], {})
+            if kind in areas:
+                fail(number, f"{words[0]} twice")
+            areas[kind] = float(words[1])
         elif words[0] == "ORIGIN":
             # Shapes are taken as written, which holds only for an origin at 0 0.
             if kinds != ["MACRO"] or words[1:] != ["0", "0", ";"]:

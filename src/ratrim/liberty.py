@@ -126,6 +126,7 @@ def _cell(result):
     static = result.static
     lines = [f"  cell ({cell.name}) {{",
              f"    area : {_value(cell.area)};",
+             f'    cell_footprint : "{cell.footprint}";',
              f"    cell_leakage_power : {_value(sum(static.leakage.values()) / len(static.leakage) * PW)};"]
 
     # LEAKAGE

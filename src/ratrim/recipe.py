@@ -115,6 +115,15 @@ def _size(cell, entry, rules):
     return to_nm(cell, f"device {name} w", width), to_nm(cell, f"device {name} l", length)
 
 
+def contacted_width(cell, rules):
+    """Least Activ width that holds a contact: Cnt.a plus Cnt.c on both sides."""
+    table = rules.get("rules", {})
+    missing = [name for name in ("Cnt.a", "Cnt.c") if not isinstance(table.get(name), (int, float))]
+    if missing:
+        raise BuildError(cell, "recipe", f"the rule table has no {' or '.join(missing)}")
+    return to_nm(cell, "Cnt.a + 2 Cnt.c", round(table["Cnt.a"] + 2 * table["Cnt.c"], 6))
+
+
 def parse(data, rules, cell=None):
     cell = data.get("cell", cell or "?")
     unknown = set(data) - TOP_KEYS
@@ -126,6 +135,7 @@ def parse(data, rules, cell=None):
 
     devices = []
     seen = set()
+    least = contacted_width(cell, rules)
     for entry in data["device"]:
         unknown = set(entry) - DEVICE_KEYS
         name = entry.get("name", "?")
@@ -142,6 +152,11 @@ def parse(data, rules, cell=None):
         if entry["type"] not in TYPES:
             raise BuildError(cell, "recipe", f"device {name}: unknown type {entry['type']!r}")
         width, length = _size(cell, entry, rules)
+        # A device's Activ is drawn at the device's width under its contacts too, so a
+        # narrower device would break Cnt.c.
+        if width < least:
+            raise BuildError(cell, "recipe", f"device {name}: w = {width / 1000:g} um is narrower than a "
+                             f"contacted Activ ({least / 1000:g} um, Cnt.a plus twice Cnt.c)")
         devices.append(Device(name, entry["type"], entry["role"], entry["drain"],
                               entry["gate"], entry["source"], width, length))
 

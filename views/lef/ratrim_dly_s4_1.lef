@@ -12,6 +12,8 @@ MACRO ratrim_dly_s4_1
   PIN A
     DIRECTION INPUT ;
     USE SIGNAL ;
+    ANTENNAMODEL OXIDE1 ;
+      ANTENNAGATEAREA 0.1703 LAYER Metal1 ;
     PORT
       LAYER Metal1 ;
         RECT 1.225 1.33 1.655 1.54 ;
@@ -21,6 +23,7 @@ MACRO ratrim_dly_s4_1
   PIN X
     DIRECTION OUTPUT ;
     USE SIGNAL ;
+    ANTENNADIFFAREA 0.6324 LAYER Metal1 ;
     PORT
       LAYER Metal1 ;
         RECT 2.58 0.55 2.74 3.21 ;

@@ -12,6 +12,8 @@ MACRO ratrim_hold_1
   PIN A
     DIRECTION INPUT ;
     USE SIGNAL ;
+    ANTENNAMODEL OXIDE1 ;
+      ANTENNAGATEAREA 0.1703 LAYER Metal1 ;
     PORT
       LAYER Metal1 ;
         RECT 1.705 1.33 2.135 1.54 ;
@@ -23,6 +25,7 @@ MACRO ratrim_hold_1
   PIN X
     DIRECTION OUTPUT ;
     USE SIGNAL ;
+    ANTENNADIFFAREA 0.6324 LAYER Metal1 ;
     PORT
       LAYER Metal1 ;
         RECT 0.44 0.55 0.6 1.33 ;

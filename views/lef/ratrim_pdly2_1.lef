@@ -12,6 +12,8 @@ MACRO ratrim_pdly2_1
   PIN A
     DIRECTION INPUT ;
     USE SIGNAL ;
+    ANTENNAMODEL OXIDE1 ;
+      ANTENNAGATEAREA 0.1703 LAYER Metal1 ;
     PORT
       LAYER Metal1 ;
         RECT 3.145 1.33 3.575 1.54 ;
@@ -21,6 +23,8 @@ MACRO ratrim_pdly2_1
   PIN S0
     DIRECTION INPUT ;
     USE SIGNAL ;
+    ANTENNAMODEL OXIDE1 ;
+      ANTENNAGATEAREA 0.8175 LAYER Metal1 ;
     PORT
       LAYER Metal1 ;
         RECT 0.745 0.94 1.175 1.15 ;
@@ -31,6 +35,8 @@ MACRO ratrim_pdly2_1
   PIN S1
     DIRECTION INPUT ;
     USE SIGNAL ;
+    ANTENNAMODEL OXIDE1 ;
+      ANTENNAGATEAREA 1.5375 LAYER Metal1 ;
     PORT
       LAYER Metal1 ;
         RECT 13.705 1.33 14.135 1.54 ;
@@ -41,6 +47,7 @@ MACRO ratrim_pdly2_1
   PIN X
     DIRECTION OUTPUT ;
     USE SIGNAL ;
+    ANTENNADIFFAREA 0.6324 LAYER Metal1 ;
     PORT
       LAYER Metal1 ;
         RECT 4.49 0.55 4.65 1.355 ;

@@ -35,6 +35,7 @@ It then runs `signoff run signoff/variants.toml --only drc,lvs,lef` on the gener
 | ngspice 45 | characterisation, studies and benches |
 | KLayout, Magic, Netgen | DRC, extraction and LVS inside sign-off |
 | OpenROAD, with the ihp-sg13g2 platform of OpenROAD-flow-scripts under `$FLOW_HOME` | pin-access test, Metal2 track grid of the template |
+| Icarus Verilog (`iverilog`, Debian's package where none is installed) | simulation test of the Verilog models |
 | `signoff` | the project's sign-off |
 | make, rsync, patch, git | build and fault planting |
 
@@ -61,8 +62,20 @@ Everything of the plan that is not built yet stands in `signoff/pending`.
 
 `make` extracts the cells with `signoff extract`, characterises them into `build/lib` and writes the Verilog into `build/verilog`, then copies all views into `views/`, and sign-off compares the committed views with the ones just built.
 The Liberty uses the kit's units, thresholds and index values, and ratrim_pdly2_1 has one arc from A to X for each select code, with `when` and `sdf_cond`.
-Each Verilog model is a `buf` with a specify block whose delays are read from the typical tables at 0.0966 ns and 0.0234 pF, with one conditional path per select code.
-How the tables are made, and what max_capacitance each cell has, is in `doc/characterisation.md`.
+Every cell has a `cell_footprint` that holds `dlygate`, shared by cells of the same width and pins, so that OpenROAD's hold repair counts it as a delay cell beside the kit's.
+Every signal pin of the LEF carries `ANTENNAGATEAREA` or `ANTENNADIFFAREA`, traced by the generator from the drawn shapes.
+Each Verilog model is a `buf` with a specify block whose delays are read from the typical tables at 0.0966 ns and 0.0234 pF, with one conditional path per select code and an `ifnone` path with the delay of the fastest code for an unknown select.
+Icarus honours the specify block only with `iverilog -gspecify`.
+How the tables are made, and what max_capacitance each cell has, is in `doc/characterisation.md`, and what a block flow reads from the views is in `doc/block_views.md`.
+
+A block flow must read the kit's technology LEF first, then the kit's cell LEF, then ours, because our LEFs name the site CoreSite, which only the technology LEF defines.
+Read in another order, OpenROAD warns with ODB-0186 and then discards the technology LEF with ODB-0292.
+
+```sh
+.venv/bin/python -m ratrim.hold_buffers --lib views/lib/ratrim_typ_1p20V_25C.lib --lef views/lef/ratrim_hold_1.lef --lef views/lef/ratrim_dly_s4_1.lef
+```
+
+lists the buffers that OpenROAD's hold repair keeps with the kit's typical library loaded, and the one it chooses.
 
 ## Layout generator
 
@@ -107,6 +120,8 @@ Sign-off runs every bench in `benches/` on the extracted cells at the three corn
 `python -m ratrim.pin_access LEF...` runs the same check from the command line, and `python -m ratrim.tracks LEF...` counts the Metal2 tracks over each cell that its own Metal2 blocks, on both grids.
 
 The fault `tests/faults/hold_1_unstarved.patch` gives ratrim_hold_1 sources of minimum length in the recipe and the CDL alike, so it passes LVS, and sign-off must see the delay row hold_1_added fail.
+The fault `tests/faults/hold_1_mpa_1u.patch` writes MPA of ratrim_hold_1 as 1.0 um wide in the CDL against 1.01 um drawn. Sign-off's LVS passes sizes within 1%, so the fault is not caught, and it stands in `signoff/pending` as a listed miss.
+`tests/test_hold_buffers.py` runs the hold-buffer listing with our typical Liberty and with a copy stripped of its footprints, and `tests/test_simulation.py` simulates ratrim_pdly2_1 in Icarus at every known and unknown select state.
 
 ## Repository
 
@@ -120,7 +135,7 @@ The fault `tests/faults/hold_1_unstarved.patch` gives ratrim_hold_1 sources of m
 | signoff/ | sign-off configurations of the library and of the generator's test library, locked limits, pending list |
 | tests/ | unit tests, tests/cases (inputs we wrote, among them the generator's test library), tests/fixtures (files taken from elsewhere), tests/faults |
 | doc/ | study notes and the design review table |
-| scripts/ | build helpers and the OpenROAD pin-access script |
+| scripts/ | build helpers and the OpenROAD scripts of the pin-access test and the hold-buffer listing |
 
 ## Build notes
 

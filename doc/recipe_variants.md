@@ -12,6 +12,7 @@ We keep these cases, and a sweep of what release 1 and release 2 will draw, as a
 | gate of MNS on A | CntB.a1 and CntB.h1 near (1.74, 1.05) um | two contacts of net A, offset by 0.075 um, overlapped and merged into one shape that the deck reads as a ContBar | two cuts of one net are either the same square or a full cut spacing apart; the drawn cell is checked for cuts that are not single squares |
 | MPS 1/2, MNS 1/4 | `route: infeasible` at the placer's width | no room at the least width, and no second try | the cell is placed again one site wider, up to three times |
 | Cnt.f 0.09 um | `route: infeasible` | as above: the looser rule lets the placer pack the cell into 6 sites, where the ties of both sources do not fit | as above; it routes at 7 sites, the width of the cell at the kit's rules |
+| NMOS source as a leg of weight 1/8 at a unit NMOS length of 0.40 um (`nmos_l40_leg`) | Cnt.c twice, at (0.55, 0.495) and (0.55, 0.687) um; lvs passed | the leg is 0.225 um wide, narrower than a contacted Activ (Cnt.a plus twice Cnt.c, 0.30 um), and the generator draws a device's Activ at the device's width under its contacts too | the recipe step refuses any device narrower than a contacted Activ before the placer runs |
 
 The sweep then showed that weights 1/2 and 1/1 did not route within four extra sites.
 Both source gates are tied to the opposite rail, and the placer stacks the two sources above each other, so the two ties must cross the channel in opposite directions within one gate length.
@@ -51,6 +52,13 @@ The product cells keep their widths.
 ratrim_var_s2 has the circuit of ratrim_hold_1, and routes in 12.70 um2, under the goal of 14.5152 um2 for that cell.
 ratrim_var_s1 and ratrim_var_s2 take two of the three widenings.
 Weight 1/4 on both sources is ratrim_dly_s4_1 itself, so the sweep has no separate case for it.
+
+## A device narrower than its contacts
+
+`tests/cases/recipes/nmos_l40_leg.toml` is ratrim_dly_s4_1 with its NMOS source made a leg of weight 1/8, under a rule table whose only change is a unit NMOS length of 0.40 um, so the leg comes out 0.225 um wide at the legs' 2.40 um.
+With the generator of commit b100463 it built at 11 sites, and `signoff run --only drc,lvs` on it reported Cnt.c at two places and nothing else, with lvs passing against its CDL.
+ratrim_pdly2_1 under the same table found no routing at 31 to 34 sites.
+The recipe step now refuses the case, naming MNS, its 0.225 um and the rule, and the case stays in the unit tests rather than in the sign-off library because it no longer builds.
 
 ## The looser rule
 
