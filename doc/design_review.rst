@@ -55,7 +55,7 @@ Findings of the first review
      - Release 2 overran 60 minutes of CI on two cores.
      - high
      - One ngspice run holds an instance per load, release 2 gets its own configuration without faults, and the budget is held from measured stage times.
-     - ``.ci/run`` prints each stage's wall time, and the README's build notes hold a whole run on two cores: 877 s on a fresh clone of 153509c, within the 50 minutes of this row, with 157 s of characterisation and 81 s for the pin-access test alone.
+     - ``.ci/run`` prints each stage's wall time, and the README's build notes hold a whole run on two cores: 1010 s on a fresh clone of 06e3ae1, within the 50 minutes of this row, with 182 s of characterisation; the pin-access test alone took 81 s on a fresh clone of 153509c.
        Each characterisation run holds an instance of the cell for every load and select code, and ``make lib`` prints the wall time and ngspice time of every corner.
        Release 1 characterised in 246 s on two cores, the characterise stage of ``.ci/run`` on a fresh clone of df34ec1 (note ``doc/characterisation.md``).
        A run of the four codes of ratrim_pdly2_1 takes up to 12 s at the slow corner, against the plan's 1.0 to 1.5 s for a run of the whole grid, so the cost of release 2 must be measured again before its budget is set.

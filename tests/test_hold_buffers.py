@@ -1,3 +1,4 @@
+import os
 import re
 from pathlib import Path
 
@@ -37,6 +38,33 @@ def test_missing_library_fails(tmp_path):
         hold_buffers.run([tmp_path / "absent.lib"], LEFS, tmp_path / "run")
 
 
+def fake_openroad(monkeypatch, tmp_path, body):
+    folder = tmp_path / "bin"
+    folder.mkdir()
+    script = folder / "openroad"
+    script.write_text("#!/bin/sh\n" + body)
+    script.chmod(0o755)
+    monkeypatch.setenv("PATH", f"{folder}{os.pathsep}{os.environ['PATH']}")
+
+
+def test_missing_openroad_fails(monkeypatch, tmp_path):
+    monkeypatch.setenv("PATH", str(tmp_path))
+    with pytest.raises(HoldBufferError, match="openroad is not on PATH"):
+        hold_buffers.run([TYPICAL], LEFS, tmp_path / "run")
+
+
+def test_failed_run_fails(monkeypatch, tmp_path):
+    fake_openroad(monkeypatch, tmp_path, f"printf '{LOG_TEXT}'\nexit 1\n")
+    with pytest.raises(HoldBufferError, match="openroad exited with 1"):
+        hold_buffers.run([TYPICAL], LEFS, tmp_path / "run")
+
+
+def test_time_out_fails(monkeypatch, tmp_path):
+    fake_openroad(monkeypatch, tmp_path, "sleep 60\n")
+    with pytest.raises(HoldBufferError, match="did not end within 1 s"):
+        hold_buffers.run([TYPICAL], LEFS, tmp_path / "run", guard=1)
+
+
 def test_unknown_kit_fails(tmp_path):
     with pytest.raises(HoldBufferError, match="nokit"):
         hold_buffers.run([TYPICAL], LEFS, tmp_path / "run", kit_name="nokit")
@@ -53,6 +81,7 @@ def test_footprints_mark_delay_cells_and_follow_size_and_pins(path):
 
 # LOG
 
+LOG_TEXT = r"ratrim_hold_1 added to hold buffer\nhold_buffers: done\n"
 LOG = """[DEBUG RSZ-resizer] sg13g2_dlygate4sd1_1 added to hold buffer
 [DEBUG RSZ-resizer] ratrim_hold_1 added to hold buffer
 Hold Buffer Report:

@@ -2,13 +2,11 @@ import argparse
 import os
 import re
 import shutil
-import signal
-import subprocess
 import sys
 from dataclasses import dataclass
 from pathlib import Path
 
-from . import ROOT, kit
+from . import ROOT, kit, openroad
 
 SCRIPT = ROOT / "scripts" / "hold_buffers.tcl"
 OUT = ROOT / "build" / "hold_buffers"
@@ -62,11 +60,6 @@ def parse_log(text):
 
 def run(libs, lefs, folder, kit_name=kit.DEFAULT_KIT, guard=GUARD):
     """Hold-repair buffers of the kit's typical library with ours beside it."""
-    openroad = shutil.which("openroad")
-    if openroad is None:
-        raise HoldBufferError("openroad is not on PATH")
-    if not SCRIPT.is_file():
-        raise HoldBufferError(f"{SCRIPT} not found")
     try:
         kit_lefs = [kit.kit_file(kit_name, kit.TECH_LEF), kit.kit_file(kit_name, kit.CELL_LEF)]
         kit_lib = kit.kit_file(kit_name, KIT_LIB)
@@ -83,26 +76,12 @@ def run(libs, lefs, folder, kit_name=kit.DEFAULT_KIT, guard=GUARD):
     environment = dict(os.environ, NETLIST=str(folder / "hold_probe.v"),
                        LEFS=" ".join(str(Path(path).resolve()) for path in [*kit_lefs, *lefs]),
                        LIBS=" ".join(str(Path(path).resolve()) for path in [kit_lib, *libs]))
-    command = [openroad, "-threads", "1", "-no_init", "-no_splash", "-exit", str(SCRIPT)]
-    with open(folder / "openroad.log", "w+") as log:
-        process = subprocess.Popen(command, cwd=folder, env=environment, stdin=subprocess.DEVNULL,
-                                   stdout=log, stderr=subprocess.STDOUT, start_new_session=True)
-        try:
-            code = process.wait(timeout=guard)
-        except subprocess.TimeoutExpired:
-            try:
-                os.killpg(process.pid, signal.SIGKILL)
-            except ProcessLookupError:
-                pass
-            process.wait()
-            raise HoldBufferError(f"openroad did not end within {guard} s (log in {folder})") from None
-        log.seek(0)
-        text = log.read()
-    if code != 0:
-        raise HoldBufferError(f"openroad exited with {code} (log in {folder})")
     try:
+        code, text = openroad.run_script(SCRIPT, folder, environment, guard)
+        if code != 0:
+            raise HoldBufferError(f"openroad exited with {code}")
         return parse_log(text)
-    except HoldBufferError as error:
+    except (openroad.OpenroadError, HoldBufferError) as error:
         raise HoldBufferError(f"{error} (log in {folder})") from None
 
 

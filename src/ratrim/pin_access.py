@@ -2,15 +2,13 @@ import argparse
 import os
 import re
 import shutil
-import signal
-import subprocess
 import sys
 import time
 from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
 from pathlib import Path
 
-from . import ROOT, kit, lef as lef_reader, tracks
+from . import ROOT, kit, lef as lef_reader, openroad, tracks
 
 SCRIPT = ROOT / "scripts" / "pin_access.tcl"
 OUT = ROOT / "build" / "pin_access"
@@ -63,13 +61,6 @@ def case_order(name):
 
 
 # INPUTS
-
-def openroad_path():
-    path = shutil.which("openroad")
-    if path is None:
-        raise PinAccessError("openroad is not on PATH")
-    return path
-
 
 def check_platform():
     try:
@@ -140,10 +131,11 @@ def parse_log(text):
 def run(lef, mode, folder, guard=GUARD):
     if mode not in MODES:
         raise PinAccessError(f"unknown mode {mode!r}, not one of {', '.join(MODES)}")
-    openroad = openroad_path()
+    try:
+        openroad.openroad_path()
+    except openroad.OpenroadError as error:
+        raise PinAccessError(str(error)) from None
     check_platform()
-    if not SCRIPT.is_file():
-        raise PinAccessError(f"{SCRIPT} not found")
     cell = macro_name(lef)
 
     folder = Path(folder)
@@ -151,26 +143,14 @@ def run(lef, mode, folder, guard=GUARD):
     folder.mkdir(parents=True)
     environment = dict(os.environ, MODE=mode, CELL=cell, CELL_LEF=str(Path(lef).resolve()),
                        METAL2_PITCH=str(metal2_pitch()))
-    command = [openroad, "-threads", "1", "-no_init", "-no_splash", "-exit", str(SCRIPT)]
     where = f"{cell} {mode} (log in {folder})"
 
-    # The run gets its own process group, so a time-out ends whatever it started.
     start = time.monotonic()
-    with open(folder / "openroad.log", "w+") as log:
-        process = subprocess.Popen(command, cwd=folder, env=environment, stdin=subprocess.DEVNULL,
-                                   stdout=log, stderr=subprocess.STDOUT, start_new_session=True)
-        try:
-            code = process.wait(timeout=guard)
-        except subprocess.TimeoutExpired:
-            try:
-                os.killpg(process.pid, signal.SIGKILL)
-            except ProcessLookupError:
-                pass
-            process.wait()
-            raise PinAccessError(f"{where}: openroad did not end within {guard} s") from None
-        seconds = time.monotonic() - start
-        log.seek(0)
-        text = log.read()
+    try:
+        code, text = openroad.run_script(SCRIPT, folder, environment, guard)
+    except openroad.OpenroadError as error:
+        raise PinAccessError(f"{where}: {error}") from None
+    seconds = time.monotonic() - start
 
     if code != 0:
         found = [line for line in text.splitlines() if ERROR.search(line)]

@@ -140,23 +140,23 @@ The fault `tests/faults/hold_1_mpa_1u.patch` writes MPA of ratrim_hold_1 as 1.0 
 ## Build notes
 
 `.ci/run` prints each stage's wall time.
-The whole run took 877 s on a fresh clone of commit 153509c under `taskset -c 0,1` (two cores), with CI=true and an empty HOME:
+The whole run took 1010 s on a fresh clone of commit 06e3ae1 under `taskset -c 0,1` (two cores), with CI=true and an empty HOME:
 
 | stage | wall time (s) |
 | --- | --- |
-| install (virtual environment and pip packages, made by `make check`) | 29 |
-| generate (three cells, two builds at a time) | 60 |
-| extract (`signoff extract` of the three cells) | 2 |
-| characterise (three cells at three corners, two ngspice runs at a time) | 157 |
-| variants (nine recipe variants, two builds at a time, ahead of the tests that read them) | 59 |
-| tests (pytest, with builds of the fault copies and of four recipe variants, and the pin-access test) | 304 |
-| sign-off (benches at three corners, models, and the four planted faults, 145 s of it) | 253 |
+| install (virtual environment and pip packages, made by `make check`) | 38 |
+| generate (three cells, two builds at a time) | 79 |
+| extract (`signoff extract` of the three cells) | 3 |
+| characterise (three cells at three corners, two ngspice runs at a time) | 182 |
+| variants (nine recipe variants, two builds at a time, ahead of the tests that read them) | 74 |
+| tests (pytest, with builds of the fault copies and of four recipe variants, the pin-access test and the hold-buffer listing) | 329 |
+| sign-off (benches at three corners, models, and the five planted faults, 154 s of it) | 292 |
 | variants-signoff (drc, lvs and lef of eight variants) | 13 |
-| total | 877 |
+| total | 1010 |
 
-The pin-access test alone (`tests/test_pin_access.py`, 24 OpenROAD runs of the twelve cells and six of the fixtures, two at a time) took 81 s in the same clone under `taskset -c 0,1` with JOBS=2.
+The pin-access test alone (`tests/test_pin_access.py`, 24 OpenROAD runs of the twelve cells and six of the fixtures, two at a time) took 81 s on a fresh clone of commit 153509c under `taskset -c 0,1` with JOBS=2.
 
-Metal2 tracks over each cell that its own Metal2 blocks, from `python -m ratrim.tracks views/lef/*.lef` on the same commit (the kit's 0.48 um grid has one alignment; the platform's 0.42 um grid gives the least and greatest over the seven site offsets, drawn and mirrored; the variants are in `doc/metal2_tracks.md`):
+Metal2 tracks over each cell that its own Metal2 blocks, from `python -m ratrim.tracks views/lef/*.lef` on commit 153509c (the kit's 0.48 um grid has one alignment; the platform's 0.42 um grid gives the least and greatest over the seven site offsets, drawn and mirrored; the variants are in `doc/metal2_tracks.md`):
 
 | cell | tracks over the cell, 0.48 um grid | blocked | tracks over the cell, 0.42 um grid | blocked |
 | --- | --- | --- | --- | --- |

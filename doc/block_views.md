@@ -15,7 +15,7 @@ We read this behaviour off the installed OpenROAD 26Q2 with `python -m ratrim.ho
 | without cell_footprint | sg13g2_dlygate4sd1_1, sg13g2_dlygate4sd2_1, sg13g2_dlygate4sd3_1 | sg13g2_dlygate4sd3_1 |
 | with cell_footprint | the three kit delay gates, ratrim_hold_1 and ratrim_dly_s4_1 | ratrim_dly_s4_1 |
 
-Both rows are runs of `python -m ratrim.hold_buffers` on the working tree of this change, the first on the committed views before it.
+The first row is a run of `python -m ratrim.hold_buffers` on the views of commit b100463, the second on those of commit 06e3ae1.
 Without a footprint our Liberty still set `in_place_swap_mode : match_footprint`, so no ratrim cell was ever a candidate while the kit's library was loaded.
 
 Every cell now has a footprint named after its width in sites and its pins, so cells of the same size and pins share one, as the kit's drives of one function do:
@@ -48,7 +48,7 @@ The drain ends are 0.34 um long, Cnt.c plus Cnt.a plus Cnt.f from the Activ edge
 
 The model of ratrim_pdly2_1 has one conditional path per code.
 With S0 or S1 unknown no condition holds, and before this change X followed A with zero delay in Icarus.
-An `ifnone` path now carries the least delay of any code at the specify point, that of code 11 (0.4305 ns rise, 0.2614 ns fall in the Verilog of this change), because the least delay is the pessimistic one on a hold path.
+An `ifnone` path now carries the least delay of any code at the specify point, that of code 11 (0.4305 ns rise, 0.2614 ns fall in the Verilog of commit 06e3ae1), because the least delay is the pessimistic one on a hold path.
 The model says so in its header.
 Note that Icarus ignores specify blocks unless it runs with `-gspecify`.
 
