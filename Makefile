@@ -8,7 +8,7 @@ export PDK ?= ihp-sg13g2
 # so a planted fault rebuilds only the cells that it touches. The largest recipe goes first.
 GENERATOR := $(filter-out src/ratrim/characterise.py src/ratrim/liberty.py src/ratrim/verilog.py \
 	src/ratrim/spice.py src/ratrim/study.py src/ratrim/pin_access.py src/ratrim/tracks.py \
-	src/ratrim/hold_buffers.py,$(wildcard src/ratrim/*.py)) tech/rules.toml tech/template.toml
+	src/ratrim/hold_buffers.py src/ratrim/openroad.py,$(wildcard src/ratrim/*.py)) tech/rules.toml tech/template.toml
 CELL_GDS := $(patsubst cells/%.toml,build/gds/%.gds,$(shell ls -S $(RECIPES)))
 
 # Recipe variants of the generator's test library; a case with a table of its own in
