@@ -435,14 +435,14 @@ def test_netlist_without_the_cell_fails(tmp_path):
 
 
 def test_lef_without_size_fails(tmp_path):
-    (tmp_path / "ratrim_hold_1.lef").write_text("MACRO ratrim_hold_1\nEND ratrim_hold_1\n")
+    (tmp_path / "ratrim_hold_1.lef").write_text("MACRO ratrim_hold_1\nEND ratrim_hold_1\nEND LIBRARY\n")
     (tmp_path / "ratrim_hold_1.spice").write_text(".subckt ratrim_hold_1 A X VDD VSS\n.ends\n")
     with pytest.raises(CharacteriseError, match="no SIZE"):
         characterise.load_cell("ratrim_hold_1", extracted=tmp_path, lef=tmp_path)
 
 
 def test_lef_with_garbled_size_fails(tmp_path):
-    (tmp_path / "ratrim_hold_1.lef").write_text("MACRO ratrim_hold_1\n  SIZE 3,36 BY 3.78 ;\nEND ratrim_hold_1\n")
+    (tmp_path / "ratrim_hold_1.lef").write_text("MACRO ratrim_hold_1\n  SIZE 3,36 BY 3.78 ;\nEND ratrim_hold_1\nEND LIBRARY\n")
     (tmp_path / "ratrim_hold_1.spice").write_text(".subckt ratrim_hold_1 A X VDD VSS\n.ends\n")
     with pytest.raises(CharacteriseError, match="garbled SIZE"):
         characterise.load_cell("ratrim_hold_1", extracted=tmp_path, lef=tmp_path)
@@ -469,6 +469,13 @@ def test_missing_site_width_fails(tmp_path):
         characterise.site_width(template)
     with pytest.raises(CharacteriseError, match="no site width"):
         characterise.site_width(tmp_path / "absent.toml")
+
+
+def test_lef_of_another_cell_fails(tmp_path):
+    (tmp_path / "ratrim_hold_1.lef").write_text("MACRO other\n  SIZE 3.36 BY 3.78 ;\nEND other\nEND LIBRARY\n")
+    (tmp_path / "ratrim_hold_1.spice").write_text(".subckt ratrim_hold_1 A X VDD VSS\n.ends\n")
+    with pytest.raises(CharacteriseError, match="has no MACRO ratrim_hold_1"):
+        characterise.load_cell("ratrim_hold_1", extracted=tmp_path, lef=tmp_path)
 
 
 def test_inverting_function_is_refused():

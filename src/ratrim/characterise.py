@@ -9,7 +9,7 @@ import tomllib
 from dataclasses import dataclass
 from pathlib import Path
 
-from . import ROOT, liberty, spice
+from . import ROOT, lef as lef_reader, liberty, spice
 from .spice import CORNERS, Run, SpiceError, energy_from_charge, number
 
 # KIT TABLES
@@ -105,18 +105,15 @@ def subckt_ports(text, name):
 
 
 def lef_size(path, name):
-    """Width and height in um."""
+    """Width and height in um, read with the strict reader of our abstracts."""
     try:
-        text = Path(path).read_text()
-    except OSError as error:
-        raise CharacteriseError(f"{name}: LEF: {error}") from None
-    match = re.search(r"^\s*SIZE\s+(\S+)\s+BY\s+(\S+)\s*;", text, re.MULTILINE)
-    if not match:
-        raise CharacteriseError(f"{name}: LEF {path} has no SIZE")
-    try:
-        return float(match.group(1)), float(match.group(2))
-    except ValueError:
-        raise CharacteriseError(f"{name}: LEF {path} has a garbled SIZE") from None
+        macros = lef_reader.load_lef(path)
+    except lef_reader.LefError as error:
+        raise CharacteriseError(f"{name}: LEF {error}") from None
+    if name not in macros:
+        raise CharacteriseError(f"{name}: LEF {path} has no MACRO {name}")
+    width, height = macros[name].size
+    return width / 1000, height / 1000
 
 
 def site_width(template=TEMPLATE):

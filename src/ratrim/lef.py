@@ -43,7 +43,7 @@ def _rects(region):
 # ANTENNA AREAS
 # Gate area is GatPoly over Activ on the pin's net; diffusion area is the net's Activ
 # outside GatPoly. Nets are traced through Cont, Metal1, Via1 and Metal2.
-CONDUCTORS = ("Activ", "GatPoly", "Cont", "Metal1", "Via1", "Metal2")
+DRAWN = ("Activ", "GatPoly", "Cont", "Metal1", "Via1", "Metal2")
 CONNECTIONS = (("GatPoly", "Cont"), ("diffusion", "Cont"), ("Cont", "Metal1"), ("Metal1", "Via1"),
                ("Via1", "Metal2"))
 
@@ -60,16 +60,14 @@ def antenna_areas(layout, top, pins, kit_name="ihp-sg13g2"):
     layers = kit.layer_map(kit_name)
     netlist = db.LayoutToNetlist(db.RecursiveShapeIterator(layout, top, []))
     found = {}
-    for name in CONDUCTORS:
+    for name in DRAWN:
         index = layout.find_layer(*layers[f"{name}.drawing"])
         found[name] = netlist.make_layer(index, name) if index is not None else netlist.make_layer(name)
-    index = layout.find_layer(*layers["Activ.drawing"])
-    active = db.Region(top.begin_shapes_rec(index)) if index is not None else db.Region()
     found["diffusion"] = found["Activ"] - found["GatPoly"]
     netlist.register(found["diffusion"], "diffusion")
-    for name in ("GatPoly", "diffusion", "Cont", "Metal1", "Via1", "Metal2"):
-        netlist.connect(found[name])
     for first, second in CONNECTIONS:
+        netlist.connect(found[first])
+        netlist.connect(found[second])
         netlist.connect(found[first], found[second])
     netlist.extract_netlist()
 
@@ -80,7 +78,7 @@ def antenna_areas(layout, top, pins, kit_name="ihp-sg13g2"):
             raise ValueError(f"{top.name}: pin {name} lies on no Metal1 of the cell")
         poly = netlist.shapes_of_net(net, found["GatPoly"], True)
         diffusion = netlist.shapes_of_net(net, found["diffusion"], True)
-        areas[name] = ((poly & active).area(), diffusion.merged().area())
+        areas[name] = ((poly & found["Activ"]).area(), diffusion.merged().area())
     return areas
 
 
