@@ -8,7 +8,7 @@ export PDK ?= ihp-sg13g2
 # so a planted fault rebuilds only the cells that it touches. The largest recipe goes first.
 GENERATOR := $(filter-out src/ratrim/characterise.py src/ratrim/liberty.py src/ratrim/verilog.py \
 	src/ratrim/spice.py src/ratrim/study.py src/ratrim/pin_access.py src/ratrim/tracks.py \
-	src/ratrim/hold_buffers.py src/ratrim/openroad.py,$(wildcard src/ratrim/*.py)) tech/rules.toml tech/template.toml
+	src/ratrim/hold_buffers.py src/ratrim/openroad.py src/ratrim/hold_study.py,$(wildcard src/ratrim/*.py)) tech/rules.toml tech/template.toml
 CELL_GDS := $(patsubst cells/%.toml,build/gds/%.gds,$(shell ls -S $(RECIPES)))
 
 # Recipe variants of the generator's test library; a case with a table of its own in
@@ -18,7 +18,7 @@ JOBS ?= $(shell nproc)
 
 VENV := .venv/installed
 
-.PHONY: all gds extract lib views variants check test signoff signoff-variants study clean
+.PHONY: all gds extract lib views variants block check test signoff signoff-variants study clean
 
 all: gds views
 
@@ -62,17 +62,49 @@ variants: $(VENV)
 		done | xargs -L 1 -P $(JOBS) $(PYTHON) -m ratrim.build --out build/variants \
 		|| echo "variants: some cases did not build; sign-off of the variants names them"'
 
+# BLOCK
+# The shift register with planted clock skew is synthesised once, and every variant of the
+# hold study places and routes that netlist on one core, side by side. The flow's own
+# Makefile runs its steps one at a time only, hence -j 1 inside the parallel build.
+BLOCK := block/skew_shift
+BLOCK_VARIANTS := none kit ratrim_hold ratrim
+BLOCK_FLOW = $(MAKE) --no-print-directory -j 1 -f $(FLOW_HOME)/Makefile \
+	DESIGN_CONFIG=$(CURDIR)/$(BLOCK)/config.mk NUM_CORES=1
+BLOCK_NETLIST := build/block/synth/results/ihp-sg13g2/skew_shift/synth/1_2_yosys.v
+BLOCK_DONE := $(addprefix build/block/,$(addsuffix .done,$(BLOCK_VARIANTS)))
+BLOCK_INPUTS := $(wildcard $(BLOCK)/*.v $(BLOCK)/*.sdc $(BLOCK)/*.mk block/*.mk block/*.tcl) \
+	$(wildcard views/lib/*.lib views/lef/*.lef)
+
+block: gds
+	scripts/stage block $(MAKE) --no-print-directory -j $(JOBS) $(BLOCK_DONE)
+	scripts/stage hold-study $(PYTHON) -m ratrim.hold_study run
+
+$(BLOCK_NETLIST): $(BLOCK_INPUTS) | $(VENV)
+	rm -rf build/block/synth
+	mkdir -p build/block
+	$(BLOCK_FLOW) WORK_HOME=$(CURDIR)/build/block/synth FLOW_VARIANT=synth synth \
+		> build/block/synth.log 2>&1 || { tail -40 build/block/synth.log; exit 1; }
+
+# The variant's flow output goes to its log, whose end is printed if the flow fails.
+build/block/%.done: $(BLOCK_NETLIST) $(CELL_GDS) $(BLOCK_INPUTS) | $(VENV)
+	rm -rf build/block/$* $@
+	$(BLOCK_FLOW) WORK_HOME=$(CURDIR)/build/block/$* FLOW_VARIANT=$* \
+		SYNTH_NETLIST_FILES=$(CURDIR)/$(BLOCK_NETLIST) \
+		RATRIM_HOLD_CELLS="$$($(PYTHON) -m ratrim.hold_study cells $*)" \
+		> build/block/$*.log 2>&1 || { tail -40 build/block/$*.log; exit 1; }
+	touch $@
+
 # STUDIES
 study: $(VENV)
 	$(PYTHON) -m ratrim.study --out doc/starved_study.md
 
 # TESTS AND SIGN-OFF
-# The characteriser's cross-check runs on the extracted cells and the pin access test on the
-# variants' LEF, so the tests come after lib and variants.
-test: $(VENV) lib variants
+# The characteriser's cross-check runs on the extracted cells, the pin access test on the
+# variants' LEF and the hold study's hand count on the routed block, so the tests come last.
+test: $(VENV) lib variants block
 	JOBS=$(JOBS) scripts/stage tests $(PYTHON) -m pytest -q tests
 
-signoff: gds lib
+signoff: gds lib block
 	scripts/stage signoff signoff run signoff/ratrim.toml
 
 signoff-variants: variants

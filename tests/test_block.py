@@ -1,0 +1,87 @@
+import json
+import re
+from pathlib import Path
+
+import pytest
+
+from ratrim import hold_study
+from ratrim.hold_study import StudyError
+
+ROOT = Path(__file__).resolve().parent.parent
+CASES = ROOT / "tests" / "cases" / "block"
+OUT = ROOT / "build" / "block"
+FLOW_KIT_LIB = "lib/sg13g2_stdcell_fast_1p32V_m40C.lib"
+OUR_FAST_LIB = ROOT / "views" / "lib" / "ratrim_fast_1p32V_m40C.lib"
+ROW_CELLS = {"ratrim_dly_s4_1", "ratrim_hold_1", "ratrim_pdly2_1"}
+
+
+def cell_area(path, cell):
+    match = re.search(r'cell \(\s*"?%s"?\s*\)\s*\{.*?\barea\s*:\s*([\d.]+)' % re.escape(cell),
+                      Path(path).read_text(), re.S)
+    assert match, f"{cell} has no area in {path}"
+    return float(match[1])
+
+
+def routed_netlist(variant):
+    results, _ = hold_study.variant_folders(OUT, variant, "skew_shift")
+    return hold_study.netlist_instances((results / "6_final.v").read_text())
+
+
+def study_rows():
+    return {row["variant"]: row for row in json.loads((OUT / "hold_study.json").read_text())}
+
+
+# FLOW SETTINGS
+
+def test_flow_reads_our_liberty_at_every_corner():
+    libraries = hold_study.flow_libraries(hold_study.CONFIG)
+    hold_study.check_flow_libraries(libraries)
+
+
+def test_additional_libs_alone_never_reach_the_flow():
+    libraries = hold_study.flow_libraries(CASES / "additional_libs.mk")
+    with pytest.raises(StudyError, match="ratrim_typ_1p20V_25C.lib is not in the flow's TYP_LIB_FILES"):
+        hold_study.check_flow_libraries(libraries)
+
+
+def test_flow_settings_of_the_snippet():
+    values = hold_study.flow_variables(hold_study.CONFIG, [
+        "CTS_ARGS", "DONT_USE_CELLS", "HOLD_SLACK_MARGIN", "SKIP_CTS_REPAIR_TIMING", "CORNERS", "OR_SEED"])
+    assert "-no_insertion_delay" in values["CTS_ARGS"]
+    assert {"-sink_clustering_enable", "-repair_clock_nets"} <= set(values["CTS_ARGS"])
+    assert "ratrim_*" in values["DONT_USE_CELLS"]
+    assert float(values["HOLD_SLACK_MARGIN"][0]) <= -10
+    assert values["SKIP_CTS_REPAIR_TIMING"] == ["1"]
+    assert values["CORNERS"] == ["slow", "fast"]
+    assert values["OR_SEED"] and values["OR_SEED"][0].isdigit()
+
+
+def test_unknown_platform_fails(tmp_path):
+    config = tmp_path / "config.mk"
+    config.write_text((CASES / "additional_libs.mk").read_text().replace("ihp-sg13g2", "nokit")
+                      .replace("$(dir $(lastword $(MAKEFILE_LIST)))/../../..", str(ROOT)))
+    with pytest.raises(StudyError, match="make print failed"):
+        hold_study.flow_libraries(config)
+
+
+# ROUTED VARIANTS
+
+@pytest.mark.parametrize("variant", ["none", "kit", "ratrim_hold", "ratrim"])
+def test_variants_start_from_one_netlist(variant):
+    synthesised = OUT / "synth" / "results" / "ihp-sg13g2" / "skew_shift" / "synth" / "1_2_yosys.v"
+    results, _ = hold_study.variant_folders(OUT, variant, "skew_shift")
+    assert (results / "1_2_yosys.v").read_text() == synthesised.read_text()
+
+
+def test_block_routes_every_row_cell():
+    assert ROW_CELLS <= set(routed_netlist("ratrim_hold").values())
+
+
+@pytest.mark.parametrize("variant", ["kit", "ratrim_hold", "ratrim"])
+def test_inserted_area_against_a_count_of_the_netlist(variant):
+    platform = Path(hold_study.flow_variables(hold_study.CONFIG, ["PLATFORM_DIR"])["PLATFORM_DIR"][0])
+    inserted = [master for name, master in routed_netlist(variant).items() if re.fullmatch(r"hold\d+", name)]
+    assert inserted
+    area = sum(cell_area(OUR_FAST_LIB if master.startswith("ratrim_") else platform / FLOW_KIT_LIB, master)
+               for master in inserted)
+    assert study_rows()[variant]["area_um2"] == pytest.approx(area, abs=1e-3)

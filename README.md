@@ -11,7 +11,7 @@ Area, delay and energy are measured against the kit's own cells and reported bes
 
 ```sh
 make          # builds the library: GDS and LEF from every recipe in cells/, Liberty and Verilog, and the committed views
-make check    # runs the unit tests, sign-off of the library and sign-off of the generator's test library
+make check    # routes the test block, runs the hold study, the unit tests, sign-off of the library and sign-off of the generator's test library
 ```
 
 Both commands create the virtual environment `.venv` from `pyproject.toml` first, when it is missing or older than that file.
@@ -34,7 +34,8 @@ It then runs `signoff run signoff/variants.toml --only drc,lvs,lef` on the gener
 | Python 3.11 with ortools, z3-solver, klayout, numpy, pytest (pinned in `pyproject.toml`) | generator, studies, tests |
 | ngspice 45 | characterisation, studies and benches |
 | KLayout, Magic, Netgen | DRC, extraction and LVS inside sign-off |
-| OpenROAD, with the ihp-sg13g2 platform of OpenROAD-flow-scripts under `$FLOW_HOME` | pin-access test, Metal2 track grid of the template |
+| OpenROAD, with the ihp-sg13g2 platform of OpenROAD-flow-scripts under `$FLOW_HOME` | the test block, pin-access test, Metal2 track grid of the template |
+| OpenSTA (`sta`) | timing and power of the routed block in the hold study |
 | Icarus Verilog (`iverilog`, Debian's package where none is installed) | simulation test of the Verilog models |
 | `signoff` | the project's sign-off |
 | make, rsync, patch, git | build and fault planting |
@@ -123,6 +124,41 @@ The fault `tests/faults/hold_1_unstarved.patch` gives ratrim_hold_1 sources of m
 The fault `tests/faults/hold_1_mpa_1u.patch` writes MPA of ratrim_hold_1 as 1.0 um wide in the CDL against 1.01 um drawn. Sign-off's LVS passes sizes within 1%, so the fault is not caught, and it stands in `signoff/pending` as a listed miss.
 `tests/test_hold_buffers.py` runs the hold-buffer listing with our typical Liberty and with a copy stripped of its footprints, and `tests/test_simulation.py` simulates ratrim_pdly2_1 in Icarus at every known and unknown select state.
 
+## Block
+
+`block/skew_shift` is a shift register of eight lanes, four stages clocked by `clk` and four by `clk` delayed through a planted chain of four sg13g2_buf_1, so data leaves the early half before the late half's clock arrives and hold fails where the halves meet.
+Each ratrim cell is instantiated by name in one lane of the early half, where hold has slack to spare, and the selects of ratrim_pdly2_1 come from a configuration register that loads once after reset.
+`make block` synthesises the RTL once and places and routes it with OpenROAD-flow-scripts in four variants side by side, one core each, then runs the hold study (`python -m ratrim.hold_study run`):
+
+| variant | cells allowed in the one hold repair |
+| --- | --- |
+| none | no hold repair |
+| kit | the kit's buffers and delay gates |
+| ratrim_hold | ratrim_hold_1 |
+| ratrim | every ratrim cell |
+
+The study times each routed variant in OpenSTA with its extracted parasitics and the kit's and our Liberty at all three corners, and writes `build/block/hold_study.md` and `.json`.
+It fails on delay buffers from clock tree synthesis (CTS-0036), on less than 80% of the planted skew kept, on hold met without repair or missed with it at any corner, on a hold cell from any repair but the one, on an inserted cell outside the variant's set, and on a ratrim cell that neither the RTL nor that repair placed.
+A failure listed in `signoff/pending` under `hold_study:VARIANT:CHECK` is printed as a listed miss, and a listed row with nothing failing under it fails the study.
+The results and why both ratrim variants miss hold are in `doc/hold_study.md`.
+Sign-off's routed check reads the ratrim_hold variant.
+
+### Using ratrim cells in a block
+
+A block on the ihp-sg13g2 platform of OpenROAD-flow-scripts includes `block/ratrim.mk` at the end of its `config.mk`, with `RATRIM_HOME` set to the clone:
+
+```make
+RATRIM_HOME = /path/to/ratrim
+export RATRIM_KEEP = planted* keep_*       # instances that must reach the GDS as written
+export RATRIM_HOLD_CELLS = ratrim_hold_1   # cells allowed in the one hold repair, or none
+include $(RATRIM_HOME)/block/ratrim.mk
+```
+
+The snippet adds our LEF, GDS (built by `make`) and the Liberty of all three corners to the platform's lists, makes every ratrim cell dont_use, and sets `CORNERS = slow fast` unless the block sets its own.
+It gives clock tree synthesis `-no_insertion_delay`, so a skew that the design means is kept, and takes over the flow's repair after CTS so that dont_touch is back on the kept instances first.
+The flow's repair calls after CTS and after global routing fix setup only, because `HOLD_SLACK_MARGIN` is -100 ns, and one `repair_timing -hold` after CTS inserts hold cells from the allowed set alone, with buffer pruning off for that call.
+The snippet sets `PRE_FLOORPLAN_TCL`, `PRE_CTS_TCL`, `POST_CTS_TCL` and `PRE_FINAL_REPORT_TCL`, so a block with hooks of its own must source ours from them.
+
 ## Repository
 
 | path | holds |
@@ -132,10 +168,11 @@ The fault `tests/faults/hold_1_mpa_1u.patch` writes MPA of ratrim_hold_1 as 1.0 
 | cells/ | recipes and hand-written CDL |
 | views/ | committed LEF, Liberty and Verilog, rebuilt by `make views` |
 | benches/ | ngspice decks |
+| block/ | the flow snippet and its hooks, and the test block `skew_shift` with its RTL, SDC, flow configuration and study table |
 | signoff/ | sign-off configurations of the library and of the generator's test library, locked limits, pending list |
 | tests/ | unit tests, tests/cases (inputs we wrote, among them the generator's test library), tests/fixtures (files taken from elsewhere), tests/faults |
 | doc/ | study notes and the design review table |
-| scripts/ | build helpers and the OpenROAD scripts of the pin-access test and the hold-buffer listing |
+| scripts/ | build helpers, the OpenROAD scripts of the pin-access test and the hold-buffer listing, the OpenSTA script of the hold study and the slew probe of `doc/hold_study.md` |
 
 ## Build notes
 
