@@ -1,11 +1,3 @@
-# Include after a block's own settings in its OpenROAD-flow-scripts config.mk:
-#
-#   export RATRIM_KEEP = planted* keep_*     # instances that must reach the GDS as written
-#   export RATRIM_HOLD_CELLS = ratrim_hold_1 # cells allowed in the one hold repair, or none
-#   include $(RATRIM_HOME)/block/ratrim.mk
-#
-# The ratrim cells are dont_use everywhere but in that one hold repair.
-
 ifeq ($(RATRIM_HOME),)
 RATRIM_HOME := $(abspath $(dir $(lastword $(MAKEFILE_LIST)))/..)
 endif
@@ -17,6 +9,7 @@ RATRIM_GDS_DIR ?= $(RATRIM_HOME)/build/gds
 export RATRIM_HOME
 export RATRIM_KEEP ?=
 export RATRIM_HOLD_CELLS ?= ratrim_hold_1
+# Hold margin of the one repair, in ns
 export RATRIM_HOLD_MARGIN ?= 0.05
 
 # VIEWS
@@ -29,6 +22,7 @@ export ADDITIONAL_SLOW_LIBS += $(RATRIM_LIB_DIR)/ratrim_slow_1p08V_125C.lib
 export ADDITIONAL_FAST_LIBS += $(RATRIM_LIB_DIR)/ratrim_fast_1p32V_m40C.lib
 export CORNERS ?= slow fast
 
+# Every ratrim cell is dont_use but in the one hold repair.
 export DONT_USE_CELLS += ratrim_*
 
 # TIMING REPAIR

@@ -30,13 +30,16 @@ Findings of the first review
    * - DR-2
      - Clock tree synthesis removes the planted skew of the test block (CTS-0036 buffers), or stops with ODB-0370 when the planted buffers are dont_touch.
      - high
-     - CTS_ARGS with -no_insertion_delay, and dont_touch lifted before CTS and restored after it.
-     - None yet. The hold study on the routed block is not built.
+     - CTS_ARGS with -no_insertion_delay, and dont_touch lifted before CTS and restored after it (``block/ratrim.mk``).
+     - The hold study (``make block`` on commit 12f8d1d, note ``doc/hold_study.md``) finds no CTS-0036 in any variant and 189% to 190% of the planted chain's delay as skew on every crossing path at every corner; it fails on CTS-0036 or under 80%.
+       With the flow's own CTS arguments on the same placed block, CTS stopped with ODB-0370 on the dont_touch planted buffers and, with dont_touch lifted, inserted four delay buffers (CTS-0036), a one-off run.
+       ``tests/test_hold_study.py`` covers the skew ratio just under and just over 80% and the CTS-0036 check.
    * - DR-3
      - Hold repair picks one buffer type for the whole block, so the routed block would lack the other ratrim cells.
      - high
      - Every ratrim cell is instantiated by name in the block RTL on paths with hold slack to spare.
-     - None yet. The block is not built.
+     - ``signoff run signoff/ratrim.toml`` on commit 12f8d1d passes routed (5 of 5) on the ratrim_hold variant, which uses all three row cells as drawn and passes DRC and LVS.
+       ``tests/test_block.py`` checks that the routed netlist of that variant holds every row cell.
    * - DR-4
      - The two devices on the NMOS starving net of ratrim_dly_s4_1 abut and share Activ, so the net has no wire and a routing patch cannot cut it.
      - high
@@ -75,6 +78,7 @@ Findings of the first review
        The review's 11 ps came from a select edge 17 ps after A; the drawn cell's schematic in the same bench gave 444 ps at the fast corner on the tree of commit 3125a46, so the placement of the edge matters more than extraction (note ``doc/select_bench.md``).
        ``tests/test_benches.py`` checks the bench's worst-case picks and its refusals with stub cells.
        A study on the extracted cell (``benches/study/select_settling.toml`` on commit cedf848, the same lead times as on commit 3125a46 before the rerouting) shows that a code change must precede an A edge by 4 ns (6 ns for 1%) for the timing views to hold within 5% at every corner; no limit of the specification bounds this yet (``finding:select_settling`` in the pending list), and the datasheet is not written.
+       The test block takes the code of ratrim_pdly2_1 from a register that loads on the first ``cfg_load`` after reset and then holds, and ``tests/test_block.py`` simulates the RTL in Icarus with three loads in a row and sees the first code stay.
    * - DR-9
      - The plan claimed less area per ps than the kit's delay gates without evidence.
      - medium
@@ -83,6 +87,7 @@ Findings of the first review
        ratrim_hold_1 is drawn in 12.70 um2 (7 sites), under its goal of 14.5152 um2, and ratrim_pdly2_1 in 56.25 um2 (31 sites).
        On the extracted cells the delay bench at the fast corner (``signoff run signoff/ratrim.toml`` on commit 75524af, 0.1 ns ramp, 10 fF) gives 377 and 410 ps for ratrim_dly_s4_1, 204 and 193 ps for ratrim_hold_1, and 505 and 299 ps (code 00) down to 225 and 131 ps (code 11) for ratrim_pdly2_1, rise and fall.
        That is 0.031 to 0.034 um2/ps for ratrim_dly_s4_1 and 0.062 to 0.066 um2/ps for ratrim_hold_1, against the plan's 0.055 um2/ps for sg13g2_dlygate4sd3_1; the datasheets are not written yet.
+       In the routed block (hold study of ``make block`` on commit 12f8d1d) the inserted area per ps of total hold slack recovered at the fast corner is 0.170 um2/ps for the kit's 16 sg13g2_dlygate4sd3_1, 0.133 um2/ps for 12 ratrim_hold_1 and 0.066 um2/ps for 6 ratrim_dly_s4_1, and 0.153, 0.086 and 0.062 fJ/ps; both ratrim variants repaired six of the eight paths (DR-18).
 
 Cases from the second review
 ----------------------------
@@ -149,7 +154,7 @@ Findings after release 1's cells were built
      - high
      - Every cell has a footprint that holds ``dlygate``, named after its width in sites and its pins, so that ratrim_hold_1 and ratrim_dly_s4_1 share ``ratrim_dlygate7_a_x`` (note ``doc/block_views.md``).
      - ``tests/test_hold_buffers.py`` loads the kit's and our typical Liberty and LEF into OpenROAD, lists the buffers kept for hold repair and finds ratrim_hold_1 and ratrim_dly_s4_1 among them, and finds both missing with a copy of our Liberty stripped of its footprints.
-       With the footprints the resizer chooses ratrim_dly_s4_1 as its hold buffer; the block's hold study is not built yet.
+       With the footprints the resizer chooses ratrim_dly_s4_1 as its hold buffer, and the ratrim variant of the block's hold study inserted it (note ``doc/hold_study.md``).
    * - DR-14
      - ``w=1.0u`` for ``w=1.01u`` on MPA in the hand-written CDL of ratrim_hold_1 passes sign-off's lvs, whose size tolerance is 1%.
        It was the one survivor of a random draw of seven faults (seed 20261220) from nineteen candidates over the three recipes, the rule table and the CDL, as reported with the issue that asked for this row; the draw was not rerun here.
@@ -171,3 +176,20 @@ Findings after release 1's cells were built
      - The generator writes ``ANTENNAGATEAREA`` and ``ANTENNADIFFAREA`` from the drawn shapes, and the model has an ``ifnone`` path with the delay of code 11, the least of any code (note ``doc/block_views.md``).
      - ``tests/test_lef.py`` compares the gate area of A of ratrim_hold_1 and S1 of ratrim_pdly2_1 with sums over the recipe's devices and the diffusion area of X of ratrim_hold_1 with a sum from the drawn Activ, and the same tracing on four kit cells with the kit's own LEF.
        ``tests/test_simulation.py`` runs Icarus on the model at every known and unknown select state, and shows the zero delay again on a copy without the ``ifnone`` path.
+   * - DR-17
+     - The flow's own repair calls after CTS and after global routing repair setup and hold together, with whatever cells are not dont_use, so kit cells would fix hold before any ratrim repair ran; the call after CTS also runs before a post-CTS hook could restore dont_touch.
+     - high
+     - The snippet ``block/ratrim.mk`` sets ``HOLD_SLACK_MARGIN`` to -100 ns, so the flow's calls repair setup only, skips the flow's call after CTS and makes it again in the post-CTS hook once dont_touch is back, and runs exactly one ``repair_timing -hold`` with the variant's cells, buffer pruning off for that call alone, every ratrim cell dont_use outside it.
+     - The hold study (``make block`` on commit 12f8d1d) checks every variant's CTS and global-route logs for hold findings or insertions outside the one repair, every hold<N> instance against the repair's record, every inserted cell against the variant's set, and every ratrim instance against the kept and recorded ones.
+       ``tests/test_hold_study.py`` covers each check with a failing and a passing case, and ``tests/test_block.py`` reads the snippet's settings and the flow's Liberty lists through ``make print-VAR``.
+   * - DR-18
+     - OpenROAD's hold repair takes back an insertion that raises the driver's slew by more than 20%, and A of ratrim_hold_1 (2.60 fF) and of ratrim_dly_s4_1 (2.52 fF) load a short flip-flop path far more than the 1.50 fF D pin they replace.
+       In the block, two of the eight crossing paths stay unrepaired in both ratrim variants, while the kit's sg13g2_dlygate4sd3_1 (1.59 fF) repairs all eight.
+     - high
+     - None yet. A narrower PMOS switch would lower the load on A and changes every cell's delay; it stands in the pending list as ``finding:hold_1_input_cap``.
+     - The hold study lists both misses (``hold_study:ratrim_hold:hold``, ``hold_study:ratrim:hold``), and ``scripts/hold_slew_probe.tcl`` on commit 12f8d1d gives slew ratios of 1.28 and 1.23 on those two paths for ratrim_hold_1 against 1.06 and 1.03 for the kit's gate (note ``doc/hold_study.md``).
+   * - DR-19
+     - The flow's final report connects every instance to the supply nets but not a dont_touch one, so the kept and inserted cells had open supply pins in the database and sign-off's LVS of the block failed on them.
+     - medium
+     - The snippet's final-report hook lifts dont_touch from every instance after routing.
+     - ``signoff run signoff/ratrim.toml`` on commit 12f8d1d passes the block's LVS in the routed check.

@@ -1,5 +1,8 @@
 import json
+import os
 import re
+import shutil
+import subprocess
 from pathlib import Path
 
 import pytest
@@ -13,6 +16,8 @@ OUT = ROOT / "build" / "block"
 FLOW_KIT_LIB = "lib/sg13g2_stdcell_fast_1p32V_m40C.lib"
 OUR_FAST_LIB = ROOT / "views" / "lib" / "ratrim_fast_1p32V_m40C.lib"
 ROW_CELLS = {"ratrim_dly_s4_1", "ratrim_hold_1", "ratrim_pdly2_1"}
+KIT_MODELS = "ihp-sg13g2/libs.ref/sg13g2_stdcell/verilog/sg13g2_stdcell.v"
+GUARD = 120  # s; the simulation takes well under a second
 
 
 def cell_area(path, cell):
@@ -29,6 +34,30 @@ def routed_netlist(variant):
 
 def study_rows():
     return {row["variant"]: row for row in json.loads((OUT / "hold_study.json").read_text())}
+
+
+# RTL
+
+def test_configuration_register_loads_once(tmp_path):
+    # Icarus cannot read the kit's whole model file, so the one kit cell of the RTL is
+    # taken out of it into the run folder.
+    compiler, runner = shutil.which("iverilog"), shutil.which("vvp")
+    assert compiler and runner, "iverilog and vvp are not on PATH (.ci/run installs Debian's iverilog)"
+    models = (Path(os.environ["PDK_ROOT"]) / KIT_MODELS).read_text()
+    buffer = re.search(r"^module sg13g2_buf_1 .*?^endmodule", models, re.S | re.M)
+    assert buffer, "sg13g2_buf_1 is missing from the kit's models"
+    (tmp_path / "kit_buf.v").write_text(buffer[0] + "\n")
+    binary = tmp_path / "bench.vvp"
+    sources = [CASES / "cfg_load_once.v", ROOT / "block" / "skew_shift" / "skew_shift.v",
+               *sorted((ROOT / "views" / "verilog").glob("*.v")), tmp_path / "kit_buf.v"]
+    done = subprocess.run([compiler, "-o", str(binary), *map(str, sources)],
+                          capture_output=True, text=True, timeout=GUARD)
+    assert done.returncode == 0, done.stdout + done.stderr
+    done = subprocess.run([runner, "-n", str(binary)], capture_output=True, text=True, timeout=GUARD)
+    assert done.returncode == 0, done.stdout + done.stderr
+    lines = [line.strip() for line in done.stdout.splitlines() if line.strip()]
+    assert lines[:5] == ["reset selects 00", "code 10 selects 10", "code 01 selects 10",
+                         "code 11 selects 10", "done"], done.stdout
 
 
 # FLOW SETTINGS
