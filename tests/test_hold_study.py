@@ -196,8 +196,31 @@ def log(*lines):
     return "\n".join(lines) + "\n"
 
 
-def test_committed_cts_excerpt_passes():
-    assert check_flow_log((CASES / "cts_kit.log").read_text(), "4_1_cts.log", KIT) == []
+# The kit variant's CTS log from the post-CTS hook on, as the flow wrote it
+CTS_KIT = """source block/ratrim_post_cts.tcl
+ratrim: dont_touch set on 7 instances
+ratrim: flow repair after CTS
+repair_timing -setup_margin 0 -hold_margin -100 -repair_tns 100 -match_cell_footprint -verbose
+[INFO RSZ-0100] Repair move sequence: UnbufferMove SizeUpMove SwapPinsMove BufferMove CloneMove SplitLoadMove 
+[INFO RSZ-0098] No setup violations found
+[INFO RSZ-0033] No hold violations found.
+ratrim: hold repair begins, allowed sg13g2_buf_1 sg13g2_buf_16 sg13g2_buf_2 sg13g2_buf_4 sg13g2_buf_8 sg13g2_dlygate4sd1_1 sg13g2_dlygate4sd2_1 sg13g2_dlygate4sd3_1
+[INFO RSZ-0165] Buffer pruning will be disabled to enable all buffers for repair_design and repair_timing
+[INFO RSZ-0046] Found 8 endpoints with hold violations.
+Iteration | Resized | Buffers | Cloned Gates |   Area   |   WNS   |   TNS   | Endpoint
+--------------------------------------------------------------------------------------
+        0 |       0 |       0 |            0 |    +0.0% |  -0.507 |  -3.995 | late[0][1]$_DFF_PN0_/D
+       10 |       0 |       9 |            0 |    +3.7% |   0.038 |   0.000 | late[0][7]$_DFF_PN0_/D
+    final |       0 |      16 |            0 |    +6.6% |   0.126 |   0.000 | early[2][2]$_DFF_PN0_/D
+--------------------------------------------------------------------------------------
+[INFO RSZ-0032] Inserted 16 hold buffers.
+[INFO RSZ-0167] Buffer pruning will be enabled for repair_design and repair_timing
+ratrim: hold repair ends
+"""
+
+
+def test_kit_cts_excerpt_passes():
+    assert check_flow_log(CTS_KIT, "4_1_cts.log", KIT) == []
 
 
 @pytest.mark.parametrize("name, variant, text", [

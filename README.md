@@ -145,10 +145,10 @@ Sign-off's routed check reads the ratrim_hold variant.
 
 ### Using ratrim cells in a block
 
-A block on the ihp-sg13g2 platform of OpenROAD-flow-scripts includes `block/ratrim.mk` at the end of its `config.mk`, with `RATRIM_HOME` set to the clone:
+A block on the ihp-sg13g2 platform of OpenROAD-flow-scripts includes `block/ratrim.mk` at the end of its `config.mk`, with `RATRIM_HOME` set to the clone (here one beside the block's folder):
 
 ```make
-RATRIM_HOME = /path/to/ratrim
+RATRIM_HOME = $(abspath $(dir $(lastword $(MAKEFILE_LIST)))/../ratrim)
 export RATRIM_KEEP = planted* keep_*       # instances that must reach the GDS as written
 export RATRIM_HOLD_CELLS = ratrim_hold_1   # cells allowed in the one hold repair, or none
 include $(RATRIM_HOME)/block/ratrim.mk
