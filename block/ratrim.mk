@@ -36,8 +36,11 @@ export SKIP_CTS_REPAIR_TIMING = 1
 # Without -no_insertion_delay the tree adds delay buffers ahead of the early sinks and
 # balances the planted skew away. CTS_ARGS replaces the flow's whole argument list.
 export CTS_ARGS ?= -sink_clustering_enable -repair_clock_nets -no_insertion_delay \
+	$(if $(CTS_BUF_DISTANCE),-distance_between_buffers $(CTS_BUF_DISTANCE)) \
 	$(if $(CTS_CLUSTER_SIZE),-sink_clustering_size $(CTS_CLUSTER_SIZE)) \
-	$(if $(CTS_CLUSTER_DIAMETER),-sink_clustering_max_diameter $(CTS_CLUSTER_DIAMETER))
+	$(if $(CTS_CLUSTER_DIAMETER),-sink_clustering_max_diameter $(CTS_CLUSTER_DIAMETER)) \
+	$(if $(CTS_BUF_LIST),-buf_list {$(CTS_BUF_LIST)}) \
+	$(if $(CTS_LIB_NAME),-library $(CTS_LIB_NAME))
 
 # HOOKS
 export PRE_FLOORPLAN_TCL = $(RATRIM_HOME)/block/ratrim_floorplan.tcl

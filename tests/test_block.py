@@ -85,6 +85,14 @@ def test_flow_settings_of_the_snippet():
     assert values["OR_SEED"] and values["OR_SEED"][0].isdigit()
 
 
+def test_cts_arguments_keep_the_platform_settings():
+    environment = dict(os.environ, CTS_CLUSTER_SIZE="20", CTS_BUF_LIST="sg13g2_buf_4 sg13g2_buf_8")
+    arguments = " ".join(hold_study.flow_variables(hold_study.CONFIG, ["CTS_ARGS"], environment)["CTS_ARGS"])
+    assert "-no_insertion_delay" in arguments
+    assert "-sink_clustering_size 20" in arguments
+    assert "-buf_list {sg13g2_buf_4 sg13g2_buf_8}" in arguments
+
+
 def test_unknown_platform_fails(tmp_path):
     config = tmp_path / "config.mk"
     config.write_text((CASES / "additional_libs.mk").read_text().replace("ihp-sg13g2", "nokit")
