@@ -177,19 +177,23 @@ The snippet sets `PRE_FLOORPLAN_TCL`, `PRE_CTS_TCL`, `POST_CTS_TCL` and `PRE_FIN
 ## Build notes
 
 `.ci/run` prints each stage's wall time.
-The whole run took 1010 s on a fresh clone of commit 06e3ae1 under `taskset -c 0,1` (two cores), with CI=true and an empty HOME:
+The whole run took 1514 s on a fresh clone of commit 12f8d1d under `taskset -c 0,1` (two cores), with CI=true and an empty HOME:
 
 | stage | wall time (s) |
 | --- | --- |
-| install (virtual environment and pip packages, made by `make check`) | 38 |
-| generate (three cells, two builds at a time) | 79 |
-| extract (`signoff extract` of the three cells) | 3 |
-| characterise (three cells at three corners, two ngspice runs at a time) | 182 |
+| install (virtual environment and pip packages, made by `make check`) | 34 |
+| generate (three cells, two builds at a time) | 75 |
+| extract (`signoff extract` of the three cells) | 2 |
+| characterise (three cells at three corners, two ngspice runs at a time) | 179 |
 | variants (nine recipe variants, two builds at a time, ahead of the tests that read them) | 74 |
-| tests (pytest, with builds of the fault copies and of four recipe variants, the pin-access test and the hold-buffer listing) | 329 |
-| sign-off (benches at three corners, models, and the five planted faults, 154 s of it) | 292 |
-| variants-signoff (drc, lvs and lef of eight variants) | 13 |
-| total | 1010 |
+| block (synthesis once, then the four variants of the test block, two at a time on one core each) | 461 |
+| hold-study (OpenSTA on the four routed variants at three corners) | 4 |
+| tests (pytest, with builds of the fault copies and of four recipe variants, the pin-access test and the hold-buffer listing) | 340 |
+| sign-off (benches at three corners, models, the routed block and the five planted faults) | 330 |
+| variants-signoff (drc, lvs and lef of eight variants) | 14 |
+| total | 1514 |
+
+One variant of the block takes 184 to 192 s on one core by the flow's own totals in `make block` on commit 12f8d1d, most of it in OpenROAD's pin access during global and detailed routing.
 
 The pin-access test alone (`tests/test_pin_access.py`, 24 OpenROAD runs of the twelve cells and six of the fixtures, two at a time) took 81 s on a fresh clone of commit 153509c under `taskset -c 0,1` with JOBS=2.
 
@@ -206,6 +210,5 @@ On the tree of commit 153509c one build of ratrim_pdly2_1 takes about 60 s on on
 The programmable cell routes at the placer's least width of 31 sites, so no widening is tried; a recipe change that made it widen to 33 sites brought the build back to about 5 minutes on the tree of commit 3125a46.
 A planted fault rebuilds only the cells whose recipe, or any part of the generator, is newer than their GDS, so hold_1_unstarved rebuilds ratrim_hold_1 alone.
 The select bench took about 50 s per corner on one core at the slow corner on the tree of commit 3125a46, the largest share of the spec check.
-The block of the next release is budgeted at 9 minutes on two cores in the plan, which leaves room under the 60 minutes.
 
-Notes on measurements that differ from the plan's assumptions are in `doc/`: the Metal2 track grids and pin access in a block, with the Metal2 tracks each cell blocks (`doc/metal2_tracks.md`), the shortest interval between input edges (`doc/pulse_interval.md`), the widths at which recipe variants route, which can exceed the placer's least width (`doc/recipe_variants.md`), the layout of ratrim_pdly2_1 with its one select inverter per pin (`doc/pdly2_layout.md`), the characterisation and its max_capacitance above the kit's 0.3 pF (`doc/characterisation.md`), and the select bench, whose worst excursion of 431.41 to 689.13 ps (`signoff run signoff/ratrim.toml` on commit 75524af) far exceeds the plan's 11 ps, with the settling time after a code change (`doc/select_bench.md`).
+Notes on measurements that differ from the plan's assumptions are in `doc/`: the Metal2 track grids and pin access in a block, with the Metal2 tracks each cell blocks (`doc/metal2_tracks.md`), the shortest interval between input edges (`doc/pulse_interval.md`), the widths at which recipe variants route, which can exceed the placer's least width (`doc/recipe_variants.md`), the layout of ratrim_pdly2_1 with its one select inverter per pin (`doc/pdly2_layout.md`), the characterisation and its max_capacitance above the kit's 0.3 pF (`doc/characterisation.md`), the hold study of the test block, where both ratrim variants leave two paths unrepaired (`doc/hold_study.md`), and the select bench, whose worst excursion of 431.41 to 689.13 ps (`signoff run signoff/ratrim.toml` on commit 75524af) far exceeds the plan's 11 ps, with the settling time after a code change (`doc/select_bench.md`).
