@@ -27,6 +27,9 @@ proc ratrim_dont_touch { on } {
 # Writes the inserted instances to ratrim_hold_inserted.txt in the results folder.
 proc ratrim_hold_repair {} {
   set patterns $::env(RATRIM_HOLD_CELLS)
+  if { [llength $patterns] == 0 } {
+    error "ratrim: RATRIM_HOLD_CELLS is empty; give cells or none"
+  }
   set record [open $::env(RESULTS_DIR)/ratrim_hold_inserted.txt w]
   if { $patterns eq "none" } {
     puts "ratrim: hold repair none"

@@ -114,8 +114,11 @@ def flow_variables(config, names, environment=None):
         raise StudyError("FLOW_HOME is not set")
     command = ["make", "--no-print-directory", "-f", f"{flow_home}/Makefile",
                f"DESIGN_CONFIG={Path(config).resolve()}"] + [f"print-{name}" for name in names]
-    run = subprocess.run(command, capture_output=True, text=True, env=environment,
-                         cwd=Path(config).resolve().parent, timeout=120)
+    try:
+        run = subprocess.run(command, capture_output=True, text=True, env=environment,
+                             cwd=Path(config).resolve().parent, timeout=120)
+    except subprocess.TimeoutExpired:
+        raise StudyError("make print did not end within 120 s") from None
     if run.returncode != 0:
         raise StudyError(f"make print failed: {run.stderr.strip()[-400:]}")
     values = {}
