@@ -1,4 +1,5 @@
 import json
+import os
 from pathlib import Path
 
 import pytest
@@ -8,7 +9,7 @@ from ratrim.hold_study import (
     BEGIN, CORNERS, DELAY_BUFFERS, DONE, END, FAST, NONE, OUR_LIB, STUDY, Corner, Result,
     StudyError, Variant, check_flow_libraries, check_flow_log, check_inserted, check_ratrim_use, compare,
     corner_figures, judge, load_study, netlist_instances, read_inserted, read_listed,
-    read_printed, skew_survival, verdict, worst_and_total,
+    read_printed, run_sta, skew_survival, verdict, worst_and_total,
 )
 
 CASES = Path(__file__).parent / "cases" / "hold_study"
@@ -444,3 +445,24 @@ def test_area_and_energy_per_recovered_ps():
     assert unrepaired["recovered_tns_ps"] == 0.0
     assert unrepaired["area_per_ps"] is None
     assert unrepaired["energy_fJ_per_ps"] is None
+
+
+# STA RUN
+
+def test_missing_sta_fails(monkeypatch, tmp_path):
+    monkeypatch.setenv("PATH", str(tmp_path))
+    with pytest.raises(StudyError, match="sta is not on PATH"):
+        run_sta(tmp_path / "run", [], tmp_path / "6_final.v", "skew_shift", tmp_path / "6_final.sdc",
+                tmp_path / "6_final.spef", tmp_path / "inserted.txt")
+
+
+def test_failed_sta_run_fails(monkeypatch, tmp_path):
+    folder = tmp_path / "bin"
+    folder.mkdir()
+    fake = folder / "sta"
+    fake.write_text("#!/bin/sh\necho 'Error: no such file'\nexit 1\n")
+    fake.chmod(0o755)
+    monkeypatch.setenv("PATH", f"{folder}:{os.environ['PATH']}")
+    with pytest.raises(StudyError, match="sta ended with code 1"):
+        run_sta(tmp_path / "run", [], tmp_path / "6_final.v", "skew_shift", tmp_path / "6_final.sdc",
+                tmp_path / "6_final.spef", tmp_path / "inserted.txt")
