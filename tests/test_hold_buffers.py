@@ -1,4 +1,3 @@
-import os
 import re
 from pathlib import Path
 
@@ -38,29 +37,20 @@ def test_missing_library_fails(tmp_path):
         hold_buffers.run([tmp_path / "absent.lib"], LEFS, tmp_path / "run")
 
 
-def fake_openroad(monkeypatch, tmp_path, body):
-    folder = tmp_path / "bin"
-    folder.mkdir()
-    script = folder / "openroad"
-    script.write_text("#!/bin/sh\n" + body)
-    script.chmod(0o755)
-    monkeypatch.setenv("PATH", f"{folder}{os.pathsep}{os.environ['PATH']}")
-
-
 def test_missing_openroad_fails(monkeypatch, tmp_path):
     monkeypatch.setenv("PATH", str(tmp_path))
     with pytest.raises(HoldBufferError, match="openroad is not on PATH"):
         hold_buffers.run([TYPICAL], LEFS, tmp_path / "run")
 
 
-def test_failed_run_fails(monkeypatch, tmp_path):
-    fake_openroad(monkeypatch, tmp_path, f"printf '{LOG_TEXT}'\nexit 1\n")
+def test_failed_run_fails(stand_in_tool, tmp_path):
+    stand_in_tool("openroad", f"printf '{LOG_TEXT}'\nexit 1\n")
     with pytest.raises(HoldBufferError, match="openroad exited with 1"):
         hold_buffers.run([TYPICAL], LEFS, tmp_path / "run")
 
 
-def test_time_out_fails(monkeypatch, tmp_path):
-    fake_openroad(monkeypatch, tmp_path, "sleep 60\n")
+def test_time_out_fails(stand_in_tool, tmp_path):
+    stand_in_tool("openroad", "sleep 60\n")
     with pytest.raises(HoldBufferError, match="did not end within 1 s"):
         hold_buffers.run([TYPICAL], LEFS, tmp_path / "run", guard=1)
 

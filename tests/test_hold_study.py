@@ -1,5 +1,4 @@
 import json
-import os
 from pathlib import Path
 
 import pytest
@@ -456,13 +455,8 @@ def test_missing_sta_fails(monkeypatch, tmp_path):
                 tmp_path / "6_final.spef", tmp_path / "inserted.txt")
 
 
-def test_failed_sta_run_fails(monkeypatch, tmp_path):
-    folder = tmp_path / "bin"
-    folder.mkdir()
-    fake = folder / "sta"
-    fake.write_text("#!/bin/sh\necho 'Error: no such file'\nexit 1\n")
-    fake.chmod(0o755)
-    monkeypatch.setenv("PATH", f"{folder}:{os.environ['PATH']}")
+def test_failed_sta_run_fails(stand_in_tool, tmp_path):
+    stand_in_tool("sta", "echo 'Error: no such file'\nexit 1\n")
     with pytest.raises(StudyError, match="sta ended with code 1"):
         run_sta(tmp_path / "run", [], tmp_path / "6_final.v", "skew_shift", tmp_path / "6_final.sdc",
                 tmp_path / "6_final.spef", tmp_path / "inserted.txt")

@@ -164,14 +164,12 @@ def test_missing_platform_file_fails(monkeypatch, tmp_path, name):
 
 # RUNS OF A STAND-IN OPENROAD
 
-def fake_openroad(monkeypatch, tmp_path, body):
-    folder = tmp_path / "bin"
-    folder.mkdir()
-    script = folder / "openroad"
-    script.write_text("#!/bin/sh\n" + body)
-    script.chmod(0o755)
-    monkeypatch.setenv("PATH", f"{folder}{os.pathsep}{os.environ['PATH']}")
-    monkeypatch.setenv("FLOW_HOME", str(fake_platform(tmp_path / "flow")))
+@pytest.fixture
+def fake_openroad(monkeypatch, tmp_path, stand_in_tool):
+    def install(body):
+        stand_in_tool("openroad", body)
+        monkeypatch.setenv("FLOW_HOME", str(fake_platform(tmp_path / "flow")))
+    return install
 
 
 STOPPED_RUN = """echo "$MODE $CELL" > inputs.txt
@@ -183,8 +181,8 @@ echo "pin_access: stopped on DRT-0073"
 """
 
 
-def test_run_passes_cell_and_mode(monkeypatch, tmp_path):
-    fake_openroad(monkeypatch, tmp_path, STOPPED_RUN)
+def test_run_passes_cell_and_mode(monkeypatch, tmp_path, fake_openroad):
+    fake_openroad(STOPPED_RUN)
     result = pin_access.run(CASES / "hold_1_m2b_exact.lef", "pin", tmp_path / "run")
     assert (tmp_path / "run" / "inputs.txt").read_text() == "pin ratrim_hold_1\n"
     assert result.failing == ["u3_MY", "u0_R180"]
@@ -193,8 +191,8 @@ def test_run_passes_cell_and_mode(monkeypatch, tmp_path):
     assert pin_access.describe(result) == "MY:3 R180:0 +1 pins of other cells"
 
 
-def test_each_run_keeps_its_own_failure(monkeypatch, tmp_path):
-    fake_openroad(monkeypatch, tmp_path, STOPPED_RUN)
+def test_each_run_keeps_its_own_failure(monkeypatch, tmp_path, fake_openroad):
+    fake_openroad(STOPPED_RUN)
     missing = tmp_path / "ratrim_var_s4.lef"
     results = pin_access.run_all([missing, CASES / "hold_1_m2b_exact.lef"], ["flow"], 2, tmp_path / "out")
     assert isinstance(results[(missing, "flow")], PinAccessError)
@@ -222,22 +220,22 @@ def test_failing_instances_in_either_order(no_access):
     ('echo "Error: pin_access.tcl, 27 pin_access: no macro"\nexit 1\n', "exited with 1 \\(Error: pin_access"),
     ('echo "pin_access: cases 28"\n', "does not end in the violation count"),
 ])
-def test_broken_run_fails(monkeypatch, tmp_path, body, message):
-    fake_openroad(monkeypatch, tmp_path, body)
+def test_broken_run_fails(monkeypatch, tmp_path, body, message, fake_openroad):
+    fake_openroad(body)
     with pytest.raises(PinAccessError, match=message):
         pin_access.run(CASES / "hold_1_m2b_exact.lef", "flow", tmp_path / "run")
 
 
-def test_time_out_fails(monkeypatch, tmp_path):
-    fake_openroad(monkeypatch, tmp_path, 'echo "pin_access: cases 28"\nsleep 60\necho "pin_access: violations 0"\n')
+def test_time_out_fails(monkeypatch, tmp_path, fake_openroad):
+    fake_openroad('echo "pin_access: cases 28"\nsleep 60\necho "pin_access: violations 0"\n')
     start = time.monotonic()
     with pytest.raises(PinAccessError, match="did not end within 1 s"):
         pin_access.run(CASES / "hold_1_m2b_exact.lef", "flow", tmp_path / "run", guard=1)
     assert time.monotonic() - start < 30
 
 
-def test_command_line_table(monkeypatch, tmp_path, capsys):
-    fake_openroad(monkeypatch, tmp_path, STOPPED_RUN)
+def test_command_line_table(monkeypatch, tmp_path, capsys, fake_openroad):
+    fake_openroad(STOPPED_RUN)
     code = pin_access.main([str(CASES / "hold_1_m2b_exact.lef"), str(CASES / "no_macro.lef"),
                             "--mode", "flow", "--jobs", "2", "--out", str(tmp_path / "out")])
     rows = [line.split() for line in capsys.readouterr().out.splitlines()]
@@ -248,8 +246,8 @@ def test_command_line_table(monkeypatch, tmp_path, capsys):
     assert (tmp_path / "out" / "hold_1_m2b_exact.flow" / "openroad.log").is_file()
 
 
-def test_command_line_passes_clean_runs(monkeypatch, tmp_path, capsys):
-    fake_openroad(monkeypatch, tmp_path, 'echo "pin_access: cases 28"\necho "pin_access: violations 0"\n')
+def test_command_line_passes_clean_runs(monkeypatch, tmp_path, capsys, fake_openroad):
+    fake_openroad('echo "pin_access: cases 28"\necho "pin_access: violations 0"\n')
     code = pin_access.main([str(CASES / "hold_1_m2b_exact.lef"), "--jobs", "2", "--out", str(tmp_path / "out")])
     assert code == 0
     assert "hold_1_m2b_exact  pin   0/28" in capsys.readouterr().out

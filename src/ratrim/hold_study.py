@@ -401,8 +401,7 @@ def study_variant(variant, settings, libraries, kept, out):
     result = Result(variant)
 
     for log_name in FLOW_LOGS:
-        for key, message in check_flow_log(read_text(logs / log_name), log_name, variant):
-            result.failures.append((key, message))
+        result.failures += check_flow_log(read_text(logs / log_name), log_name, variant)
 
     netlist = results / "6_final.v"
     instances = netlist_instances(read_text(netlist))
@@ -521,7 +520,8 @@ def markdown(rows):
             + " / ".join(_ns(corners[corner]["hold_wns"]) for corner in CORNERS)
             + f" | {_ns(corners[FAST]['hold_tns'])} | {_ns(corners[SLOW]['setup_wns'])} | "
             f"{row['inserted']} ({cells}) | {row['area_um2']:.1f} | "
-            f"{row['internal_uW']:.1f} / {row['switching_uW']:.1f} | {row['energy_fJ']:.0f} | {row['recovered_wns_ps']:.0f} / {row['recovered_tns_ps']:.0f} | "
+            f"{row['internal_uW']:.1f} / {row['switching_uW']:.1f} | {row['energy_fJ']:.0f} | "
+            f"{row['recovered_wns_ps']:.0f} / {row['recovered_tns_ps']:.0f} | "
             + (f"{row['area_per_ps']:.3f}" if row["area_per_ps"] is not None else "n/a") + " | "
             + (f"{row['energy_fJ_per_ps']:.3f}" if row["energy_fJ_per_ps"] is not None else "n/a")
             + f" | {row['setup_cost_ps']:.0f} | {least:.0%} |")
