@@ -1,3 +1,4 @@
+import importlib.util
 import os
 import re
 import shutil
@@ -7,9 +8,12 @@ from pathlib import Path
 
 import pytest
 
+from ratrim.characterise import EDGE_START, MAX_STEP, PIN_SLEW, STEP, Edges
+
 ROOT = Path(__file__).resolve().parent.parent
 BENCHES = ROOT / "benches"
 STUBS = ROOT / "tests" / "cases" / "benches" / "stubs.sp"
+CAP_STUBS = ROOT / "tests" / "cases" / "benches" / "input_cap_stubs.sp"
 RUN_TIMEOUT = 600        # a hung run fails instead of stalling the suite
 WORKERS = 2
 FIGURE = re.compile(r"^(\w+) = (\S+)$")
@@ -33,6 +37,15 @@ STUB = {
 LEVELS = {"vdd", "buf_swing", "hold_swing", "ladder_swing", "pdly_swing", "s0_moved", "s1_moved",
           "glitch_low", "glitch_high"}
 
+# Stub charge of A on each edge in fF, and a conductance of A to VSS in S
+CAP_STUB = {
+    "vdd": 1.2,
+    "hold_rise_cap": 1.43, "hold_fall_cap": 1.43, "hold_leak": 0,
+    "ladder_rise_cap": 1.21, "ladder_fall_cap": 1.21, "ladder_leak": 0,
+    "pdly_rise_cap": 0.87, "pdly_fall_cap": 0.87, "pdly_leak": 0,
+}
+CAP_CELLS = {"hold": "ratrim_hold_1", "ladder": "ratrim_dly_s4_1", "pdly": "ratrim_pdly2_1"}
+
 
 class BenchError(Exception):
     """A deck that ngspice reports an error in, or that prints a figure that is not a number."""
@@ -40,24 +53,29 @@ class BenchError(Exception):
 
 # RUNNING A DECK
 
-def deck_with_stubs(deck, values):
+def unit(name):
+    if name in LEVELS or name.endswith("_leak"):
+        return ""
+    return "f" if name.endswith("_cap") else "p"
+
+
+def deck_with_stubs(deck, values, stubs=STUBS):
     """The deck as sign-off would run it, with stub cells in place of the extracted ones."""
     lines = (BENCHES / deck).read_text().splitlines()
-    params = " ".join(f"{name}={value}" if name in LEVELS else f"{name}={value}p"
-                      for name, value in values.items())
-    return "\n".join([lines[0], f".param {params}", f".include {STUBS}"] + lines[1:]) + "\n"
+    params = " ".join(f"{name}={value}{unit(name)}" for name, value in values.items())
+    return "\n".join([lines[0], f".param {params}", f".include {stubs}"] + lines[1:]) + "\n"
 
 
-def run(deck, folder, **changes):
+def run(deck, folder, stubs=STUBS, defaults=STUB, **changes):
     """Figures printed by one ngspice run of the deck, in its own folder and on one thread."""
     ngspice = shutil.which("ngspice")
     if ngspice is None:
         raise BenchError("ngspice is not on PATH")
-    unknown = set(changes) - set(STUB)
+    unknown = set(changes) - set(defaults)
     if unknown:
         raise ValueError(f"no stub parameter {', '.join(sorted(unknown))}")
     folder.mkdir(parents=True)
-    (folder / "deck.sp").write_text(deck_with_stubs(deck, dict(STUB, **changes)))
+    (folder / "deck.sp").write_text(deck_with_stubs(deck, dict(defaults, **changes), stubs))
     env = dict(os.environ, OMP_NUM_THREADS="1")
     try:
         done = subprocess.run([ngspice, "-b", "deck.sp"], cwd=folder, env=env, capture_output=True,
@@ -294,3 +312,271 @@ def test_select_run_that_ends_before_x_settles_leaves_the_excursion_out(select_r
     assert "ratrim_pdly2_1_select_excursion_ps" not in printed
     assert "ratrim_pdly2_1_select_worst_offset_ps" not in printed
     assert "ends before X reaches its new level" in log
+
+
+# INPUT CAPACITANCE BENCH
+
+def run_input_cap(folder, deck="input_cap.sp", stubs=CAP_STUBS, **changes):
+    return run(deck, folder, stubs=stubs, defaults=CAP_STUB, **changes)
+
+
+def spice_number(text):
+    scale = {"": 1.0, "f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6}
+    match = re.fullmatch(r"([-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)(meg|[fpnumk]?)", text.lower())
+    if match is None:
+        raise ValueError(f"{text!r} is not a SPICE number")
+    return float(match.group(1)) * scale[match.group(2)]
+
+
+def test_input_cap_prints_the_capacitor_of_every_cell(tmp_path):
+    printed = run_input_cap(tmp_path / "run")
+    for stub, cell in CAP_CELLS.items():
+        capacitance = CAP_STUB[f"{stub}_rise_cap"]
+        assert printed[f"{cell}_a_ff"] == pytest.approx(capacitance, rel=0.01)
+        assert printed[f"{cell}_a_rise_ff"] == pytest.approx(capacitance, rel=0.01)
+        assert printed[f"{cell}_a_fall_ff"] == pytest.approx(capacitance, rel=0.01)
+
+
+@pytest.mark.parametrize("greater, lesser", [
+    (1.2, 0.9),
+    (1.61, 1.59),     # just past the 1.60 fF rows
+])
+def test_input_cap_is_the_greater_edge(tmp_path, greater, lesser):
+    # ratrim_hold_1 and ratrim_pdly2_1 draw more on rise, ratrim_dly_s4_1 on fall
+    printed = run_input_cap(tmp_path / "run", hold_rise_cap=greater, hold_fall_cap=lesser,
+                            ladder_rise_cap=lesser, ladder_fall_cap=greater,
+                            pdly_rise_cap=greater, pdly_fall_cap=lesser)
+    for cell in CAP_CELLS.values():
+        assert printed[f"{cell}_a_ff"] == pytest.approx(greater, rel=0.01)
+        assert printed[f"{cell}_a_ff"] > lesser
+    assert printed["ratrim_hold_1_a_fall_ff"] == pytest.approx(lesser, rel=0.01)
+    assert printed["ratrim_dly_s4_1_a_rise_ff"] == pytest.approx(lesser, rel=0.01)
+
+
+@pytest.mark.parametrize("rise, fall", [
+    (0, 0),           # nothing on A
+    (1.2, -0.3),      # A gives charge back on fall
+    (-0.3, 1.2),      # and on rise
+])
+def test_input_cap_without_charge_leaves_the_figure_out(tmp_path, rise, fall):
+    printed = run_input_cap(tmp_path / "run", ladder_rise_cap=rise, ladder_fall_cap=fall)
+    assert "ratrim_dly_s4_1_a_ff" not in printed
+    assert printed["ratrim_dly_s4_1_a_rise_ff"] == pytest.approx(rise, abs=0.01)
+    assert printed["ratrim_hold_1_a_ff"] == pytest.approx(1.43, rel=0.01)
+    assert printed["ratrim_pdly2_1_a_ff"] == pytest.approx(0.87, rel=0.01)
+    assert "ratrim_dly_s4_1: A draws no charge" in (tmp_path / "run" / "ngspice.log").read_text()
+
+
+def test_input_cap_run_that_ends_inside_the_fall_window_leaves_every_figure_out(tmp_path):
+    text, count = re.subn(r"^(\.tran\s+\S+\s+)\S+", r"\g<1>5n", (BENCHES / "input_cap.sp").read_text(),
+                          flags=re.MULTILINE)
+    assert count == 1
+    deck = tmp_path / "input_cap.sp"
+    deck.write_text(text)
+    printed = run_input_cap(tmp_path / "run", deck=deck)
+    assert not [name for name in printed if name.startswith("ratrim_")]
+    assert "out of interval" in (tmp_path / "run" / "ngspice.log").read_text()
+
+
+def test_input_cap_without_a_cell_fails(tmp_path):
+    text = CAP_STUBS.read_text()
+    stubs = tmp_path / "stubs.sp"
+    stubs.write_text(text[:text.index(".subckt ratrim_pdly2_1")])
+    with pytest.raises(BenchError):
+        run_input_cap(tmp_path / "run", stubs=stubs)
+
+
+def test_input_cap_edges_are_the_characterisers():
+    edges = Edges(PIN_SLEW)
+    lines = (BENCHES / "input_cap.sp").read_text().splitlines()
+    params = {name: spice_number(value) for line in lines if line.lower().startswith(".param ")
+              for name, value in re.findall(r"(\w+)=(\S+)", line)}
+    assert params["edge_start"] == pytest.approx(EDGE_START, rel=1e-9, abs=0)
+    assert params["ramp"] == pytest.approx(edges.ramp, rel=1e-9, abs=0)
+    assert params["window"] == pytest.approx(edges.window, rel=1e-9, abs=0)
+
+    tran = [line.split() for line in lines if line.lower().startswith(".tran ")]
+    assert len(tran) == 1
+    step, stop, start, max_step = (spice_number(word) for word in tran[0][1:5])
+    assert step == pytest.approx(STEP, rel=1e-9, abs=0)
+    assert max_step == pytest.approx(MAX_STEP, rel=1e-9, abs=0)
+    assert start == 0
+    assert stop >= edges.end
+
+    # every source of A takes its edges from those parameters
+    pwl = "pwl(0 0 {edge_start} 0 {edge_start + ramp} {vdd} {edge_start + window} {vdd} {edge_start + window + ramp} 0)"
+    sources = {line.split()[0]: line.split(None, 3)[3] for line in lines if line.lower().startswith("va_")}
+    assert sorted(sources) == sorted(f"va_{cell}" for cell in CAP_CELLS.values())
+    assert set(sources.values()) == {pwl}
+
+
+def test_input_cap_windows_are_the_characterisers(tmp_path):
+    # A conductance on A draws charge for as long as A is high within a window, so the
+    # charge of each edge gives back the window and ramp that the deck integrates over.
+    conductance = 1e-6
+    edges = Edges(PIN_SLEW)
+    printed = run_input_cap(tmp_path / "run", hold_rise_cap=0, hold_fall_cap=0, hold_leak=conductance)
+    high_in_rise, high_in_fall = edges.window - edges.ramp / 2, edges.ramp / 2
+    assert printed["ratrim_hold_1_a_rise_ff"] == pytest.approx(conductance * high_in_rise * 1e15, rel=1e-3)
+    assert printed["ratrim_hold_1_a_fall_ff"] == pytest.approx(-conductance * high_in_fall * 1e15, rel=1e-3)
+    assert "ratrim_hold_1_a_ff" not in printed
+
+
+# HAND CALCULATION OF THE CAPACITANCE OF A
+
+HAND = BENCHES / "study" / "input_cap_hand.py"
+
+# A hold cell with the narrower PMOS switch of the redraw
+HAND_CELL = """* hand calculation case
+.subckt hand_cell A X VDD VSS
+X0 pa A VDD VDD sg13_lv_pmos w=0.42u l=0.13u pre_layout=0
+X1 m VSS pa VDD sg13_lv_pmos w=1.01u l=0.6u pre_layout=0
+X2 na A VSS VSS sg13_lv_nmos w=0.3u l=0.13u pre_layout=0
+X3 m VDD na VSS sg13_lv_nmos w=0.3u l=0.6u pre_layout=0
+X4 X m VDD VDD sg13_lv_pmos w=1.12u l=0.13u pre_layout=0
+X5 X m VSS VSS sg13_lv_nmos w=0.74u l=0.13u pre_layout=0
+Cw0 A VDD 0.25f
+Cw1 A X 0.02f
+Cw2 A m 0.2f
+Cw3 VDD VSS 0.9f
+.ends hand_cell
+"""
+
+
+def hand_module():
+    spec = importlib.util.spec_from_file_location("input_cap_hand", HAND)
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module
+
+
+def kit_models():
+    pdk = os.environ.get("PDK_ROOT")
+    if not pdk:
+        raise BenchError("PDK_ROOT is not set")
+    return Path(pdk) / "ihp-sg13g2" / "libs.tech" / "ngspice"
+
+
+def hand_case(tmp_path, text=HAND_CELL):
+    netlist = tmp_path / "hand_cell.spice"
+    netlist.write_text(text)
+    return netlist
+
+
+def hand_printed(capsys, *arguments):
+    code = hand_module().main([str(argument) for argument in arguments])
+    output = capsys.readouterr()
+    return code, figures(output.out, "input_cap_hand"), output.err
+
+
+def test_hand_parts_are_the_models_own(tmp_path):
+    # ngspice reports the PSP local parameters of each device after clipping; the hand
+    # calculation must arrive at the same gate, overlap, fringe and gate-bulk values.
+    hand = hand_module()
+    models = kit_models()
+    netlist = hand_case(tmp_path)
+    library = hand.Library(models / "models" / "cornerMOSlv.lib", "mos_tt")
+    result = hand.hand_figure(hand.read_cell(netlist, library), library)
+    assert [gate.device.name for gate in result.gates] == ["X0", "X2"]
+
+    lines = []
+    for gate in result.gates:
+        device = f"@n.xcell.{gate.device.name.lower()}.n{gate.device.kind}"
+        for part in ("lp_cox", "lp_cgov", "lp_cfr", "lp_cgbov"):
+            lines += [f"let value = {device}[{part}]", f'echo "{gate.device.name.lower()}_{part} = $&value"']
+    deck = "\n".join(["Hand calculation check", ".lib cornerMOSlv.lib mos_tt", f".include {netlist}",
+                      "va a 0 0", "vsup vdd 0 1.2", "xcell a x vdd 0 hand_cell", ".control", "op", *lines,
+                      ".endc", ".end"])
+    folder = tmp_path / "run"
+    folder.mkdir()
+    shutil.copy(models / ".spiceinit", folder / ".spiceinit")
+    (folder / "deck.sp").write_text(deck + "\n")
+    done = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, capture_output=True, text=True,
+                          timeout=RUN_TIMEOUT, env=dict(os.environ, PDK="ihp-sg13g2", OMP_NUM_THREADS="1"))
+    assert done.returncode == 0, done.stderr
+    reported = figures(done.stdout, "hand calculation check")
+    for gate in result.gates:
+        name = gate.device.name.lower()
+        assert gate.intrinsic == pytest.approx(reported[f"{name}_lp_cox"], rel=1e-4, abs=0)
+        assert gate.edge == pytest.approx(reported[f"{name}_lp_cgov"] + reported[f"{name}_lp_cfr"], rel=1e-4, abs=0)
+        assert gate.bulk == pytest.approx(reported[f"{name}_lp_cgbov"], rel=1e-3, abs=1e-24)
+
+
+def test_hand_figure_adds_the_parts(tmp_path, capsys):
+    hand = hand_module()
+    library = hand.Library(kit_models() / "models" / "cornerMOSlv.lib", "mos_tt")
+    result = hand.hand_figure(hand.read_cell(hand_case(tmp_path), library), library)
+    pmos, nmos = result.gates
+    edges = 2 * pmos.edge + pmos.bulk + 2 * nmos.edge + nmos.bulk
+
+    code, printed, _ = hand_printed(capsys, hand_case(tmp_path), kit_models() / "models" / "cornerMOSlv.lib")
+    assert code == 0
+    assert printed["gate_ff"] == pytest.approx((pmos.intrinsic + nmos.intrinsic) * 1e15, abs=1e-4)
+    assert printed["edge_ff"] == pytest.approx(edges * 1e15, abs=1e-4)
+    assert printed["wire_ff"] == pytest.approx(0.47, abs=1e-4)
+    assert printed["hand_ff"] == pytest.approx(printed["gate_ff"] + printed["edge_ff"] + 0.47, abs=2e-4)
+
+    # switch drains pa and na and the starved node m a rail against A, X with it
+    miller = (pmos.edge + nmos.edge) * 1e15 + 0.2 - 0.02
+    assert printed["miller_ff"] == pytest.approx(miller, abs=1e-4)
+    code, printed, _ = hand_printed(capsys, hand_case(tmp_path), kit_models() / "models" / "cornerMOSlv.lib",
+                                    "--swing", "pa=0.5,na=0", "--swing", "x=0")
+    assert code == 0
+    assert printed["miller_ff"] == pytest.approx(pmos.edge * 0.5e15 + 0.2, abs=1e-4)
+
+
+@pytest.mark.parametrize("change, left", [
+    (("X0 pa A VDD", "X0 pa B VDD"), "nmos"),     # the PMOS switch off A
+    (("X2 na A VSS", "X2 na B VSS"), "pmos"),     # the NMOS switch off A
+])
+def test_hand_takes_each_device_on_a(tmp_path, capsys, change, left):
+    hand = hand_module()
+    library = hand.Library(kit_models() / "models" / "cornerMOSlv.lib", "mos_tt")
+    whole = hand.hand_figure(hand.read_cell(hand_case(tmp_path), library), library)
+    gate = {gate.device.kind: gate for gate in whole.gates}[f"sg13_lv_{left}"]
+
+    code, printed, _ = hand_printed(capsys, hand_case(tmp_path, HAND_CELL.replace(*change)),
+                                    kit_models() / "models" / "cornerMOSlv.lib")
+    assert code == 0
+    assert printed["gate_ff"] == pytest.approx(gate.intrinsic * 1e15, abs=1e-4)
+
+
+@pytest.mark.parametrize("netlist, message", [
+    (HAND_CELL.replace("X0 pa A VDD", "X0 pa B VDD").replace("X2 na A VSS", "X2 na B VSS"),
+     "no device with its gate on A"),
+    (HAND_CELL.replace("X1 m VSS pa VDD", "X1 m VSS A VDD"), "has A on s"),
+    (HAND_CELL.replace("Cw3 VDD VSS 0.9f", "Rw0 A VDD 1k"), "covers only gates and capacitors"),
+    (HAND_CELL.replace("X4 X m VDD VDD sg13_lv_pmos", "X4 X A VDD VDD sg13_lv_pfet"), "not a transistor"),
+    (HAND_CELL.replace("w=0.42u", "w=0.42u ng=2"), "single fingers"),
+    (HAND_CELL.replace(".subckt hand_cell A X VDD VSS", "* no subcircuit").replace(".ends hand_cell", ""),
+     "no .subckt"),
+])
+def test_hand_refuses_what_it_cannot_count(tmp_path, capsys, netlist, message):
+    code, printed, error = hand_printed(capsys, hand_case(tmp_path, netlist),
+                                        kit_models() / "models" / "cornerMOSlv.lib")
+    assert code == 1
+    assert message in error
+    assert "hand_ff" not in printed
+
+
+def test_hand_fails_on_a_missing_file(tmp_path, capsys):
+    models = kit_models() / "models" / "cornerMOSlv.lib"
+    for arguments in ((tmp_path / "missing.spice", models), (hand_case(tmp_path), tmp_path / "missing.lib"),
+                      (hand_case(tmp_path), models, "--section", "mos_nokit")):
+        code, printed, error = hand_printed(capsys, *arguments)
+        assert code == 1
+        assert error.startswith("input_cap_hand: ")
+        assert not printed
+
+
+@pytest.mark.parametrize("swing, message", [
+    ("pb=1", "no capacitance on A reaches"),
+    ("pa", "is not NET=SHARE"),
+    ("pa=half", "is not a number"),
+])
+def test_hand_refuses_a_garbled_swing(tmp_path, capsys, swing, message):
+    code, printed, error = hand_printed(capsys, hand_case(tmp_path), kit_models() / "models" / "cornerMOSlv.lib",
+                                        "--swing", swing)
+    assert code == 1
+    assert message in error
+    assert not printed
