@@ -8,7 +8,7 @@ export PDK ?= ihp-sg13g2
 # so a planted fault rebuilds only the cells that it touches. The largest recipe goes first.
 GENERATOR := $(filter-out src/ratrim/characterise.py src/ratrim/liberty.py src/ratrim/verilog.py \
 	src/ratrim/spice.py src/ratrim/study.py src/ratrim/pin_access.py src/ratrim/tracks.py \
-	src/ratrim/hold_buffers.py src/ratrim/openroad.py src/ratrim/hold_study.py,$(wildcard src/ratrim/*.py)) tech/rules.toml tech/template.toml
+	src/ratrim/hold_buffers.py src/ratrim/openroad.py src/ratrim/hold_study.py src/ratrim/input_load.py,$(wildcard src/ratrim/*.py)) tech/rules.toml tech/template.toml
 CELL_GDS := $(patsubst cells/%.toml,build/gds/%.gds,$(shell ls -S $(RECIPES)))
 
 # Recipe variants of the generator's test library; a case with a table of its own in
@@ -30,7 +30,10 @@ $(VENV): pyproject.toml
 	touch $@
 
 # LAYOUT
+# The rule table and the template are compared with the kit before any cell is drawn,
+# because a wrong value often builds clean cells or fails far from its cause.
 gds: $(VENV)
+	scripts/stage kit $(PYTHON) -m ratrim.kit check tech/rules.toml tech/template.toml
 	scripts/stage generate $(MAKE) --no-print-directory -j $(JOBS) $(CELL_GDS)
 
 build/gds/%.gds: cells/%.toml $(GENERATOR)

@@ -27,7 +27,7 @@ TARGETS = {
 
 # Patches of the hand-written CDL alone, and the one file each may change
 SCHEMATIC_ONLY = {
-    "hold_1_mpa_1u": "cells/ratrim_hold_1.cdl",
+    "hold_1_mps_1u": "cells/ratrim_hold_1.cdl",
 }
 
 # What sign-off must see fail with each patch planted
@@ -36,7 +36,7 @@ CATCHES = {
     "dly_s4_starve_cut": "lvs",
     "ladder_weight_halved": "lvs",
     "hold_1_unstarved": "spec:hold_1_added",
-    "hold_1_mpa_1u": "lvs",
+    "hold_1_mps_1u": "lvs",
 }
 LISTED_MISSES = {}
 ALL_PATCHES = [*TARGETS, *SCHEMATIC_ONLY]

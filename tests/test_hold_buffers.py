@@ -66,7 +66,9 @@ def test_unknown_kit_fails(tmp_path):
 def test_footprints_mark_delay_cells_and_follow_size_and_pins(path):
     cells = {cell.name: cell.attributes.get("cell_footprint") for cell in liberty.parse(path.read_text()).find("cell")}
     assert all(footprint and "dlygate" in footprint for footprint in cells.values()), cells
-    assert cells["ratrim_hold_1"] == cells["ratrim_dly_s4_1"] != cells["ratrim_pdly2_1"]
+    # ratrim_dly_s4_1 is a site wider than ratrim_hold_1 since its switches stand at a row end
+    assert len(set(cells.values())) == 3
+    assert cells["ratrim_hold_1"].replace("7", "8") == cells["ratrim_dly_s4_1"]
 
 
 # LOG

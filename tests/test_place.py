@@ -36,12 +36,14 @@ def ends(device, flip):
     return (device.drain, device.source) if flip else (device.source, device.drain)
 
 
-def least_gap(spacing, contactless, right, left):
+def least_gap(spacing, contactless, right, left, widths):
     if right != left:
         return spacing.broken
-    if right in contactless:
-        return spacing.shared
-    return spacing.contacted
+    found = spacing.shared if right in contactless else spacing.contacted
+    # unequal widths step the Activ between the gates, contact or not
+    if widths[0] != widths[1]:
+        found = max(found, spacing.stepped)
+    return found
 
 
 def sites_for(width, spacing):
@@ -51,12 +53,14 @@ def sites_for(width, spacing):
 def row_choices(devices, spacing, contactless):
     found = []
     for order in permutations(devices):
+        if any(device.row_end for device in order[1:-1]):
+            continue
         for flips in product((False, True), repeat=len(order)):
             links, breaks = [], 0
             for (a, flip_a), (b, flip_b) in pairwise(zip(order, flips)):
                 right, left = ends(a, flip_a)[1], ends(b, flip_b)[0]
                 breaks += right != left
-                links.append((a.name, b.name, a.l + least_gap(spacing, contactless, right, left)))
+                links.append((a.name, b.name, a.l + least_gap(spacing, contactless, right, left, (a.w, b.w))))
             last = spacing.edge + spacing.end + sum(distance for _, _, distance in links)
             width = last + order[-1].l + spacing.end + spacing.edge
             found.append(RowChoice(order, flips, tuple(links), breaks, width))
@@ -178,12 +182,15 @@ def placement_faults(cell, spacing, placement):
             faults.append(f"{slots[0].device.name} at {slots[0].x} is too close to the left edge")
         for a, b in pairwise(slots):
             right, left = ends(a.device, a.flip)[1], ends(b.device, b.flip)[0]
-            need = a.x + a.device.l + least_gap(spacing, contactless, right, left)
+            need = a.x + a.device.l + least_gap(spacing, contactless, right, left, (a.device.w, b.device.w))
             if b.x < need:
                 faults.append(f"{b.device.name} at {b.x} is closer than {need} to {a.device.name}")
         last = slots[-1]
         if last.x + last.device.l + spacing.end + spacing.edge > placement.width:
             faults.append(f"{last.device.name} at {last.x} is too close to the right edge")
+        for slot in slots[1:-1]:
+            if slot.device.name in {d.name for d in cell.devices if d.row_end}:
+                faults.append(f"{slot.device.name} is not at an end of its row")
     return faults
 
 
@@ -245,7 +252,8 @@ def random_cells(seed=2026, count=6):
 
 
 RANDOM_CELLS = random_cells()
-HAND_CELLS = [recipe.load(CASES / f"{name}.toml", RULES) for name in ("place_nand2", "place_buffer", "place_shared_gate")]
+HAND_CELLS = [recipe.load(CASES / f"{name}.toml", RULES)
+              for name in ("place_nand2", "place_buffer", "place_shared_gate", "stepped_starved")]
 LISTED_MISSES = {}
 PLACEMENTS = {}
 
@@ -343,13 +351,15 @@ def slot_of(placement, name):
     return next(s for row in placement.rows.values() for s in row if s.device.name == name)
 
 
+# MPA stands at the row end, a stepped gap left of MPS, and MPO follows a diffusion break
 def test_real_placement_sits_on_its_limits(real):
     cell, placement = real
-    mps, mpa, mpo = (slot_of(placement, name) for name in ("MPS", "MPA", "MPO"))
-    assert [s.device.name for s in placement.rows["p"]] == ["MPS", "MPA", "MPO"]
-    assert mps.x == SPACING.edge + SPACING.end
-    assert mpa.x == mps.x + mps.device.l + SPACING.shared
-    assert mpo.x == mpa.x + mpa.device.l + SPACING.contacted
+    mpa, mps, mpo = (slot_of(placement, name) for name in ("MPA", "MPS", "MPO"))
+    assert [s.device.name for s in placement.rows["p"]] == ["MPA", "MPS", "MPO"]
+    assert mpa.device.w < mps.device.w
+    assert mpa.x == SPACING.edge + SPACING.end
+    assert mps.x == mpa.x + mpa.device.l + SPACING.stepped
+    assert mpo.x == mps.x + mps.device.l + SPACING.broken
 
 
 @pytest.mark.parametrize("name", ["MPS", "MPA", "MPO"])
@@ -371,12 +381,20 @@ def test_checker_refuses_the_right_edge(real):
 
 def test_checker_refuses_a_short_break(real):
     cell, placement = real
-    mpa = slot_of(placement, "MPA")
-    x = mpa.x + mpa.device.l + SPACING.broken
-    broken = moved(placement, "MPO", x=x, flip=True, sites=8)
-    assert placement_faults(cell, SPACING, broken) == []
-    assert measured(cell, broken)[0] == 1
-    assert placement_faults(cell, SPACING, moved(broken, "MPO", x=x - 5))
+    mps, mpo = slot_of(placement, "MPS"), slot_of(placement, "MPO")
+    assert ends(mps.device, mps.flip)[1] != ends(mpo.device, mpo.flip)[0]
+    assert mpo.x == mps.x + mps.device.l + SPACING.broken
+    assert placement_faults(cell, SPACING, placement) == []
+    assert placement_faults(cell, SPACING, moved(placement, "MPO", x=mpo.x - 5))
+
+
+# MPA stands exactly the stepped gap left of MPS; a shared gap there is refused
+def test_checker_refuses_a_stepped_gap_at_the_shared_gap(real):
+    cell, placement = real
+    mpa, mps = slot_of(placement, "MPA"), slot_of(placement, "MPS")
+    assert mps.x - mpa.x - mpa.device.l == SPACING.stepped > SPACING.shared
+    shared = mpa.x + mpa.device.l + SPACING.shared
+    assert placement_faults(cell, SPACING, moved(placement, "MPS", x=shared))
 
 
 def test_checker_refuses_a_wrong_width(real):
@@ -393,6 +411,54 @@ def test_span_is_the_same_whichever_device_is_left():
     assert measured(cell, apart) == measured(cell, swapped) == (0, 0, 4 * 40)
 
 
+# STEPPED GAP
+
+def test_stepped_gap_is_act_c_and_gat_d():
+    table = RULES["rules"]
+    assert SPACING.stepped == round((table["Act.c"] + table["Gat.d"]) * 1000) == 300
+    assert SPACING.stepped > SPACING.shared
+
+
+# Act.c and Gat.d above and below Gat.b
+@pytest.mark.parametrize("act_c, expected", [(0.23, 300), (0.10, 180)])
+def test_stepped_gap_is_never_under_the_shared_gap(act_c, expected):
+    table = {**RULES, "rules": {**RULES["rules"], "Act.c": act_c}}
+    assert place.Spacing.from_rules(table, build.load_template(ROOT / "tech" / "template.toml")).stepped == expected
+
+
+@pytest.mark.parametrize("right, left, widths, expected", [
+    ("pa", "pa", (420, 420), "shared"),
+    ("pa", "pa", (420, 1010), "stepped"),
+    ("pa", "pa", (1010, 420), "stepped"),
+    ("VDD", "VDD", (420, 1120), "contacted"),
+    ("VDD", "VDD", (1120, 420), "contacted"),
+    ("pa", "VDD", (420, 1010), "broken"),
+    ("pa", "VDD", (1010, 1010), "broken"),
+])
+def test_gap_by_nets_and_widths(right, left, widths, expected):
+    assert place.gap(SPACING, {"pa"}, right, left, widths) == getattr(SPACING, expected)
+    assert least_gap(SPACING, {"pa"}, right, left, widths) == getattr(SPACING, expected)
+
+
+# A contacted pitch below the stepped gap still keeps the stepped gap at a step
+def test_contacted_step_keeps_the_stepped_gap():
+    spacing = replace(SPACING, contacted=250)
+    assert place.gap(spacing, set(), "VDD", "VDD", (420, 1120)) == SPACING.stepped
+    assert place.gap(spacing, set(), "VDD", "VDD", (420, 420)) == 250
+
+
+def stepped_nets(cell):
+    """Contactless nets between two devices of unequal width."""
+    return {net for net in place.contactless_nets(cell)
+            if len({d.w for d in cell.devices if net in (d.source, d.drain)}) == 2}
+
+
+def test_enumerated_cells_cover_a_step():
+    cell = next(cell for cell in HAND_CELLS if cell.cell == "stepped_starved")
+    assert stepped_nets(cell) == {"pa"} and place.contactless_nets(cell) == {"pa", "na"}
+    assert any(stepped_nets(cell) for cell in RANDOM_CELLS)
+
+
 # SPREAD
 
 def spare(placement):
@@ -403,7 +469,8 @@ def spare(placement):
         found.append(row[0].x - SPACING.edge - SPACING.end)
         for a, b in pairwise(row):
             right, left = ends(a.device, a.flip)[1], ends(b.device, b.flip)[0]
-            found.append(b.x - a.x - a.device.l - least_gap(SPACING, contactless, right, left))
+            found.append(b.x - a.x - a.device.l - least_gap(SPACING, contactless, right, left,
+                                                             (a.device.w, b.device.w)))
         last = row[-1]
         found.append(placement.width - last.x - last.device.l - SPACING.end - SPACING.edge)
     return found
@@ -604,3 +671,31 @@ def test_span_limit_holds_span_alone(monkeypatch):
     assert not placement.span_proven
     assert placement_faults(cell, SPACING, placement) == []
     assert (placement.breaks, placement.aligned) == measured(cell, placement)[:2]
+
+
+# ROW ENDS
+# The switches of the single-source cells stand at a row end, so the starved node's wire
+# never passes the gate on A.
+@pytest.mark.parametrize("path", [RECIPE, HOLD_RECIPE])
+def test_switches_stand_at_a_row_end(path):
+    cell = recipe.load(path, RULES)
+    assert {d.name for d in cell.devices if d.row_end} == {"MPA", "MNA"}
+    placement = placed(cell)
+    for row in placement.rows.values():
+        inner = {slot.device.name for slot in row[1:-1]}
+        assert not inner & {"MPA", "MNA"}
+
+
+def test_without_row_end_the_switch_sits_inside():
+    cell = recipe.load(HOLD_RECIPE, RULES)
+    free = replace(cell, devices=[replace(d, row_end=False) for d in cell.devices])
+    placement = place.place(free, SPACING)
+    assert any(slot.device.name == "MPA" for slot in placement.rows["p"][1:-1])
+    assert placement.cost() == enumerate_best(free, SPACING)
+
+
+def test_checker_refuses_a_row_end_device_inside():
+    cell = recipe.load(HOLD_RECIPE, RULES)
+    free = replace(cell, devices=[replace(d, row_end=False) for d in cell.devices])
+    placement = place.place(free, SPACING)
+    assert any("MPA is not at an end of its row" in fault for fault in placement_faults(cell, SPACING, placement))

@@ -88,8 +88,11 @@ def test_wider_placement_claims_a_narrowing_is_possible(nand2):
     assert [claim.verdict for claim in claims[1:]] == ["not needed", "not needed"]
 
 
+# The row bound does not count the breaks that the switches at the row ends cost, so the
+# case takes its switches off the row ends.
 def test_placement_at_the_row_bound_needs_no_proof():
-    cell = load("ratrim_var_s2.toml")
+    cell = load("ratrim_var_s8.toml")
+    cell = replace(cell, devices=[replace(device, row_end=False) for device in cell.devices])
     placement = place.place(cell, SPACING)
     assert placement.sites == prove.lower_bound(cell, SPACING)
     claims = prove.prove(cell, SPACING, [placement], SimpleNamespace(m2_nets=[]), RULES, TEMPLATE)
@@ -109,13 +112,27 @@ def test_row_bound_takes_the_longer_row(p_lengths, n_lengths):
     assert prove.lower_bound(cell, SPACING) == -(-longest // SPACING.site)
 
 
-@pytest.mark.parametrize("field", ["shared", "contacted", "broken"])
+@pytest.mark.parametrize("field", ["shared", "stepped", "contacted", "broken"])
 def test_row_bound_takes_the_least_gap(field):
-    spacing = replace(SPACING, **{**dict(shared=500, contacted=500, broken=500), field: 5})
+    spacing = replace(SPACING, **{**dict(shared=500, stepped=500, contacted=500, broken=500), field: 5})
     devices = [row_device("P0", "p", 130), row_device("P1", "p", 130), row_device("N0", "n", 130)]
     cell = SimpleNamespace(cell="case", devices=devices)
     length = 260 + 5 + 2 * (spacing.end + spacing.edge)
     assert prove.lower_bound(cell, spacing) == -(-length // spacing.site)
+
+
+# At the shared gap the PMOS row of this cell fits four sites, so the stepped gap between the
+# narrow switch and its source costs the fifth, and the proof must see it.
+def test_stepped_cell_one_site_narrower_is_unsat():
+    cell = load("stepped_starved.toml")
+    placement = place.place(cell, SPACING)
+    assert placement.sites == prove.lower_bound(cell, SPACING) + 1
+    assert verdict(place.build_model(cell, SPACING, max_sites=placement.sites - 1).model, "integer") == "unsat"
+    shared = replace(SPACING, stepped=SPACING.shared)
+    assert place.place(cell, shared).sites == placement.sites - 1
+    assert verdict(place.build_model(cell, shared, max_sites=placement.sites - 1).model, "integer") == "sat"
+    claims = prove.prove(cell, SPACING, [placement], SimpleNamespace(m2_nets=[]), RULES, TEMPLATE)
+    assert (claims[0].sites, claims[0].verdict) == (placement.sites - 1, "unsat")
 
 
 def test_placer_under_the_row_bound_fails(nand2):

@@ -101,6 +101,58 @@ def test_rule_table_without_a_contact_rule_fails(data, rules, rule):
         recipe.parse(data, {**rules, "rules": table})
 
 
+# SWITCH WIDTHS AND STEP RULES
+
+def without(rules, table, key):
+    return {**rules, table: {name: value for name, value in rules[table].items() if name != key}}
+
+
+@pytest.mark.parametrize("table, key, name", [
+    ("switch", "pmos_w", r"switch\.pmos_w"),
+    ("switch", "nmos_w", r"switch\.nmos_w"),
+    ("rules", "Act.c", r"Act\.c"),
+    ("rules", "Gat.d", r"Gat\.d"),
+])
+def test_rule_table_without_a_switch_width_or_step_rule_fails(tmp_path, no_solver, rules, table, key, name):
+    with pytest.raises(BuildError, match=f"the rule table has no {name}$") as caught:
+        build.build_cell(RECIPE, tmp_path, rules=without(rules, table, key))
+    assert caught.value.step == "recipe"
+    assert not any(tmp_path.rglob("*.gds")) and not any(tmp_path.rglob("*.lef"))
+
+
+def test_rule_table_without_a_switch_table_fails(data, rules):
+    table = {name: value for name, value in rules.items() if name != "switch"}
+    with pytest.raises(BuildError, match=r"the rule table has no switch\.pmos_w"):
+        recipe.parse(data, table)
+
+
+@pytest.mark.parametrize("key", ["pmos_w", "nmos_w"])
+@pytest.mark.parametrize("value, message", [
+    ("0.42", r"= '0\.42' is not a width above zero"),
+    (True, r"= True is not a width above zero"),
+    (-0.42, r"= -0\.42 is not a width above zero"),
+    (0, r"= 0 is not a width above zero"),
+    (0.422, r"= 0\.422 um is off the 5 nm grid"),
+], ids=["text", "boolean", "negative", "zero", "off_grid"])
+def test_garbled_switch_width_fails(data, rules, key, value, message):
+    table = {**rules, "switch": {**rules["switch"], key: value}}
+    with pytest.raises(BuildError, match=rf"switch\.{key} {message}"):
+        recipe.parse(data, table)
+
+
+def test_switches_take_the_switch_widths(data, rules):
+    table = {**rules, "switch": {**rules["switch"], "pmos_w": 0.305, "nmos_w": 0.335}}
+    assert recipe.switch_widths("case", table) == {"pmos": 305, "nmos": 335}
+    sizes = {d.name: d.w for d in recipe.parse(data, table).devices}
+    assert (sizes["MPA"], sizes["MNA"]) == (305, 335)
+    assert sizes["MPS"] == round(rules["unit_source"]["pmos_w"] * 1000)
+
+
+def test_switch_keeps_its_own_width(data, rules):
+    entry(data, "MPA")["w"] = 1.01
+    assert next(d for d in recipe.parse(data, rules).devices if d.name == "MPA").w == 1010
+
+
 def test_size_on_the_grid_loads(data, rules):
     entry(data, "MNA")["w"] = 0.305
     cell = recipe.parse(data, rules)
@@ -154,8 +206,8 @@ def test_real_recipe_takes_the_rule_table_sizes(rules):
         return round(Fraction(str(value)) * 1000)
 
     expected = {
-        "MPA": (nm(unit["pmos_w"]), nm(switch["l"])),
-        "MNA": (nm(unit["nmos_w"]), nm(switch["l"])),
+        "MPA": (nm(switch["pmos_w"]), nm(switch["l"])),
+        "MNA": (nm(switch["nmos_w"]), nm(switch["l"])),
         "MPS": (nm(unit["pmos_w"]), nm(Fraction(str(unit["pmos_l"])) / weight)),
         "MNS": (nm(unit["nmos_w"]), nm(Fraction(str(unit["nmos_l"])) / weight)),
         "MPO": (nm(inverter["pmos_w"]), nm(inverter["l"])),
@@ -164,6 +216,7 @@ def test_real_recipe_takes_the_rule_table_sizes(rules):
     assert {d.name: (d.w, d.l) for d in cell.devices} == expected
     assert expected["MNS"] == (300, 1200)
     assert expected["MPS"][0] == 1010
+    assert expected["MPA"][0] < expected["MPS"][0]
 
 
 def test_real_recipe_keeps_its_netlist(rules):
@@ -217,3 +270,18 @@ def test_nets_in_device_order():
     cell = recipe.load(RECIPE, recipe.load_rules(ROOT / "tech" / "rules.toml"))
     assert cell.ordered_nets()[:3] == ["pa", "A", "VDD"]
     assert set(cell.ordered_nets()) == cell.nets()
+
+
+# ROW ENDS
+def test_row_end_is_read_and_defaults_to_false(data, rules):
+    cell = recipe.parse(data, rules)
+    assert {d.name for d in cell.devices if d.row_end} == {"MPA", "MNA"}
+    del entry(data, "MPA")["row_end"]
+    assert not next(d for d in recipe.parse(data, rules).devices if d.name == "MPA").row_end
+
+
+@pytest.mark.parametrize("value", ["yes", 1, 0])
+def test_garbled_row_end_fails(data, rules, value):
+    entry(data, "MPA")["row_end"] = value
+    with pytest.raises(BuildError, match="device MPA: row_end"):
+        recipe.parse(data, rules)

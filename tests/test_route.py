@@ -4,6 +4,7 @@ from dataclasses import replace
 from itertools import pairwise
 from pathlib import Path
 
+import klayout.db as db
 import pytest
 from ortools.sat.python import cp_model
 
@@ -14,6 +15,7 @@ ROOT = Path(__file__).resolve().parent.parent
 RULES = recipe.load_rules(ROOT / "tech" / "rules.toml")
 TEMPLATE = build.load_template(ROOT / "tech" / "template.toml")
 DELAY = ROOT / "cells" / "ratrim_dly_s4_1.toml"
+CASES = ROOT / "tests" / "cases" / "recipes"
 HOLD = ROOT / "cells" / "ratrim_hold_1.toml"
 WIDENED = ROOT / "tests" / "cases" / "recipes" / "ratrim_var_inv2.toml"
 
@@ -166,10 +168,10 @@ def routed():
 # A one-contact pad is 160 by 260 nm until the wire of its net reaches it
 def test_frame_alone_has_a_pad_under_metal1_area(routed):
     router, _ = routed
-    pad = Rect("Metal1", 180, 500, 340, 760, "m")
+    pad = Rect("Metal1", 2070, 500, 2230, 760, "m")
     assert pad in router.f.fixed
     assert (pad.x1 - pad.x0) * (pad.y1 - pad.y0) < M1_AREA
-    with pytest.raises(BuildError, match=r"Metal1 piece at \(180,500;340,760\) is under M1.d"):
+    with pytest.raises(BuildError, match=r"Metal1 piece at \(2070,500;2230,760\) is under M1.d"):
         router._check_drawn(list(router.f.fixed))
 
 
@@ -289,8 +291,8 @@ def test_drawn_metal2_beside_a_routed_pin(routed, gap, clear):
     pads = route.via_pads([r for r in routing.shapes if r.layer == "Metal1" and r.net == "A"], VIA_PAD, M2_PAD)
     top = max(pads, key=lambda pad: pad.y1)
     above = Rect("Metal2", top.x0, top.y1 + gap, top.x0 + 200, top.y1 + gap + 800, "m")
-    left = Rect("Metal2", min(p.x0 for p in pads) - gap - 200, 1000, min(p.x0 for p in pads) - gap, 1800, "m")
-    for rect in (above, left):
+    right = Rect("Metal2", max(p.x1 for p in pads) + gap, 1000, max(p.x1 for p in pads) + gap + 200, 1800, "m")
+    for rect in (above, right):
         if clear:
             router._check_drawn(list(routing.shapes) + [rect])
         else:
@@ -383,11 +385,145 @@ def test_no_jumper_in_metal1_alone():
 
 
 # A jumper lands its via on the trunk, whose Metal1 it needs for M1.d
-def test_chosen_jumper_draws_its_trunk(routed):
-    router, routing = routed
+def test_chosen_jumper_draws_its_trunk(tmp_path):
+    _, routing = build.build_cell(CASES / "route_jumper.toml", tmp_path, rules=RULES, template=TEMPLATE)
     chosen = [r for r in routing.shapes if r.layer == "Metal2"]
     assert chosen and all(r.y1 - r.y0 > r.x1 - r.x0 for r in chosen)
     assert routing.m2_nets == sorted({r.net for r in chosen})
+
+
+# ACTIV UNDER THE GATES
+
+ACT_C = 230          # Act.c
+GAT_D = 70           # Gat.d
+GATE = Rect("GatPoly", 0, -180, 130, 1190, "A")
+
+
+def activ_check(activ, poly=(GATE,)):
+    route.check_activ("hand", activ, list(poly), Rules(RULES))
+
+
+# The Activ is drawn in two halves, so one half may fall short under part of the width
+@pytest.mark.parametrize("upper, lower, right", [
+    (ACT_C, ACT_C, ACT_C),
+    (ACT_C - 5, ACT_C - 5, ACT_C),
+    (ACT_C, ACT_C, ACT_C - 5),
+    (ACT_C, ACT_C - 5, ACT_C),
+    (ACT_C - 5, ACT_C, ACT_C),
+], ids=["at_act_c", "left_short", "right_short", "short_under_the_lower_half", "short_under_the_upper_half"])
+def test_activ_past_a_lone_gate(upper, lower, right):
+    activ = [Rect("Activ", -upper, 500, 130 + right, 1010, "M1"), Rect("Activ", -lower, 0, 130 + right, 500, "M1")]
+    if min(upper, lower, right) == ACT_C:
+        activ_check(activ)
+    else:
+        with pytest.raises(BuildError, match=r"hand: route: Activ breaks Act\.c at \("):
+            activ_check(activ)
+
+
+# Two gates Gat.b apart on one Activ of one width, as the hold cell's NMOS row has them
+def test_two_gates_at_the_shared_gap_pass():
+    second = replace(GATE, x0=310, x1=440, net="B")
+    activ_check([Rect("Activ", -ACT_C, 0, 440 + ACT_C, 300, "M1")], (GATE, second))
+    with pytest.raises(BuildError, match=r"Activ breaks Act\.c"):
+        activ_check([Rect("Activ", -ACT_C, 0, 440 + ACT_C - 5, 300, "M1")], (GATE, second))
+
+
+@pytest.mark.parametrize("space, fails", [(GAT_D, False), (GAT_D - 5, True)])
+def test_gate_pad_beside_activ(space, fails):
+    activ = [Rect("Activ", -ACT_C, 0, 130 + ACT_C, 1010, "M1")]
+    pad = Rect("GatPoly", 0, 1010 + space, 500, 1310 + space, "A")
+    if fails:
+        with pytest.raises(BuildError, match=r"GatPoly breaks Gat\.d at \("):
+            activ_check(activ, (GATE, pad))
+        with pytest.raises(BuildError, match=r"GatPoly breaks Gat\.d at \("):
+            activ_check(activ, (pad, GATE))
+    else:
+        activ_check(activ, (GATE, pad))
+
+
+def test_channel_that_is_not_a_rectangle_fails():
+    activ = [Rect("Activ", -ACT_C, 0, 130 + ACT_C, 1010, "M1")]
+    with pytest.raises(BuildError, match="channel at .* is not a rectangle"):
+        activ_check(activ, (GATE, Rect("GatPoly", 0, 400, 300, 600, "A")))
+
+
+STEPPED = ROOT / "tests" / "cases" / "recipes" / "stepped_starved.toml"
+
+
+@pytest.fixture(scope="module")
+def stepped(tmp_path_factory):
+    out = tmp_path_factory.mktemp("stepped")
+    placement, routing = build.build_cell(STEPPED, out, rules=RULES, template=TEMPLATE)
+    return placement, routing
+
+
+def pair(placement):
+    """The PMOS row's two slots, left to right, and the gap between their gates."""
+    left, right = placement.rows["p"]
+    return left, right, right.x - left.x - left.device.l
+
+
+# The built cell went through the whole shape check; its switch is narrower than its source.
+def test_narrow_switch_steps_once_without_a_contact(stepped):
+    placement, routing = stepped
+    left, right, gap = pair(placement)
+    assert {left.device.name, right.device.name} == {"MPA", "MPS"}
+    assert left.right == right.left == "pa" and "pa" in placement.contactless
+    assert gap == ACT_C + GAT_D == place.Spacing.from_rules(RULES, TEMPLATE).stepped
+
+    wide, narrow = sorted((left, right), key=lambda slot: -slot.device.w)
+    assert wide.device.name == "MPS" and narrow.device.w < wide.device.w
+    (activ,) = [r for r in routing.frame.activ if r.net == wide.device.name]
+    reach = activ.x1 - (wide.x + wide.device.l) if wide is left else wide.x - activ.x0
+    assert reach == gap - GAT_D == ACT_C
+
+    row = db.Region([db.Box(r.x0, r.y0, r.x1, r.y1) for r in routing.frame.activ
+                     if r.net in ("MPA", "MPS")]).merged()
+    (polygon,) = row.each()
+    assert polygon.num_points_hull() == 6
+    assert not any(r.layer == "Cont" and r.net == "pa" for r in routing.shapes)
+    assert not any(column.net == "pa" for column in routing.frame.columns)
+
+
+def stepped_frame(gap):
+    """The frame of the placer's placement with the PMOS gates moved to the given gap."""
+    cell = recipe.load(STEPPED, RULES)
+    placement = place.place(cell, place.Spacing.from_rules(RULES, TEMPLATE))
+    left, right, least = pair(placement)
+    rows = {**placement.rows, "p": [left, replace(right, x=right.x + gap - least)]}
+    return route.build_frame(cell, replace(placement, rows=rows), Rules(RULES), TEMPLATE)
+
+
+def frame_router(frame):
+    return Router(frame, Rules(RULES), nm(TEMPLATE["pins"]["m2_pitch"]), nm(TEMPLATE["pins"]["m2_offset"]))
+
+
+@pytest.mark.parametrize("gap", [ACT_C + GAT_D, ACT_C + GAT_D - 5])
+def test_drawn_check_at_a_stepped_node(gap):
+    frame = stepped_frame(gap)
+    poly = [r for r in frame.fixed if r.layer == "GatPoly"]
+    if gap == ACT_C + GAT_D:
+        route.check_activ(frame.cell, frame.activ, poly, Rules(RULES))
+        return
+    with pytest.raises(BuildError, match=r"stepped_starved: route: Activ breaks Act\.c at \("):
+        route.check_activ(frame.cell, frame.activ, poly, Rules(RULES))
+    with pytest.raises(BuildError, match=r"Activ breaks Act\.c"):
+        frame_router(frame)._check_drawn(list(frame.fixed))
+
+
+# The wide Activ 5 nm nearer the narrow gate keeps Act.c but breaks Gat.d
+def test_drawn_check_at_a_step_too_near_the_narrow_gate():
+    frame = stepped_frame(ACT_C + GAT_D)
+    activ = [replace(r, x0=r.x0 - 5) if r.net == "MPS" else r for r in frame.activ]
+    poly = [r for r in frame.fixed if r.layer == "GatPoly"]
+    with pytest.raises(BuildError, match=r"GatPoly breaks Gat\.d"):
+        route.check_activ(frame.cell, activ, poly, Rules(RULES))
+
+
+@pytest.mark.parametrize("path", [DELAY, HOLD], ids=lambda path: path.stem)
+def test_real_frames_pass_the_activ_check(path):
+    _, frame = frame_of(path)
+    route.check_activ(frame.cell, frame.activ, [r for r in frame.fixed if r.layer == "GatPoly"], Rules(RULES))
 
 
 # WIDENING
@@ -403,12 +539,10 @@ def widened_views(out):
     return out / "gds" / f"{WIDENED.stem}.gds", out / "lef" / f"{WIDENED.stem}.lef"
 
 
-@pytest.mark.xfail(strict=True, reason="with Metal2 kept clear of the Via1 pads on pin X, ratrim_var_inv2 routes "
-                                       "at 11 sites after three widenings, not at 9 after one")
 def test_unroutable_width_is_widened_one_site(widened):
     out, placement = widened
     least = place.place(recipe.load(WIDENED, RULES), place.Spacing.from_rules(RULES, TEMPLATE))
-    assert least.sites == 8
+    assert least.sites == 9
     assert placement.sites == least.sites + 1
     assert all(view.stat().st_size for view in widened_views(out))
 
@@ -431,11 +565,11 @@ def test_no_widening_fails_and_leaves_nothing(widened, tmp_path):
         shutil.copy(view, target)
     assert all(view.exists() for view in widened_views(tmp_path))
 
-    with pytest.raises(BuildError, match=r"no routing at any width tried: 8 sites \(") as caught:
+    with pytest.raises(BuildError, match=r"no routing at any width tried: 9 sites \(") as caught:
         build.build_cell(WIDENED, tmp_path, rules=RULES, template=TEMPLATE, widenings=0)
     assert (caught.value.cell, caught.value.step) == (WIDENED.stem, "route")
     assert WIDENED.stem in str(caught.value)
-    assert "9 sites" not in str(caught.value)
+    assert "10 sites" not in str(caught.value)
     assert not any(view.exists() for view in widened_views(tmp_path))
 
 

@@ -1,4 +1,8 @@
+import os
 import re
+import shutil
+import subprocess
+import sys
 import tomllib
 from pathlib import Path
 
@@ -9,10 +13,12 @@ from ratrim.kit import KitError
 
 ROOT = Path(__file__).resolve().parent.parent
 RULES = ROOT / "tech" / "rules.toml"
+TEMPLATE = ROOT / "tech" / "template.toml"
 CASES = ROOT / "tests" / "cases" / "kit"
+MAKE_TIMEOUT = 600     # a build that runs on past the check fails instead of stalling the suite
 
 USED_RULES = [
-    "grid", "Act.a", "Act.b", "Gat.a", "Gat.b", "Gat.c", "Gat.d", "Gat.e",
+    "grid", "Act.a", "Act.b", "Act.c", "Gat.a", "Gat.b", "Gat.c", "Gat.d", "Gat.e",
     "Cnt.a", "Cnt.b", "Cnt.c", "Cnt.d", "Cnt.e", "Cnt.f",
     "M1.a", "M1.b", "M1.c", "M1.c1", "M1.d", "M1.e",
     "V1.a", "V1.b", "V1.c", "V1.c1", "M2.a", "M2.b", "M2.c", "M2.d",
@@ -28,6 +34,18 @@ def rules_table(path=RULES):
 def write_rules(path, table):
     path.write_text("[rules]\n" + "".join('"%s" = %r\n' % item for item in table.items()))
     return path
+
+
+def changed_copy(source, old, new, path):
+    text = source.read_text()
+    assert text.count(old) == 1, "%s holds %r %d times" % (source.name, old, text.count(old))
+    path.write_text(text.replace(old, new))
+    return path
+
+
+def kit_check(*files, environment=None):
+    return subprocess.run([sys.executable, "-m", "ratrim.kit", "check", *map(str, files)],
+                          cwd=ROOT, env=environment, capture_output=True, text=True)
 
 
 # KIT ROOT
@@ -172,3 +190,75 @@ def test_two_changed_rules_both_reported(tmp_path, first, second):
     with pytest.raises(KitError) as failure:
         kit.check_rules(write_rules(tmp_path / "rules.toml", table))
     assert first + " = " in str(failure.value) and second + " = " in str(failure.value)
+
+
+# KIT CHECK BEFORE THE BUILD
+
+LOOSE_CNT_C = ('"Cnt.c" = 0.07 ', '"Cnt.c" = 0.05 ')
+
+
+def test_committed_files_pass_kit_check():
+    done = kit_check(RULES, TEMPLATE)
+    assert done.returncode == 0, done.stderr
+    assert done.stdout.count("\n") == 1 and "agree" in done.stdout
+    assert not done.stderr
+
+
+def test_loose_cnt_c_fails_kit_check(tmp_path):
+    done = kit_check(changed_copy(RULES, *LOOSE_CNT_C, tmp_path / "rules.toml"), TEMPLATE)
+    assert done.returncode == 1
+    assert "Cnt.c = 0.05, kit ihp-sg13g2 has 0.07" in done.stderr
+    assert not done.stdout
+
+
+def test_missing_rule_table_fails_kit_check():
+    done = kit_check(CASES / "absent.toml", TEMPLATE)
+    assert done.returncode == 1
+    assert "absent.toml not found" in done.stderr
+
+
+def test_missing_kit_fails_kit_check(tmp_path):
+    done = kit_check(RULES, TEMPLATE, environment=dict(os.environ, PDK_ROOT=str(tmp_path)))
+    assert done.returncode == 1
+    assert done.stderr.count("kit 'ihp-sg13g2' not found under PDK_ROOT") == 1
+
+
+def tracked_copy(folder):
+    listed = subprocess.run(["git", "ls-files", "-z"], cwd=ROOT, capture_output=True, text=True, check=True)
+    for name in listed.stdout.split("\0"):
+        if name and (ROOT / name).is_file():
+            (folder / name).parent.mkdir(parents=True, exist_ok=True)
+            shutil.copy2(ROOT / name, folder / name)
+
+    # The copy runs the project's own environment, so its install stamp only has to be
+    # newer than pyproject.toml.
+    (folder / ".venv").mkdir()
+    (folder / ".venv" / "installed").touch()
+    return folder
+
+
+def run_make(folder, *targets):
+    # Flags of an enclosing make would pass its variables on, PYTHON among them. The
+    # editable install points at the project's sources, so the copy's go first.
+    environment = {name: value for name, value in os.environ.items()
+                   if name not in ("MAKEFLAGS", "MFLAGS", "MAKELEVEL")}
+    environment["PYTHONPATH"] = str(folder / "src")
+    return subprocess.run(["make", *targets, "PYTHON=" + sys.executable, "JOBS=1"], cwd=folder,
+                          env=environment, capture_output=True, text=True, timeout=MAKE_TIMEOUT)
+
+
+def test_make_gds_stops_on_kit_check_before_generator(tmp_path):
+    folder = tracked_copy(tmp_path / "copy")
+    changed_copy(RULES, *LOOSE_CNT_C, folder / "tech" / "rules.toml")
+    done = run_make(folder, "gds")
+    output = done.stdout + done.stderr
+    assert done.returncode != 0
+    assert "Cnt.c = 0.05, kit ihp-sg13g2 has 0.07" in output
+    assert "== stage kit" in output and "stage generate" not in output
+    assert not (folder / "build").exists()
+
+
+def test_make_variants_runs_no_kit_check(tmp_path):
+    done = run_make(tracked_copy(tmp_path / "copy"), "-n", "variants")
+    assert done.returncode == 0, done.stderr
+    assert "ratrim.build" in done.stdout and "ratrim.kit" not in done.stdout

@@ -1,6 +1,7 @@
 import copy
 import re
 import shutil
+import subprocess
 import sys
 import tomllib
 from pathlib import Path
@@ -13,6 +14,7 @@ from ratrim.kit import KitError
 
 ROOT = Path(__file__).resolve().parent.parent
 TEMPLATE = ROOT / "tech" / "template.toml"
+RULES = ROOT / "tech" / "rules.toml"
 CASES = ROOT / "tests" / "cases" / "kit"
 
 
@@ -125,6 +127,54 @@ def test_every_value_just_past_kit_fails(views, template, step):
         tables(changed)[name][key] = round(value + step, 6)
         with pytest.raises(KitError, match=re.escape("%s.%s = " % (name, key))):
             kit.compare_template(changed, views)
+
+
+# KIT CHECK BEFORE THE BUILD
+
+LOW_NWELL = ("[nwell]\nlayer = \"NWell\"\ny0 = 1.75\n", "[nwell]\nlayer = \"NWell\"\ny0 = 1.85\n")
+NWELL_MESSAGES = ["nwell.y0 = 1.85, %s NWell has 1.75" % cell
+                  for cell in ("sg13g2_inv_1", "sg13g2_buf_1", "sg13g2_dlygate4sd3_1")]
+
+
+def changed_copy(source, old, new, path):
+    text = source.read_text()
+    assert text.count(old) == 1, "%s holds %r %d times" % (source.name, old, text.count(old))
+    path.write_text(text.replace(old, new))
+    return path
+
+
+def kit_check(*files):
+    return subprocess.run([sys.executable, "-m", "ratrim.kit", "check", *map(str, files)],
+                          cwd=ROOT, capture_output=True, text=True)
+
+
+def test_low_nwell_fails_kit_check(tmp_path):
+    done = kit_check(RULES, changed_copy(TEMPLATE, *LOW_NWELL, tmp_path / "template.toml"))
+    assert done.returncode == 1
+    for message in NWELL_MESSAGES:
+        assert message in done.stderr
+    assert not done.stdout
+
+
+def test_kit_check_names_both_files_differences(tmp_path):
+    rules = changed_copy(RULES, '"Cnt.c" = 0.07 ', '"Cnt.c" = 0.05 ', tmp_path / "rules.toml")
+    done = kit_check(rules, changed_copy(TEMPLATE, *LOW_NWELL, tmp_path / "template.toml"))
+    assert done.returncode == 1
+    assert "Cnt.c = 0.05, kit ihp-sg13g2 has 0.07" in done.stderr
+    assert NWELL_MESSAGES[0] in done.stderr
+
+
+def test_missing_template_fails_kit_check():
+    done = kit_check(RULES, CASES / "absent.toml")
+    assert done.returncode == 1
+    assert "absent.toml not found" in done.stderr
+
+
+def test_unset_flow_home_fails_kit_check(monkeypatch):
+    monkeypatch.delenv("FLOW_HOME", raising=False)
+    done = kit_check(RULES, TEMPLATE)
+    assert done.returncode == 1
+    assert "FLOW_HOME is not set" in done.stderr
 
 
 # TEMPLATE SHAPE

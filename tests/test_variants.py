@@ -96,9 +96,6 @@ def test_looser_rule_still_routes(loose_build):
     assert (out / "lef" / f"{LOOSE.stem}.lef").stat().st_size
 
 
-@pytest.mark.xfail(strict=True, reason="with Metal2 kept clear of the Via1 pads on its pins, the looser table routes "
-                                       "at 8 sites, one more than the kit table's placement; at 7 the VDD jumper "
-                                       "comes within M2.b of the pads on pin A")
 def test_looser_rule_routes_no_wider_than_the_kit_rules(loose_build):
     product = recipe.load_rules(PRODUCT_RULES)
     _, placement = loose_build

@@ -1,6 +1,8 @@
+import argparse
 import json
 import os
 import re
+import sys
 import tomllib
 import xml.etree.ElementTree as ElementTree
 from dataclasses import dataclass
@@ -640,3 +642,44 @@ def compare_template(template, views):
 def check_template(template_toml, kit=DEFAULT_KIT):
     template = load_toml(template_toml)
     return compare_template(template, kit_views(kit))
+
+
+# COMMAND LINE
+
+def check(rules_toml, template_toml, kit=DEFAULT_KIT):
+    # The template is compared even when the rule table fails, so one run names every
+    # difference. A fault of the kit itself stops both and is given once.
+    counts = []
+    problems = []
+    for compare, path in ((check_rules, rules_toml), (check_template, template_toml)):
+        try:
+            counts.append(compare(path, kit))
+        except KitError as error:
+            if str(error) not in problems:
+                problems.append(str(error))
+    if problems:
+        raise KitError("\n".join(problems))
+    return tuple(counts)
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="ratrim-kit",
+                                     description="Compare the rule table and the row template with the kit.")
+    commands = parser.add_subparsers(dest="command", required=True)
+    checking = commands.add_parser("check", help="compare both files with the kit under PDK_ROOT")
+    checking.add_argument("rules", help="rule table (tech/rules.toml)")
+    checking.add_argument("template", help="row template (tech/template.toml)")
+    checking.add_argument("--kit", default=DEFAULT_KIT, help="kit folder under PDK_ROOT (default %(default)s)")
+    arguments = parser.parse_args(argv)
+
+    try:
+        rules, values = check(arguments.rules, arguments.template, arguments.kit)
+    except KitError as error:
+        print("error: %s" % error, file=sys.stderr)
+        return 1
+    print("kit %s: %d rules and %d template values agree" % (arguments.kit, rules, values))
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -16,6 +16,7 @@ MAX_SITES = 40
 class Spacing:
     """Placement pitches in nm, derived from the rule table."""
     shared: int       # two gates on one uncontacted diffusion
+    stepped: int      # two gates of unequal width on one diffusion, which steps between them
     contacted: int    # two gates on one contacted diffusion
     end: int          # gate to the end of its contacted diffusion
     broken: int       # two gates on either side of a diffusion break
@@ -29,7 +30,10 @@ class Spacing:
         # PMOS active keeps pSD.c inside the pSD that overhangs the side edges
         overhang = min(round(shape["side_overhang"] * 1000) for shape in template["psd"])
         edge = max(_ceil5(r["Act.b"] / 2), r["pSD.c"] - overhang)
-        return cls(shared=r["Gat.b"], contacted=2 * r["Cnt.f"] + r["Cnt.a"], end=end,
+        # The wider device's Activ keeps Act.c past its gate and the narrower gate stays
+        # Gat.d clear of it.
+        stepped = max(r["Gat.b"], r["Act.c"] + r["Gat.d"])
+        return cls(shared=r["Gat.b"], stepped=stepped, contacted=2 * r["Cnt.f"] + r["Cnt.a"], end=end,
                    broken=2 * end + r["Act.b"], edge=edge, site=round(template["row"]["site_width"] * 1000))
 
 
@@ -83,10 +87,17 @@ def contactless_nets(recipe):
     return found
 
 
-def gap(spacing, contactless, right_net, left_net):
+def gap(spacing, contactless, right_net, left_net, widths):
+    """Least gap in nm between two neighbouring gates of a row, by the nets and the widths
+    of the ends that meet. A step in the Activ costs the stepped gap and a break the broken
+    one, so the width objective weighs one against the other. A contacted node of unequal
+    widths also steps, and takes whichever gap is larger."""
     if right_net != left_net:
         return spacing.broken
-    return spacing.shared if right_net in contactless else spacing.contacted
+    least = spacing.shared if right_net in contactless else spacing.contacted
+    if widths[0] != widths[1]:
+        least = max(least, spacing.stepped)
+    return least
 
 
 def _ends(device, flip):
@@ -100,7 +111,8 @@ def least_gaps(devices, spacing, contactless):
     for a in devices:
         for b in devices:
             if a is not b:
-                direct[a.name, b.name] = min(gap(spacing, contactless, _ends(a, flip_a)[1], _ends(b, flip_b)[0])
+                direct[a.name, b.name] = min(gap(spacing, contactless, _ends(a, flip_a)[1], _ends(b, flip_b)[0],
+                                                 (a.w, b.w))
                                              for flip_a in (False, True) for flip_b in (False, True))
     found = {}
     for (a, b), least in direct.items():
@@ -140,7 +152,8 @@ def build_model(recipe, spacing, max_sites=MAX_SITES, min_sites=1, spread=False)
     contactless = contactless_nets(recipe)
     # The model counts in 5 nm grid steps, which keeps the domains small.
     g = GRID_NM
-    sizes = [spacing.shared, spacing.contacted, spacing.end, spacing.broken, spacing.edge, spacing.site]
+    sizes = [spacing.shared, spacing.stepped, spacing.contacted, spacing.end, spacing.broken, spacing.edge,
+             spacing.site]
     sizes += [device.l for device in recipe.devices]
     if any(size % g for size in sizes):
         raise BuildError(recipe.cell, "place", f"a spacing or length is off the {g} nm grid")
@@ -178,6 +191,8 @@ def build_model(recipe, spacing, max_sites=MAX_SITES, min_sites=1, spread=False)
             model.Add(x[a.name] >= (spacing.edge + spacing.end) // g + slack).OnlyEnforceIf(start)
             model.Add(sites * (spacing.site // g) >= x[a.name] + (a.l + spacing.end + spacing.edge) // g + slack
                       ).OnlyEnforceIf(stop)
+            if a.row_end:
+                model.AddBoolOr([start, stop])
             for j, b in enumerate(devices, 1):
                 if a is b:
                     continue
@@ -192,7 +207,7 @@ def build_model(recipe, spacing, max_sites=MAX_SITES, min_sites=1, spread=False)
                         model.AddImplication(literal, flip[b.name] if flip_b else flip[b.name].Not())
                         right = _ends(a, flip_a)[1]
                         left = _ends(b, flip_b)[0]
-                        between = gap(spacing, contactless, right, left)
+                        between = gap(spacing, contactless, right, left, (a.w, b.w))
                         model.Add(x[b.name] >= x[a.name] + (a.l + between) // g + slack).OnlyEnforceIf(literal)
                         gap_terms.append(between // g * literal)
                         if right != left:
@@ -216,7 +231,8 @@ def build_model(recipe, spacing, max_sites=MAX_SITES, min_sites=1, spread=False)
         # Devices with the same size and nets are interchangeable, so they keep recipe order.
         for i, a in enumerate(devices):
             for b in devices[i + 1:]:
-                if (a.type, a.w, a.l, a.gate, a.drain, a.source) == (b.type, b.w, b.l, b.gate, b.drain, b.source):
+                if (a.type, a.w, a.l, a.gate, a.drain, a.source, a.row_end) == \
+                        (b.type, b.w, b.l, b.gate, b.drain, b.source, b.row_end):
                     model.Add(x[a.name] < x[b.name])
                     break
 

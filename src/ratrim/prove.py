@@ -326,7 +326,7 @@ def decide(cell, claim, model, rlimit=None, encoding="boolean"):
 
 def lower_bound(recipe, spacing):
     """Least sites by rows alone: gate lengths, the least gap between neighbours and both ends."""
-    least = min(spacing.shared, spacing.contacted, spacing.broken)
+    least = min(spacing.shared, spacing.stepped, spacing.contacted, spacing.broken)
     found = 0
     for row in ("p", "n"):
         devices = [d for d in recipe.devices if d.row == row]

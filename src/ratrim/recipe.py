@@ -7,7 +7,7 @@ from . import GRID_NM, ROOT, BuildError
 
 RAILS = ("VDD", "VSS")
 TOP_KEYS = {"cell", "function", "pins", "device"}
-DEVICE_KEYS = {"name", "role", "type", "gate", "source", "drain", "weight", "by", "w", "l"}
+DEVICE_KEYS = {"name", "role", "type", "gate", "source", "drain", "weight", "by", "w", "l", "row_end"}
 ROLES = {"switch", "source", "leg", "inverter", "load"}
 TYPES = {"nmos", "pmos"}
 
@@ -22,6 +22,7 @@ class Device:
     source: str
     w: int         # nm
     l: int         # nm
+    row_end: bool = False   # placed first or last in its row
 
     @property
     def row(self):
@@ -86,7 +87,7 @@ def _size(cell, entry, rules):
     unit = rules["unit_source"]
     side = "pmos" if kind == "pmos" else "nmos"
     if role == "switch":
-        width, length = unit[f"{side}_w"], rules["switch"]["l"]
+        width, length = rules["switch"][f"{side}_w"], rules["switch"]["l"]
     elif role == "inverter":
         width, length = rules["output_inverter"][f"{side}_w"], rules["output_inverter"]["l"]
     elif role == "load":
@@ -115,13 +116,37 @@ def _size(cell, entry, rules):
     return to_nm(cell, f"device {name} w", width), to_nm(cell, f"device {name} l", length)
 
 
-def contacted_width(cell, rules):
-    """Least Activ width that holds a contact: Cnt.a plus Cnt.c on both sides."""
+def _number(value):
+    return isinstance(value, (int, float)) and not isinstance(value, bool)
+
+
+def require_rules(cell, rules, names):
     table = rules.get("rules", {})
-    missing = [name for name in ("Cnt.a", "Cnt.c") if not isinstance(table.get(name), (int, float))]
+    missing = [name for name in names if not _number(table.get(name))]
     if missing:
         raise BuildError(cell, "recipe", f"the rule table has no {' or '.join(missing)}")
+    return table
+
+
+def contacted_width(cell, rules):
+    """Least Activ width that holds a contact: Cnt.a plus Cnt.c on both sides."""
+    table = require_rules(cell, rules, ("Cnt.a", "Cnt.c"))
     return to_nm(cell, "Cnt.a + 2 Cnt.c", round(table["Cnt.a"] + 2 * table["Cnt.c"], 6))
+
+
+def switch_widths(cell, rules):
+    """Width in nm of the switch of each type, from the rule table's [switch]."""
+    table = rules.get("switch")
+    widths = {}
+    for side in ("pmos", "nmos"):
+        key = f"switch.{side}_w"
+        value = table.get(f"{side}_w") if isinstance(table, dict) else None
+        if value is None:
+            raise BuildError(cell, "recipe", f"the rule table has no {key}")
+        if not _number(value) or value <= 0:
+            raise BuildError(cell, "recipe", f"{key} = {value!r} is not a width above zero")
+        widths[side] = to_nm(cell, key, value)
+    return widths
 
 
 def parse(data, rules, cell=None):
@@ -136,6 +161,10 @@ def parse(data, rules, cell=None):
     devices = []
     seen = set()
     least = contacted_width(cell, rules)
+    switch_widths(cell, rules)
+    # The placer's gap at a stepped node needs these, so a table without them fails here,
+    # before any solver runs.
+    require_rules(cell, rules, ("Act.c", "Gat.d"))
     for entry in data["device"]:
         unknown = set(entry) - DEVICE_KEYS
         name = entry.get("name", "?")
@@ -157,8 +186,11 @@ def parse(data, rules, cell=None):
         if width < least:
             raise BuildError(cell, "recipe", f"device {name}: w = {width / 1000:g} um is narrower than a "
                              f"contacted Activ ({least / 1000:g} um, Cnt.a plus twice Cnt.c)")
+        row_end = entry.get("row_end", False)
+        if not isinstance(row_end, bool):
+            raise BuildError(cell, "recipe", f"device {name}: row_end = {row_end!r}, expected true or false")
         devices.append(Device(name, entry["type"], entry["role"], entry["drain"],
-                              entry["gate"], entry["source"], width, length))
+                              entry["gate"], entry["source"], width, length, row_end))
 
     recipe = Recipe(cell, data["function"], list(data["pins"]), devices)
     _check_nets(recipe)

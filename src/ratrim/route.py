@@ -1001,15 +1001,17 @@ class Router:
         return Routing(self.f, shapes, pin_shapes, m2)
 
     def _check_drawn(self, shapes):
-        """The routed cell against the rule table: width, space and notch on every routed layer,
-        cuts as plain squares and the least area of each metal piece. A hit here is a fault of
-        the router's own model, so it fails the build rather than widening the cell."""
+        """The routed cell against the rule table: Act.c and Gat.d of the Activ under the gates,
+        width, space and notch on every routed layer, cuts as plain squares and the least area
+        of each metal piece. A hit here is a fault of the router's own model, so it fails the
+        build rather than widening the cell."""
         def region(layer):
             return db.Region([db.Box(r.x0, r.y0, r.x1, r.y1) for r in shapes if r.layer == layer]).merged()
 
         unknown = sorted({r.layer for r in shapes} - {"GatPoly", "Metal1", "Metal2", *CUTS})
         if unknown:
             raise BuildError(self.f.cell, "route", f"shapes on unknown layer {unknown[0]}")
+        check_activ(self.f.cell, self.f.activ, [r for r in shapes if r.layer == "GatPoly"], self.r)
         for layer in ("GatPoly", "Metal1", "Metal2"):
             merged = region(layer)
             for name, found in ((self.r.width_rule(layer), merged.width_check(self.r.width(layer), False, EUCLIDEAN)),
@@ -1040,6 +1042,37 @@ class Router:
                     if rect.net != pin and _closer(rect, pad, space):
                         raise BuildError(self.f.cell, "route", f"Metal2 of {rect.net} at {rect.grown(0)} is within "
                                          f"M2.b of a Via1 pad on pin {pin} at {pad.grown(0)}")
+
+
+def check_activ(cell, activ, poly, rules):
+    """Activ against the GatPoly drawn over it. Every channel has Activ for Act.c past it on
+    both sides over its whole width, or up to another channel that lies closer, and GatPoly
+    keeps Gat.d from any Activ that it does not cross. Gates run vertically."""
+    diffusion = db.Region([db.Box(r.x0, r.y0, r.x1, r.y1) for r in activ]).merged()
+    gates = db.Region([db.Box(r.x0, r.y0, r.x1, r.y1) for r in poly]).merged()
+    channels = []
+    for polygon in (diffusion & gates).each():
+        if not polygon.is_box():
+            raise BuildError(cell, "route", f"the channel at {polygon.bbox()} is not a rectangle")
+        channels.append(polygon.bbox())
+
+    # ACT.C
+    reach = rules["Act.c"]
+    for channel in channels:
+        level = [other for other in channels if other.bottom < channel.top and channel.bottom < other.top]
+        left = max([other.right for other in level if other.right <= channel.left] + [channel.left - reach])
+        right = min([other.left for other in level if other.left >= channel.right] + [channel.right + reach])
+        for probe in (db.Box(left, channel.bottom, channel.left, channel.top),
+                      db.Box(channel.right, channel.bottom, right, channel.top)):
+            missing = db.Region(probe) - diffusion
+            if not missing.is_empty():
+                raise BuildError(cell, "route", f"Activ breaks Act.c at {missing.bbox()} beside the channel "
+                                 f"at {channel}")
+
+    # GAT.D
+    # A gate's own crossing touches its Activ, which the separation check leaves out.
+    for pair in gates.separation_check(diffusion, rules["Gat.d"], False, EUCLIDEAN).each():
+        raise BuildError(cell, "route", f"GatPoly breaks Gat.d at {pair.bbox()}")
 
 
 def route(recipe, placement, rules_table, template):

@@ -6,18 +6,17 @@ MACRO ratrim_dly_s4_1
   CLASS CORE ;
   ORIGIN 0 0 ;
   FOREIGN ratrim_dly_s4_1 0 0 ;
-  SIZE 3.36 BY 3.78 ;
+  SIZE 3.84 BY 3.78 ;
   SYMMETRY X Y ;
   SITE CoreSite ;
   PIN A
     DIRECTION INPUT ;
     USE SIGNAL ;
     ANTENNAMODEL OXIDE1 ;
-      ANTENNAGATEAREA 0.1703 LAYER Metal1 ;
+      ANTENNAGATEAREA 0.0884 LAYER Metal1 ;
     PORT
       LAYER Metal1 ;
-        RECT 1.225 1.33 1.655 1.54 ;
-        RECT 1.655 1.355 1.905 1.515 ;
+        RECT 0.265 0.94 0.695 1.15 ;
     END
   END A
   PIN X
@@ -26,8 +25,9 @@ MACRO ratrim_dly_s4_1
     ANTENNADIFFAREA 0.6324 LAYER Metal1 ;
     PORT
       LAYER Metal1 ;
-        RECT 2.58 0.55 2.74 3.21 ;
-        RECT 2.74 1.72 3.095 1.93 ;
+        RECT 3.21 0.55 3.37 1.33 ;
+        RECT 3.145 1.33 3.575 1.54 ;
+        RECT 3.21 1.54 3.37 3.21 ;
     END
   END X
   PIN VDD
@@ -36,10 +36,11 @@ MACRO ratrim_dly_s4_1
     SHAPE ABUTMENT ;
     PORT
       LAYER Metal1 ;
-        RECT 2.07 2.325 2.23 2.58 ;
-        RECT 2.045 2.58 2.255 3.01 ;
-        RECT 2.07 3.01 2.23 3.56 ;
-        RECT 0 3.56 3.36 4 ;
+        RECT 0.83 1.65 0.99 1.91 ;
+        RECT 0.18 1.745 0.83 1.905 ;
+        RECT 0.18 1.905 0.34 3.56 ;
+        RECT 2.7 2.27 2.86 3.56 ;
+        RECT 0 3.56 3.84 4 ;
     END
   END VDD
   PIN VSS
@@ -48,21 +49,18 @@ MACRO ratrim_dly_s4_1
     SHAPE ABUTMENT ;
     PORT
       LAYER Metal1 ;
-        RECT 0 -0.22 3.36 0.22 ;
-        RECT 0.52 0.22 0.68 1.565 ;
-        RECT 2.07 0.22 2.23 0.76 ;
+        RECT 0 -0.22 3.84 0.22 ;
+        RECT 0.18 0.22 0.34 0.76 ;
+        RECT 1.52 0.22 1.68 1.565 ;
+        RECT 2.7 0.22 2.86 1.15 ;
     END
   END VSS
   OBS
     LAYER Metal1 ;
-      RECT 0.18 0.5 0.34 1.745 ;
-      RECT 2.005 0.94 2.295 1.15 ;
-      RECT 1.17 0.965 2.005 1.125 ;
-      RECT 2.21 1.695 2.37 1.955 ;
-      RECT 0.18 1.745 2.21 1.905 ;
-      RECT 0.18 1.905 0.34 3.265 ;
-    LAYER Metal2 ;
-      RECT 2.05 0.9 2.25 2.94 ;
+      RECT 2.07 0.5 2.23 1.745 ;
+      RECT 2.835 1.695 2.995 1.955 ;
+      RECT 2.07 1.745 2.835 1.905 ;
+      RECT 2.19 1.905 2.35 3.265 ;
   END
 END ratrim_dly_s4_1
 

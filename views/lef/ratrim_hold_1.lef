@@ -13,13 +13,12 @@ MACRO ratrim_hold_1
     DIRECTION INPUT ;
     USE SIGNAL ;
     ANTENNAMODEL OXIDE1 ;
-      ANTENNAGATEAREA 0.1703 LAYER Metal1 ;
+      ANTENNAGATEAREA 0.0884 LAYER Metal1 ;
     PORT
       LAYER Metal1 ;
-        RECT 1.705 1.33 2.135 1.54 ;
-        RECT 1.305 1.355 1.705 1.515 ;
-        RECT 1.255 1.36 1.305 1.515 ;
-        RECT 1.255 1.515 1.515 1.52 ;
+        RECT 0.315 2.475 0.475 2.735 ;
+        RECT 0.265 2.5 0.315 2.71 ;
+        RECT 0.475 2.5 0.695 2.71 ;
     END
   END A
   PIN X
@@ -28,9 +27,8 @@ MACRO ratrim_hold_1
     ANTENNADIFFAREA 0.6324 LAYER Metal1 ;
     PORT
       LAYER Metal1 ;
-        RECT 0.44 0.55 0.6 1.33 ;
-        RECT 0.265 1.33 0.695 1.54 ;
-        RECT 0.44 1.54 0.6 3.21 ;
+        RECT 2.61 0.55 2.77 3.21 ;
+        RECT 2.77 1.72 3.095 1.93 ;
     END
   END X
   PIN VDD
@@ -39,9 +37,11 @@ MACRO ratrim_hold_1
     SHAPE ABUTMENT ;
     PORT
       LAYER Metal1 ;
-        RECT 1.08 2.325 1.24 2.58 ;
-        RECT 1.055 2.58 1.265 3.01 ;
-        RECT 1.08 3.01 1.24 3.56 ;
+        RECT 1.18 0.915 1.34 1.175 ;
+        RECT 1.17 0.965 1.18 3.56 ;
+        RECT 1.18 1.175 1.33 3.56 ;
+        RECT 2.1 2.27 2.26 3.56 ;
+        RECT 0.18 2.98 0.34 3.56 ;
         RECT 0 3.56 3.36 4 ;
     END
   END VDD
@@ -52,24 +52,20 @@ MACRO ratrim_hold_1
     PORT
       LAYER Metal1 ;
         RECT 0 -0.22 3.36 0.22 ;
-        RECT 1.08 0.22 1.24 0.76 ;
-        RECT 2.37 0.22 2.53 1.355 ;
-        RECT 2.37 1.355 2.83 1.515 ;
+        RECT 0.18 0.22 0.34 1.745 ;
+        RECT 2.1 0.22 2.26 1.15 ;
+        RECT 0.83 1.695 0.99 1.955 ;
+        RECT 0.18 1.745 0.83 1.905 ;
     END
   END VSS
   OBS
     LAYER Metal1 ;
-      RECT 2.735 0.415 2.945 0.845 ;
-      RECT 1.015 0.94 1.305 1.15 ;
-      RECT 1.305 0.965 2.07 1.125 ;
-      RECT 0.815 1.695 0.975 1.745 ;
-      RECT 2.695 1.72 2.985 1.93 ;
-      RECT 0.815 1.745 2.695 1.905 ;
-      RECT 0.815 1.905 0.975 1.955 ;
-      RECT 2.76 1.93 2.92 3.265 ;
-    LAYER Metal2 ;
-      RECT 2.74 0.485 2.94 1.97 ;
-      RECT 1.06 0.9 1.26 2.94 ;
+      RECT 1.47 0.5 1.63 0.6 ;
+      RECT 1.47 0.6 1.69 0.76 ;
+      RECT 1.53 0.76 1.69 1.745 ;
+      RECT 2.235 1.695 2.395 1.955 ;
+      RECT 1.53 1.745 2.235 1.905 ;
+      RECT 1.59 1.905 1.75 3.265 ;
   END
 END ratrim_hold_1
 

@@ -9,7 +9,7 @@ module ratrim_dly_s4_1 (X, A);
   buf (X, A);
 
   specify
-    (A => X) = (0.6554, 0.6462);
+    (A => X) = (0.6278, 0.7327);
   endspecify
 endmodule
 `endcelldefine

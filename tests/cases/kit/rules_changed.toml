@@ -2,6 +2,7 @@
 grid = 0.005        # drawing grid for every shape
 "Act.a" = 0.15      # min Activ width
 "Act.b" = 0.21      # min Activ space or notch
+"Act.c" = 0.23
 "Gat.a" = 0.13      # min GatPoly width
 "Gat.b" = 0.18      # min GatPoly space or notch
 "Gat.c" = 0.18      # min GatPoly end cap past Activ

@@ -9,6 +9,7 @@ pins = ["A", "X"]
 name = "MPA"
 role = "switch"
 type = "pmos"
+row_end = true
 gate = "A"
 source = "VDD"
 drain = "pa"
@@ -26,6 +27,7 @@ drain = "m"
 name = "MNA"
 role = "switch"
 type = "nmos"
+row_end = true
 gate = "A"
 source = "VSS"
 drain = "na"

@@ -25,7 +25,9 @@ nmos_w = 0.30
 l = 2.40
 
 [switch]
-l = 0.13         # switches take the unit source width of their type
+pmos_w = 0.38
+nmos_w = 0.30
+l = 0.13
 
 [output_inverter]
 nmos_w = 0.74
@@ -39,6 +41,7 @@ l = 0.13
 grid = 0.005        # drawing grid for every shape
 "Act.a" = 0.15      # min Activ width
 "Act.b" = 0.21      # min Activ space or notch
+"Act.c" = 0.23      # min Activ drain/source extension
 "Gat.a" = 0.13      # min GatPoly width
 "Gat.b" = 0.18      # min GatPoly space or notch
 "Gat.c" = 0.18      # min GatPoly end cap past Activ
