@@ -52,8 +52,10 @@ Findings of the first review
      - medium
      - Delay rows are relative to sg13g2_buf_1 and to the neighbouring ladder cell in the same run.
      - ``benches/delay.sp`` runs sg13g2_buf_1, ratrim_hold_1, ratrim_dly_s4_1 and ratrim_pdly2_1 side by side, and ``tests/test_benches.py`` checks its least picks with stub cells, rise and fall each the smaller in turn.
-       On the extracted cells (``signoff run signoff/ratrim.toml`` on commit 75524af, spec table) ratrim_hold_1 adds 128.67 to 288.16 ps over the buffer and ratrim_dly_s4_1 is 1.852 to 1.959 times ratrim_hold_1 at the three corners.
+       On the extracted cells (``signoff run signoff/ratrim.toml`` on commit 75524af, spec table) ratrim_hold_1 adds 128.67 to 288.16 ps over the buffer and ratrim_dly_s4_1 is 1.852 to 1.959 times ratrim_hold_1 at the three corners; with the narrower switches (commit 96a3684) the figures are 129.35 to 352.54 ps and 1.855 to 1.900.
        ``tests/faults/hold_1_unstarved.patch`` puts both sources at 0.13 um in the recipe and the CDL. Sign-off plants it with ``fails = "spec:hold_1_added"``, its LVS still passes, and the row falls to 16.36 to 50.10 ps, under the limit at two of the three corners (faults check of the same run).
+       Since the PMOS switch is 0.38 um wide (DR-20) the switch alone slows the unstarved stack: in ``signoff run signoff/ratrim.toml`` on commit 96a3684 the fault adds 44.35, 68.71 and 122.64 ps at the fast, typical and slow corners, over the 40 ps limit at all three, while the cell as drawn adds 129.35 to 352.54 ps.
+       No single bound on this figure separates the two at every corner, so the fault stands in ``signoff/pending`` as a listed miss (``ratrim:faults:hold_1_unstarved``, ``finding:hold_1_added_bound``).
    * - DR-6
      - Release 2 overran 60 minutes of CI on two cores.
      - high
@@ -152,7 +154,7 @@ Findings after release 1's cells were built
        OpenROAD 26Q2 keeps only buffers whose footprint marks a delay cell once any loaded buffer has one, as the kit's dlygate4sd1 to dlygate4sd3 do, and our Liberty had no cell_footprint while it set ``in_place_swap_mode : match_footprint``.
        With the committed typical Liberty of commit b100463 beside the kit's, the resizer kept the three kit delay gates alone.
      - high
-     - Every cell has a footprint that holds ``dlygate``, named after its width in sites and its pins, so that ratrim_hold_1 and ratrim_dly_s4_1 share ``ratrim_dlygate7_a_x`` (note ``doc/block_views.md``).
+     - Every cell has a footprint that holds ``dlygate``, named after its width in sites and its pins, so that cells of one width and one set of pins share one; ratrim_hold_1 has ``ratrim_dlygate7_a_x`` and ratrim_dly_s4_1, a site wider since DR-20, ``ratrim_dlygate8_a_x`` (note ``doc/block_views.md``).
      - ``tests/test_hold_buffers.py`` loads the kit's and our typical Liberty and LEF into OpenROAD, lists the buffers kept for hold repair and finds ratrim_hold_1 and ratrim_dly_s4_1 among them, and finds both missing with a copy of our Liberty stripped of its footprints.
        With the footprints the resizer chooses ratrim_dly_s4_1 as its hold buffer, and the ratrim variant of the block's hold study inserted it (note ``doc/hold_study.md``).
    * - DR-14
@@ -161,7 +163,7 @@ Findings after release 1's cells were built
        One 5 nm grid step is within 1% of every size of 0.50 um or more, so the same slip passes on the widths 0.60, 0.74, 1.01 and 1.12 um and the lengths 0.60, 1.20 and 2.40 um of the three cells (arithmetic on the CDL, not a run).
      - low
      - None. The tolerance is sign-off's and stays as it is.
-     - ``tests/faults/hold_1_mpa_1u.patch`` is planted by sign-off with ``fails = "lvs"`` and stays as a listed miss in ``signoff/pending``, beside the row ``finding:lvs_size_tolerance``.
+     - ``tests/faults/hold_1_mps_1u.patch`` (the same slip on MPS, since MPA is now 0.38 um wide, DR-20) is planted by sign-off with ``fails = "lvs"`` and stays as a listed miss in ``signoff/pending``, beside the row ``finding:lvs_size_tolerance``.
        ``tests/test_faults.py`` checks that the patch applies and changes the CDL alone.
    * - DR-15
      - A unit NMOS length of 0.40 um makes an NMOS leg of weight 1/8 0.225 um wide, narrower than a contacted Activ (Cnt.a plus twice Cnt.c, 0.30 um), and the generator's own shape check does not look at Activ enclosure of Cont.
@@ -184,12 +186,47 @@ Findings after release 1's cells were built
        ``tests/test_hold_study.py`` covers each check with a failing and a passing case, and ``tests/test_block.py`` reads the snippet's settings and the flow's Liberty lists through ``make print-VAR``.
    * - DR-18
      - OpenROAD's hold repair takes back an insertion that raises the driver's slew by more than 20%, and A of ratrim_hold_1 (2.60 fF) and of ratrim_dly_s4_1 (2.52 fF) load a short flip-flop path far more than the 1.50 fF D pin they replace.
-       In the block, two of the eight crossing paths stay unrepaired in both ratrim variants, while the kit's sg13g2_dlygate4sd3_1 (1.59 fF) repairs all eight.
+       In the block of commit 12f8d1d, two of the eight crossing paths stayed unrepaired in both ratrim variants, while the kit's sg13g2_dlygate4sd3_1 (1.59 fF) repaired all eight.
      - high
-     - None yet. A narrower PMOS switch would lower the load on A and changes every cell's delay; it stands in the pending list as ``finding:hold_1_input_cap``.
-     - The hold study lists both misses (``hold_study:ratrim_hold:hold``, ``hold_study:ratrim:hold``), and ``scripts/hold_slew_probe.tcl`` on commit 12f8d1d gives slew ratios of 1.28 and 1.23 on those two paths for ratrim_hold_1 against 1.06 and 1.03 for the kit's gate (note ``doc/hold_study.md``).
+     - The switches take their own widths from the rule table (PMOS 0.38 um, NMOS 0.30 um) and stand at a row end, so the starved node's wire never passes A, and A is 1.44 fF in both cells at the fast corner (DR-20, note ``doc/input_load.md``).
+     - The hold study of ``make block`` on commit 96a3684 meets hold at every corner in both ratrim variants (+0.126 ns at the fast corner, 16 ratrim_hold_1 and 8 ratrim_dly_s4_1), with no pending row left, and ``scripts/hold_slew_probe.tcl`` on the same tree gives slew ratios of 0.76 to 1.08 for ratrim_hold_1 against 0.78 to 1.07 for the kit's gate (note ``doc/hold_study.md``).
    * - DR-19
      - The flow's final report connects every instance to the supply nets but not a dont_touch one, so the kept and inserted cells had open supply pins in the database and sign-off's LVS of the block failed on them.
      - medium
      - The snippet's final-report hook lifts dont_touch from every instance after routing.
      - ``signoff run signoff/ratrim.toml`` on commit 12f8d1d passes the block's LVS in the routed check.
+
+Findings of the third review
+----------------------------
+
+The review of the revised input load, after the block's first hold study, found the three faults below in the plan's section on input load.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 24 8 26 36
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - test or run
+   * - DR-20
+     - Switches of 0.42 um PMOS and 0.30 um NMOS do not bring A under the bound. A line through A of sg13g2_inv_1 and sg13g2_dlygate4sd3_1 at the fast corner leaves 0.41 fF that does not scale with gate area, so such switches give about 1.61 fF.
+       On the drawn cells it was worse: with the switch between the output inverter and the source, the starved node's Metal1 ran 0.23 um from pin A, and its 0.205 fF of coupling counts twice because m swings against A. A 0.30 um PMOS switch left A of ratrim_hold_1 at 1.77 fF at the fast corner.
+     - high
+     - The bound is the kit's gate at its largest corner, 1.60 fF on the largest capacitance that the Liberty gives A. The switches take their own widths from the rule table, chosen from the extracted load of drawn cells (PMOS 0.38 um, NMOS 0.30 um), and stand at a row end (``row_end`` in the recipe), so m never passes A.
+     - Spec rows hold_1_input_cap and dly_s4_input_cap (bench ``input_cap`` at three corners): 1.4348 and 1.4377 fF at the fast corner in ``signoff run signoff/ratrim.toml`` on commit 96a3684.
+       The switch-width study ``python -m ratrim.input_load`` on the same tree, and a hand calculation of A of ratrim_hold_1 from the extracted netlist at the typical corner, 1.8% under the characteriser (note ``doc/input_load.md``).
+       ``tests/test_benches.py`` runs the bench on stub cells of known capacitance, greater edge in both orders and a missing figure; ``tests/test_place.py`` checks that the switches stand at a row end and that the placer matches its enumerator with the key.
+   * - DR-21
+     - A narrow switch takes over the current from its source: a 0.42 by 0.13 um PMOS switch carries 34% of the series resistance at weight 1/2 and 51% at 1/1, and restoring the rise of ratrim_hold_1 by a 1.45 um PMOS source would cost 9 sites, over the 14.5152 um2 goal.
+     - medium
+     - The PMOS unit source stays within one finger. Rise and fall are balanced within 20% without a change of either unit: 1.183 for ratrim_hold_1 and 1.189 for ratrim_dly_s4_1 at 0.38 um, where the PMOS switch carries 0.37 and 0.22 of the resistance. A rung where the switch would carry more than half (weight 1/1, 0.54) takes a wider switch.
+     - ``python -m ratrim.input_load`` on commit 96a3684 reports each cell's switch share beside its delay and balance (note ``doc/input_load.md``); ``tests/test_input_load.py`` checks the share against the hand figures of this row and the balance in both orders.
+       Both area goals pass in sign-off on the same tree (12.701 and 14.515 um2).
+   * - DR-22
+     - A step in the Activ width at a node without a contact breaks Act.c, which the rule table lacked: with a 0.18 um gate gap, the step edges stand 0.11 um from the wider device's gate.
+     - medium
+     - Act.c joins the rule table under the kit's name and value. A stepped node takes a gate gap of Act.c plus Gat.d, 0.30 um, in the placer and its enumerator, and the generator's own shape check tests Act.c and Gat.d on the drawn Activ.
+     - ``tests/test_route.py`` draws a switch narrower than its source with one step and no contact on the stepped node, and the shape check passes a 0.30 um gap and fails 0.295 um. ``tests/test_recipe.py`` fails a rule table without the switch widths or Act.c, and with a garbled width. ``tests/test_rules.py`` compares Act.c with the kit.
+       The kit's DRC passes the rebuilt cells in ``signoff run signoff/ratrim.toml`` on commit 96a3684.

@@ -46,11 +46,12 @@ Every package the project imports comes from PyPI under the name it is imported 
 
 | cell | function | sites | status |
 | --- | --- | --- | --- |
-| ratrim_dly_s4_1 | X = A, starved inverter with source weight 1/4, then output inverter | 7 | drawn and characterised; DRC, abutment, LVS, PEX, LEF, logic, Liberty and arcs clean; pin access at every offset |
-| ratrim_hold_1 | X = A, source weight 1/2, smallest area | 7 | drawn and characterised; DRC, abutment, LVS, PEX, LEF, logic, Liberty and arcs clean; pin access at every offset |
+| ratrim_dly_s4_1 | X = A, starved inverter with source weight 1/4, then output inverter | 8 | drawn and characterised; DRC, abutment, LVS, PEX, LEF, logic, Liberty and arcs clean; A at most 1.60 fF; pin access at every offset |
+| ratrim_hold_1 | X = A, source weight 1/2, smallest area | 7 | drawn and characterised; DRC, abutment, LVS, PEX, LEF, logic, Liberty and arcs clean; A at most 1.60 fF; pin access at every offset |
 | ratrim_pdly2_1 | X = A, base leg of weight 1/8 and legs of 1/8 (S0) and 2/8 (S1) | 31 | drawn and characterised; DRC, abutment, LVS, PEX, LEF, logic, Liberty and arcs clean; pin access at every offset |
 
 The programmable cell has one select inverter per pin instead of the two of the plan, because the generator found no routing for the larger cell (`doc/pdly2_layout.md`).
+In the two single-source cells the switches are narrower than their sources (PMOS 0.38 um, NMOS 0.30 um) and stand at a row end, so A loads 1.44 fF at the fast corner, less than A of the kit's sg13g2_dlygate4sd3_1 (`doc/input_load.md`). ratrim_pdly2_1 keeps a 1.01 um PMOS switch until its legs are sized for balance.
 Everything of the plan that is not built yet stands in `signoff/pending`.
 
 ## Views
@@ -80,7 +81,9 @@ lists the buffers that OpenROAD's hold repair keeps with the kit's typical libra
 
 ## Layout generator
 
-A recipe in `cells/NAME.toml` lists the devices by role (switch, source, leg, inverter, load), their nets and the cell's pins. A source or leg names a rung of the ladder in the rule table (s1, s2, s4, s8); a source takes its weight by length, a leg by width at the legs' common length.
+A recipe in `cells/NAME.toml` lists the devices by role (switch, source, leg, inverter, load), their nets and the cell's pins. A source or leg names a rung of the ladder in the rule table (s1, s2, s4, s8); a source takes its weight by length, a leg by width at the legs' common length, and a switch takes the width of its type from the table's `[switch]`.
+A device marked `row_end = true` stands first or last in its row; the single-source cells mark their switches, so the starved node's wire never passes the gate on A.
+Two devices of unequal width that share an uncontacted node step the Activ between their gates, and the gap there is Act.c plus Gat.d (0.30 um), which the placer weighs against a diffusion break by the width each costs.
 The generator expands it with the sizes of `tech/rules.toml`, places the PMOS and NMOS rows with OR-Tools CP-SAT (width first, then diffusion breaks, then gate alignment, then net span, each solved in turn), assigns channel tracks for Metal1 and Metal2 and a Metal2 track over each row with CP-SAT, draws the layout with klayout.db, and writes the LEF abstract from the drawn shapes.
 Each signal pin gets a Metal1 bar centred on the kit's 0.48 um Metal2 grid. The cell's own Metal2 keeps M2.b from the Metal2 pad of every Via1 that fits wholly on a signal pin, and a net on a Metal1 trunk may cross other trunks with a vertical Metal2 jumper, so internal Metal2 runs vertically where the cell allows it (`doc/metal2_tracks.md`).
 Where the cell is wider than the simple lower bound of its rows, or routes a net on Metal2, z3 proves that one site less, or Metal1 alone, has no solution within the placer's rules and the router's options, and the outcome is written to `build/proof/NAME.toml`. A proof that z3 cannot decide within its resource count fails the build.
@@ -97,6 +100,7 @@ Any other failed step, and any shape of the routed cell that breaks a width, spa
 
 The hand-written netlist `cells/NAME.cdl` is the schematic for LVS and is never derived from the recipe or the layout.
 `tech/template.toml` holds the row frame read from the kit's cells, and `tech/rules.toml` holds every design rule the generator uses under its name in the SG13G2 Open Source Layout Rules.
+`make gds` first runs `python -m ratrim.kit check tech/rules.toml tech/template.toml`, which compares every rule and every template value with the kit under `$PDK_ROOT` (and the Metal2 tracks with the platform under `$FLOW_HOME`), and stops the build on any difference, naming the rule or edge with the table's value and the kit's.
 
 ## Generator test library
 
@@ -108,6 +112,7 @@ The widths and the deck's findings are in `doc/recipe_variants.md`.
 ## Studies and benches
 
 `make study` reruns the starved-stage schematic study and rewrites `doc/starved_study.md`.
+`.venv/bin/python -m ratrim.input_load` draws and extracts the single-source cells at several PMOS switch widths and prints A's capacitance at every corner, the rise and fall balance and each switch's share of the current (`doc/input_load.md`).
 Sign-off runs every bench in `benches/` on the extracted cells at the three corners, and the specification's rows read their figures.
 
 | bench | figures |
@@ -116,12 +121,13 @@ Sign-off runs every bench in `benches/` on the extracted cells at the three corn
 | `steps.sp` | delay of ratrim_pdly2_1 at every code and the least step between neighbouring codes |
 | `select.sp` | the worst delay of ratrim_pdly2_1 outside the range of its codes when a select pin switches during the A transition, and the largest excursion of X while A is quiet and the code changes (`doc/select_bench.md`) |
 | `pulse.sp` | the shortest interval between input edges at which the settled fall delay of ratrim_dly_s4_1 holds (`doc/pulse_interval.md`) |
+| `input_cap.sp` | capacitance of A of every release-1 cell, the greater of rise and fall, on the characteriser's ramp and windows (`doc/input_load.md`) |
 
 `tests/test_pin_access.py` places 28 instances of every cell of both libraries between two sg13g2_inv_1 in OpenROAD, at the seven site offsets against the platform's 0.42 um Metal2 tracks in four orientations, and fails on any pin without an access point (DRT-0073) or any detailed-route violation, with the platform's own settings and with every Via1 wholly on its pin (`scripts/pin_access.tcl`).
 `python -m ratrim.pin_access LEF...` runs the same check from the command line, and `python -m ratrim.tracks LEF...` counts the Metal2 tracks over each cell that its own Metal2 blocks, on both grids.
 
-The fault `tests/faults/hold_1_unstarved.patch` gives ratrim_hold_1 sources of minimum length in the recipe and the CDL alike, so it passes LVS, and sign-off must see the delay row hold_1_added fail.
-The fault `tests/faults/hold_1_mpa_1u.patch` writes MPA of ratrim_hold_1 as 1.0 um wide in the CDL against 1.01 um drawn. Sign-off's LVS passes sizes within 1%, so the fault is not caught, and it stands in `signoff/pending` as a listed miss.
+The fault `tests/faults/hold_1_unstarved.patch` gives ratrim_hold_1 sources of minimum length in the recipe and the CDL alike, so it passes LVS, and sign-off must see the delay row hold_1_added fail. Since the switches are 0.38 um wide, the unstarved cell adds more than the row's 40 ps at every corner, so the fault is a listed miss in `signoff/pending` (`doc/input_load.md`).
+The fault `tests/faults/hold_1_mps_1u.patch` writes MPS of ratrim_hold_1 as 1.0 um wide in the CDL against 1.01 um drawn. Sign-off's LVS passes sizes within 1%, so the fault is not caught, and it stands in `signoff/pending` as a listed miss. The random fault draw found the same slip on MPA while MPA was 1.01 um wide, and the patch moved to MPS when the switch became 0.38 um wide, where a 5 nm slip is 1.3%.
 `tests/test_hold_buffers.py` runs the hold-buffer listing with our typical Liberty and with a copy stripped of its footprints, and `tests/test_simulation.py` simulates ratrim_pdly2_1 in Icarus at every known and unknown select state.
 
 ## Block
@@ -140,7 +146,7 @@ Each ratrim cell is instantiated by name in one lane of the early half, where ho
 The study times each routed variant in OpenSTA with its extracted parasitics and the kit's and our Liberty at all three corners, and writes `build/block/hold_study.md` and `.json`.
 It fails on delay buffers from clock tree synthesis (CTS-0036), on less than 80% of the planted skew kept, on hold met without repair or missed with it at any corner, on a hold cell from any repair but the one, on an inserted cell outside the variant's set, and on a ratrim cell that neither the RTL nor that repair placed.
 A failure listed in `signoff/pending` under `hold_study:VARIANT:CHECK` is printed as a listed miss, and a listed row with nothing failing under it fails the study.
-The results and why both ratrim variants miss hold are in `doc/hold_study.md`.
+Every repaired variant meets hold at every corner, and both ratrim variants do so in less area and energy than the kit's delay gate (`doc/hold_study.md`).
 Sign-off's routed check reads the ratrim_hold variant.
 
 ### Using ratrim cells in a block
@@ -197,12 +203,12 @@ One variant of the block takes 184 to 192 s on one core by the flow's own totals
 
 The pin-access test alone (`tests/test_pin_access.py`, 24 OpenROAD runs of the twelve cells and six of the fixtures, two at a time) took 81 s on a fresh clone of commit 153509c under `taskset -c 0,1` with JOBS=2.
 
-Metal2 tracks over each cell that its own Metal2 blocks, from `python -m ratrim.tracks views/lef/*.lef` on commit 153509c (the kit's 0.48 um grid has one alignment; the platform's 0.42 um grid gives the least and greatest over the seven site offsets, drawn and mirrored; the variants are in `doc/metal2_tracks.md`):
+Metal2 tracks over each cell that its own Metal2 blocks, from `python -m ratrim.tracks views/lef/*.lef` on commit 96a3684 (the kit's 0.48 um grid has one alignment; the platform's 0.42 um grid gives the least and greatest over the seven site offsets, drawn and mirrored; the variants are in `doc/metal2_tracks.md`):
 
 | cell | tracks over the cell, 0.48 um grid | blocked | tracks over the cell, 0.42 um grid | blocked |
 | --- | --- | --- | --- | --- |
-| ratrim_dly_s4_1 | 8 | 2 | 8 to 9 | 1 to 2 |
-| ratrim_hold_1 | 8 | 3 | 8 to 9 | 4 |
+| ratrim_dly_s4_1 | 9 | 0 | 9 to 10 | 0 |
+| ratrim_hold_1 | 8 | 0 | 8 to 9 | 0 |
 | ratrim_pdly2_1 | 32 | 18 | 35 to 36 | 20 |
 
 Release 1 characterises within the plan's 5 minutes on two cores, and the time of each corner is in `doc/characterisation.md`.
@@ -211,4 +217,4 @@ The programmable cell routes at the placer's least width of 31 sites, so no wide
 A planted fault rebuilds only the cells whose recipe, or any part of the generator, is newer than their GDS, so hold_1_unstarved rebuilds ratrim_hold_1 alone.
 The select bench took about 50 s per corner on one core at the slow corner on the tree of commit 3125a46, the largest share of the spec check.
 
-Notes on measurements that differ from the plan's assumptions are in `doc/`: the Metal2 track grids and pin access in a block, with the Metal2 tracks each cell blocks (`doc/metal2_tracks.md`), the shortest interval between input edges (`doc/pulse_interval.md`), the widths at which recipe variants route, which can exceed the placer's least width (`doc/recipe_variants.md`), the layout of ratrim_pdly2_1 with its one select inverter per pin (`doc/pdly2_layout.md`), the characterisation and its max_capacitance above the kit's 0.3 pF (`doc/characterisation.md`), the hold study of the test block, where both ratrim variants leave two paths unrepaired (`doc/hold_study.md`), and the select bench, whose worst excursion of 431.41 to 689.13 ps (`signoff run signoff/ratrim.toml` on commit 75524af) far exceeds the plan's 11 ps, with the settling time after a code change (`doc/select_bench.md`).
+Notes on measurements that differ from the plan's assumptions are in `doc/`: the Metal2 track grids and pin access in a block, with the Metal2 tracks each cell blocks (`doc/metal2_tracks.md`), the shortest interval between input edges (`doc/pulse_interval.md`), the widths at which recipe variants route, which can exceed the placer's least width (`doc/recipe_variants.md`), the layout of ratrim_pdly2_1 with its one select inverter per pin (`doc/pdly2_layout.md`), the characterisation and its max_capacitance above the kit's 0.3 pF (`doc/characterisation.md`), the hold study of the test block (`doc/hold_study.md`), the load on A and the switch widths that bring it under the kit's delay gate, where the starved node's coupling to A decided the placement (`doc/input_load.md`), and the select bench, whose worst excursion of 431.41 to 689.13 ps (`signoff run signoff/ratrim.toml` on commit 75524af) far exceeds the plan's 11 ps, with the settling time after a code change (`doc/select_bench.md`).

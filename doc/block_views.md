@@ -18,12 +18,13 @@ We read this behaviour off the installed OpenROAD 26Q2 with `python -m ratrim.ho
 The first row is a run of `python -m ratrim.hold_buffers` on the views of commit b100463, the second on those of commit 06e3ae1.
 Without a footprint our Liberty still set `in_place_swap_mode : match_footprint`, so no ratrim cell was ever a candidate while the kit's library was loaded.
 
-Every cell now has a footprint named after its width in sites and its pins, so cells of the same size and pins share one, as the kit's drives of one function do:
+Every cell now has a footprint named after its width in sites and its pins, so cells of the same size and pins share one, as the kit's drives of one function do.
+Since the switches moved to the row ends (note on the input load), ratrim_dly_s4_1 is a site wider than ratrim_hold_1 and the two no longer share one:
 
 | cell | cell_footprint |
 | --- | --- |
 | ratrim_hold_1 | ratrim_dlygate7_a_x |
-| ratrim_dly_s4_1 | ratrim_dlygate7_a_x |
+| ratrim_dly_s4_1 | ratrim_dlygate8_a_x |
 | ratrim_pdly2_1 | ratrim_dlygate31_a_s0_s1_x |
 
 The resizer ranks hold buffers by the least delay over the corners per unit area and takes ratrim_dly_s4_1 once it may, so a block that loads our library will repair hold with it unless the cell is marked dont_use.

@@ -6,55 +6,56 @@ Each ratrim cell is instantiated by name between the first two early stages of o
 The clock period is 5 ns.
 One Yosys netlist is placed and routed in four variants with OpenROAD-flow-scripts (OR_SEED 7), which differ only in the cells that the one hold repair may insert.
 
-We read every figure below off `make block` on the tree of commit 12f8d1d, on cores 2 to 7 with four variants at a time.
-The table is `build/block/hold_study.md` as `python -m ratrim.hold_study run` writes it from that run's routed variants, with the power columns of the current study.
+We read every figure below off `make block` on the tree of commit 96a3684, with four variants at a time.
+The table is `build/block/hold_study.md` as `python -m ratrim.hold_study run` writes it from that run's routed variants.
 OpenSTA times each routed netlist with its OpenRCX parasitics and the flow's kit Liberty beside ours at each corner.
 
 | variant | hold WNS typ / slow / fast, ns | hold TNS fast, ns | setup WNS slow, ns | inserted | area, um2 | internal / switching power, uW | energy per cycle, fJ | recovered WNS / TNS, ps | um2/ps | fJ/ps | setup cost, ps | least skew kept |
 | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |
-| none | -0.289 / -0.464 / -0.195 | -1.538 | +2.539 | 0 (none) | 0.0 | 0.0 / 0.0 | 0 | 0 / 0 | n/a | n/a | 0 | 189% |
-| kit | +0.188 / +0.297 / +0.124 | +0.000 | +2.531 | 16 (sg13g2_dlygate4sd3_1) | 261.3 | 43.0 / 4.1 | 235 | 319 / 1538 | 0.170 | 0.153 | 8 | 189% |
-| ratrim_hold | -0.294 / -0.471 / -0.197 | -0.391 | +2.532 | 12 (ratrim_hold_1) | 152.4 | 16.4 / 3.3 | 99 | -3 / 1147 | 0.133 | 0.086 | 7 | 189% |
-| ratrim | -0.290 / -0.466 / -0.195 | -0.387 | +2.538 | 6 (ratrim_dly_s4_1) | 76.2 | 13.0 / 1.3 | 71 | -1 / 1151 | 0.066 | 0.062 | 1 | 189% |
+| none | -0.280 / -0.449 / -0.189 | -1.495 | +2.547 | 0 (none) | 0.0 | 0.0 / 0.0 | 0 | 0 / 0 | n/a | n/a | 0 | 188% |
+| kit | +0.080 / +0.130 / +0.053 | +0.000 | +2.530 | 13 (sg13g2_dlygate4sd3_1) | 212.3 | 35.0 / 3.3 | 191 | 242 / 1495 | 0.142 | 0.128 | 17 | 186% |
+| ratrim_hold | +0.190 / +0.299 / +0.126 | +0.000 | +2.537 | 16 (ratrim_hold_1) | 203.2 | 21.2 / 3.8 | 125 | 314 / 1495 | 0.136 | 0.084 | 10 | 186% |
+| ratrim | +0.190 / +0.299 / +0.126 | +0.000 | +2.533 | 8 (ratrim_dly_s4_1) | 116.1 | 16.9 / 2.1 | 95 | 314 / 1495 | 0.078 | 0.064 | 14 | 186% |
 
 The recovered slack is taken at the fast corner against the variant without repair, as worst slack and as total negative slack.
 Area and energy per ps are per ps of total negative slack recovered, because a single worst path says little when most paths were repaired.
 Power is that of the inserted cells at the fast corner, with every input toggling once in two cycles, and energy per cycle is their internal and switching power times the period.
 Setup cost is the loss of worst setup slack at the slow corner.
 
-Only the kit variant meets hold.
-The two ratrim variants leave lanes 1 and 2 unrepaired, and their per-ps figures therefore cover six of the eight paths.
-Both misses stand in `signoff/pending` as `hold_study:ratrim_hold:hold` and `hold_study:ratrim:hold`.
-Sign-off's routed check reads the ratrim_hold variant, which holds every row cell and passes DRC and LVS; the ratrim variant misses hold on the same paths and is no better a choice.
+Every variant with a hold repair meets hold at every corner, and the none variant fails it, as the plan expects.
+Both ratrim variants repair all eight crossing paths with more margin than the kit's delay gate (+0.126 ns against +0.053 ns at the fast corner), in less area (203.2 and 116.1 um2 against 212.3 um2) and at 65% and 50% of the kit's energy per cycle.
+The kit variant differs from the run of commit 12f8d1d (16 gates, +0.124 ns), because the instantiated ratrim cells changed size and the placement of the whole block moved with them.
+Sign-off's routed check reads the ratrim_hold variant, which holds every row cell and passes DRC and LVS.
 
-## Why the ratrim variants miss hold
+## Input load and the hold repair
 
 OpenROAD's hold repair places a buffer halfway between driver and load and takes it back when the driver's slew rises by more than 20% (or setup gets worse past its margin).
-On lanes 1 and 2 the two flip-flops sit close together, so the new load on Q is mostly the buffer's input pin.
-A of ratrim_hold_1 is 2.60 fF and A of ratrim_dly_s4_1 2.52 fF at the fast corner, against 1.59 fF on A of sg13g2_dlygate4sd3_1 and 1.50 fF on D of sg13g2_dfrbpq_1 in the flow's Liberty.
+Where two flip-flops sit close together, the new load on Q is mostly the buffer's input pin.
+In the run of commit 12f8d1d, A of ratrim_hold_1 was 2.60 fF and A of ratrim_dly_s4_1 2.52 fF at the fast corner, against 1.59 fF on A of sg13g2_dlygate4sd3_1, and both ratrim variants left lanes 1 and 2 unrepaired, where the probe below gave slew ratios of 1.28 and 1.23 for ratrim_hold_1.
+With the narrower switches at the row ends, A is 1.44 fF in both cells (note on the input load).
 
-`scripts/hold_slew_probe.tcl` inserts one cell on each crossing path of the none variant's CTS database, at the midpoint the repair uses, with placement parasitics, and prints the driver's slew before and after (run on the tree of commit 12f8d1d):
+`scripts/hold_slew_probe.tcl` inserts one cell on each crossing path of the none variant's CTS database, at the midpoint the repair uses, with placement parasitics, and prints the driver's slew before and after.
+The drivers are the Q pins of `early[3][LANE]`, the slow and fast Liberty are the platform's kit files with ours, and the run is on the tree of commit 96a3684:
 
 | lane | Q slew before, ns | after ratrim_hold_1 | after ratrim_dly_s4_1 | after sg13g2_dlygate4sd3_1 |
 | --- | --- | --- | --- | --- |
-| 0 | 0.0453 | 0.95 | 0.94 | 0.85 |
-| 1 | 0.0295 | 1.28 | 1.26 | 1.06 |
-| 2 | 0.0318 | 1.23 | 1.21 | 1.03 |
-| 3 | 0.0355 | 1.07 | 1.06 | 0.88 |
-| 4 | 0.0344 | 1.04 | 1.02 | 0.86 |
-| 5 | 0.0347 | 1.09 | 1.08 | 0.89 |
-| 6 | 0.0406 | 1.00 | 0.99 | 0.83 |
-| 7 | 0.0347 | 1.09 | 1.08 | 0.89 |
+| 0 | 0.0295 | 1.08 | 1.03 | 1.07 |
+| 1 | 0.0408 | 0.91 | 0.87 | 0.89 |
+| 2 | 0.0295 | 1.08 | 1.03 | 1.07 |
+| 3 | 0.0447 | 0.76 | 0.79 | 0.78 |
+| 4 | 0.0295 | 1.08 | 1.03 | 1.07 |
+| 5 | 0.0330 | 0.88 | 0.90 | 0.89 |
+| 6 | 0.0295 | 1.08 | 1.03 | 1.07 |
+| 7 | 0.0417 | 0.89 | 0.86 | 0.88 |
 
 The columns after the first give the ratio of the slew after to the slew before.
-Lanes 1 and 2 are exactly the two that both ratrim variants leave unrepaired, and the kit's delay gate stays under 1.20 on every lane.
-By linear interpolation between the kit's gate and ratrim_hold_1 on lane 1, A would have to stay under about 2.2 fF for this block.
-Most of the load on A is the PMOS switch, 1.01 um wide by the rule table (0.131 of 0.170 um2 of gate), so the fix is a narrower switch in the cells, which changes every cell's delay and is not part of this study (`finding:hold_1_input_cap` in the pending list).
+The lanes are numbered afresh by this run's placement, so they do not match the lanes of commit 12f8d1d.
+Every ratio stays under 1.20. ratrim_hold_1 raises the slew as much as the kit's gate, to within 0.01, although its A is 0.16 fF lighter. The probe reports only the total, so the share of the wire to each cell's pin is not known.
 
 OpenROAD 26Q2 has a second fault in the same code.
-A taken-back insertion sets its count of inserted buffers to zero, so the log's Buffers column stays at 0 and no RSZ-0032 line is written although the ratrim_hold variant inserted 12 cells, and the repair stops once a pass ends with a count no greater than at its start.
-We read this behaviour in OpenROAD's public RepairHold source and see its symptoms in both ratrim variants' CTS logs.
-Here it did not change the result, because the repair had stopped with only lanes 1 and 2 left.
+A taken-back insertion sets its count of inserted buffers to zero, so in the run of commit 12f8d1d the log's Buffers column stayed at 0 and no RSZ-0032 line was written although the ratrim_hold variant inserted 12 cells, and the repair stops once a pass ends with a count no greater than at its start.
+We read this behaviour in OpenROAD's public RepairHold source and saw its symptoms in both ratrim variants' CTS logs of that run. In the run of commit 96a3684 the log of the ratrim_hold variant reports 16 inserted buffers, the count in its database.
+In the run of commit 12f8d1d it did not change the result, because the repair had stopped with only lanes 1 and 2 left.
 The study therefore counts inserted cells from the database and the routed netlist and never from the log.
 
 ## Hold-repair sequence

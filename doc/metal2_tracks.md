@@ -105,6 +105,28 @@ ratrim_dly_s4_1 and ratrim_hold_1 now hold vertical Metal2 only (one jumper on V
 ratrim_pdly2_1 keeps its Metal2 trunks, which now clear pin X.
 ratrim_var_p4_n2 blocks more tracks than before: its VDD trunk stays on Metal2 and now runs 1.72 um along the lowest channel track, clear of the pins, where it ran 0.90 um before.
 
+### With the switches at the row ends
+
+Since the switches stand at a row end (note on the input load), the starved node no longer crosses the cell, and ratrim_dly_s4_1, ratrim_hold_1 and most variants route in Metal1 alone.
+Counts from `python -m ratrim.tracks views/lef/*.lef build/variants/lef/*.lef` on commit 96a3684:
+
+| cell | sites | blocked of the tracks over the cell, kit grid | blocked, platform grid |
+| --- | --- | --- | --- |
+| ratrim_dly_s4_1 | 8 | 0 of 9 | 0 of 9 to 10 |
+| ratrim_hold_1 | 7 | 0 of 8 | 0 of 8 to 9 |
+| ratrim_pdly2_1 | 31 | 18 of 32 | 20 of 35 to 36 |
+| ratrim_var_inv2 | 10 | 5 of 11 | 6 to 7 of 11 to 12 |
+| ratrim_var_loose_cntf | 8 | 0 of 9 | 0 of 9 to 10 |
+| ratrim_var_mns_gate_a | 8 | 0 of 9 | 0 of 9 to 10 |
+| ratrim_var_narrow_pmos | 8 | 0 of 9 | 0 of 9 to 10 |
+| ratrim_var_p2_n4 | 8 | 0 of 9 | 0 of 9 to 10 |
+| ratrim_var_p4_n2 | 8 | 0 of 9 | 0 of 9 to 10 |
+| ratrim_var_s1 | 7 | 3 of 8 | 3 to 4 of 8 to 9 |
+| ratrim_var_s2 | 7 | 0 of 8 | 0 of 8 to 9 |
+| ratrim_var_s8 | 10 | 4 of 11 | 4 to 5 of 11 to 12 |
+
+ratrim_pdly2_1 is drawn as before.
+
 ## Where the measurements differ from the issue
 
 - With the platform's own settings and the cell in an R0 row, the old ratrim_hold_1 routed at all seven offsets, because the router set its Via1 partly below pin A, clear of the strap. It failed in flipped rows (MX, R180) and whenever the via had to sit on the pin. The report of 7 of 7 failures matches those cases.

@@ -28,29 +28,26 @@ A hit is a fault of the router's model and fails the build with the cell and the
 ## Widths
 
 Placed is the placer's least width, routed the width the cell was drawn at.
-Figures from `make variants` and `signoff run signoff/variants.toml --only drc,lvs,lef` on the tree that keeps every cell's Metal2 clear of the Via1 pads on its pins (note on Metal2 tracks and pin access), with vertical Metal2 jumpers in the router.
-The last column before it gives the width on the tree before that change.
+Every variant carries the product's switches: PMOS 0.38 um and NMOS 0.30 um at a row end, with the stepped Activ at pa (note on the input load).
+Figures from `make variants` and `signoff run signoff/variants.toml --only drc,lvs,lef` on the tree of commit 96a3684.
+The column before the area gives the routed width on the tree before the switches changed, with Metal2 already kept clear of the Via1 pads on the pins (note on Metal2 tracks and pin access).
 
 | case | change from ratrim_dly_s4_1 | placed (sites) | routed (sites) | routed before (sites) | area (um2) | drc, lvs, lef |
 | --- | --- | --- | --- | --- | --- | --- |
-| ratrim_var_s1 | both sources weight 1/1 | 5 | 7 | 7 | 12.701 | pass |
-| ratrim_var_s2 | both sources weight 1/2 | 5 | 7 | 7 | 12.701 | pass |
-| ratrim_dly_s4_1 | none (product cell) | 7 | 7 | 7 | 12.701 | pass |
-| ratrim_var_s8 | both sources weight 1/8 | 9 | 10 | 9 | 18.144 | pass |
-| ratrim_var_p2_n4 | MPS weight 1/2 | 7 | 8 | 7 | 14.515 | pass |
-| ratrim_var_p4_n2 | MNS weight 1/2 | 7 | 7 | 7 | 12.701 | pass |
-| ratrim_var_inv2 | output inverter of two fingers each | 8 | 11 | 9 | 19.958 | pass |
-| ratrim_var_narrow_pmos | unit PMOS width 0.81 um | 7 | 7 | 7 | 12.701 | pass |
-| ratrim_var_mns_gate_a | gate of MNS on A | 7 | 7 | 7 | 12.701 | pass |
-| ratrim_var_loose_cntf | Cnt.f 0.09 um in the rule table | 6 | 8 | 7 | 14.515 | see below |
+| ratrim_var_s1 | both sources weight 1/1 | 6 | 7 | 7 | 12.701 | pass |
+| ratrim_var_s2 | both sources weight 1/2 | 7 | 7 | 7 | 12.701 | pass |
+| ratrim_dly_s4_1 | none (product cell) | 8 | 8 | 7 | 14.515 | pass |
+| ratrim_var_s8 | both sources weight 1/8 | 10 | 10 | 10 | 18.144 | pass |
+| ratrim_var_p2_n4 | MPS weight 1/2 | 8 | 8 | 8 | 14.515 | pass |
+| ratrim_var_p4_n2 | MNS weight 1/2 | 8 | 8 | 7 | 14.515 | pass |
+| ratrim_var_inv2 | output inverter of two fingers each | 9 | 10 | 11 | 18.144 | pass |
+| ratrim_var_narrow_pmos | unit PMOS width 0.81 um | 8 | 8 | 7 | 14.515 | pass |
+| ratrim_var_mns_gate_a | gate of MNS on A | 8 | 8 | 7 | 14.515 | pass |
+| ratrim_var_loose_cntf | Cnt.f 0.09 um in the rule table | 8 | 8 | 8 | 14.515 | see below |
 
-Four cases grew.
-A router run at the old width with the pin pads left out of the model routed each of them, and the drawn check then found Metal2 within M2.b of a Via1 pad on pin A or X: a vertical VDD jumper in ratrim_var_s8, ratrim_var_p2_n4 and ratrim_var_loose_cntf, and the Metal2 trunk of m in ratrim_var_inv2.
-ratrim_var_inv2 now takes all three widenings, so a recipe of that kind that needs one more site fails to build.
-The product cells keep their widths.
-
+The diffusion break between the starved stage and the output inverter costs a site in most cases, and the cells then route at the placer's width.
+ratrim_var_inv2 takes one widening where it took three, and ratrim_var_s1 one where it took two.
 ratrim_var_s2 has the circuit of ratrim_hold_1, and routes in 12.70 um2, under the goal of 14.5152 um2 for that cell.
-ratrim_var_s1 and ratrim_var_s2 take two of the three widenings.
 Weight 1/4 on both sources is ratrim_dly_s4_1 itself, so the sweep has no separate case for it.
 
 ## A device narrower than its contacts
