@@ -183,21 +183,24 @@ The snippet sets `PRE_FLOORPLAN_TCL`, `PRE_CTS_TCL`, `POST_CTS_TCL` and `PRE_FIN
 ## Build notes
 
 `.ci/run` prints each stage's wall time.
-The whole run took 1514 s on a fresh clone of commit 12f8d1d under `taskset -c 0,1` (two cores), with CI=true and an empty HOME:
+The whole run took 1499 s on a fresh clone of commit 7aeff25 under `taskset -c 0,1` (two cores), with CI=true and an empty HOME:
 
 | stage | wall time (s) |
 | --- | --- |
-| install (virtual environment and pip packages, made by `make check`) | 34 |
-| generate (three cells, two builds at a time) | 75 |
+| install (virtual environment and pip packages, made by `make check`) | 30 |
+| kit (rule table and template against the kit) | 0 |
+| generate (three cells, two builds at a time) | 64 |
 | extract (`signoff extract` of the three cells) | 2 |
-| characterise (three cells at three corners, two ngspice runs at a time) | 179 |
-| variants (nine recipe variants, two builds at a time, ahead of the tests that read them) | 74 |
-| block (synthesis once, then the four variants of the test block, two at a time on one core each) | 461 |
-| hold-study (OpenSTA on the four routed variants at three corners) | 4 |
-| tests (pytest, with builds of the fault copies and of four recipe variants, the pin-access test and the hold-buffer listing) | 340 |
-| sign-off (benches at three corners, models, the routed block and the five planted faults) | 330 |
-| variants-signoff (drc, lvs and lef of eight variants) | 14 |
-| total | 1514 |
+| characterise (three cells at three corners, two ngspice runs at a time) | 230 |
+| variants (nine recipe variants, two builds at a time, ahead of the tests that read them) | 48 |
+| block (synthesis once, then the four variants of the test block, two at a time on one core each) | 450 |
+| hold-study (OpenSTA on the four routed variants at three corners) | 5 |
+| tests (pytest, 924 tests, with builds of the fault copies and of recipe cases, the pin-access test and the hold-buffer listing) | 311 |
+| sign-off (benches at three corners, models, the routed block and the five planted faults) | 341 |
+| variants-signoff (drc, lvs and lef of eight variants) | 17 |
+| total | 1499 |
+
+A sign-off run and two studies used cores 2 to 7 during this run.
 
 One variant of the block takes 184 to 192 s on one core by the flow's own totals in `make block` on commit 12f8d1d, most of it in OpenROAD's pin access during global and detailed routing.
 
