@@ -1,6 +1,7 @@
 Propagation delay of the release-1 cells beside sg13g2_buf_1, 0.1 ns input ramp, 10 fF load
-* A rises at 1 ns and falls 10 ns later, long after the slowest stage has settled.
-* ratrim_pdly2_1 runs at its slowest and fastest codes (S1 S0 = 00 and 11).
+* A rises at 1 ns and falls 10 ns later. The fall delay of a single-source cell is then still
+* up to 0.5% short of a fall from a long high level, which the rise-fall ratios accept.
+* ratrim_pdly2_1 runs at every select code, named S1 S0.
 vsup vdd 0 {vdd}
 va a 0 pwl(0 0 1n 0 1.1n {vdd} 11n {vdd} 11.1n 0)
 
@@ -8,15 +9,19 @@ va a 0 pwl(0 0 1n 0 1.1n {vdd} 11n {vdd} 11.1n 0)
 xbuf x_sg13g2_buf_1 a vdd 0 sg13g2_buf_1
 xhold a x_ratrim_hold_1 vdd 0 ratrim_hold_1
 xladder a x_ratrim_dly_s4_1 vdd 0 ratrim_dly_s4_1
-xslow a 0 0 x_ratrim_pdly2_1_code00 vdd 0 ratrim_pdly2_1
-xfast a vdd vdd x_ratrim_pdly2_1_code11 vdd 0 ratrim_pdly2_1
+xcode00 a 0 0 x_ratrim_pdly2_1_code00 vdd 0 ratrim_pdly2_1
+xcode01 a vdd 0 x_ratrim_pdly2_1_code01 vdd 0 ratrim_pdly2_1
+xcode10 a 0 vdd x_ratrim_pdly2_1_code10 vdd 0 ratrim_pdly2_1
+xcode11 a vdd vdd x_ratrim_pdly2_1_code11 vdd 0 ratrim_pdly2_1
 
 * LOADS
 cbuf x_sg13g2_buf_1 0 10f
 chold x_ratrim_hold_1 0 10f
 cladder x_ratrim_dly_s4_1 0 10f
-cslow x_ratrim_pdly2_1_code00 0 10f
-cfast x_ratrim_pdly2_1_code11 0 10f
+ccode00 x_ratrim_pdly2_1_code00 0 10f
+ccode01 x_ratrim_pdly2_1_code01 0 10f
+ccode10 x_ratrim_pdly2_1_code10 0 10f
+ccode11 x_ratrim_pdly2_1_code11 0 10f
 
 .tran 5p 16n
 
@@ -30,7 +35,7 @@ let half = v(vdd)[0] / 2
 let lost = -1
 
 * DELAY OF EVERY INSTANCE
-foreach cell sg13g2_buf_1 ratrim_hold_1 ratrim_dly_s4_1 ratrim_pdly2_1_code00 ratrim_pdly2_1_code11
+foreach cell sg13g2_buf_1 ratrim_hold_1 ratrim_dly_s4_1 ratrim_pdly2_1_code00 ratrim_pdly2_1_code01 ratrim_pdly2_1_code10 ratrim_pdly2_1_code11
   let rise_$cell = lost
   let fall_$cell = lost
   meas tran rise_$cell trig v(a) val=$&half rise=1 targ v(x_{$cell}) val=$&half rise=1
@@ -42,6 +47,15 @@ foreach cell sg13g2_buf_1 ratrim_hold_1 ratrim_dly_s4_1 ratrim_pdly2_1_code00 ra
   if fall_$cell <> lost
     let value = fall_$cell * 1e12
     echo "{$cell}_fall_ps = $&value"
+  end
+
+  * greater edge over the lesser
+  if rise_$cell > 0 & fall_$cell > 0
+    let ratio = rise_$cell / fall_$cell
+    if ratio < 1
+      let ratio = 1 / ratio
+    end
+    echo "{$cell}_rise_fall_ratio = $&ratio"
   end
 end
 

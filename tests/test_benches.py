@@ -8,7 +8,7 @@ from pathlib import Path
 
 import pytest
 
-from ratrim.characterise import EDGE_START, MAX_STEP, PIN_SLEW, STEP, Edges
+from ratrim.characterise import CAP_SETTLE, EDGE_START, MAX_STEP, PIN_SLEW, STEP, Edges
 
 ROOT = Path(__file__).resolve().parent.parent
 BENCHES = ROOT / "benches"
@@ -136,7 +136,10 @@ def test_delay_prints_every_instance(tmp_path):
     assert printed["ratrim_hold_1_fall_ps"] == pytest.approx(280, abs=0.01)
     assert printed["ratrim_dly_s4_1_rise_ps"] == pytest.approx(600, abs=0.01)
     assert printed["ratrim_pdly2_1_code00_rise_ps"] == pytest.approx(800, abs=0.01)
+    assert printed["ratrim_pdly2_1_code01_fall_ps"] == pytest.approx(250, abs=0.01)
+    assert printed["ratrim_pdly2_1_code10_rise_ps"] == pytest.approx(400, abs=0.01)
     assert printed["ratrim_pdly2_1_code11_fall_ps"] == pytest.approx(180, abs=0.01)
+    assert printed["sg13g2_buf_1_rise_fall_ratio"] == pytest.approx(1, abs=1e-4)
 
 
 @pytest.mark.parametrize("hold, added", [
@@ -166,7 +169,7 @@ def test_hold_that_never_switches_leaves_its_figures_out(tmp_path):
     assert "sg13g2_buf_1_rise_ps" in printed
     assert "ratrim_dly_s4_1_fall_ps" in printed
     for name in ("ratrim_hold_1_rise_ps", "ratrim_hold_1_fall_ps", "ratrim_hold_1_added_ps",
-                 "ratrim_dly_s4_1_ladder_ratio"):
+                 "ratrim_dly_s4_1_ladder_ratio", "ratrim_hold_1_rise_fall_ratio"):
         assert name not in printed
 
 
@@ -174,6 +177,49 @@ def test_buffer_that_never_switches_leaves_added_out(tmp_path):
     printed = run("delay.sp", tmp_path / "run", buf_swing=0)
     assert "ratrim_hold_1_added_ps" not in printed
     assert printed["ratrim_dly_s4_1_ladder_ratio"] == pytest.approx(2.0, abs=1e-4)
+
+
+# Stub prefix, lesser and greater delay in ps of every cell and code, each with its own ratio
+BALANCE = {
+    "ratrim_hold_1": ("hold", 300, 360),
+    "ratrim_dly_s4_1": ("ladder", 400, 600),
+    "ratrim_pdly2_1_code00": ("code00", 400, 800),
+    "ratrim_pdly2_1_code01": ("code01", 250, 325),
+    "ratrim_pdly2_1_code10": ("code10", 200, 220),
+    "ratrim_pdly2_1_code11": ("code11", 180, 324),
+}
+
+
+@pytest.mark.parametrize("slower", ["rise", "fall"])
+def test_rise_fall_ratio_is_the_greater_over_the_lesser(tmp_path, slower):
+    faster = "fall" if slower == "rise" else "rise"
+    changes = {}
+    for stub, lesser, greater in BALANCE.values():
+        changes[f"{stub}_{slower}"] = greater
+        changes[f"{stub}_{faster}"] = lesser
+    printed = run("delay.sp", tmp_path / "run", **changes)
+    for cell, (_, lesser, greater) in BALANCE.items():
+        assert printed[f"{cell}_rise_fall_ratio"] == pytest.approx(greater / lesser, abs=1e-4)
+
+
+@pytest.mark.parametrize("hold", [(300, 360.3), (360.3, 300)])
+def test_rise_fall_ratio_just_past_twenty_percent(tmp_path, hold):
+    printed = run("delay.sp", tmp_path / "run", hold_rise=hold[0], hold_fall=hold[1])
+    assert printed["ratrim_hold_1_rise_fall_ratio"] == pytest.approx(1.201, abs=1e-4)
+
+
+# A stub with the fall delay longer than the rise holds X high until its later copy falls,
+# here after the end of the run. A fall delay longer than the pulse would lose the rise too.
+@pytest.mark.parametrize("cell", ["ratrim_hold_1", "ratrim_pdly2_1_code10"])
+def test_lost_fall_leaves_the_ratio_out(tmp_path, cell):
+    stub = BALANCE[cell][0]
+    printed = run("delay.sp", tmp_path / "run", **{f"{stub}_fall": 6000})
+    assert printed[f"{cell}_rise_ps"] == pytest.approx(STUB[f"{stub}_rise"], abs=0.01)
+    assert f"{cell}_fall_ps" not in printed
+    assert f"{cell}_rise_fall_ratio" not in printed
+    for other in BALANCE:
+        if other != cell:
+            assert f"{other}_rise_fall_ratio" in printed
 
 
 # STEPS BENCH
@@ -367,7 +413,7 @@ def test_input_cap_without_charge_leaves_the_figure_out(tmp_path, rise, fall):
     assert "ratrim_dly_s4_1: A draws no charge" in (tmp_path / "run" / "ngspice.log").read_text()
 
 
-def test_input_cap_run_that_ends_inside_the_fall_window_leaves_every_figure_out(tmp_path):
+def test_input_cap_run_that_ends_inside_the_window_leaves_every_figure_out(tmp_path):
     text, count = re.subn(r"^(\.tran\s+\S+\s+)\S+", r"\g<1>5n", (BENCHES / "input_cap.sp").read_text(),
                           flags=re.MULTILINE)
     assert count == 1
@@ -386,8 +432,14 @@ def test_input_cap_without_a_cell_fails(tmp_path):
         run_input_cap(tmp_path / "run", stubs=stubs)
 
 
+# The deck takes the characteriser's ramp and its longest window, so that the charge has
+# stopped at every corner.
+def cap_edges():
+    return Edges(PIN_SLEW, max(CAP_SETTLE.values()))
+
+
 def test_input_cap_edges_are_the_characterisers():
-    edges = Edges(PIN_SLEW)
+    edges = cap_edges()
     lines = (BENCHES / "input_cap.sp").read_text().splitlines()
     params = {name: spice_number(value) for line in lines if line.lower().startswith(".param ")
               for name, value in re.findall(r"(\w+)=(\S+)", line)}
@@ -403,18 +455,20 @@ def test_input_cap_edges_are_the_characterisers():
     assert start == 0
     assert stop >= edges.end
 
-    # every source of A takes its edges from those parameters
-    pwl = "pwl(0 0 {edge_start} 0 {edge_start + ramp} {vdd} {edge_start + window} {vdd} {edge_start + window + ramp} 0)"
+    # every source of A starts from the DC state of its edge and takes the parameters
+    rising = "pwl(0 0 {edge_start} 0 {edge_start + ramp} {vdd})"
+    falling = "pwl(0 {vdd} {edge_start} {vdd} {edge_start + ramp} 0)"
     sources = {line.split()[0]: line.split(None, 3)[3] for line in lines if line.lower().startswith("va_")}
-    assert sorted(sources) == sorted(f"va_{cell}" for cell in CAP_CELLS.values())
-    assert set(sources.values()) == {pwl}
+    assert sorted(sources) == sorted(f"va_{sense}_{cell}" for cell in CAP_CELLS.values() for sense in ("rise", "fall"))
+    for name, waveform in sources.items():
+        assert waveform == (rising if name.startswith("va_rise_") else falling), name
 
 
 def test_input_cap_windows_are_the_characterisers(tmp_path):
     # A conductance on A draws charge for as long as A is high within a window, so the
     # charge of each edge gives back the window and ramp that the deck integrates over.
     conductance = 1e-6
-    edges = Edges(PIN_SLEW)
+    edges = cap_edges()
     printed = run_input_cap(tmp_path / "run", hold_rise_cap=0, hold_fall_cap=0, hold_leak=conductance)
     high_in_rise, high_in_fall = edges.window - edges.ramp / 2, edges.ramp / 2
     assert printed["ratrim_hold_1_a_rise_ff"] == pytest.approx(conductance * high_in_rise * 1e15, rel=1e-3)

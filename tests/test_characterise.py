@@ -1,7 +1,10 @@
 import itertools
+import os
 import re
 import string
 import math
+import subprocess
+import sys
 from pathlib import Path
 
 import pytest
@@ -17,6 +20,7 @@ CASES = ROOT / "tests" / "cases" / "characterise"
 BUILD = ROOT / "build" / "tests" / "characterise"
 TYPICAL = spice.corner_named("typ_1p20V_25C")
 SLOW = spice.corner_named("slow_1p08V_125C")
+EXTRACTED = ROOT / "build" / "extracted"
 
 
 def fixture_cell(name, inputs=("A",)):
@@ -108,7 +112,19 @@ def test_swapped_edge_is_caught():
         grid_points(result, 1, TYPICAL.vdd, "inv_cell")
 
 
+def test_pin_charge_still_moving_fails():
+    cell = fixture_cell("slow_pin_cell")
+    measures = run(static_run(cell, TYPICAL))
+    with pytest.raises(CharacteriseError, match="pin A rise: the charge is still moving"):
+        static_result(cell, TYPICAL, measures, "slow_pin_cell")
+
+
 # OUTPUT PARSING
+
+def settled_measures(vdd=1.2):
+    return {"dr0": 1e-10, "df0": 1e-10, "tr0": 1e-10, "tf0": 1e-10, "qrs0": 0.0, "qre0": -1e-13,
+            "qfs0": 0.0, "qfe0": -1e-13, "xrs0": 0.0, "xre0": vdd, "xfs0": vdd, "xfe0": 0.0}
+
 
 def test_truncated_output_fails():
     with pytest.raises(spice.SpiceError, match="truncated"):
@@ -120,31 +136,98 @@ def test_garbled_output_fails():
         spice.parse_measures("study_begin\ndr0 = 1e-10x\nstudy_end\n")
 
 
-def test_missing_measure_fails():
-    with pytest.raises(spice.SpiceError, match="tf0"):
-        grid_points({"dr0": 1e-10, "df0": 1e-10, "tr0": 1e-10, "qr0": -1e-13, "qf0": -1e-13,
-                     "xs0": 0.0, "xh0": 1.2, "xl0": 0.0}, 1, 1.2, "case")
-
-
-def test_missing_level_measure_fails():
-    with pytest.raises(spice.SpiceError, match="xl0"):
-        grid_points({"dr0": 1e-10, "df0": 1e-10, "tr0": 1e-10, "tf0": 1e-10, "qr0": -1e-13, "qf0": -1e-13,
-                     "xs0": 0.0, "xh0": 1.2}, 1, 1.2, "case")
-
-
-def test_unsettled_output_fails():
-    measures = {"dr0": 1e-10, "df0": 1e-10, "tr0": 1e-10, "tf0": 1e-10, "qr0": -1e-13, "qf0": -1e-13,
-                "xs0": 0.0, "xh0": 1.2 * 0.985, "xl0": 0.0}
-    with pytest.raises(CharacteriseError, match="before A falls"):
+@pytest.mark.parametrize("name", ["tf0", "qfs0", "qre0"])
+def test_missing_measure_fails(name):
+    measures = settled_measures()
+    del measures[name]
+    with pytest.raises(spice.SpiceError, match=name):
         grid_points(measures, 1, 1.2, "case")
-    measures["xh0"] = 1.2 * 0.995
-    assert grid_points(measures, 1, 1.2, "case")
+
+
+@pytest.mark.parametrize("name", ["xrs0", "xfe0"])
+def test_missing_level_measure_fails(name):
+    measures = settled_measures()
+    del measures[name]
+    with pytest.raises(spice.SpiceError, match=name):
+        grid_points(measures, 1, 1.2, "case")
+
+
+def test_missing_delay_fails_as_a_characterisation_error():
+    measures = settled_measures()
+    del measures["df0"]
+    with pytest.raises(CharacteriseError, match="df0"):
+        characterise.read_points(measures, 1, 1.2, "case", 1e-9)
+
+
+def test_settled_measures_give_the_supply_energy_of_each_window():
+    measures = dict(settled_measures(), qrs0=-2e-13, qre0=-5e-13, qfs0=-1e-13, qfe0=-1.5e-13)
+    point = grid_points(measures, 1, 1.2, "case")[0]
+    assert point.energy_rise == pytest.approx(3e-13 * 1.2)
+    assert point.energy_fall == pytest.approx(0.5e-13 * 1.2)
+
+
+@pytest.mark.parametrize("kind, share, moment", characterise.LEVEL_CHECKS)
+@pytest.mark.parametrize("side", [1, -1])
+def test_output_one_step_past_the_settle_limit_fails(kind, share, moment, side):
+    """X a step more than the limit off its rail fails, a step less passes, on both edges and
+    both rails, off the rail in either direction."""
+    vdd = 1.2
+    limit, step = characterise.SETTLED_SWING * vdd, 1e-4
+    measures = settled_measures(vdd)
+    measures[f"{kind}0"] = share * vdd + side * (limit + step)
+    with pytest.raises(CharacteriseError, match=moment):
+        grid_points(measures, 1, vdd, "case")
+    measures[f"{kind}0"] = share * vdd + side * (limit - step)
+    assert grid_points(measures, 1, vdd, "case")
 
 
 def test_failed_run_fails():
     broken = spice.Run("broken", "broken deck\nx1 a b nosuchcell\n.tran 1p 1n\n.end\n", required=("dr0",))
     with pytest.raises(spice.SpiceError):
         run(broken)
+
+
+# PIN CHARGE WINDOW
+
+def pin_measures(rise, fall, rise_longer, fall_longer):
+    """Static run measures of a single-input cell: charges of each pin window from a start of 0."""
+    return {"leak0": -1e-12, "leak1": -1e-12, "cras": 0.0, "crae": rise, "cral": rise_longer,
+            "cfas": 0.0, "cfae": fall, "cfal": fall_longer}
+
+
+@pytest.mark.parametrize("offset", [0.0101, -0.0101])
+def test_pin_charge_just_past_the_window_limit_fails(offset):
+    """The charge over the window is set against the charge over twice the window."""
+    longer = 3e-15 * TYPICAL.vdd
+    cell = fixture_cell("leak_cell")
+    with pytest.raises(CharacteriseError, match="pin A rise: the charge is still moving"):
+        static_result(cell, TYPICAL, pin_measures(-longer * (1 + offset), longer, -longer, longer), "case")
+    with pytest.raises(CharacteriseError, match="pin A fall: the charge is still moving"):
+        static_result(cell, TYPICAL, pin_measures(-longer, longer * (1 + offset), -longer, longer), "case")
+
+
+@pytest.mark.parametrize("offset", [0.0099, -0.0099])
+def test_pin_charge_within_the_window_limit_passes(offset):
+    longer = 3e-15 * TYPICAL.vdd
+    charge = longer * (1 + offset)
+    static = static_result(fixture_cell("leak_cell"), TYPICAL, pin_measures(-charge, charge, -longer, longer), "case")
+    assert static.capacitance["A"] == pytest.approx((charge / TYPICAL.vdd, charge / TYPICAL.vdd))
+
+
+def test_pin_charge_counts_from_the_window_start():
+    charge = 3e-15 * TYPICAL.vdd
+    measures = dict(pin_measures(-charge, charge, -charge, charge), cras=1e-15, crae=1e-15 - charge,
+                    cral=1e-15 - charge, cfas=-2e-15, cfae=charge - 2e-15, cfal=charge - 2e-15)
+    static = static_result(fixture_cell("leak_cell"), TYPICAL, measures, "case")
+    assert static.capacitance["A"] == pytest.approx((3e-15, 3e-15))
+
+
+@pytest.mark.parametrize("name", ["cral", "cfas"])
+def test_missing_pin_charge_fails(name):
+    measures = pin_measures(-3.6e-15, 3.6e-15, -3.6e-15, 3.6e-15)
+    del measures[name]
+    with pytest.raises(spice.SpiceError, match=name):
+        static_result(fixture_cell("leak_cell"), TYPICAL, measures, "case")
 
 
 # MAX_CAPACITANCE
@@ -419,6 +502,52 @@ def test_slow_max_capacitance_matches_a_second_run():
     measured = crosscheck(SLOW, MAX_SLEW, load)
     worst = max(measured["rise_slew"], measured["fall_slew"])
     assert 0.97 * MAX_SLEW < worst <= MAX_SLEW
+
+
+# EDGES FROM THE DC OPERATING POINT
+# A fall a few ns after a rise finds the node between the PMOS switch and its source above
+# its DC level, so the reference is a fall started from the operating point with A high.
+
+def extracted_cell(name):
+    assert (EXTRACTED / f"{name}.spice").is_file(), f"build/extracted/{name}.spice is missing (run make lib first)"
+    return characterise.load_cell(name)
+
+
+@pytest.mark.parametrize("corner", spice.CORNERS, ids=lambda corner: corner.name)
+def test_fall_delay_matches_a_fall_from_the_dc_state(corner):
+    cell = extracted_cell("ratrim_dly_s4_1")
+    slew, load = SLEWS[0], characterise.KIT_LOADS[0]
+    (batch, _, window), = characterise.grouped_runs(cell, corner, slew, [((), load)])
+    point = grid_points(run(batch), 1, corner.vdd, batch.name, window)[0]
+
+    deck = string.Template((CASES / "dc_fall.sp").read_text()).substitute(
+        section=corner.section, netlist=cell.netlist, temp=corner.temp, vdd=corner.vdd, slew=slew, load=load)
+    reference = run(spice.Run(f"dc_fall_{corner.name}", deck, required=("fall",)))["fall"]
+    assert point.delay_fall == pytest.approx(reference, rel=0.005)
+
+
+@pytest.mark.parametrize("corner", spice.CORNERS, ids=lambda corner: corner.name)
+def test_small_load_step_keeps_the_transition_of_a_1ps_run(corner):
+    cell = extracted_cell("ratrim_hold_1")
+    pairs = [((), characterise.KIT_LOADS[0])]
+    settle = characterise.SMALL_SETTLE[corner.name]
+    found = []
+    for step in (characterise.SMALL_MAX_STEP[corner.name], 1e-12):
+        batch = characterise.batch_run(cell, corner, SLEWS[0], pairs, f"_step{step * 1e12:g}ps", settle, step)
+        found.append(grid_points(run(batch), 1, corner.vdd, batch.name)[0])
+    assert found[0].slew_rise == pytest.approx(found[1].slew_rise, rel=0.005)
+    assert found[0].slew_fall == pytest.approx(found[1].slew_fall, rel=0.005)
+
+
+def test_fall_capacitance_of_a_matches_the_hand_calculation():
+    cell = extracted_cell("ratrim_dly_s4_1")
+    models = Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2" / "libs.tech" / "ngspice" / "models" / "cornerMOSlv.lib"
+    done = subprocess.run([sys.executable, str(ROOT / "benches" / "study" / "input_cap_hand.py"), str(cell.netlist),
+                           str(models), "--section", TYPICAL.section], capture_output=True, text=True)
+    assert done.returncode == 0, done.stderr
+    hand = float(re.search(r"^hand_ff = (\S+)$", done.stdout, re.MULTILINE).group(1)) * 1e-15
+    static = static_result(cell, TYPICAL, run(static_run(cell, TYPICAL)), "ratrim_dly_s4_1")
+    assert static.capacitance["A"][1] == pytest.approx(hand, rel=0.25)
 
 
 # MISSING INPUTS

@@ -135,7 +135,7 @@ def test_every_signal_pin_has_its_antenna_area(path):
 
 def test_gate_area_is_the_sum_over_the_recipe_devices():
     # W times L of every gate on the pin, in um2, from the recipe and the rule table
-    hold_a = 0.38 * 0.13 + 0.30 * 0.13                   # MPA, MNA
+    hold_a = 0.36 * 0.13 + 0.30 * 0.13                   # MPA, MNA
     pdly2_s1 = 0.60 * 2.40 + 0.45 * 0.13 + 0.30 * 0.13   # MN1, MPI1, MNI1
     hold = lef.load_lef(ROOT / "views" / "lef" / "ratrim_hold_1.lef")["ratrim_hold_1"]
     pdly2 = lef.load_lef(ROOT / "views" / "lef" / "ratrim_pdly2_1.lef")["ratrim_pdly2_1"]

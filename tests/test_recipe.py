@@ -215,7 +215,7 @@ def test_real_recipe_takes_the_rule_table_sizes(rules):
     }
     assert {d.name: (d.w, d.l) for d in cell.devices} == expected
     assert expected["MNS"] == (300, 1200)
-    assert expected["MPS"][0] == 1010
+    assert expected["MPS"][0] == 1120
     assert expected["MPA"][0] < expected["MPS"][0]
 
 

@@ -22,7 +22,9 @@ SLEW_LOW, SLEW_HIGH = 0.2, 0.8
 # MAX_CAPACITANCE SEARCH
 SEARCH_CORNER = "slow_1p08V_125C"
 SEARCH_LOADS = tuple(float(f"{0.1e-12 * 1.25 ** step:.4g}") for step in range(9))   # 0.1 to 0.6 pF
-SEARCH_SLEWS = (SLEWS[-1],)
+# Both ends of the slew index, because the fall transition of ratrim_pdly2_1 at code 00 is
+# greatest at the smallest input slew, not the largest.
+SEARCH_SLEWS = (SLEWS[0], SLEWS[-1])
 LOAD_GRID = 1e-15               # max_capacitance is rounded down to this
 
 # BENDS
@@ -39,11 +41,16 @@ WIDE_INTERVAL = 2.0
 SELECT_SLEWS = (SLEWS[0], SLEWS[3], SLEWS[-1])
 
 # TRANSIENT
+# Every edge is measured on an instance of its own whose input sits at the starting rail
+# from t=0, so the transient begins at the DC operating point of that input state. A fall
+# that follows a rise by a few ns finds the node between the PMOS switch and its source
+# still well above its DC level, and comes out up to 7% fast.
 # Small loads switch X in tens of ps, which a coarse time step smears by 20% or more, so
 # they run apart from the larger loads with a fine step and a short window. Each window
 # runs on past the end of the input ramp by a settle time that covers the slowest code at
 # the largest load of its corner; the settle check at the window's end guards it.
 EDGE_START = 0.5e-9
+TAIL = 0.1e-9                   # run past the last measured time
 SETTLE = {"typ_1p20V_25C": 7e-9, "slow_1p08V_125C": 12e-9, "fast_1p32V_m40C": 5e-9}
 SEARCH_SETTLE = 20e-9           # the search goes to loads with transitions of several ns
 SEARCH_MAX_STEP = 50e-12
@@ -51,10 +58,20 @@ STEP = 5e-12
 MAX_STEP = 30e-12              # within 1% of a 2 ps run at 65 fF, fast corner
 SMALL_LOAD = 0.04e-12
 SMALL_SETTLE = {"typ_1p20V_25C": 2e-9, "slow_1p08V_125C": 3e-9, "fast_1p32V_m40C": 1.5e-9}
-SMALL_MAX_STEP = 10e-12
-SETTLED_SWING = 0.01            # share of VDD an output may sit off its rail at a window's end
-PIN_SLEW = SLEWS[1]             # input ramp of the capacitance measurement
-STATIC_SETTLE = 3e-9            # after each ramp of a capacitance or select pin energy run
+# the largest step that keeps the 1 fF transitions within 0.5% of a 1 ps run
+SMALL_MAX_STEP = {"typ_1p20V_25C": 5e-12, "slow_1p08V_125C": 8e-12, "fast_1p32V_m40C": 3e-12}
+# ngspice's time per instance grows with the size of the run past about 16 instances
+BATCH_PAIRS = 8
+SETTLED_SWING = 0.01            # share of VDD an output may sit off its rail at a window's edges
+STATIC_SETTLE = 3e-9            # after each ramp of a select pin energy run
+
+# PIN CAPACITANCE
+# The charge into a pin must have stopped by the window's end: it may differ from the
+# charge over twice the window by CHARGE_DRIFT at most, or the characterisation fails.
+PIN_SLEW = SLEWS[1]
+# the shortest settle whose drift stays under half the limit on every cell
+CAP_SETTLE = {"typ_1p20V_25C": 5e-9, "slow_1p08V_125C": 8e-9, "fast_1p32V_m40C": 3e-9}
+CHARGE_DRIFT = 0.01
 
 EXTRACTED = ROOT / "build" / "extracted"
 OUT = ROOT / "build" / "lib"
@@ -232,7 +249,8 @@ def deck(title, cell, corner, lines, stop, max_step, measures, names, before=())
 
 @dataclass(frozen=True)
 class Edges:
-    """Times of an input that rises at start and falls one window later."""
+    """One ramp at EDGE_START and the window after it. A rising source holds 0 V from t=0 and
+    a falling one VDD, so each edge starts from the DC operating point of its input."""
     slew: float
     settle: float = STATIC_SETTLE
 
@@ -245,38 +263,39 @@ class Edges:
         return self.ramp + self.settle
 
     @property
-    def rise(self):
+    def start(self):
         return EDGE_START
 
     @property
-    def fall(self):
+    def end(self):
         return EDGE_START + self.window
 
-    @property
-    def end(self):
-        return EDGE_START + 2 * self.window
-
-    def pwl(self, vdd):
-        return (f"pwl(0 0 {number(self.rise)} 0 {number(self.rise + self.ramp)} {number(vdd)} "
-                f"{number(self.fall)} {number(vdd)} {number(self.fall + self.ramp)} 0)")
+    def pwl(self, vdd, rising):
+        before, after = (0.0, vdd) if rising else (vdd, 0.0)
+        return (f"pwl(0 {number(before)} {number(self.start)} {number(before)} "
+                f"{number(self.start + self.ramp)} {number(after)})")
 
 
-# delays, transitions, supply charges and X at each window's edges, for each instance
-MEASURES = ("dr", "df", "tr", "tf", "qr", "qf", "xs", "xh", "xl")
+SENSES = (("r", True), ("f", False))
+
+# per instance pair: delays, transitions, supply charge at the start and end of each window,
+# and X at the start and end of each window
+MEASURES = ("dr", "df", "tr", "tf", "qrs", "qre", "qfs", "qfe", "xrs", "xre", "xfs", "xfe")
 
 
 def grid_run(cell, corner, code, slew, loads, tag="", settle=None, max_step=MAX_STEP):
-    """One run: an instance of the cell for every load, all fed by one ideal ramp on A."""
+    """One run: an instance pair of the cell for every load."""
     return batch_run(cell, corner, slew, [(code, load) for load in loads], tag, settle, max_step)
 
 
 def batch_run(cell, corner, slew, pairs, tag="", settle=None, max_step=MAX_STEP):
-    """An instance for every (select code, load) pair, all fed by one ideal ramp on A; the
-    measures are numbered in the order of pairs."""
+    """Two instances for every (select code, load) pair, one on a rising A and one on a
+    falling A; the measures are numbered in the order of pairs."""
     edges = Edges(slew, SETTLE[corner.name] if settle is None else settle)
     vdd, half = corner.vdd, number(corner.half)
     low, high = number(SLEW_LOW * vdd), number(SLEW_HIGH * vdd)
-    lines = [f"va a 0 {edges.pwl(vdd)}"]
+    start, end = number(edges.start), number(edges.end)
+    lines = [f"vin{sense} a{sense} 0 {edges.pwl(vdd, rising)}" for sense, rising in SENSES]
     codes = sorted({code for code, _ in pairs})
     for code in codes:
         for pin, bit in zip(cell.selects, code):
@@ -284,33 +303,36 @@ def batch_run(cell, corner, slew, pairs, tag="", settle=None, max_step=MAX_STEP)
 
     measures, names = [], []
     for index, (code, load) in enumerate(pairs):
-        nodes = {"A": "a", "X": f"x{index}", "VDD": f"vdd{index}", "VSS": "0"}
-        nodes.update({pin: f"{pin.lower()}_{code_label(code)}" for pin in cell.selects})
-        lines += [
-            f"vdd{index} vdd{index} 0 {number(vdd)}",
-            instance(cell, index, nodes),
-            f"cl{index} x{index} 0 {number(load)}",
-        ]
-        x = f"v(x{index})"
-        measures += [
-            f"meas tran dr{index} trig v(a) val={half} rise=1 targ {x} val={half} rise=1",
-            f"meas tran df{index} trig v(a) val={half} fall=1 targ {x} val={half} fall=1",
-            f"meas tran tr{index} trig {x} val={low} rise=1 targ {x} val={high} rise=1",
-            f"meas tran tf{index} trig {x} val={high} fall=1 targ {x} val={low} fall=1",
-            f"meas tran qr{index} integ i(vdd{index}) from={number(edges.rise)} to={number(edges.fall)}",
-            f"meas tran qf{index} integ i(vdd{index}) from={number(edges.fall)} to={number(edges.end)}",
-            f"meas tran xs{index} find {x} at={number(edges.rise)}",
-            f"meas tran xh{index} find {x} at={number(edges.fall)}",
-            f"meas tran xl{index} find {x} at={number(edges.end)}",
-        ]
+        for sense, rising in SENSES:
+            nodes = {"A": f"a{sense}", "X": f"x{sense}{index}", "VDD": f"vdd{sense}{index}", "VSS": "0"}
+            nodes.update({pin: f"{pin.lower()}_{code_label(code)}" for pin in cell.selects})
+            lines += [
+                f"vdd{sense}{index} vdd{sense}{index} 0 {number(vdd)}",
+                instance(cell, f"{sense}{index}", nodes),
+                f"cl{sense}{index} x{sense}{index} 0 {number(load)}",
+            ]
+            x, edge = f"v(x{sense}{index})", "rise=1" if rising else "fall=1"
+            first, second = (low, high) if rising else (high, low)
+            measures += [
+                f"meas tran d{sense}{index} trig v(a{sense}) val={half} {edge} targ {x} val={half} {edge}",
+                f"meas tran t{sense}{index} trig {x} val={first} {edge} targ {x} val={second} {edge}",
+                f"let q{sense}{index} = integ(i(vdd{sense}{index}))",
+                f"meas tran q{sense}s{index} find q{sense}{index} at={start}",
+                f"meas tran q{sense}e{index} find q{sense}{index} at={end}",
+                f"meas tran x{sense}s{index} find {x} at={start}",
+                f"meas tran x{sense}e{index} find {x} at={end}",
+            ]
         names += [f"{kind}{index}" for kind in MEASURES]
 
     labels = ", ".join(code_label(code) for code in codes)
-    title = f"{cell.name} at {corner.name}, codes {labels}, input slew {slew * 1e9:.4g} ns, {len(pairs)} instances"
+    title = f"{cell.name} at {corner.name}, codes {labels}, input slew {slew * 1e9:.4g} ns, {2 * len(pairs)} instances"
     tags = "_".join(code_label(code) for code in codes)
     name = f"{corner.name}/{cell.name}/code{tags}_slew{slew * 1e12:.1f}ps{tag}"
-    text = deck(title, cell, corner, lines, edges.end + 1e-9, max_step, measures, names)
-    return Run(name, text, required=tuple(names))
+    text = deck(title, cell, corner, lines, edges.end + TAIL, max_step, measures, names)
+    # Only the levels of X are required of the run itself. An edge of the wrong sense leaves
+    # its delay unmeasured, and the settle check names it before the missing delay is refused.
+    levels = tuple(f"{kind}{index}" for index in range(len(pairs)) for kind, _, _ in LEVEL_CHECKS)
+    return Run(name, text, required=levels)
 
 
 def static_run(cell, corner):
@@ -333,46 +355,50 @@ def static_run(cell, corner):
              for index, state in enumerate(states)]
 
     # PIN CAPACITANCE
-    # Each input gets an instance of its own, with the other inputs low and the output unloaded.
-    edges = Edges(PIN_SLEW)
+    # Each input gets an instance for each edge, with the other inputs low and X unloaded.
+    # The charge is read off a running trapezoidal integral of the source current. The integ
+    # measure of ngspice 45 puts its value at the window start in place of the first time
+    # point after it, which drops the first step of a ramp that starts on a breakpoint.
+    edges = Edges(PIN_SLEW, CAP_SETTLE[corner.name])
+    marks = {"s": edges.start, "e": edges.end, "l": edges.start + 2 * edges.window}
     for pin in cell.inputs:
-        tag = pin.lower()
-        nodes = {"X": f"cx{tag}", "VDD": f"cvdd{tag}", "VSS": "0"}
-        for other in cell.inputs:
-            nodes[other] = f"c{tag}{other.lower()}" if other != pin else f"cin{tag}"
-            if other != pin:
-                lines.append(f"vc{tag}{other.lower()} c{tag}{other.lower()} 0 0")
-        lines += [f"vcin{tag} cin{tag} 0 {edges.pwl(vdd)}", f"vcvdd{tag} cvdd{tag} 0 {number(vdd)}",
-                  instance(cell, f"c{tag}", nodes)]
-        measures += [
-            f"meas tran cr{tag} integ i(vcin{tag}) from={number(edges.rise)} to={number(edges.fall)}",
-            f"meas tran cf{tag} integ i(vcin{tag}) from={number(edges.fall)} to={number(edges.end)}",
-        ]
-        names += [f"cr{tag}", f"cf{tag}"]
+        for sense, rising in SENSES:
+            tag = f"{sense}{pin.lower()}"
+            nodes = {"X": f"cx{tag}", "VDD": f"cvdd{tag}", "VSS": "0"}
+            for other in cell.inputs:
+                nodes[other] = f"cin{tag}" if other == pin else "0"
+            lines += [f"vcin{tag} cin{tag} 0 {edges.pwl(vdd, rising)}", f"vcvdd{tag} cvdd{tag} 0 {number(vdd)}",
+                      instance(cell, f"c{tag}", nodes)]
+            measures.append(f"let qc{tag} = integ(i(vcin{tag}))")
+            for mark, moment in marks.items():
+                measures.append(f"meas tran c{tag}{mark} find qc{tag} at={number(moment)}")
+                names.append(f"c{tag}{mark}")
 
     # SELECT PIN ENERGY
-    # One instance per select pin and slew, A and the other selects low, so X stays low.
+    # An instance per select pin, slew and edge, with A and the other selects low, so X stays low.
     for pin in cell.selects:
         for step, slew in enumerate(SELECT_SLEWS):
-            tag = f"{pin.lower()}s{step}"
             pin_edges = Edges(slew)
-            nodes = {"X": f"ex{tag}", "VDD": f"evdd{tag}", "VSS": "0"}
-            for other in cell.inputs:
-                nodes[other] = f"ein{tag}" if other == pin else "0"
-            lines += [f"vein{tag} ein{tag} 0 {pin_edges.pwl(vdd)}", f"vevdd{tag} evdd{tag} 0 {number(vdd)}",
-                      instance(cell, f"e{tag}", nodes)]
-            measures += [
-                f"meas tran er{tag} integ i(vevdd{tag}) from={number(pin_edges.rise)} to={number(pin_edges.fall)}",
-                f"meas tran ef{tag} integ i(vevdd{tag}) from={number(pin_edges.fall)} to={number(pin_edges.end)}",
-                f"meas tran ex{tag} find v(ex{tag}) at={number(pin_edges.end)}",
-            ]
-            names += [f"er{tag}", f"ef{tag}", f"ex{tag}"]
+            for sense, rising in SENSES:
+                tag = f"{sense}{pin.lower()}s{step}"
+                nodes = {"X": f"ex{tag}", "VDD": f"evdd{tag}", "VSS": "0"}
+                for other in cell.inputs:
+                    nodes[other] = f"ein{tag}" if other == pin else "0"
+                lines += [f"vein{tag} ein{tag} 0 {pin_edges.pwl(vdd, rising)}",
+                          f"vevdd{tag} evdd{tag} 0 {number(vdd)}", instance(cell, f"e{tag}", nodes)]
+                measures += [
+                    f"let qe{tag} = integ(i(vevdd{tag}))",
+                    f"meas tran e{tag}s find qe{tag} at={number(pin_edges.start)}",
+                    f"meas tran e{tag}e find qe{tag} at={number(pin_edges.end)}",
+                    f"meas tran ex{tag} find v(ex{tag}) at={number(pin_edges.end)}",
+                ]
+                names += [f"e{tag}s", f"e{tag}e", f"ex{tag}"]
 
-    longest = Edges(SELECT_SLEWS[-1] if cell.selects else PIN_SLEW)
+    stop = max([marks["l"]] + [Edges(slew).end for slew in SELECT_SLEWS if cell.selects]) + TAIL
     before = ["op"] + [f"let leak{index} = {current}" for index, current in enumerate(drawn)]
     measures += [f"let leak{index} = op1.leak{index}" for index in range(len(states))]
     title = f"{cell.name} at {corner.name}, leakage, pin capacitance and select pin energy"
-    text = deck(title, cell, corner, lines, longest.end + 1e-9, MAX_STEP, measures, leak_names + names, before)
+    text = deck(title, cell, corner, lines, stop, MAX_STEP, measures, leak_names + names, before)
     return Run(f"{corner.name}/{cell.name}/static", text, required=tuple(leak_names + names))
 
 
@@ -389,13 +415,17 @@ class Point:
     window: float = 0.0         # length of each window
 
 
+# measure, rail as a share of VDD, and when
+LEVEL_CHECKS = (("xrs", 0, "before A rises"), ("xre", 1, "at the end of the rise window"),
+                ("xfs", 1, "before A falls"), ("xfe", 0, "at the end of the fall window"))
+
+
 def settled(measures, index, vdd, where):
-    """The output must sit at its expected rail at each window's edge; a cell of the wrong sense
-    or one that has not finished switching fails here."""
+    """X must sit at its starting rail before each edge and at the other rail at the end of
+    its window; a cell of the wrong sense or one that has not finished switching fails here."""
     swing = SETTLED_SWING * vdd
-    for kind, rail, moment in (("xs", 0.0, "before A rises"), ("xh", vdd, "before A falls"),
-                               ("xl", 0.0, "at the end")):
-        value = measures[f"{kind}{index}"]
+    for kind, share, moment in LEVEL_CHECKS:
+        value, rail = measures[f"{kind}{index}"], share * vdd
         if abs(value - rail) > swing:
             raise CharacteriseError(f"{where}: X of load {index} is at {value:.4g} V {moment}, "
                                     f"not within {swing:.3g} V of {rail:g} V")
@@ -405,24 +435,29 @@ def grouped_runs(cell, corner, slew, pairs, tag=""):
     """The runs of one slew: small loads with a fine step and a short window, then the rest.
     Each comes with its (code, load) pairs and its window."""
     settle = {"small": SMALL_SETTLE[corner.name], "large": SETTLE[corner.name]}
-    step = {"small": SMALL_MAX_STEP, "large": MAX_STEP}
+    step = {"small": SMALL_MAX_STEP[corner.name], "large": MAX_STEP}
     runs = []
     for group in ("small", "large"):
         chosen = [(code, load) for code, load in pairs if (load <= SMALL_LOAD) == (group == "small")]
-        if chosen:
-            run = batch_run(cell, corner, slew, chosen, f"{tag}_{group}", settle[group], step[group])
-            runs.append((run, chosen, Edges(slew, settle[group]).window))
+        parts = math.ceil(len(chosen) / BATCH_PAIRS)
+        size = math.ceil(len(chosen) / parts) if parts else 0
+        for part in range(parts):
+            share = chosen[part * size:(part + 1) * size]
+            label = f"{tag}_{group}" + (f"{part + 1}" if parts > 1 else "")
+            run = batch_run(cell, corner, slew, share, label, settle[group], step[group])
+            runs.append((run, share, Edges(slew, settle[group]).window))
     return runs
 
 
 def grid_points(measures, count, vdd, where, window=0.0):
     points = []
     for index in range(count):
-        spice.require(measures, [f"{kind}{index}" for kind in MEASURES])
+        spice.require(measures, [f"{kind}{index}" for kind, _, _ in LEVEL_CHECKS])
         settled(measures, index, vdd, where)
+        spice.require(measures, [f"{kind}{index}" for kind in MEASURES])
         point = Point(measures[f"dr{index}"], measures[f"df{index}"], measures[f"tr{index}"], measures[f"tf{index}"],
-                      energy_from_charge(measures[f"qr{index}"], vdd),
-                      energy_from_charge(measures[f"qf{index}"], vdd), window)
+                      energy_from_charge(measures[f"qre{index}"] - measures[f"qrs{index}"], vdd),
+                      energy_from_charge(measures[f"qfe{index}"] - measures[f"qfs{index}"], vdd), window)
         for label, value in (("rise delay", point.delay_rise), ("fall delay", point.delay_fall),
                              ("rise transition", point.slew_rise), ("fall transition", point.slew_fall)):
             if value <= 0:
@@ -452,14 +487,30 @@ def leakage_result(cell, corner, measures, where):
     return leakage
 
 
+def settled_charge(start, end, longer, where, limit=CHARGE_DRIFT):
+    """Charge over the window, refused when the charge over twice the window differs from it
+    by more than the limit."""
+    charge, total = end - start, longer - start
+    if abs(charge - total) > limit * abs(total):
+        raise CharacteriseError(f"{where}: the charge is still moving at the end of the window "
+                                f"({charge:.4g} C against {total:.4g} C over twice the window)")
+    return charge
+
+
 def static_result(cell, corner, measures, where):
     vdd = corner.vdd
     states = list(itertools.product((0, 1), repeat=len(cell.inputs)))
     leakage = leakage_result(cell, corner, measures, where)
     capacitance = {}
     for pin in cell.inputs:
-        tag = pin.lower()
-        rise, fall = -measures[f"cr{tag}"] / vdd, measures[f"cf{tag}"] / vdd
+        charges = []
+        for sense, rising in SENSES:
+            tag = f"c{sense}{pin.lower()}"
+            spice.require(measures, [f"{tag}{mark}" for mark in "sel"])
+            edge = "rise" if rising else "fall"
+            charges.append(settled_charge(*(measures[f"{tag}{mark}"] for mark in "sel"),
+                                          f"{where}: pin {pin} {edge}"))
+        rise, fall = -charges[0] / vdd, charges[1] / vdd
         if rise <= 0 or fall <= 0:
             raise CharacteriseError(f"{where}: pin {pin} draws no charge ({rise:.4g}, {fall:.4g} F)")
         capacitance[pin] = (rise, fall)
@@ -467,14 +518,17 @@ def static_result(cell, corner, measures, where):
     for pin in cell.selects:
         rows = []
         for step, slew in enumerate(SELECT_SLEWS):
-            tag = f"{pin.lower()}s{step}"
-            if abs(measures[f"ex{tag}"]) > SETTLED_SWING * vdd:
-                raise CharacteriseError(f"{where}: X moves when {pin} switches with A low")
             window = Edges(slew).window
             base = sum(leakage[state] for state in states
                        if state[0] == 0 and all(bit == 0 for other, bit in zip(cell.inputs, state) if other != pin))
-            rows.append((energy_from_charge(measures[f"er{tag}"], vdd) - base / 2 * window,
-                         energy_from_charge(measures[f"ef{tag}"], vdd) - base / 2 * window))
+            row = []
+            for sense, _ in SENSES:
+                tag = f"{sense}{pin.lower()}s{step}"
+                spice.require(measures, [f"e{tag}s", f"e{tag}e", f"ex{tag}"])
+                if abs(measures[f"ex{tag}"]) > SETTLED_SWING * vdd:
+                    raise CharacteriseError(f"{where}: X moves when {pin} switches with A low")
+                row.append(energy_from_charge(measures[f"e{tag}e"] - measures[f"e{tag}s"], vdd) - base / 2 * window)
+            rows.append(tuple(row))
         select_energy[pin] = rows
     return Static(leakage, capacitance, select_energy, SELECT_SLEWS)
 
@@ -626,6 +680,13 @@ def table_bends(slews, loads, points):
 
 # RUNNING
 
+def read_points(measures, count, vdd, where, window):
+    try:
+        return grid_points(measures, count, vdd, where, window)
+    except SpiceError as error:
+        raise CharacteriseError(f"{where}: {error}") from None
+
+
 @dataclass
 class Plan:
     cells: list
@@ -656,7 +717,7 @@ def search(plan, corner):
         for code in cell.codes():
             for slew in SEARCH_SLEWS:
                 run = runs[(cell.name, code, slew)]
-                points = grid_points(measures[run.name], len(SEARCH_LOADS), corner.vdd, run.name,
+                points = read_points(measures[run.name], len(SEARCH_LOADS), corner.vdd, run.name,
                                      Edges(slew, SEARCH_SETTLE).window)
                 curves.append((SEARCH_LOADS, [max(point.slew_rise, point.slew_fall) for point in points]))
         limits[cell.name] = max_capacitance(curves)
@@ -676,7 +737,7 @@ def characterise_corner(plan, corner, limits):
         runs.sort(key=lambda item: (-len(item[3]) * len(item[1].inputs), -item[2], item[0].name))
         measures = run_batch([item[0] for item in runs], plan)
         for run, cell, slew, chosen, window in runs:
-            found = grid_points(measures[run.name], len(chosen), corner.vdd, run.name, window)
+            found = read_points(measures[run.name], len(chosen), corner.vdd, run.name, window)
             for (code, load), point in zip(chosen, found):
                 points[(cell.name, code, slew, load)] = point
         return len(runs)

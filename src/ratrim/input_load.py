@@ -10,7 +10,7 @@ from .characterise import CharacteriseError
 from .spice import SpiceError
 
 CELLS = ("ratrim_hold_1", "ratrim_dly_s4_1")
-WIDTHS = (0.30, 0.34, 0.38, 0.42)
+WIDTHS = (0.30, 0.34, 0.36, 0.38, 0.40, 0.42)
 OUT = ROOT / "build" / "input_load"
 COMMAND = ".venv/bin/python -m ratrim.input_load"
 

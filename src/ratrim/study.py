@@ -49,6 +49,8 @@ CODES = ("00", "01", "10", "11")                    # S1 S0, in weight order
 LOAD_LENGTHS = (0.0, 0.6, 1.2, 1.8, 2.4, 3.0)       # 0 leaves out the load device
 SELECT_PMOS_W = 0.45                                # select inverters, no rule table entry
 SELECT_NMOS_W = 0.30
+PDLY_PMOS_LEG_W = 0.65                              # programmable cell, sized for balance by its recipe
+PDLY_PMOS_SWITCH_W = 0.34
 
 StudyError = SpiceError
 
@@ -372,7 +374,8 @@ def pdly_cell(sizes, load_length):
         load = (f"xmnc VSS m VSS VSS sg13_lv_nmos w={number(sizes.load_nmos_w)}u "
                 f"l={number(load_length)}u")
     return render(BENCHES / "pdly2.sp",
-                  pmos_w=number(sizes.pmos_w), nmos_w=number(sizes.nmos_w),
+                  pmos_leg_w=number(PDLY_PMOS_LEG_W), pmos_switch_w=number(PDLY_PMOS_SWITCH_W),
+                  nmos_w=number(sizes.nmos_w),
                   double_nmos_w=number(2 * sizes.nmos_w), leg_l=number(sizes.leg_l),
                   switch_l=number(sizes.switch_l), load=load,
                   inverter_nmos_w=number(sizes.inverter_nmos_w),
@@ -639,16 +642,16 @@ def legs_section(study):
         "select inverter each drives the gates of their PMOS legs, so S0 turns on the legs "
         "of weight 1/8 and S1 those of weight 2/8. Codes 00 to 11 (S1 S0) give a source weight of 1/8 "
         "to 4/8. An NMOS capacitor (MNC) on m keeps the stage current-limited. The bench cell holds "
-        "the devices of the hand-written CDL, with the sizes of the rule table and the select "
-        "inverter widths set in the study.")
+        "the devices of the hand-written CDL, with the sizes of the rule table, and the PMOS legs, "
+        "the PMOS switch and the select inverters at the widths of the recipe.")
     add("")
     leg_l = number(sizes.leg_l)
     add(table(["Device", "Model", "Channel", "Gate", "W (um)", "L (um)"], [
         ["MPB, MP0, MP1A, MP1B", "sg13_lv_pmos", "pl to VDD", "VSS, s0b, s1b, s1b",
-         number(sizes.pmos_w), leg_l],
+         number(PDLY_PMOS_LEG_W), leg_l],
         ["MNB, MN0", "sg13_lv_nmos", "nl to VSS", "VDD, S0", number(sizes.nmos_w), leg_l],
         ["MN1", "sg13_lv_nmos", "nl to VSS", "S1", number(2 * sizes.nmos_w), leg_l],
-        ["MPA", "sg13_lv_pmos", "m to pl", "A", number(sizes.pmos_w), number(sizes.switch_l)],
+        ["MPA", "sg13_lv_pmos", "m to pl", "A", number(PDLY_PMOS_SWITCH_W), number(sizes.switch_l)],
         ["MNA", "sg13_lv_nmos", "m to nl", "A", number(sizes.nmos_w), number(sizes.switch_l)],
         ["MNC", "sg13_lv_nmos", "VSS to VSS", "m", number(sizes.load_nmos_w), "swept"],
         ["MPO", "sg13_lv_pmos", "X to VDD", "m", number(sizes.inverter_pmos_w),

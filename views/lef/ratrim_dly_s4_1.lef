@@ -13,7 +13,7 @@ MACRO ratrim_dly_s4_1
     DIRECTION INPUT ;
     USE SIGNAL ;
     ANTENNAMODEL OXIDE1 ;
-      ANTENNAGATEAREA 0.0884 LAYER Metal1 ;
+      ANTENNAGATEAREA 0.0858 LAYER Metal1 ;
     PORT
       LAYER Metal1 ;
         RECT 0.265 0.94 0.695 1.15 ;
@@ -36,9 +36,9 @@ MACRO ratrim_dly_s4_1
     SHAPE ABUTMENT ;
     PORT
       LAYER Metal1 ;
-        RECT 0.83 1.65 0.99 1.91 ;
-        RECT 0.18 1.745 0.83 1.905 ;
-        RECT 0.18 1.905 0.34 3.56 ;
+        RECT 0.83 1.305 0.99 1.565 ;
+        RECT 0.18 1.355 0.83 1.515 ;
+        RECT 0.18 1.515 0.34 3.56 ;
         RECT 2.7 2.27 2.86 3.56 ;
         RECT 0 3.56 3.84 4 ;
     END
@@ -60,7 +60,7 @@ MACRO ratrim_dly_s4_1
       RECT 2.07 0.5 2.23 1.745 ;
       RECT 2.835 1.695 2.995 1.955 ;
       RECT 2.07 1.745 2.835 1.905 ;
-      RECT 2.19 1.905 2.35 3.265 ;
+      RECT 2.19 1.905 2.35 3.21 ;
   END
 END ratrim_dly_s4_1
 

@@ -13,12 +13,12 @@ MACRO ratrim_hold_1
     DIRECTION INPUT ;
     USE SIGNAL ;
     ANTENNAMODEL OXIDE1 ;
-      ANTENNAGATEAREA 0.0884 LAYER Metal1 ;
+      ANTENNAGATEAREA 0.0858 LAYER Metal1 ;
     PORT
       LAYER Metal1 ;
-        RECT 0.315 2.475 0.475 2.735 ;
-        RECT 0.265 2.5 0.315 2.71 ;
-        RECT 0.475 2.5 0.695 2.71 ;
+        RECT 0.315 2.085 0.475 2.345 ;
+        RECT 0.265 2.11 0.315 2.32 ;
+        RECT 0.475 2.11 0.695 2.32 ;
     END
   END A
   PIN X
@@ -41,7 +41,7 @@ MACRO ratrim_hold_1
         RECT 1.17 0.965 1.18 3.56 ;
         RECT 1.18 1.175 1.33 3.56 ;
         RECT 2.1 2.27 2.26 3.56 ;
-        RECT 0.18 2.98 0.34 3.56 ;
+        RECT 0.18 2.99 0.34 3.56 ;
         RECT 0 3.56 3.36 4 ;
     END
   END VDD
@@ -65,7 +65,7 @@ MACRO ratrim_hold_1
       RECT 1.53 0.76 1.69 1.745 ;
       RECT 2.235 1.695 2.395 1.955 ;
       RECT 1.53 1.745 2.235 1.905 ;
-      RECT 1.59 1.905 1.75 3.265 ;
+      RECT 1.59 1.905 1.75 3.21 ;
   END
 END ratrim_hold_1
 

@@ -9,7 +9,7 @@ module ratrim_dly_s4_1 (X, A);
   buf (X, A);
 
   specify
-    (A => X) = (0.6278, 0.7327);
+    (A => X) = (0.6645, 0.7471);
   endspecify
 endmodule
 `endcelldefine

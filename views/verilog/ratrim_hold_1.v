@@ -9,7 +9,7 @@ module ratrim_hold_1 (X, A);
   buf (X, A);
 
   specify
-    (A => X) = (0.3509, 0.4070);
+    (A => X) = (0.3637, 0.4138);
   endspecify
 endmodule
 `endcelldefine

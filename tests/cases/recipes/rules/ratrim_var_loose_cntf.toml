@@ -11,7 +11,7 @@ s8 = 0.125
 [unit_source]
 nmos_w = 0.30
 nmos_l = 0.30
-pmos_w = 1.01    # rise and fall balance, starved-stage study
+pmos_w = 1.12    # rise and fall balance, note on the input load
 pmos_l = 0.30
 
 # Programmable legs share one length and take their weight by width, so
@@ -25,7 +25,7 @@ nmos_w = 0.30
 l = 2.40
 
 [switch]
-pmos_w = 0.38
+pmos_w = 0.36
 nmos_w = 0.30
 l = 0.13
 

@@ -25,7 +25,7 @@ nmos_w = 0.30
 l = 2.40
 
 [switch]
-pmos_w = 0.38
+pmos_w = 0.36
 nmos_w = 0.30
 l = 0.13
 
