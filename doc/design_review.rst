@@ -24,7 +24,8 @@ Findings of the first review
      - Single-source cells put the source between switch and starved node and weight it by length.
        Programmable legs stay on the rail side, share one length and take their weight by width or count.
      - The starved-stage study at three corners (``make study``, note ``doc/starved_study.md``) shows each ladder step at least 1.44 times slower, rise and fall, at every corner.
-       Its programmable-leg section runs ratrim_pdly2_1 at schematic level with every code at three corners and chooses the capacitor on m (NMOS, 0.30 by 2.40 um). The least step is 14.4 ps (fall, codes 10 to 11, fast_1p32V_m40C), so the 8 ps rule passes at every corner.
+       Its programmable-leg section runs ratrim_pdly2_1 at schematic level with every code at three corners and chose the capacitor on m (NMOS, 0.30 by 2.40 um), with a least step of 14.4 ps (fall, codes 10 to 11, fast_1p32V_m40C), so the 8 ps rule passes at every corner.
+       Rerun on commit 2c5a826 with the balanced PMOS legs of DR-23, it picks 1.2 um (least step 15.1 ps), while the drawn cell keeps 2.40 um; ``signoff/pending`` holds the row ``plan:study:starved_stage``.
        ``tests/test_study.py`` covers the step rule (a step just under 8 ps fails, a code that is not faster fails), the choice of load and the match between the bench cell and the hand-written CDL.
        On the extracted cells the delay and steps benches (``signoff run signoff/ratrim.toml`` on commit 75524af, spec table) give a ladder ratio of 1.852 to 1.959 (row dly_s4_ladder) and a least step of 15.285 ps (fall, codes 10 to 11, fast_1p32V_m40C, row pdly2_step) at the three corners.
    * - DR-2
@@ -52,9 +53,9 @@ Findings of the first review
      - medium
      - Delay rows are relative to sg13g2_buf_1 and to the neighbouring ladder cell in the same run.
      - ``benches/delay.sp`` runs sg13g2_buf_1, ratrim_hold_1, ratrim_dly_s4_1 and ratrim_pdly2_1 side by side, and ``tests/test_benches.py`` checks its least picks with stub cells, rise and fall each the smaller in turn.
-       On the extracted cells (``signoff run signoff/ratrim.toml`` on commit 75524af, spec table) ratrim_hold_1 adds 128.67 to 288.16 ps over the buffer and ratrim_dly_s4_1 is 1.852 to 1.959 times ratrim_hold_1 at the three corners; with the narrower switches (commit 96a3684) the figures are 129.35 to 352.54 ps and 1.855 to 1.900.
+       On the extracted cells (``signoff run signoff/ratrim.toml`` on commit 75524af, spec table) ratrim_hold_1 adds 128.67 to 288.16 ps over the buffer and ratrim_dly_s4_1 is 1.852 to 1.959 times ratrim_hold_1 at the three corners; with the narrower switches (commit 2c5a826) the figures are 137.75 to 373.90 ps and 1.877 to 1.895.
        ``tests/faults/hold_1_unstarved.patch`` puts both sources at 0.13 um in the recipe and the CDL. Sign-off plants it with ``fails = "spec:hold_1_added"``, its LVS still passes, and the row falls to 16.36 to 50.10 ps, under the limit at two of the three corners (faults check of the same run).
-       Since the PMOS switch is 0.38 um wide (DR-20) the switch alone slows the unstarved stack: in ``signoff run signoff/ratrim.toml`` on commit 96a3684 the fault adds 44.35, 68.71 and 122.64 ps at the fast, typical and slow corners, over the 40 ps limit at all three, while the cell as drawn adds 129.35 to 352.54 ps.
+       Since the PMOS switch is narrow (DR-20) the switch alone slows the unstarved stack: in ``signoff run signoff/ratrim.toml`` on commit 96a3684 (0.38 um switch) the fault added 44.35, 68.71 and 122.64 ps at the fast, typical and slow corners, and on commit 2c5a826 (0.36 um switch, 1.12 um unit PMOS) 45.94, 71.16 and 127.05 ps, over the 40 ps limit at all three, while the cell as drawn adds 137.75 to 373.90 ps.
        No single bound on this figure separates the two at every corner, so the fault stands in ``signoff/pending`` as a listed miss (``ratrim:faults:hold_1_unstarved``, ``finding:hold_1_added_bound``).
    * - DR-6
      - Release 2 overran 60 minutes of CI on two cores.
@@ -163,7 +164,7 @@ Findings after release 1's cells were built
        One 5 nm grid step is within 1% of every size of 0.50 um or more, so the same slip passes on the widths 0.60, 0.74, 1.01 and 1.12 um and the lengths 0.60, 1.20 and 2.40 um of the three cells (arithmetic on the CDL, not a run).
      - low
      - None. The tolerance is sign-off's and stays as it is.
-     - ``tests/faults/hold_1_mps_1u.patch`` (the same slip on MPS, since MPA is now 0.38 um wide, DR-20) is planted by sign-off with ``fails = "lvs"`` and stays as a listed miss in ``signoff/pending``, beside the row ``finding:lvs_size_tolerance``.
+     - ``tests/faults/hold_1_mps_1u.patch`` (a 5 nm slip on MPS, 1.115 for 1.12 um, since MPA is now 0.36 um wide, DR-20) is planted by sign-off with ``fails = "lvs"`` and stays as a listed miss in ``signoff/pending``, beside the row ``finding:lvs_size_tolerance``.
        ``tests/test_faults.py`` checks that the patch applies and changes the CDL alone.
    * - DR-15
      - A unit NMOS length of 0.40 um makes an NMOS leg of weight 1/8 0.225 um wide, narrower than a contacted Activ (Cnt.a plus twice Cnt.c, 0.30 um), and the generator's own shape check does not look at Activ enclosure of Cont.
@@ -188,8 +189,8 @@ Findings after release 1's cells were built
      - OpenROAD's hold repair takes back an insertion that raises the driver's slew by more than 20%, and A of ratrim_hold_1 (2.60 fF) and of ratrim_dly_s4_1 (2.52 fF) load a short flip-flop path far more than the 1.50 fF D pin they replace.
        In the block of commit 12f8d1d, two of the eight crossing paths stayed unrepaired in both ratrim variants, while the kit's sg13g2_dlygate4sd3_1 (1.59 fF) repaired all eight.
      - high
-     - The switches take their own widths from the rule table (PMOS 0.38 um, NMOS 0.30 um) and stand at a row end, so the starved node's wire never passes A, and A is 1.44 fF in both cells at the fast corner (DR-20, note ``doc/input_load.md``).
-     - The hold study of ``make block`` on commit 96a3684 meets hold at every corner in both ratrim variants (+0.126 ns at the fast corner, 16 ratrim_hold_1 and 8 ratrim_dly_s4_1), with no pending row left, and ``scripts/hold_slew_probe.tcl`` on the same tree gives slew ratios of 0.76 to 1.08 for ratrim_hold_1 against 0.78 to 1.07 for the kit's gate (note ``doc/hold_study.md``).
+     - The switches take their own widths from the rule table (PMOS 0.36 um, NMOS 0.30 um) and stand at a row end, so the starved node's wire never passes A, and A is 1.46 fF in both cells at the fast corner (DR-20, DR-24, note ``doc/input_load.md``).
+     - The hold study of ``make block`` on commit 2c5a826 meets hold at every corner in both ratrim variants (+0.127 ns at the fast corner, 16 ratrim_hold_1 and 8 ratrim_dly_s4_1), with no pending row left, and ``scripts/hold_slew_probe.tcl`` on the same tree gives slew ratios of 0.79 to 1.06 for ratrim_hold_1 against 0.81 to 1.06 for the kit's gate (note ``doc/hold_study.md``). The run on commit 96a3684, with the 0.38 um switch, met hold as well.
    * - DR-19
      - The flow's final report connects every instance to the supply nets but not a dont_touch one, so the kept and inserted cells had open supply pins in the database and sign-off's LVS of the block failed on them.
      - medium
@@ -214,19 +215,46 @@ The review of the revised input load, after the block's first hold study, found 
      - Switches of 0.42 um PMOS and 0.30 um NMOS do not bring A under the bound. A line through A of sg13g2_inv_1 and sg13g2_dlygate4sd3_1 at the fast corner leaves 0.41 fF that does not scale with gate area, so such switches give about 1.61 fF.
        On the drawn cells it was worse: with the switch between the output inverter and the source, the starved node's Metal1 ran 0.23 um from pin A, and its 0.205 fF of coupling counts twice because m swings against A. A 0.30 um PMOS switch left A of ratrim_hold_1 at 1.77 fF at the fast corner.
      - high
-     - The bound is the kit's gate at its largest corner, 1.60 fF on the largest capacitance that the Liberty gives A. The switches take their own widths from the rule table, chosen from the extracted load of drawn cells (PMOS 0.38 um, NMOS 0.30 um), and stand at a row end (``row_end`` in the recipe), so m never passes A.
-     - Spec rows hold_1_input_cap and dly_s4_input_cap (bench ``input_cap`` at three corners): 1.4348 and 1.4377 fF at the fast corner in ``signoff run signoff/ratrim.toml`` on commit 96a3684.
-       The switch-width study ``python -m ratrim.input_load`` on the same tree, and a hand calculation of A of ratrim_hold_1 from the extracted netlist at the typical corner, 1.8% under the characteriser (note ``doc/input_load.md``).
+     - The bound is the kit's gate at its largest corner, 1.60 fF on the largest capacitance that the Liberty gives A. The switches take their own widths from the rule table, chosen from the extracted load of drawn cells (PMOS 0.36 um with a 1.12 um unit PMOS source after DR-24, NMOS 0.30 um), and stand at a row end (``row_end`` in the recipe), so m never passes A.
+     - Spec rows hold_1_input_cap and dly_s4_input_cap (bench ``input_cap`` at three corners): 1.4585 and 1.4609 fF at the fast corner in ``signoff run signoff/ratrim.toml`` on commit 2c5a826.
+       The switch-width study ``python -m ratrim.input_load`` on the same tree, and a hand calculation of A of ratrim_hold_1 from the extracted netlist at the typical corner, 0.9% under the characteriser (note ``doc/input_load.md``).
        ``tests/test_benches.py`` runs the bench on stub cells of known capacitance, greater edge in both orders and a missing figure; ``tests/test_place.py`` checks that the switches stand at a row end and that the placer matches its enumerator with the key.
    * - DR-21
      - A narrow switch takes over the current from its source: a 0.42 by 0.13 um PMOS switch carries 34% of the series resistance at weight 1/2 and 51% at 1/1, and restoring the rise of ratrim_hold_1 by a 1.45 um PMOS source would cost 9 sites, over the 14.5152 um2 goal.
      - medium
-     - The PMOS unit source stays within one finger. Rise and fall are balanced within 20% without a change of either unit: 1.183 for ratrim_hold_1 and 1.189 for ratrim_dly_s4_1 at 0.38 um, where the PMOS switch carries 0.37 and 0.22 of the resistance. A rung where the switch would carry more than half (weight 1/1, 0.54) takes a wider switch.
-     - ``python -m ratrim.input_load`` on commit 96a3684 reports each cell's switch share beside its delay and balance (note ``doc/input_load.md``); ``tests/test_input_load.py`` checks the share against the hand figures of this row and the balance in both orders.
-       Both area goals pass in sign-off on the same tree (12.701 and 14.515 um2).
+     - The PMOS unit source stays within one finger: it is 1.12 um, widened from 1.01 um when the DC-started fall put ratrim_dly_s4_1 past 20% (DR-24). Rise over fall is 1.154 for ratrim_hold_1 and 1.130 for ratrim_dly_s4_1 at 10 fF with the 0.36 um switch, which carries 0.40 and 0.25 of the resistance. A rung where the switch would carry more than half (weight 1/1, 0.57) takes a wider switch.
+     - ``python -m ratrim.input_load`` on commit 2c5a826 reports each cell's switch share beside its delay and balance (note ``doc/input_load.md``); ``tests/test_input_load.py`` checks the share against the hand figures of this row and the balance in both orders.
+       Both area goals pass in sign-off on the same tree (12.701 and 14.515 um2). The NMOS unit was not lengthened, because that would narrow the NMOS legs of ratrim_pdly2_1 below a contacted Activ.
    * - DR-22
      - A step in the Activ width at a node without a contact breaks Act.c, which the rule table lacked: with a 0.18 um gate gap, the step edges stand 0.11 um from the wider device's gate.
      - medium
      - Act.c joins the rule table under the kit's name and value. A stepped node takes a gate gap of Act.c plus Gat.d, 0.30 um, in the placer and its enumerator, and the generator's own shape check tests Act.c and Gat.d on the drawn Activ.
      - ``tests/test_route.py`` draws a switch narrower than its source with one step and no contact on the stepped node, and the shape check passes a 0.30 um gap and fails 0.295 um. ``tests/test_recipe.py`` fails a rule table without the switch widths or Act.c, and with a garbled width. ``tests/test_rules.py`` compares Act.c with the kit.
-       The kit's DRC passes the rebuilt cells in ``signoff run signoff/ratrim.toml`` on commit 96a3684.
+       The kit's DRC passes the rebuilt cells in ``signoff run signoff/ratrim.toml`` on commits 96a3684 and 2c5a826.
+
+Rows of the balance and characterisation repair
+-----------------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 24 8 26 36
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - test or run
+   * - DR-23
+     - Rise and fall of ratrim_pdly2_1 differed by 1.94 to 2.30 times at the typical corner at 0.0966 ns and 1 fF (Liberty of commit 7aeff25), against the plan's 20%, so a pulse through the cell at code 00 changed width by 361 to 394 ps.
+     - high
+     - The PMOS legs are 0.65 um wide and MPA 0.34 um, set in the recipe, with the weights 1 : 1 : 2 kept by device count (note ``doc/pdly2_layout.md``, section on rise and fall).
+     - The typical Liberty of commit 2c5a826 gives at most 1.087 over every code and load up to 23.4 fF. The delay bench prints the ratio of every cell and code as stretch rows (``hold_1_rise_fall``, ``dly_s4_rise_fall``, ``pdly2_code00_rise_fall`` to ``pdly2_code11_rise_fall``), and ``tests/test_benches.py`` checks with stub cells that unequal rise and fall in both orders print the greater over the lesser and that a missing edge leaves the ratio out.
+       Rows pdly2_step and pdly2_quiet_glitch pass in ``signoff run signoff/ratrim.toml`` on the same tree.
+   * - DR-24
+     - The characteriser measured each fall 2 to 3 ns after the rise on the same instance, before the node between the PMOS switch and its source had recovered, so fall delays came out short (ratrim_dly_s4_1 by 1.1 to 3.0%, ratrim_pdly2_1 at code 00 and the slow corner by 30 ps). A's capacitance window of 3 ns closed while charge still arrived, and the 10 ps step of the small loads put their transitions about 1.4% high.
+     - medium
+     - Every edge starts from the DC state of its input: each run has a rising and a falling A source and an instance on each. Pin charge is read off a running integral and checked against a window twice as long (within 1%), with settle times of 5, 8 and 3 ns by corner, and the small loads run at 5, 8 and 3 ps (note ``doc/characterisation.md``).
+       The later fall moved ratrim_dly_s4_1 past the 20% balance at the 0.38 um switch, so its unit PMOS source went to 1.12 um and its switch to 0.36 um (note ``doc/input_load.md``).
+     - ``tests/test_characterise.py``: the fall delay of ratrim_dly_s4_1 at the smallest slew and load at every corner against a plain deck started from the DC state, within 0.5%; the settle check and the window check one step past and inside each limit; A's fall capacitance of ratrim_dly_s4_1 at the typical corner against the hand calculation, within 25%; the small-load step against a 1 ps run.
+       ``make lib`` on commit 2c5a826 and the CI run in the README's build notes.
+

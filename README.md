@@ -48,10 +48,11 @@ Every package the project imports comes from PyPI under the name it is imported 
 | --- | --- | --- | --- |
 | ratrim_dly_s4_1 | X = A, starved inverter with source weight 1/4, then output inverter | 8 | drawn and characterised; DRC, abutment, LVS, PEX, LEF, logic, Liberty and arcs clean; A at most 1.60 fF; pin access at every offset |
 | ratrim_hold_1 | X = A, source weight 1/2, smallest area | 7 | drawn and characterised; DRC, abutment, LVS, PEX, LEF, logic, Liberty and arcs clean; A at most 1.60 fF; pin access at every offset |
-| ratrim_pdly2_1 | X = A, base leg of weight 1/8 and legs of 1/8 (S0) and 2/8 (S1) | 31 | drawn and characterised; DRC, abutment, LVS, PEX, LEF, logic, Liberty and arcs clean; pin access at every offset |
+| ratrim_pdly2_1 | X = A, base leg of weight 1/8 and legs of 1/8 (S0) and 2/8 (S1) | 31 | drawn and characterised; DRC, abutment, LVS, PEX, LEF, logic, Liberty and arcs clean; rise and fall in balance; pin access at every offset |
 
 The programmable cell has one select inverter per pin instead of the two of the plan, because the generator found no routing for the larger cell (`doc/pdly2_layout.md`).
-In the two single-source cells the switches are narrower than their sources (PMOS 0.38 um, NMOS 0.30 um) and stand at a row end, so A loads 1.44 fF at the fast corner, less than A of the kit's sg13g2_dlygate4sd3_1 (`doc/input_load.md`). ratrim_pdly2_1 keeps a 1.01 um PMOS switch until its legs are sized for balance.
+In the two single-source cells the switches are narrower than their sources (PMOS 0.36 um against a 1.12 um unit PMOS source, NMOS 0.30 um) and stand at a row end, so A loads 1.46 fF at the fast corner, less than A of the kit's sg13g2_dlygate4sd3_1 (`doc/input_load.md`).
+ratrim_pdly2_1 takes PMOS legs of 0.65 um and a 0.34 um PMOS switch from its recipe, so that rise and fall agree within 9% at every code at the typical corner (`doc/pdly2_layout.md`).
 Everything of the plan that is not built yet stands in `signoff/pending`.
 
 ## Views
@@ -68,6 +69,7 @@ Every cell has a `cell_footprint` that holds `dlygate`, shared by cells of the s
 Every signal pin of the LEF carries `ANTENNAGATEAREA` or `ANTENNADIFFAREA`, traced by the generator from the drawn shapes.
 Each Verilog model is a `buf` with a specify block whose delays are read from the typical tables at 0.0966 ns and 0.0234 pF, with one conditional path per select code and an `ifnone` path with the delay of the fastest code for an unknown select.
 Icarus honours the specify block only with `iverilog -gspecify`.
+Every measured edge starts from the DC state of its input, with one instance on a rising and one on a falling A in each run.
 How the tables are made, and what max_capacitance each cell has, is in `doc/characterisation.md`, and what a block flow reads from the views is in `doc/block_views.md`.
 
 A block flow must read the kit's technology LEF first, then the kit's cell LEF, then ours, because our LEFs name the site CoreSite, which only the technology LEF defines.
@@ -117,17 +119,17 @@ Sign-off runs every bench in `benches/` on the extracted cells at the three corn
 
 | bench | figures |
 | --- | --- |
-| `delay.sp` | rise and fall delay of sg13g2_buf_1, ratrim_hold_1, ratrim_dly_s4_1 and ratrim_pdly2_1 (codes 00 and 11) in one run, 0.1 ns ramp, 10 fF; the delay ratrim_hold_1 adds over the buffer and the ladder ratio of ratrim_dly_s4_1 over ratrim_hold_1 |
+| `delay.sp` | rise and fall delay of sg13g2_buf_1, ratrim_hold_1, ratrim_dly_s4_1 and ratrim_pdly2_1 (every code) in one run, 0.1 ns ramp, 10 fF; the delay ratrim_hold_1 adds over the buffer, the ladder ratio of ratrim_dly_s4_1 over ratrim_hold_1, and the greater of rise and fall delay over the lesser for every cell and code |
 | `steps.sp` | delay of ratrim_pdly2_1 at every code and the least step between neighbouring codes |
 | `select.sp` | the worst delay of ratrim_pdly2_1 outside the range of its codes when a select pin switches during the A transition, and the largest excursion of X while A is quiet and the code changes (`doc/select_bench.md`) |
 | `pulse.sp` | the shortest interval between input edges at which the settled fall delay of ratrim_dly_s4_1 holds (`doc/pulse_interval.md`) |
-| `input_cap.sp` | capacitance of A of every release-1 cell, the greater of rise and fall, on the characteriser's ramp and windows (`doc/input_load.md`) |
+| `input_cap.sp` | capacitance of A of every release-1 cell, the greater of rise and fall, on the characteriser's ramp with each edge from the DC state of A, over the longest of its windows (`doc/input_load.md`) |
 
 `tests/test_pin_access.py` places 28 instances of every cell of both libraries between two sg13g2_inv_1 in OpenROAD, at the seven site offsets against the platform's 0.42 um Metal2 tracks in four orientations, and fails on any pin without an access point (DRT-0073) or any detailed-route violation, with the platform's own settings and with every Via1 wholly on its pin (`scripts/pin_access.tcl`).
 `python -m ratrim.pin_access LEF...` runs the same check from the command line, and `python -m ratrim.tracks LEF...` counts the Metal2 tracks over each cell that its own Metal2 blocks, on both grids.
 
-The fault `tests/faults/hold_1_unstarved.patch` gives ratrim_hold_1 sources of minimum length in the recipe and the CDL alike, so it passes LVS, and sign-off must see the delay row hold_1_added fail. Since the switches are 0.38 um wide, the unstarved cell adds more than the row's 40 ps at every corner, so the fault is a listed miss in `signoff/pending` (`doc/input_load.md`).
-The fault `tests/faults/hold_1_mps_1u.patch` writes MPS of ratrim_hold_1 as 1.0 um wide in the CDL against 1.01 um drawn. Sign-off's LVS passes sizes within 1%, so the fault is not caught, and it stands in `signoff/pending` as a listed miss. The random fault draw found the same slip on MPA while MPA was 1.01 um wide, and the patch moved to MPS when the switch became 0.38 um wide, where a 5 nm slip is 1.3%.
+The fault `tests/faults/hold_1_unstarved.patch` gives ratrim_hold_1 sources of minimum length in the recipe and the CDL alike, so it passes LVS, and sign-off must see the delay row hold_1_added fail. Since the PMOS switch is 0.36 um wide, the unstarved cell adds more than the row's 40 ps at every corner, so the fault is a listed miss in `signoff/pending` (`doc/input_load.md`).
+The fault `tests/faults/hold_1_mps_1u.patch` writes MPS of ratrim_hold_1 as 1.115 um wide in the CDL against 1.12 um drawn. Sign-off's LVS passes sizes within 1%, so the fault is not caught, and it stands in `signoff/pending` as a listed miss. The random fault draw found the same slip on MPA (1.0 for 1.01 um) while MPA was as wide as its source, and the patch moved to MPS when the switch became 0.36 um wide, where a 5 nm slip is 1.4%.
 `tests/test_hold_buffers.py` runs the hold-buffer listing with our typical Liberty and with a copy stripped of its footprints, and `tests/test_simulation.py` simulates ratrim_pdly2_1 in Icarus at every known and unknown select state.
 
 ## Block

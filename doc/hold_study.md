@@ -6,16 +6,16 @@ Each ratrim cell is instantiated by name between the first two early stages of o
 The clock period is 5 ns.
 One Yosys netlist is placed and routed in four variants with OpenROAD-flow-scripts (OR_SEED 7), which differ only in the cells that the one hold repair may insert.
 
-We read every figure below off `make block` on the tree of commit 96a3684, with four variants at a time.
+We read every figure below off `make block` on the tree of commit 2c5a826, with four variants at a time.
 The table is `build/block/hold_study.md` as `python -m ratrim.hold_study run` writes it from that run's routed variants.
 OpenSTA times each routed netlist with its OpenRCX parasitics and the flow's kit Liberty beside ours at each corner.
 
 | variant | hold WNS typ / slow / fast, ns | hold TNS fast, ns | setup WNS slow, ns | inserted | area, um2 | internal / switching power, uW | energy per cycle, fJ | recovered WNS / TNS, ps | um2/ps | fJ/ps | setup cost, ps | least skew kept |
 | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |
-| none | -0.280 / -0.449 / -0.189 | -1.495 | +2.547 | 0 (none) | 0.0 | 0.0 / 0.0 | 0 | 0 / 0 | n/a | n/a | 0 | 188% |
-| kit | +0.080 / +0.130 / +0.053 | +0.000 | +2.530 | 13 (sg13g2_dlygate4sd3_1) | 212.3 | 35.0 / 3.3 | 191 | 242 / 1495 | 0.142 | 0.128 | 17 | 186% |
-| ratrim_hold | +0.190 / +0.299 / +0.126 | +0.000 | +2.537 | 16 (ratrim_hold_1) | 203.2 | 21.2 / 3.8 | 125 | 314 / 1495 | 0.136 | 0.084 | 10 | 186% |
-| ratrim | +0.190 / +0.299 / +0.126 | +0.000 | +2.533 | 8 (ratrim_dly_s4_1) | 116.1 | 16.9 / 2.1 | 95 | 314 / 1495 | 0.078 | 0.064 | 14 | 186% |
+| none | -0.286 / -0.460 / -0.193 | -1.513 | +2.540 | 0 (none) | 0.0 | 0.0 / 0.0 | 0 | 0 / 0 | n/a | n/a | 0 | 188% |
+| kit | +0.087 / +0.140 / +0.058 | +0.000 | +2.535 | 12 (sg13g2_dlygate4sd3_1) | 196.0 | 32.3 / 3.4 | 178 | 250 / 1513 | 0.130 | 0.118 | 5 | 186% |
+| ratrim_hold | +0.191 / +0.300 / +0.127 | +0.000 | +2.538 | 16 (ratrim_hold_1) | 203.2 | 22.1 / 4.3 | 132 | 320 / 1513 | 0.134 | 0.087 | 2 | 186% |
+| ratrim | +0.191 / +0.300 / +0.127 | +0.000 | +2.541 | 8 (ratrim_dly_s4_1) | 116.1 | 18.2 / 2.1 | 101 | 320 / 1513 | 0.077 | 0.067 | -1 | 186% |
 
 The recovered slack is taken at the fast corner against the variant without repair, as worst slack and as total negative slack.
 Area and energy per ps are per ps of total negative slack recovered, because a single worst path says little when most paths were repaired.
@@ -23,8 +23,8 @@ Power is that of the inserted cells at the fast corner, with every input togglin
 Setup cost is the loss of worst setup slack at the slow corner.
 
 Every variant with a hold repair meets hold at every corner, and the none variant fails it, as the plan expects.
-Both ratrim variants repair all eight crossing paths with more margin than the kit's delay gate (+0.126 ns against +0.053 ns at the fast corner), in less area (203.2 and 116.1 um2 against 212.3 um2) and at 65% and 50% of the kit's energy per cycle.
-The kit variant differs from the run of commit 12f8d1d (16 gates, +0.124 ns), because the instantiated ratrim cells changed size and the placement of the whole block moved with them.
+Both ratrim variants repair all eight crossing paths with more margin than the kit's delay gate (+0.127 ns against +0.058 ns at the fast corner) and at 74% and 57% of the kit's energy per cycle. ratrim_hold takes 203.2 um2 for its 16 cells against 196.0 um2 for the kit's 12, and ratrim 116.1 um2.
+The kit variant differs from the run of commit 12f8d1d (16 gates, +0.124 ns), because the instantiated ratrim cells changed size and the placement of the whole block moved with them. The run on the tree of commit 96a3684 (0.38 um switch, 1.01 um unit PMOS source) gave the same counts in the ratrim variants and 13 gates in the kit variant.
 Sign-off's routed check reads the ratrim_hold variant, which holds every row cell and passes DRC and LVS.
 
 ## Input load and the hold repair
@@ -32,29 +32,29 @@ Sign-off's routed check reads the ratrim_hold variant, which holds every row cel
 OpenROAD's hold repair places a buffer halfway between driver and load and takes it back when the driver's slew rises by more than 20% (or setup gets worse past its margin).
 Where two flip-flops sit close together, the new load on Q is mostly the buffer's input pin.
 In the run of commit 12f8d1d, A of ratrim_hold_1 was 2.60 fF and A of ratrim_dly_s4_1 2.52 fF at the fast corner, against 1.59 fF on A of sg13g2_dlygate4sd3_1, and both ratrim variants left lanes 1 and 2 unrepaired, where the probe below gave slew ratios of 1.28 and 1.23 for ratrim_hold_1.
-With the narrower switches at the row ends, A is 1.44 fF in both cells (note on the input load).
+With the narrower switches at the row ends, A is 1.46 fF in both cells (note on the input load).
 
 `scripts/hold_slew_probe.tcl` inserts one cell on each crossing path of the none variant's CTS database, at the midpoint the repair uses, with placement parasitics, and prints the driver's slew before and after.
-The drivers are the Q pins of `early[3][LANE]`, the slow and fast Liberty are the platform's kit files with ours, and the run is on the tree of commit 96a3684:
+The drivers are the Q pins of `early[3][LANE]`, the slow and fast Liberty are the platform's kit files with ours, and the run is on the tree of commit 2c5a826:
 
 | lane | Q slew before, ns | after ratrim_hold_1 | after ratrim_dly_s4_1 | after sg13g2_dlygate4sd3_1 |
 | --- | --- | --- | --- | --- |
-| 0 | 0.0295 | 1.08 | 1.03 | 1.07 |
-| 1 | 0.0408 | 0.91 | 0.87 | 0.89 |
-| 2 | 0.0295 | 1.08 | 1.03 | 1.07 |
-| 3 | 0.0447 | 0.76 | 0.79 | 0.78 |
-| 4 | 0.0295 | 1.08 | 1.03 | 1.07 |
-| 5 | 0.0330 | 0.88 | 0.90 | 0.89 |
-| 6 | 0.0295 | 1.08 | 1.03 | 1.07 |
-| 7 | 0.0417 | 0.89 | 0.86 | 0.88 |
+| 0 | 0.0407 | 0.90 | 0.87 | 0.89 |
+| 1 | 0.0433 | 0.79 | 0.82 | 0.81 |
+| 2 | 0.0295 | 1.06 | 1.03 | 1.06 |
+| 3 | 0.0406 | 0.82 | 0.84 | 0.83 |
+| 4 | 0.0295 | 1.06 | 1.03 | 1.06 |
+| 5 | 0.0304 | 1.05 | 1.01 | 1.04 |
+| 6 | 0.0457 | 0.87 | 0.85 | 0.87 |
+| 7 | 0.0401 | 0.80 | 0.83 | 0.82 |
 
 The columns after the first give the ratio of the slew after to the slew before.
 The lanes are numbered afresh by this run's placement, so they do not match the lanes of commit 12f8d1d.
-Every ratio stays under 1.20. ratrim_hold_1 raises the slew as much as the kit's gate, to within 0.01, although its A is 0.16 fF lighter. The probe reports only the total, so the share of the wire to each cell's pin is not known.
+Every ratio stays under 1.20. ratrim_hold_1 raises the slew as much as the kit's gate, to within 0.01, although its A is 0.14 fF lighter. The probe reports only the total, so the share of the wire to each cell's pin is not known.
 
 OpenROAD 26Q2 has a second fault in the same code.
 A taken-back insertion sets its count of inserted buffers to zero, so in the run of commit 12f8d1d the log's Buffers column stayed at 0 and no RSZ-0032 line was written although the ratrim_hold variant inserted 12 cells, and the repair stops once a pass ends with a count no greater than at its start.
-We read this behaviour in OpenROAD's public RepairHold source and saw its symptoms in both ratrim variants' CTS logs of that run. In the run of commit 96a3684 the log of the ratrim_hold variant reports 16 inserted buffers, the count in its database.
+We read this behaviour in OpenROAD's public RepairHold source and saw its symptoms in both ratrim variants' CTS logs of that run. In the run of commit 2c5a826 the log of the ratrim_hold variant reports 16 inserted buffers, the count in its database.
 In the run of commit 12f8d1d it did not change the result, because the repair had stopped with only lanes 1 and 2 left.
 The study therefore counts inserted cells from the database and the routed netlist and never from the log.
 
@@ -91,8 +91,10 @@ A hand reading of the full clock report of lane 1 in the kit variant at the fast
 
 ## Hand checks
 
+These were made on the run of commit 12f8d1d and not repeated.
+
 - Inserted area: `tests/test_block.py` counts the hold<N> instances of the routed netlists and multiplies each by its Liberty area; the kit variant's 16 sg13g2_dlygate4sd3_1 give 261.3 um2, as the study reports.
 - Switching power: hold51 of the kit variant drives 5.35 fF (1.60 fF of pin, 3.74 fF of wire) at 1e8 transitions per second and 1.32 V, and 0.5 x 5.35 fF x 1.32 V x 1.32 V x 1e8/s is 0.466 uW, against 0.4663 uW from OpenSTA.
 - Internal power: the Liberty gives sg13g2_dlygate4sd3_1 about 0.0269 pJ per transition at the fast corner at small slew and load, and 1e8 transitions per second make 2.69 uW, against 2.6914 uW from OpenSTA.
 
-Per inserted cell, sg13g2_dlygate4sd3_1 takes 14.7 fJ per cycle and ratrim_hold_1 8.2 fJ, at this activity and the fast corner.
+Per inserted cell, sg13g2_dlygate4sd3_1 took 14.7 fJ per cycle and ratrim_hold_1 8.2 fJ in that run, at this activity and the fast corner. In the run of commit 2c5a826 they take 14.8 and 8.3 fJ.

@@ -28,8 +28,8 @@ A hit is a fault of the router's model and fails the build with the cell and the
 ## Widths
 
 Placed is the placer's least width, routed the width the cell was drawn at.
-Every variant carries the product's switches: PMOS 0.38 um and NMOS 0.30 um at a row end, with the stepped Activ at pa (note on the input load).
-Figures from `make variants` and `signoff run signoff/variants.toml --only drc,lvs,lef` on the tree of commit 96a3684.
+Every variant carries the product's switches: PMOS 0.36 um and NMOS 0.30 um at a row end, with the stepped Activ at pa, and a unit PMOS source of 1.12 um where its rule table does not set its own (note on the input load).
+Figures from `make variants` and `signoff run signoff/variants.toml --only drc,lvs,lef` on the tree of commit 2c5a826, and the same widths on the tree of commit 96a3684 (0.38 um switch, 1.01 um unit).
 The column before the area gives the routed width on the tree before the switches changed, with Metal2 already kept clear of the Via1 pads on the pins (note on Metal2 tracks and pin access).
 
 | case | change from ratrim_dly_s4_1 | placed (sites) | routed (sites) | routed before (sites) | area (um2) | drc, lvs, lef |

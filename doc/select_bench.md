@@ -93,7 +93,7 @@ At the typical corner, with times from the 50% point of A:
 
 When A falls, the PMOS switch joins m to pl and m charges through the base leg.
 Up to S1's 50% point the cell follows code 00.
-s1b then falls slowly, in about 400 ps from 0.8 V to 0.1 V, because one select inverter with a 0.30 um NMOS drives the gates of both 2/8 PMOS legs (two devices of 1.01 by 2.40 um).
+s1b then falls slowly, in about 400 ps from 0.8 V to 0.1 V, because one select inverter with a 0.30 um NMOS drives the gates of both 2/8 PMOS legs (two devices of 1.01 by 2.40 um in the cell of this run; the balanced cell has legs of 0.65 um).
 While s1b falls, pl falls with it, from 0.74 V to 0.27 V at 500 ps, although the legs that s1b turns on join pl to VDD.
 Code 00 holds pl at 0.74 V or above in the same time.
 m stops at 0.68 V and sinks back to 0.57 V, and X, which had fallen to 0.76 V, rises again to 0.85 V at 750 ps.
