@@ -8,7 +8,7 @@ export PDK ?= ihp-sg13g2
 # so a planted fault rebuilds only the cells that it touches. The largest recipe goes first.
 GENERATOR := $(filter-out src/ratrim/characterise.py src/ratrim/liberty.py src/ratrim/verilog.py \
 	src/ratrim/spice.py src/ratrim/study.py src/ratrim/pin_access.py src/ratrim/tracks.py \
-	src/ratrim/hold_buffers.py src/ratrim/openroad.py src/ratrim/hold_study.py src/ratrim/input_load.py,$(wildcard src/ratrim/*.py)) tech/rules.toml tech/template.toml
+	src/ratrim/hold_buffers.py src/ratrim/openroad.py src/ratrim/hold_study.py src/ratrim/input_load.py src/ratrim/datasheet.py,$(wildcard src/ratrim/*.py)) tech/rules.toml tech/template.toml
 CELL_GDS := $(patsubst cells/%.toml,build/gds/%.gds,$(shell ls -S $(RECIPES)))
 
 # Recipe variants of the generator's test library; a case with a table of its own in
@@ -18,7 +18,7 @@ JOBS ?= $(shell nproc)
 
 VENV := .venv/installed
 
-.PHONY: all gds extract lib views variants block check test signoff signoff-variants study clean
+.PHONY: all gds extract lib views variants block check test signoff signoff-variants study datasheets clean
 
 all: gds views
 
@@ -100,6 +100,13 @@ build/block/%.done: $(BLOCK_NETLIST) $(CELL_GDS) $(BLOCK_INPUTS) | $(VENV)
 # STUDIES
 study: $(VENV)
 	$(PYTHON) -m ratrim.study --out doc/starved_study.md
+
+# DATASHEETS
+# Written from the committed views and the figures of the last sign-off run, which RUN names
+# (for example RUN="signoff run signoff/ratrim.toml on the tree of commit abc1234").
+datasheets: $(VENV)
+	@test -n "$(RUN)" || { echo "datasheets: RUN must name the sign-off run of build/signoff/ratrim" >&2; exit 1; }
+	$(PYTHON) -m ratrim.datasheet --values build/signoff/ratrim/spec/values.csv --run "$(RUN)" --out doc/datasheets
 
 # TESTS AND SIGN-OFF
 # The characteriser's cross-check runs on the extracted cells, the pin access test on the
