@@ -69,7 +69,7 @@ Findings of the first review
      - Output slew leaves the kit's slew index (2.5074 ns) at the largest load at the slow corner.
      - medium
      - max_capacitance on X is set where the slow-corner slew reaches 2.5074 ns, and the load index stops there.
-     - ``python -m ratrim.characterise`` sets max_capacitance from a slow-corner sweep of nine loads at the largest input slew and stops where any table's transition passes 2.5074 ns.
+     - ``python -m ratrim.characterise`` sets max_capacitance from a slow-corner sweep of nine loads at the smallest and the largest input slew and stops where any table's transition passes 2.5074 ns. The smallest slew joined the sweep when the balanced ratrim_pdly2_1 (DR-23) passed 2.5074 ns at 0.3294 ns input slew with the max_capacitance of the largest slew alone; the Liberty of commit 2c5a826 gives it 0.360 pF.
        ``tests/test_characterise.py`` fails a transition just past the index and a crossing just past it, and a deck written apart from the characteriser finds the slow transition at the committed max_capacitance of ratrim_hold_1 within 3% under 2.5074 ns.
        The drawn 0.74/1.12 um output inverter gives max_capacitance of 0.370 to 0.399 pF in the Liberty of commit 75524af, above the kit's 0.3 pF.
    * - DR-8
@@ -86,10 +86,11 @@ Findings of the first review
      - The plan claimed less area per ps than the kit's delay gates without evidence.
      - medium
      - The claim is dropped, and area per ps of fast-corner delay is reported for every cell.
-     - No datasheet yet. The study gives the schematic figures for a first comparison: ratrim_dly_s4_1 is drawn in 12.70 um2 (7 sites, area figure of the sign-off of commit 75524af) against 16.33 um2 for sg13g2_dlygate4sd3_1, with 386 and 419 ps of fast-corner rise and fall delay against 271 and 277 ps.
+     - The datasheets (``doc/datasheets``, ``make datasheets`` from the views of commit b8f1343 and ``signoff run signoff/ratrim.toml`` on the tree of commit 2c5a826) give the area per ps of fast-corner delay, at 0.0966 ns and 23.4 fF on the greater edge: 0.0444 um2/ps for ratrim_hold_1 against 0.0913 for sg13g2_dlygate4sd1_1, 0.0275 for ratrim_dly_s4_1 against 0.0487 for sg13g2_dlygate4sd3_1, and 0.0847 to 0.1937 over the codes of ratrim_pdly2_1. ``tests/test_datasheet.py`` checks the area per ps and one delay against a hand reading of the Liberty.
+       Before the datasheets, the study gave the schematic figures for a first comparison: ratrim_dly_s4_1 is drawn in 12.70 um2 (7 sites, area figure of the sign-off of commit 75524af) against 16.33 um2 for sg13g2_dlygate4sd3_1, with 386 and 419 ps of fast-corner rise and fall delay against 271 and 277 ps.
        ratrim_hold_1 is drawn in 12.70 um2 (7 sites), under its goal of 14.5152 um2, and ratrim_pdly2_1 in 56.25 um2 (31 sites).
        On the extracted cells the delay bench at the fast corner (``signoff run signoff/ratrim.toml`` on commit 75524af, 0.1 ns ramp, 10 fF) gives 377 and 410 ps for ratrim_dly_s4_1, 204 and 193 ps for ratrim_hold_1, and 505 and 299 ps (code 00) down to 225 and 131 ps (code 11) for ratrim_pdly2_1, rise and fall.
-       That is 0.031 to 0.034 um2/ps for ratrim_dly_s4_1 and 0.062 to 0.066 um2/ps for ratrim_hold_1, against the plan's 0.055 um2/ps for sg13g2_dlygate4sd3_1; the datasheets are not written yet.
+       That is 0.031 to 0.034 um2/ps for ratrim_dly_s4_1 and 0.062 to 0.066 um2/ps for ratrim_hold_1, against the plan's 0.055 um2/ps for sg13g2_dlygate4sd3_1.
        In the routed block (hold study of ``make block`` on commit 12f8d1d) the inserted area per ps of total hold slack recovered at the fast corner is 0.170 um2/ps for the kit's 16 sg13g2_dlygate4sd3_1, 0.133 um2/ps for 12 ratrim_hold_1 and 0.066 um2/ps for 6 ratrim_dly_s4_1, and 0.153, 0.086 and 0.062 fJ/ps; both ratrim variants repaired six of the eight paths (DR-18).
 
 Cases from the second review
@@ -251,7 +252,7 @@ Rows of the balance and characterisation repair
      - The typical Liberty of commit 2c5a826 gives at most 1.087 over every code and load up to 23.4 fF. The delay bench prints the ratio of every cell and code as stretch rows (``hold_1_rise_fall``, ``dly_s4_rise_fall``, ``pdly2_code00_rise_fall`` to ``pdly2_code11_rise_fall``), and ``tests/test_benches.py`` checks with stub cells that unequal rise and fall in both orders print the greater over the lesser and that a missing edge leaves the ratio out.
        Rows pdly2_step and pdly2_quiet_glitch pass in ``signoff run signoff/ratrim.toml`` on the same tree.
    * - DR-24
-     - The characteriser measured each fall 2 to 3 ns after the rise on the same instance, before the node between the PMOS switch and its source had recovered, so fall delays came out short (ratrim_dly_s4_1 by 1.1 to 3.0%, ratrim_pdly2_1 at code 00 and the slow corner by 30 ps). A's capacitance window of 3 ns closed while charge still arrived, and the 10 ps step of the small loads put their transitions about 1.4% high.
+     - The characteriser measured each fall 2 to 3 ns after the rise on the same instance, before the node between the PMOS switch and its source had recovered, so fall delays came out short (ratrim_dly_s4_1 by up to 3.1%, ratrim_pdly2_1 at code 00 and the slow corner by 30 ps, 6.5%). A's capacitance window of 3 ns closed while charge still arrived, and the 10 ps step of the small loads put their transitions about 1.4% high.
      - medium
      - Every edge starts from the DC state of its input: each run has a rising and a falling A source and an instance on each. Pin charge is read off a running integral and checked against a window twice as long (within 1%), with settle times of 5, 8 and 3 ns by corner, and the small loads run at 5, 8 and 3 ps (note ``doc/characterisation.md``).
        The later fall moved ratrim_dly_s4_1 past the 20% balance at the 0.38 um switch, so its unit PMOS source went to 1.12 um and its switch to 0.36 um (note ``doc/input_load.md``).

@@ -17,6 +17,16 @@ make check    # routes the test block, runs the hold study, the unit tests, sign
 Both commands create the virtual environment `.venv` from `pyproject.toml` first, when it is missing or older than that file.
 `bash .ci/run` does what CI does on a fresh machine: it installs missing Debian packages, then runs `make check` and prints the pending list.
 
+## From a fresh clone
+
+The machine must have the tools of the table below, with `PDK_ROOT` pointing at the folder that holds `ihp-sg13g2` and `FLOW_HOME` at the `flow` folder of OpenROAD-flow-scripts.
+
+1. `make` draws the cells into `build/gds` and `build/lef`, extracts them with `signoff extract` into `build/extracted`, characterises them into `build/lib` and copies LEF, Liberty and Verilog into `views/`. It takes about 6 minutes on two cores. The committed views must come out unchanged (`git status views/`).
+2. `make block` synthesises the shift register `block/skew_shift`, places and routes it in the four hold-repair variants and writes the hold study to `build/block/hold_study.md`. It takes about 8 minutes on two cores, and the routed databases lie in `build/block/VARIANT/results/ihp-sg13g2/skew_shift/VARIANT`.
+3. `make check` runs the tests and sign-off on top of that; its last lines give the verdict and the pending list.
+
+To use the cells in a block of your own, include `block/ratrim.mk` in its `config.mk` as the section on the block below shows, with the views of step 1.
+
 ## Sign-off
 
 The project is signed off by the `signoff` command, which is installed on the machine and is not part of this repository.
@@ -31,7 +41,7 @@ It then runs `signoff run signoff/variants.toml --only drc,lvs,lef` on the gener
 | tool | used for |
 | --- | --- |
 | IHP SG13G2 PDK under `$PDK_ROOT/ihp-sg13g2` | layer map, design rules, device models, kit cells |
-| Python 3.11 with ortools, z3-solver, klayout, numpy, pytest (pinned in `pyproject.toml`) | generator, studies, tests |
+| Python 3.11 with ortools, z3-solver, klayout, numpy, matplotlib, pytest (pinned in `pyproject.toml`) | generator, studies, datasheets, tests |
 | ngspice 45 | characterisation, studies and benches |
 | KLayout, Magic, Netgen | DRC, extraction and LVS inside sign-off |
 | OpenROAD, with the ihp-sg13g2 platform of OpenROAD-flow-scripts under `$FLOW_HOME` | the test block, pin-access test, Metal2 track grid of the template |
@@ -62,6 +72,7 @@ Everything of the plan that is not built yet stands in `signoff/pending`.
 | LEF | `views/lef/NAME.lef` | the generator |
 | Liberty | `views/lib/ratrim_CORNER.lib` for typ_1p20V_25C, slow_1p08V_125C and fast_1p32V_m40C | `python -m ratrim.characterise` on the extracted cells |
 | Verilog | `views/verilog/NAME.v` | `python -m ratrim.verilog` from the typical Liberty |
+| datasheet | `doc/datasheets/NAME.md`, with a delay plot and a layout picture | `make datasheets RUN="..."` from the committed Liberty and LEF, the kit's nearest delay gate and the figures of the last sign-off run, which RUN names |
 
 `make` extracts the cells with `signoff extract`, characterises them into `build/lib` and writes the Verilog into `build/verilog`, then copies all views into `views/`, and sign-off compares the committed views with the ones just built.
 The Liberty uses the kit's units, thresholds and index values, and ratrim_pdly2_1 has one arc from A to X for each select code, with `when` and `sdf_cond`.

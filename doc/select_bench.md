@@ -130,5 +130,5 @@ At the slow corner S1 rising with S0 at 0 before a falling A gives 945 ps agains
 
 Taking every case into account, the delay stays within 5% of the held code from a lead of 3 ns (typical and fast) and 4 ns (slow), and within 1% from 6 ns (typical and slow) and 4 ns (fast).
 A code change must therefore precede an A edge by at least 4 ns for the timing views to hold within 5% at every corner, and by 6 ns for 1%.
-No limit of the specification bounds this settling time yet, and no datasheet states it.
+No limit of the specification bounds this settling time yet. The datasheet of ratrim_pdly2_1 states it.
 The select bench reaches only 1.6 ns ahead of A, well inside this settling time.
