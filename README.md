@@ -22,7 +22,7 @@ Both commands create the virtual environment `.venv` from `pyproject.toml` first
 The machine must have the tools of the table below, with `PDK_ROOT` pointing at the folder that holds `ihp-sg13g2` and `FLOW_HOME` at the `flow` folder of OpenROAD-flow-scripts.
 
 1. `make` draws the cells into `build/gds` and `build/lef`, extracts them with `signoff extract` into `build/extracted`, characterises them into `build/lib` and copies LEF, Liberty and Verilog into `views/`. It takes about 6 minutes on two cores. The committed views must come out unchanged (`git status views/`).
-2. `make block` synthesises the shift register `block/skew_shift`, places and routes it in the four hold-repair variants and writes the hold study to `build/block/hold_study.md`. It takes about 8 minutes on two cores, and the routed databases lie in `build/block/VARIANT/results/ihp-sg13g2/skew_shift/VARIANT`.
+2. `make block` synthesises the shift register `block/skew_shift`, places and routes it in the four hold-repair variants and writes the hold study to `build/block/hold_study.md`. It takes about 6 minutes on two cores, and the routed databases lie in `build/block/VARIANT/results/ihp-sg13g2/skew_shift/VARIANT`.
 3. `make check` runs the tests and sign-off on top of that; its last lines give the verdict and the pending list.
 
 To use the cells in a block of your own, include `block/ratrim.mk` in its `config.mk` as the section on the block below shows, with the views of step 1.
@@ -196,24 +196,25 @@ The snippet sets `PRE_FLOORPLAN_TCL`, `PRE_CTS_TCL`, `POST_CTS_TCL` and `PRE_FIN
 ## Build notes
 
 `.ci/run` prints each stage's wall time.
-The whole run took 1499 s on a fresh clone of commit 7aeff25 under `taskset -c 0,1` (two cores), with CI=true and an empty HOME:
+The whole run took 1652 s on a fresh clone of commit fc60c52 under `taskset -c 2,3` (two cores), with CI=true and an empty HOME:
 
 | stage | wall time (s) |
 | --- | --- |
-| install (virtual environment and pip packages, made by `make check`) | 30 |
+| install (virtual environment and pip packages, made by `make check`) | 34 |
 | kit (rule table and template against the kit) | 0 |
-| generate (three cells, two builds at a time) | 64 |
-| extract (`signoff extract` of the three cells) | 2 |
-| characterise (three cells at three corners, two ngspice runs at a time) | 230 |
-| variants (nine recipe variants, two builds at a time, ahead of the tests that read them) | 48 |
-| block (synthesis once, then the four variants of the test block, two at a time on one core each) | 450 |
+| generate (three cells, two builds at a time) | 123 |
+| extract (`signoff extract` of the three cells) | 1 |
+| characterise (three cells at three corners, two ngspice runs at a time) | 241 |
+| variants (nine recipe variants, two builds at a time, ahead of the tests that read them) | 41 |
+| block (synthesis once, then the four variants of the test block, two at a time on one core each) | 372 |
 | hold-study (OpenSTA on the four routed variants at three corners) | 5 |
-| tests (pytest, 924 tests, with builds of the fault copies and of recipe cases, the pin-access test and the hold-buffer listing) | 311 |
-| sign-off (benches at three corners, models, the routed block and the five planted faults) | 341 |
-| variants-signoff (drc, lvs and lef of eight variants) | 17 |
-| total | 1499 |
+| tests (pytest, 1010 tests, with builds of the fault copies and of recipe cases, the pin-access test and the hold-buffer listing) | 356 |
+| sign-off (benches at three corners, models, the routed block and the five planted faults) | 464 |
+| variants-signoff (drc, lvs and lef of eight variants) | 15 |
+| total | 1652 |
 
-A sign-off run and two studies used cores 2 to 7 during this run.
+A second CI run, of commit b8f1343, used cores 0 and 1 at the same time and took 1626 s, with 254 s of characterisation.
+The characterise stage holds each edge on an instance of its own, started from the DC state of A, and finer steps for the small loads, and takes 241 to 254 s against 230 s on commit 7aeff25 (`doc/characterisation.md`), within the plan's 5 minutes on two cores.
 
 One variant of the block takes 184 to 192 s on one core by the flow's own totals in `make block` on commit 12f8d1d, most of it in OpenROAD's pin access during global and detailed routing.
 

@@ -160,15 +160,17 @@ The typical Verilog delays (0.0966 ns and 0.0234 pF, a point of every index) agr
 ## Run time
 
 `make lib` prints the wall time of each corner and the ngspice time it used.
-The run below is the characterise stage of `.ci/run` on a fresh clone of commit df34ec1 under `taskset -c 2,3` (two cores), with two jobs.
+The run below is the characterise stage of `.ci/run` on a fresh clone of commit fc60c52 under `taskset -c 2,3` (two cores), with two jobs, while a second CI run used cores 0 and 1.
 
 | step | runs | wall time (s) | ngspice time (s) |
 | --- | --- | --- | --- |
-| max_capacitance search, slow corner | 6 | 11 | 21 |
-| typ_1p20V_25C | 51 | 75 | 143 |
-| slow_1p08V_125C | 51 | 96 | 183 |
-| fast_1p32V_m40C | 49 | 64 | 120 |
-| total | 157 | 246 | 467 |
+| max_capacitance search, slow corner, two input slews | 12 | 20 | 37 |
+| typ_1p20V_25C | 72 | 72 | 137 |
+| slow_1p08V_125C | 72 | 65 | 126 |
+| fast_1p32V_m40C | 74 | 82 | 159 |
+| total | 230 | 239 | 459 |
 
-ratrim_pdly2_1 takes 84% of the ngspice time in that run, because its extracted netlist holds 16 devices and 41 capacitors against 6 and 15 for ratrim_hold_1 (`signoff extract` on commit 75524af), and it has four codes.
+The stage took 241 s in all. The characterise stage of `.ci/run` on a fresh clone of commit df34ec1, with one instance for both edges, took 246 s in 157 runs.
+
+In the run of commit df34ec1 ratrim_pdly2_1 took 84% of the ngspice time, because its extracted netlist holds 16 devices and 41 capacitors against 6 and 15 for ratrim_hold_1 (`signoff extract` on commit 75524af), and it has four codes.
 The plan's estimate of 1.0 to 1.5 s for a run of the whole grid holds for ratrim_hold_1, whose runs take 0.8 s on average, but a run of the four codes of ratrim_pdly2_1 takes up to 12 s at the slow corner.
