@@ -214,7 +214,7 @@ The whole run took 1652 s on a fresh clone of commit fc60c52 under `taskset -c 2
 | total | 1652 |
 
 A second CI run, of commit b8f1343, used cores 0 and 1 at the same time and took 1626 s, with 254 s of characterisation.
-The characterise stage holds each edge on an instance of its own, started from the DC state of A, and finer steps for the small loads, and takes 241 to 254 s against 230 s on commit 7aeff25 (`doc/characterisation.md`), within the plan's 5 minutes on two cores.
+The characterise stage holds each edge on an instance of its own, started from the DC state of A, and finer steps for the small loads, and took 241 to 254 s in these two runs against 230 s on commit 7aeff25 (`doc/characterisation.md`). `make` on a fresh clone of commit ba35cd6 on cores 0 and 1, with nothing else running, took 321 s for the same stage, over the plan's 5 minutes, with a third more ngspice time for the same runs, so the budget is not held on every run of this machine (`plan:char:budget` in `signoff/pending`).
 
 One variant of the block takes 184 to 192 s on one core by the flow's own totals in `make block` on commit 12f8d1d, most of it in OpenROAD's pin access during global and detailed routing.
 
@@ -228,7 +228,7 @@ Metal2 tracks over each cell that its own Metal2 blocks, from `python -m ratrim.
 | ratrim_hold_1 | 8 | 0 | 8 to 9 | 0 |
 | ratrim_pdly2_1 | 32 | 18 | 35 to 36 | 20 |
 
-Release 1 characterises within the plan's 5 minutes on two cores, and the time of each corner is in `doc/characterisation.md`.
+Release 1 characterises in 241 to 321 s on two cores, against the plan's 5 minutes, and the time of each corner is in `doc/characterisation.md`.
 On the tree of commit 153509c one build of ratrim_pdly2_1 takes about 60 s on one core, and the other two cells 7 s (ratrim_dly_s4_1) and 16 s (ratrim_hold_1), each measured with `python -m ratrim.build cells/NAME.toml`.
 The programmable cell routes at the placer's least width of 31 sites, so no widening is tried; a recipe change that made it widen to 33 sites brought the build back to about 5 minutes on the tree of commit 3125a46.
 A planted fault rebuilds only the cells whose recipe, or any part of the generator, is newer than their GDS, so hold_1_unstarved rebuilds ratrim_hold_1 alone.

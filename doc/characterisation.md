@@ -170,7 +170,9 @@ The run below is the characterise stage of `.ci/run` on a fresh clone of commit 
 | fast_1p32V_m40C | 74 | 82 | 159 |
 | total | 230 | 239 | 459 |
 
-The stage took 241 s in all. The characterise stage of `.ci/run` on a fresh clone of commit df34ec1, with one instance for both edges, took 246 s in 157 runs.
+The stage took 241 s in all, and 254 s in the CI run of commit b8f1343 on cores 0 and 1 at the same time.
+`make` on a fresh clone of commit ba35cd6 on cores 0 and 1, with nothing else running, took 321 s for the same runs (typical 100 s, slow 105 s, fast 93 s, search 22 s), with 612 s of ngspice time against 459 s, so the machine itself ran slower, and the plan's 5 minutes was not held in that run.
+The characterise stage of `.ci/run` on a fresh clone of commit df34ec1, with one instance for both edges, took 246 s in 157 runs.
 
 In the run of commit df34ec1 ratrim_pdly2_1 took 84% of the ngspice time, because its extracted netlist holds 16 devices and 41 capacitors against 6 and 15 for ratrim_hold_1 (`signoff extract` on commit 75524af), and it has four codes.
 The plan's estimate of 1.0 to 1.5 s for a run of the whole grid holds for ratrim_hold_1, whose runs take 0.8 s on average, but a run of the four codes of ratrim_pdly2_1 takes up to 12 s at the slow corner.
