@@ -10,7 +10,7 @@ from dataclasses import dataclass, field
 from pathlib import Path
 
 from . import ROOT, kit, liberty
-from .lef import LefError, load_lef
+from .characterise import CharacteriseError, lef_size, site_width
 
 CORNERS = ("typ_1p20V_25C", "slow_1p08V_125C", "fast_1p32V_m40C")
 SHORT = {"typ_1p20V_25C": "typ", "slow_1p08V_125C": "slow", "fast_1p32V_m40C": "fast"}
@@ -19,7 +19,6 @@ SHORT = {"typ_1p20V_25C": "typ", "slow_1p08V_125C": "slow", "fast_1p32V_m40C": "
 SLEW_NS = 0.0966
 LOAD_PF = 0.0234
 
-SITE_UM = 0.48
 KIT_LIBRARY = "libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_{corner}.lib"
 IMAGE_SIZE = (600, 500)
 LEAKAGE_NW_FROM_PW = 1000.0     # greatest state at or above this is printed in nW
@@ -296,22 +295,26 @@ def leakage_unit(values_pw):
 
 # LEF AND PROOF
 
+def site_um():
+    try:
+        return site_width()
+    except CharacteriseError as error:
+        raise DatasheetError(str(error)) from None
+
+
 def sites(width_um, where):
-    count = width_um / SITE_UM
+    site = site_um()
+    count = width_um / site
     if abs(count - round(count)) > 1e-6:
-        raise DatasheetError(f"{where}: width {width_um:g} um is not a whole number of {SITE_UM} um sites")
+        raise DatasheetError(f"{where}: width {width_um:g} um is not a whole number of {site:g} um sites")
     return round(count)
 
 
 def our_size(path, name):
     try:
-        macros = load_lef(path)
-    except LefError as error:
+        return lef_size(path, name)
+    except CharacteriseError as error:
         raise DatasheetError(str(error)) from None
-    if name not in macros:
-        raise DatasheetError(f"{path} has no MACRO {name}")
-    width, height = macros[name].size
-    return width / 1000, height / 1000
 
 
 def kit_size(kit_name, name):
@@ -497,7 +500,7 @@ def page(sheet, sources):
     # SIZE
     our_area, kit_area = sheet.width * sheet.height, sheet.kit_width * sheet.kit_height
     lines += ["## Size", "",
-              f"Sizes are those of the LEF abstracts, on the kit's {SITE_UM} um site.", ""]
+              f"Sizes are those of the LEF abstracts, on the kit's {site_um():g} um site.", ""]
     lines += _table(["cell", "width (um)", "sites", "height (um)", "area (um2)"], [
         [name, f"{sheet.width:g}", str(sites(sheet.width, name)), f"{sheet.height:g}", f"{our_area:.4f}"],
         [kit_cell, f"{sheet.kit_width:g}", str(sites(sheet.kit_width, kit_cell)), f"{sheet.kit_height:g}",

@@ -125,37 +125,36 @@ def measure_width(width, folder, rules, cells=CELLS, jobs=2):
     """A's capacitance at every corner, as the characteriser measures it, and the delays of
     the balance rule, on the extracted cells of one width."""
     loaded = [characterise.load_cell(name, extracted=folder / "extracted", lef=folder / "lef") for name in cells]
-    runs = []
-    for cell in loaded:
-        runs += [characterise.static_run(cell, corner) for corner in spice.CORNERS]
-        runs.append(delay_run(cell))
+    static = {(cell.name, corner.name): characterise.static_run(cell, corner)
+              for cell in loaded for corner in spice.CORNERS}
+    delay = {cell.name: delay_run(cell) for cell in loaded}
     try:
-        measures = spice.run_all(runs, jobs, folder / "runs")
+        measures = spice.run_all([*static.values(), *delay.values()], jobs, folder / "runs")
     except SpiceError as error:
         raise StudyError(f"width {width:g} um: {error}") from None
 
     rows = []
     changed = study_rules(rules, width)
+    corner = spice.corner_named(DELAY_CORNER)
     for cell in loaded:
-        parsed = recipe.load(ROOT / "cells" / f"{cell.name}.toml", changed)
-        devices = stage_devices(parsed)
+        devices = stage_devices(recipe.load(ROOT / "cells" / f"{cell.name}.toml", changed))
         capacitance = {}
-        for corner in spice.CORNERS:
-            name = f"{corner.name}/{cell.name}/static"
-            static = characterise.static_result(cell, corner, measures[name], name)
-            capacitance[corner.name] = max(static.capacitance["A"])
-        run = delay_run(cell)
-        found = measures[run.name]
-        spice.require(found, ["dr0", "df0"])
+        for each in spice.CORNERS:
+            run = static[cell.name, each.name]
+            found = characterise.static_result(cell, each, measures[run.name], run.name)
+            capacitance[each.name] = max(found.capacitance["A"])
+        run = delay[cell.name]
+        point = characterise.read_points(measures[run.name], 1, corner.vdd, run.name,
+                                         characterise.Edges(DELAY_SLEW, DELAY_SETTLE).window)[0]
+        width_um, _ = characterise.lef_size(folder / "lef" / f"{cell.name}.lef", cell.name)
         rows.append({
             "cell": cell.name,
             "width": width,
-            "sites": round(characterise.lef_size(folder / "lef" / f"{cell.name}.lef", cell.name)[0]
-                           / characterise.site_width(), 3),
+            "sites": round(width_um / characterise.site_width(), 3),
             "capacitance": capacitance,
-            "rise": found["dr0"],
-            "fall": found["df0"],
-            "balance": balance(found["dr0"], found["df0"]),
+            "rise": point.delay_rise,
+            "fall": point.delay_fall,
+            "balance": balance(point.delay_rise, point.delay_fall),
             "share_p": switch_share(devices["pmos", "switch"], devices["pmos", "source"]),
             "share_n": switch_share(devices["nmos", "switch"], devices["nmos", "source"]),
         })
@@ -194,7 +193,7 @@ def main(argv=None):
             folder = args.out / f"w{round(width * 1000)}"
             build_width(width, folder, rules, jobs=args.jobs)
             rows += measure_width(width, folder, rules, jobs=args.jobs)
-    except (StudyError, CharacteriseError) as error:
+    except (StudyError, CharacteriseError, SpiceError) as error:
         print(f"error: {error}", file=sys.stderr)
         return 1
     text = table(rows)

@@ -6,7 +6,7 @@ from fractions import Fraction
 from pathlib import Path
 from string import Template
 
-from . import spice
+from . import recipe, spice
 from .spice import (CORNERS, Run, SpiceError, energy_from_charge, ngspice_version, number, parse_measures,
                     require, spiceinit_path)
 
@@ -49,8 +49,6 @@ CODES = ("00", "01", "10", "11")                    # S1 S0, in weight order
 LOAD_LENGTHS = (0.0, 0.6, 1.2, 1.8, 2.4, 3.0)       # 0 leaves out the load device
 SELECT_PMOS_W = 0.45                                # select inverters, no rule table entry
 SELECT_NMOS_W = 0.30
-PDLY_PMOS_LEG_W = 0.65                              # programmable cell, sized for balance by its recipe
-PDLY_PMOS_SWITCH_W = 0.34
 
 StudyError = SpiceError
 
@@ -365,6 +363,13 @@ def load_name(length):
     return "none" if length == 0 else f"{round(length * 1000):04d}nm"
 
 
+def pdly_pmos_widths():
+    """Widths in um of a PMOS leg and of the PMOS switch of the programmable cell, which its
+    recipe sets for rise and fall balance apart from the rule table."""
+    devices = {device.name: device for device in recipe.load(ROOT / "cells" / f"{PDLY_CELL}.toml").devices}
+    return devices["MPB"].w / 1000, devices["MPA"].w / 1000
+
+
 def pdly_cell(sizes, load_length):
     if load_length < 0:
         raise StudyError(f"load length {load_length} is negative")
@@ -373,8 +378,9 @@ def pdly_cell(sizes, load_length):
     else:
         load = (f"xmnc VSS m VSS VSS sg13_lv_nmos w={number(sizes.load_nmos_w)}u "
                 f"l={number(load_length)}u")
+    leg_w, switch_w = pdly_pmos_widths()
     return render(BENCHES / "pdly2.sp",
-                  pmos_leg_w=number(PDLY_PMOS_LEG_W), pmos_switch_w=number(PDLY_PMOS_SWITCH_W),
+                  pmos_leg_w=number(leg_w), pmos_switch_w=number(switch_w),
                   nmos_w=number(sizes.nmos_w),
                   double_nmos_w=number(2 * sizes.nmos_w), leg_l=number(sizes.leg_l),
                   switch_l=number(sizes.switch_l), load=load,
@@ -646,12 +652,13 @@ def legs_section(study):
         "the PMOS switch and the select inverters at the widths of the recipe.")
     add("")
     leg_l = number(sizes.leg_l)
+    leg_w, switch_w = pdly_pmos_widths()
     add(table(["Device", "Model", "Channel", "Gate", "W (um)", "L (um)"], [
         ["MPB, MP0, MP1A, MP1B", "sg13_lv_pmos", "pl to VDD", "VSS, s0b, s1b, s1b",
-         number(PDLY_PMOS_LEG_W), leg_l],
+         number(leg_w), leg_l],
         ["MNB, MN0", "sg13_lv_nmos", "nl to VSS", "VDD, S0", number(sizes.nmos_w), leg_l],
         ["MN1", "sg13_lv_nmos", "nl to VSS", "S1", number(2 * sizes.nmos_w), leg_l],
-        ["MPA", "sg13_lv_pmos", "m to pl", "A", number(PDLY_PMOS_SWITCH_W), number(sizes.switch_l)],
+        ["MPA", "sg13_lv_pmos", "m to pl", "A", number(switch_w), number(sizes.switch_l)],
         ["MNA", "sg13_lv_nmos", "m to nl", "A", number(sizes.nmos_w), number(sizes.switch_l)],
         ["MNC", "sg13_lv_nmos", "VSS to VSS", "m", number(sizes.load_nmos_w), "swept"],
         ["MPO", "sg13_lv_pmos", "X to VDD", "m", number(sizes.inverter_pmos_w),
