@@ -131,6 +131,18 @@ def test_truncated_output_fails():
         spice.parse_measures("study_begin\ndr0 = 1e-10\n")
 
 
+def test_deck_keeps_only_the_vectors_its_measures_read():
+    cell = fixture_cell("rc_cell")
+    text = grid_run(cell, TYPICAL, (), SLEWS[0], [1e-15]).deck
+    saved = next(line for line in text.splitlines() if line.startswith(".save"))
+    assert saved.split()[1:] == ["i(vddf0)", "i(vddr0)", "v(af)", "v(ar)", "v(xf0)", "v(xr0)"]
+
+
+def test_deck_that_reads_no_vector_fails():
+    with pytest.raises(CharacteriseError, match="reads no vector"):
+        characterise.deck("t", fixture_cell("rc_cell"), TYPICAL, ["r1 a 0 1k"], 1e-9, 1e-12, ["let x = 1"], ["x"])
+
+
 def test_garbled_output_fails():
     with pytest.raises(spice.SpiceError, match="garbled"):
         spice.parse_measures("study_begin\ndr0 = 1e-10x\nstudy_end\n")

@@ -224,14 +224,29 @@ def header(title, cell, corner):
     ])
 
 
+VECTOR = re.compile(r"\b([vi])\((\w+)\)")
+
+
+def saved_vectors(lines):
+    """Every node voltage and source current that the control lines read."""
+    return sorted({f"{kind}({name})" for line in lines for kind, name in VECTOR.findall(line)})
+
+
 def deck(title, cell, corner, lines, stop, max_step, measures, names, before=()):
     """A whole deck around the element lines. An operating point may go before the transient
     in before; measures then read it from its own plot (op1.NAME)."""
+    # Only the vectors that the measures read are kept. Storing every internal node of the
+    # extracted instances took a fifth of the run time of ratrim_pdly2_1, and the solution
+    # itself does not depend on what is saved.
+    vectors = saved_vectors([*before, *measures])
+    if not vectors:
+        raise CharacteriseError(f"{title}: the deck reads no vector")
     return "\n".join([
         header(title, cell, corner),
         "",
         *lines,
         "",
+        ".save " + " ".join(vectors),
         f".tran {number(STEP)} {number(stop)} 0 {number(max_step)}",
         ".control",
         "set num_threads=1",
