@@ -8,7 +8,7 @@ export PDK ?= ihp-sg13g2
 # so a planted fault rebuilds only the cells that it touches. The largest recipe goes first.
 GENERATOR := $(filter-out src/ratrim/characterise.py src/ratrim/liberty.py src/ratrim/verilog.py \
 	src/ratrim/spice.py src/ratrim/study.py src/ratrim/pin_access.py src/ratrim/tracks.py \
-	src/ratrim/hold_buffers.py src/ratrim/openroad.py src/ratrim/hold_study.py src/ratrim/input_load.py src/ratrim/datasheet.py,$(wildcard src/ratrim/*.py)) tech/rules.toml tech/template.toml
+	src/ratrim/hold_buffers.py src/ratrim/openroad.py src/ratrim/hold_study.py src/ratrim/input_load.py src/ratrim/datasheet.py src/ratrim/sizes.py,$(wildcard src/ratrim/*.py)) tech/rules.toml tech/template.toml
 CELL_GDS := $(patsubst cells/%.toml,build/gds/%.gds,$(shell ls -S $(RECIPES)))
 
 # Recipe variants of the generator's test library; a case with a table of its own in
@@ -18,7 +18,7 @@ JOBS ?= $(shell nproc)
 
 VENV := .venv/installed
 
-.PHONY: all gds extract lib views variants block check test signoff signoff-variants study datasheets clean
+.PHONY: all gds extract sizes lib views variants block check test signoff signoff-variants study datasheets datasheets-check clean
 
 all: gds views
 
@@ -42,6 +42,11 @@ build/gds/%.gds: cells/%.toml $(GENERATOR)
 # EXTRACTION AND CHARACTERISATION
 extract: gds
 	scripts/stage extract signoff extract signoff/ratrim.toml -j $(JOBS) $(CELLS)
+
+# Sign-off's LVS passes a device size within 1%, so the CDL's sizes are held to the
+# extracted layout exactly here.
+sizes: extract
+	scripts/stage sizes $(PYTHON) -m ratrim.sizes $(CELLS)
 
 lib: extract
 	scripts/stage characterise $(PYTHON) -m ratrim.characterise --jobs $(JOBS) $(CELLS)
@@ -108,6 +113,12 @@ datasheets: $(VENV)
 	@test -n "$(RUN)" || { echo "datasheets: RUN must name the sign-off run of build/signoff/ratrim" >&2; exit 1; }
 	$(PYTHON) -m ratrim.datasheet --values build/signoff/ratrim/spec/values.csv --run "$(RUN)" --out doc/datasheets
 
+# The committed datasheets are made again with the command in their first line, from today's
+# views and sign-off figures, and must come out equal.
+datasheets-check: signoff
+	scripts/stage datasheets-check $(PYTHON) -m ratrim.datasheet --values build/signoff/ratrim/spec/values.csv \
+		--same-as doc/datasheets --out build/datasheets
+
 # TESTS AND SIGN-OFF
 # The characteriser's cross-check runs on the extracted cells, the pin access test on the
 # variants' LEF and the hold study's hand count on the routed block, so the tests come last.
@@ -120,7 +131,7 @@ signoff: gds lib block
 signoff-variants: variants
 	scripts/stage variants-signoff signoff run signoff/variants.toml --only drc,lvs,lef
 
-check: test signoff signoff-variants
+check: sizes test signoff signoff-variants datasheets-check
 
 clean:
 	rm -rf build

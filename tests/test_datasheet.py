@@ -258,6 +258,65 @@ def test_failed_run_writes_nothing(run_kit, tmp_path, missing, capsys):
     assert not (run_kit / "out").exists()
 
 
+# MADE AGAIN AGAINST THE COMMITTED FILES
+
+def committed_case(folder):
+    """Datasheets written into folder/out by the generator itself, as the committed ones are."""
+    assert datasheet.main(arguments(folder)) == 0
+    return folder / "out"
+
+
+def test_same_command_gives_equal_files(run_kit):
+    committed = committed_case(run_kit)
+    again = datasheet.main(["--values", str(VALUES), "--same-as", str(committed), "--out", str(run_kit / "again"), CELL])
+    assert again == 0
+    assert sorted(path.name for path in (run_kit / "again").iterdir()) == sorted(path.name for path in committed.iterdir())
+
+
+def test_changed_figure_fails(run_kit, tmp_path, capsys):
+    committed = committed_case(run_kit)
+    lines = VALUES.read_text().splitlines()
+    changed = next(index for index, line in enumerate(lines) if line.startswith("hold_1_input_cap,typ"))
+    row, where, value, *rest = lines[changed].split(",")
+    lines[changed] = ",".join([row, where, f"{float(value) * 1.001:.6g}", *rest])
+    values = values_file(tmp_path, lines[1:])
+    assert datasheet.main(["--values", str(values), "--same-as", str(committed), "--out", str(run_kit / "again"), CELL]) == 1
+    assert f"FAIL {CELL}.md differs" in capsys.readouterr().out
+
+
+def test_edited_committed_page_fails(run_kit, capsys):
+    committed = committed_case(run_kit)
+    page = committed / f"{CELL}.md"
+    page.write_text(page.read_text().replace("| fast | ratrim_hold_1 | 246.6 |", "| fast | ratrim_hold_1 | 246.7 |"))
+    assert datasheet.main(["--values", str(VALUES), "--same-as", str(committed), "--out", str(run_kit / "again"), CELL]) == 1
+    assert f"FAIL {CELL}.md differs" in capsys.readouterr().out
+
+
+@pytest.mark.parametrize("change", ["missing", "no header", "other tool", "garbled"])
+def test_unreadable_committed_command_fails(run_kit, change, capsys):
+    committed = committed_case(run_kit)
+    page = committed / f"{CELL}.md"
+    lines = page.read_text().splitlines()
+    if change == "missing":
+        page.unlink()
+    elif change == "no header":
+        page.write_text("\n".join(lines[1:]) + "\n")
+    elif change == "other tool":
+        page.write_text("\n".join([lines[0].replace("python -m ratrim.datasheet", "python -m ratrim.liberty")] + lines[1:]))
+    else:
+        page.write_text("\n".join([lines[0].replace("--values", "--valeus")] + lines[1:]))
+    assert datasheet.main(["--values", str(VALUES), "--same-as", str(committed), "--out", str(run_kit / "again"), CELL]) == 1
+    assert "error:" in capsys.readouterr().err
+
+
+def test_page_without_run_fails(run_kit, capsys):
+    args = arguments(run_kit)
+    index = args.index("--run")
+    del args[index:index + 2]
+    assert datasheet.main(args) == 1
+    assert "--run names no run" in capsys.readouterr().err
+
+
 # VIEWS NAMED FROM GIT
 
 def test_views_named_from_a_clean_tree_only(tmp_path):

@@ -30,13 +30,13 @@ SCHEMATIC_ONLY = {
     "hold_1_mps_1u": "cells/ratrim_hold_1.cdl",
 }
 
-# What sign-off must see fail with each patch planted
+# What sign-off must see fail with each patch planted, as (fails, command) of each entry
 CATCHES = {
-    "pdly2_select_swap": "lvs",
-    "dly_s4_starve_cut": "lvs",
-    "ladder_weight_halved": "lvs",
-    "hold_1_unstarved": "spec:hold_1_added",
-    "hold_1_mps_1u": "lvs",
+    "pdly2_select_swap": [("lvs", None)],
+    "dly_s4_starve_cut": [("lvs", None)],
+    "ladder_weight_halved": [("lvs", None)],
+    "hold_1_unstarved": [("spec:hold_1_added", None), ("spec:hold_1_starved", None)],
+    "hold_1_mps_1u": [("lvs", None), (None, "make sizes")],
 }
 LISTED_MISSES = {}
 ALL_PATCHES = [*TARGETS, *SCHEMATIC_ONLY]
@@ -212,12 +212,14 @@ def test_patch_says_it_is_a_test_bug(name):
 def test_signoff_plants_every_patch():
     with open(CONFIG, "rb") as handle:
         entries = tomllib.load(handle).get("fault", [])
-    listed = {entry.get("patch"): entry for entry in entries}
+    listed = {}
+    for entry in entries:
+        assert entry.get("build") == "make gds", entry
+        listed.setdefault(entry.get("patch"), []).append((entry.get("fails"), entry.get("command")))
     assert sorted(listed) == sorted(f"tests/faults/{name}.patch" for name in ALL_PATCHES)
     assert sorted(path.stem for path in FAULTS.glob("*.patch")) == sorted(ALL_PATCHES)
     for name in ALL_PATCHES:
-        entry = listed[f"tests/faults/{name}.patch"]
-        assert (entry.get("build"), entry.get("fails")) == ("make gds", CATCHES[name]), name
+        assert sorted(listed[f"tests/faults/{name}.patch"], key=str) == sorted(CATCHES[name], key=str), name
 
 
 # CHECKER LIMITS

@@ -108,27 +108,28 @@ X then carries two falling edges for one edge of A, and the bench reports the se
 
 `benches/study/select_settling.sp` changes one select pin a lead time ahead of the 50% point of A, in every one of the 16 cases, and compares the delay with a copy held at the new code.
 It is run with `signoff sim benches/study/select_settling.toml select_settling`, which extracts the same cell, and CI does not run it.
-The figures below come from that run on commit cedf848, after the rerouting; the run on commit 3125a46 gave the same lead times, with delays 1 to 2% shorter.
+The figures below come from that run on the tree of commit 72c9fc5, whose ratrim_pdly2_1 is the balanced cell of commit 2c5a826 (PMOS legs 0.65 um, MPA 0.34 um).
+The cell before the balance (run on commit cedf848) settled within 5% from 4 ns and within 1% from 6 ns at every corner; the balanced cell is slower to settle at the slow corner.
 The delay counts to the last crossing of X, at a time step of at most 20 ps.
 
 At every corner the case that stays away longest is S1 falling with S0 at 0 while A rises, the change from code 10 to code 00:
 
 | lead (ns) | typ delay (ps) | typ change | slow delay (ps) | slow change | fast delay (ps) | fast change |
 | --- | --- | --- | --- | --- | --- | --- |
-| held | 807.1 | | 1452.9 | | 504.8 | |
-| 0.5 | 1099.3 | +36.2% | 1737.6 | +19.6% | 727.5 | +44.1% |
-| 1 | 1088.3 | +34.8% | 2004.7 | +38.0% | 653.4 | +29.4% |
-| 1.5 | 980.1 | +21.4% | 1920.5 | +32.2% | 579.3 | +14.8% |
-| 2 | 903.0 | +11.9% | 1781.5 | +22.6% | 539.9 | +6.9% |
-| 3 | 837.0 | +3.7% | 1598.5 | +10.0% | 512.6 | +1.5% |
-| 4 | 816.6 | +1.2% | 1517.5 | +4.4% | 506.6 | +0.3% |
-| 6 | 808.1 | +0.1% | 1465.8 | +0.9% | 504.9 | 0.0% |
-| 8 | 807.2 | 0.0% | 1455.5 | +0.2% | 504.8 | 0.0% |
+| held | 758.8 | | 1359.4 | | 475.0 | |
+| 0.5 | 1057.4 | +39.3% | 1670.3 | +22.9% | 670.2 | +41.1% |
+| 1 | 997.8 | +31.5% | 1858.1 | +36.7% | 602.8 | +26.9% |
+| 1.5 | 907.5 | +19.6% | 1747.6 | +28.6% | 543.7 | +14.5% |
+| 2 | 850.0 | +12.0% | 1639.5 | +20.6% | 511.7 | +7.7% |
+| 3 | 793.6 | +4.6% | 1501.7 | +10.5% | 485.7 | +2.2% |
+| 4 | 772.2 | +1.8% | 1432.2 | +5.4% | 478.2 | +0.7% |
+| 6 | 760.9 | +0.3% | 1378.8 | +1.4% | 475.3 | +0.1% |
+| 8 | 759.1 | 0.0% | 1364.6 | +0.4% | 475.1 | 0.0% |
 
 At leads under 2 ns other cases move further but settle sooner.
-At the slow corner S1 rising with S0 at 0 before a falling A gives 945 ps against 331 ps at 0.5 ns, and S1 falling with S0 at 0 before a falling A gives 198 ps against 693 ps at 1 ns.
+At the slow corner S1 rising with S0 at 0 before a falling A gives 1169.7 ps against 602.6 ps at 0.5 ns, and S1 falling with S0 at 0 before a falling A gives 559.8 ps against 1279.1 ps at 1 ns.
 
-Taking every case into account, the delay stays within 5% of the held code from a lead of 3 ns (typical and fast) and 4 ns (slow), and within 1% from 6 ns (typical and slow) and 4 ns (fast).
-A code change must therefore precede an A edge by at least 4 ns for the timing views to hold within 5% at every corner, and by 6 ns for 1%.
-No limit of the specification bounds this settling time yet. The datasheet of ratrim_pdly2_1 states it.
+Taking every case into account, the delay stays within 5% of the held code from a lead of 3 ns (typical and fast) and 6 ns (slow), and within 1% from 6 ns (typical), 8 ns (slow) and 4 ns (fast).
+A code change must therefore precede an A edge by at least 6 ns for the timing views to hold within 5% at every corner, and by 8 ns for 1%, which is 2 ns more than the architecture plan states (section Programmable legs).
+No limit of the specification bounds this settling time. The datasheet of ratrim_pdly2_1 states it.
 The select bench reaches only 1.6 ns ahead of A, well inside this settling time.
