@@ -98,8 +98,8 @@ build/block/%.done: $(BLOCK_NETLIST) $(CELL_GDS) $(BLOCK_INPUTS) | $(VENV)
 	touch $@
 
 # STUDIES
-study: $(VENV)
-	$(PYTHON) -m ratrim.study --out doc/starved_study.md
+study: extract
+	$(PYTHON) -m ratrim.study --out doc/starved_study.md --jobs $(JOBS)
 
 # DATASHEETS
 # Written from the committed views and the figures of the last sign-off run, which RUN names

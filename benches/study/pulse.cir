@@ -1,20 +1,20 @@
 Starved delay cell, one data pulse against a settled reference
 .lib cornerMOSlv.lib ${section}
-.include starved_delay.sp
+.include ${netlist}
 .temp ${temp}
 .option itl1=200 itl4=20
 
 * PULSED COPY
 v_sup_p vdd_p 0 ${vdd}
 v_in_p a_p 0 pwl(0 0 ${rise_start} 0 ${rise_end} ${vdd} ${fall_start} ${vdd} ${fall_end} 0)
-xp x_p a_p vdd_p 0 starved_delay ${params}
+xp a_p x_p vdd_p 0 ${cell}
 c_load_p x_p 0 ${load}
 
 * SETTLED REFERENCE
 * A is high at the operating point, so this copy falls from a fully settled state.
 v_sup_s vdd_s 0 ${vdd}
 v_in_s a_s 0 pwl(0 ${vdd} ${fall_start} ${vdd} ${fall_end} 0)
-xs x_s a_s vdd_s 0 starved_delay ${params}
+xs a_s x_s vdd_s 0 ${cell}
 c_load_s x_s 0 ${load}
 
 .control
