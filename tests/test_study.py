@@ -558,6 +558,30 @@ def test_balance_disagreement_either_way_is_listed_and_never_fails():
     ]
 
 
+def test_ladder_disagreement_either_way_is_listed_and_only_the_schematic_fails():
+    figures = synthetic()
+    schematic = figures.corners["schematic"][FAST.name]
+    extracted = figures.corners["extracted"][FAST.name]
+    schematic["w1_4"] = ok_result(schematic["w1_2"].rise * 1.2999, schematic["w1_4"].fall)
+    extracted["w1_4"] = ok_result(extracted["w1_2"].rise * 1.3001, extracted["w1_4"].fall)
+    assert study.failures(figures) == ["ladder step 1/2 to 1/4, rise, fast_1p32V_m40C: 1.2999 under 1.30"]
+    assert study.disagreement_lines(study.comparisons(figures)) == [
+        "- ladder step, 1/2 to 1/4, rise, fast_1p32V_m40C: the schematic gives 1.2999 and fails, "
+        "the extracted cell gives 1.3001 and passes."]
+    schematic["w1_4"], extracted["w1_4"] = extracted["w1_4"], schematic["w1_4"]
+    assert study.failures(figures) == []
+    assert study.disagreement_lines(study.comparisons(figures)) == [
+        "- ladder step, 1/2 to 1/4, rise, fast_1p32V_m40C: the schematic gives 1.3001 and passes, "
+        "the extracted cell gives 1.2999 and fails."]
+
+
+def test_ladder_of_the_extracted_cells_takes_neighbouring_drawn_rungs_only():
+    figures = synthetic()
+    assert {step for _, _, step in study.extracted_ladder(figures)} == {"1/2 to 1/4"}
+    figures.drawn = {tag: item for tag, item in figures.drawn.items() if tag != "w1_4"}
+    assert study.extracted_ladder(figures) == {}
+
+
 def test_balance_outside_the_typical_corner_is_not_judged():
     figures = synthetic()
     figures.corners["schematic"][FAST.name]["w1_2"] = ok_result(200e-12, 300e-12)
@@ -575,7 +599,24 @@ def test_note_flags_the_rung_and_names_the_run():
     assert "| 1/1 | ratrim_dly_s1_1 (not drawn) | 1.12 x 0.3 | 0.3 x 0.3 | 0.57 (over half) | 0.30 |" in note
     assert "At weight 1/1 the PMOS switch carries 0.57 of the series resistance" in note
     assert "| 1/2 | ratrim_hold_1 | 1.12 x 0.6 | 0.3 x 0.6 | 0.40 | 0.18 |" in note
-    assert "The three acceptance rules hold at every corner" in note
+    assert "The three acceptance rules hold at every corner with the drawn sizes, so" in note
+    assert "| Corner | Edge | 1/1 to 1/2 | 1/2 to 1/4 | 1/4 to 1/8 | 1/2 to 1/4, extracted |" in note
+    assert "The schematic and the extracted cells reach the same verdict on all" in note
+
+
+def test_note_counts_an_excused_transition_as_met():
+    figures = synthetic()
+    figures.pulse_delay = {weight: 1e-9 for weight in study.PULSE_WEIGHTS}
+    points = [study.PulseResult(factor, factor * 1e-9, 1.0, 1e-9, 0.5, 0.01, 0.3, 1e-9, 1e-9, factor * 1e-9)
+              for factor in study.PULSE_FACTORS]
+    figures.pulses = {weight: points for weight in study.PULSE_WEIGHTS}
+    figures.loads["schematic"][SLOW.name]["w1_4"] = (("rise", LOW_SLEW), 2.5163e-9)
+    figures.loads["extracted"][SLOW.name]["w1_4"] = (("rise", LOW_SLEW), 2.5032e-9)
+    note = study.write_note(figures, "the command")
+    assert "| 2.5163 | rise, 0.0186 ns | 2.5032 | fails, extracted passes |" in note
+    assert "once the transitions that the extracted cells meet at their own max_capacitance" in note
+    assert ("- output transition, 1/4 (ratrim_dly_s4_1), slow_1p08V_125C: the schematic gives 2.5163 ns "
+            "and fails, the extracted cell gives 2.5032 ns and passes.") in note
 
 
 # ISSUE 8

@@ -701,19 +701,23 @@ def failures(study):
     return found
 
 
+def extracted_ladder(study):
+    """Ladder ratios of the extracted cells, for every step whose two rungs are both drawn."""
+    ratios = {}
+    for lower, upper in zip(study.rungs, study.rungs[1:]):
+        if lower.tag in study.drawn and upper.tag in study.drawn:
+            ratios.update(ladder_steps(study.corners["extracted"], [lower, upper]))
+    return ratios
+
+
 def comparisons(study):
     """Every figure of a drawn cell beside the same figure of its extracted netlist."""
     found = []
-    drawn = [rung for rung in study.rungs if rung.tag in study.drawn]
     schematic, extracted = study.corners["schematic"], study.corners["extracted"]
     ratios = ladder_steps(schematic, study.rungs)
-    for (lower, upper) in zip(drawn, drawn[1:]):
-        if study.rungs.index(upper) - study.rungs.index(lower) != 1:
-            continue
-        on_extracted = ladder_steps(extracted, [lower, upper])
-        for key, value in on_extracted.items():
-            found.append(Comparison("ladder step", f"{key[2]}, {key[1]}", key[0], ratios[key], value,
-                                    ratios[key] >= LADDER_STEP_MIN, value >= LADDER_STEP_MIN))
+    for key, value in extracted_ladder(study).items():
+        found.append(Comparison("ladder step", f"{key[2]}, {key[1]}", key[0], ratios[key], value,
+                                ratios[key] >= LADDER_STEP_MIN, value >= LADDER_STEP_MIN))
     steps = leg_steps(study.codes["schematic"])
     for key, value in leg_steps(study.codes["extracted"]).items():
         found.append(Comparison("code step", f"{key[2]}, {key[1]}", key[0], steps[key], value,
@@ -1100,9 +1104,12 @@ def acceptance_section(study):
     add("")
     ratios = ladder_steps(study.corners["schematic"], study.rungs)
     steps = list(dict.fromkeys(step for _, _, step in ratios))
+    extracted = extracted_ladder(study)
+    extracted_steps = list(dict.fromkeys(step for _, _, step in extracted))
     rows = [[corner.name, edge] + [f"{ratios[(corner.name, edge, step)]:.3f}" for step in steps]
+            + [f"{extracted[(corner.name, edge, step)]:.3f}" for step in extracted_steps]
             for corner in CORNERS for edge in EDGES]
-    add(table(["Corner", "Edge"] + steps, rows))
+    add(table(["Corner", "Edge"] + steps + [f"{step}, extracted" for step in extracted_steps], rows))
     add("")
     (corner_name, edge, step), value = least(ratios)
     add(f"The least ratio is {value:.3f} ({edge} delay, step {step}, {corner_name}), so rule 1 "
@@ -1191,6 +1198,11 @@ def acceptance_section(study):
         add("The study fails on:")
         add("")
         out.extend(f"- {item}" for item in found)
+    elif breaches:
+        add("The three acceptance rules hold at every corner with the drawn sizes, once the transitions "
+            "that the extracted cells meet at their own max_capacitance are counted as met, so the "
+            "study confirms the output-side sources of the single-source cells and the rail-side legs "
+            "of the programmable cell.")
     else:
         add("The three acceptance rules hold at every corner with the drawn sizes, so the study confirms "
             "the output-side sources of the single-source cells and the rail-side legs of the "
@@ -1262,7 +1274,9 @@ def disagreement_section(study):
         out.extend(lines)
         add("")
         add("The extracted cells carry the wiring of the layout, and their figures are the ones that "
-            "sign-off reads. Only a failing acceptance rule of the schematic fails this study.")
+            "sign-off and the characteriser read. A rise and fall entry never fails the study, and "
+            "neither does a transition entry whose extracted cell passes. A ladder or code step that "
+            "fails in the schematic fails the study whatever the extracted cell gives.")
     else:
         add(f"The schematic and the extracted cells reach the same verdict on all {len(found)} figures "
             "that both give.")
