@@ -8,8 +8,7 @@ from pathlib import Path
 from string import Template
 
 from . import BuildError, liberty, recipe, spice
-from .characterise import KIT_LOADS, SLEW_HIGH, SLEW_LOW, SLEWS, ramp_time, subckt_ports
-from .characterise import CharacteriseError
+from .characterise import KIT_LOADS, SLEW_HIGH, SLEW_LOW, SLEWS, CharacteriseError, ramp_time, subckt_ports
 from .input_load import switch_share
 from .spice import (CORNERS, Run, SpiceError, energy_from_charge, ngspice_version, number, parse_measures,
                     require, spiceinit_path)
@@ -34,8 +33,8 @@ BALANCE_CORNER = "typ_1p20V_25C"
 SHARE_LIMIT = 0.5               # switch's share of the series resistance
 
 # RUNGS
-# A rung with no recipe of its own is sized as RUNG_TEMPLATE with that rung's weight, which is
-# how the plan describes the release-2 ladder cells.
+# A rung with no recipe of its own is sized as RUNG_TEMPLATE with that rung's weight, as the
+# release-2 ladder cells will be.
 RUNG_CELLS = {"s1": "ratrim_dly_s1_1", "s2": "ratrim_hold_1", "s4": "ratrim_dly_s4_1", "s8": "ratrim_dly_s8_1"}
 RUNG_TEMPLATE = "ratrim_dly_s4_1"
 
