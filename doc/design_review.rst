@@ -23,11 +23,13 @@ Findings of the first review
      - high
      - Single-source cells put the source between switch and starved node and weight it by length.
        Programmable legs stay on the rail side, share one length and take their weight by width or count.
-     - The starved-stage study at three corners (``make study``, note ``doc/starved_study.md``) shows each ladder step at least 1.44 times slower, rise and fall, at every corner.
-       Its programmable-leg section runs ratrim_pdly2_1 at schematic level with every code at three corners and chose the capacitor on m (NMOS, 0.30 by 2.40 um), with a least step of 14.4 ps (fall, codes 10 to 11, fast_1p32V_m40C), so the 8 ps rule passes at every corner.
-       Rerun on commit 2c5a826 with the balanced PMOS legs of DR-23, it picks 1.2 um (least step 15.1 ps), while the drawn cell keeps 2.40 um; ``signoff/pending`` holds the row ``plan:study:starved_stage``.
-       ``tests/test_study.py`` covers the step rule (a step just under 8 ps fails, a code that is not faster fails), the choice of load and the match between the bench cell and the hand-written CDL.
-       On the extracted cells the delay and steps benches (``signoff run signoff/ratrim.toml`` on commit 75524af, spec table) give a ladder ratio of 1.852 to 1.959 (row dly_s4_ladder) and a least step of 15.285 ps (fall, codes 10 to 11, fast_1p32V_m40C, row pdly2_step) at the three corners.
+     - The starved-stage study at three corners (``make study``, note ``doc/starved_study.md``) takes every size from the rule table and the recipes, with the 0.36 um PMOS switch, the 1.12 um unit PMOS source, the 0.65 um PMOS legs and 0.34 um MPA of ratrim_pdly2_1 and its 0.30 by 2.40 um capacitor on m.
+       On the tree of commit 7abdc51 it shows each ladder step at least 1.475 times slower, rise and fall, at every corner, and a least code step of 26.5 ps (fall, codes 10 to 11, fast_1p32V_m40C), so both rules pass at schematic level.
+       The first runs chose the capacitor on m themselves (2.40 um, least step 14.4 ps, and 1.2 um on commit 2c5a826 with the balanced legs of DR-23), and the study now chooses no size.
+       The extracted cells run in the same benches and give 1.880 to 2.012 for the step from ratrim_hold_1 to ratrim_dly_s4_1 and a least code step of 28.8 ps.
+       The output transition at the largest characterised load stays within 2.5074 ns for every rung and code except ratrim_hold_1 and ratrim_dly_s4_1 at the slow corner at their own max_capacitance, 2.5103 and 2.5163 ns in the schematic against 2.5046 and 2.5032 ns extracted. That load is found on the extracted cell, so the note lists both figures and the study does not fail on them.
+       ``tests/test_study.py`` covers a ladder step of 1.2999 and 1.3001, a code step of 7.99 and 8 ps, a transition 0.1 ps past 2.5074 ns, a schematic breach that the extracted cell does or does not share, missing and garbled measures and Liberty entries, and the match between each bench cell and its hand-written CDL.
+       On the extracted cells the delay and steps benches (``signoff run signoff/ratrim.toml --only spec`` on the working tree of commit 93a43ed) give a ladder ratio of 1.877 to 1.895 (row dly_s4_ladder) and a least step of 28.847 ps (fast_1p32V_m40C, row pdly2_step), within 0.2% of the study's extracted figures.
    * - DR-2
      - Clock tree synthesis removes the planted skew of the test block (CTS-0036 buffers), or stops with ODB-0370 when the planted buffers are dont_touch.
      - high

@@ -124,7 +124,10 @@ The widths and the deck's findings are in `doc/recipe_variants.md`.
 
 ## Studies and benches
 
-`make study` reruns the starved-stage schematic study and rewrites `doc/starved_study.md`.
+`make study` extracts the cells and reruns the starved-stage schematic study, which rewrites `doc/starved_study.md`.
+The study takes every size from the rule table and the recipes and judges it at schematic level at the three corners, with the extracted cells in the same benches beside it.
+It fails when a ladder step, a code step of ratrim_pdly2_1 or an output transition at the largest characterised load breaks the plan's acceptance rule in the schematic. Rise and fall balance and each rung's switch share are reported and never fail it.
+With the cells drawn and extracted, `make study` took 91 to 108 s on two cores in three runs (`taskset -c 6,7`, JOBS=2, trees of commits 2898547, 93a43ed and 7abdc51).
 `.venv/bin/python -m ratrim.input_load` draws and extracts the single-source cells at several PMOS switch widths and prints A's capacitance at every corner, the rise and fall balance and each switch's share of the current (`doc/input_load.md`).
 Sign-off runs every bench in `benches/` on the extracted cells at the three corners, and the specification's rows read their figures.
 

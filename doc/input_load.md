@@ -71,7 +71,8 @@ At 0.34 um ratrim_hold_1 routes differently and A comes out 0.08 fF lower than t
 ratrim_pdly2_1 sets its own PMOS switch (0.34 um) and PMOS legs (0.65 um) in its recipe for its balance (note on the layout of ratrim_pdly2_1), so the rule table's switch and unit PMOS do not reach it.
 A of ratrim_pdly2_1 is 1.47 fF at the typical corner and 1.42 to 1.51 fF over the corners in its Liberty, with no bound.
 
-The starved-stage study (`make study`) predates the switches' own widths and still sizes the PMOS switch with the source, so its choice of the unit PMOS no longer matches the cells, and `signoff/pending` says so.
+The starved-stage study (`make study`) takes these widths from the rule table and the recipes and gives each rung's switch shares beside its delays.
+On the tree of commit 7abdc51 the slower over the faster schematic delay at the typical corner is at most 1.156 over every rung and code, against 1.145 and 1.124 for the extracted ratrim_hold_1 and ratrim_dly_s4_1 in the same bench.
 
 ## The unstarved fault
 

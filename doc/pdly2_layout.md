@@ -1,6 +1,6 @@
 # Layout of ratrim_pdly2_1
 
-ratrim_pdly2_1 is drawn from cells/ratrim_pdly2_1.toml with 16 devices. The legs sit on the rail side of the switch pair and share one length (2.40 um, `[legs]` in the rule table), as the programmable-leg section of the starved-stage study assumes. The capacitor on m is an NMOS of 0.30 by 2.40 um with source and drain on VSS, the size that study chose.
+ratrim_pdly2_1 is drawn from cells/ratrim_pdly2_1.toml with 16 devices. The legs sit on the rail side of the switch pair and share one length (2.40 um, `[legs]` in the rule table), as the programmable-leg section of the starved-stage study assumes. The capacitor on m is an NMOS of 0.30 by 2.40 um with source and drain on VSS (`[load]` in the rule table), the size that the first run of that study chose.
 
 | device | type | W x L (um) | gate | channel |
 | --- | --- | --- | --- | --- |
