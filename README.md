@@ -128,6 +128,7 @@ The widths and the deck's findings are in `doc/recipe_variants.md`.
 The study takes every size from the rule table and the recipes and judges it at schematic level at the three corners, with the extracted cells in the same benches beside it.
 It fails when a ladder step, a code step of ratrim_pdly2_1 or an output transition at the largest characterised load breaks the plan's acceptance rule in the schematic. Rise and fall balance and each rung's switch share are reported and never fail it.
 With the cells drawn and extracted, `make study` took 91 to 108 s on two cores in three runs (`taskset -c 6,7`, JOBS=2, trees of commits 2898547, 93a43ed and 7abdc51).
+On a fresh clone of commit 2b1c224 it took 235 s on the same two cores, of which 40 s installed the virtual environment, 121 s drew the cells, 2 s extracted them and about 72 s ran the study, and the note came out unchanged but for the commit it names.
 `.venv/bin/python -m ratrim.input_load` draws and extracts the single-source cells at several PMOS switch widths and prints A's capacitance at every corner, the rise and fall balance and each switch's share of the current (`doc/input_load.md`).
 Sign-off runs every bench in `benches/` on the extracted cells at the three corners, and the specification's rows read their figures.
 
