@@ -58,7 +58,8 @@ Findings of the first review
        On the extracted cells (``signoff run signoff/ratrim.toml`` on commit 75524af, spec table) ratrim_hold_1 adds 128.67 to 288.16 ps over the buffer and ratrim_dly_s4_1 is 1.852 to 1.959 times ratrim_hold_1 at the three corners; with the narrower switches (commit 2c5a826) the figures are 137.75 to 373.90 ps and 1.877 to 1.895.
        ``tests/faults/hold_1_unstarved.patch`` puts both sources at 0.13 um in the recipe and the CDL. Sign-off plants it with ``fails = "spec:hold_1_added"``, its LVS still passes, and the row falls to 16.36 to 50.10 ps, under the limit at two of the three corners (faults check of the same run).
        Since the PMOS switch is narrow (DR-20) the switch alone slows the unstarved stack: in ``signoff run signoff/ratrim.toml`` on commit 96a3684 (0.38 um switch) the fault added 44.35, 68.71 and 122.64 ps at the fast, typical and slow corners, and on commit 2c5a826 (0.36 um switch, 1.12 um unit PMOS) 45.94, 71.16 and 127.05 ps, over the 40 ps limit at all three, while the cell as drawn adds 137.75 to 373.90 ps.
-       No single bound on this figure separates the two at every corner, so the fault stands in ``signoff/pending`` as a listed miss (``ratrim:faults:hold_1_unstarved``, ``finding:hold_1_added_bound``).
+       The specification's 40 ps therefore no longer catches the fault, which stands in ``signoff/pending`` as a listed miss (``ratrim:faults:hold_1_unstarved``, ``finding:hold_1_added_bound``) until the locked limit changes.
+       The project's own row hold_1_starved (at least 80 ps on the same figure) lies between the two at the fast corner, and a second fault entry plants the same patch against it: in ``signoff run signoff/ratrim.toml --only spec,faults`` on the tree committed as b9211f6 the drawn cell passes it with 137.75 ps and the planted cell fails it with 45.94 ps.
    * - DR-6
      - Release 2 overran 60 minutes of CI on two cores.
      - high
@@ -77,12 +78,13 @@ Findings of the first review
    * - DR-8
      - A select edge inside the A transition moves the delay of ratrim_pdly2_1 outside the range of every code.
      - medium
-     - A select bench sweeps select edges across the A transition at every corner, the datasheet states the worst excursion and that a code must be set at least 4 ns before an A edge, and the block loads its codes once after reset.
+     - A select bench sweeps select edges across the A transition at every corner, the datasheet states the worst excursion and how long before an A edge a code must be set, and the block loads its codes once after reset.
      - ``benches/select.sp`` sweeps one select pin across the A transition in all 16 cases (pin, direction, level of the other pin, edge of A) at 13 offsets from -1.6 to +1.6 ns.
        Sign-off prints the worst excursion at every corner (stretch row pdly2_select_excursion): 431.41 to 689.13 ps on the extracted 31-site cell, S1 rising with S0 at 0, 200 ps after a falling A (``signoff run signoff/ratrim.toml`` on commit 75524af, spec table).
        The review's 11 ps came from a select edge 17 ps after A; the drawn cell's schematic in the same bench gave 444 ps at the fast corner on the tree of commit 3125a46, so the placement of the edge matters more than extraction (note ``doc/select_bench.md``).
        ``tests/test_benches.py`` checks the bench's worst-case picks and its refusals with stub cells.
-       A study on the extracted cell (``benches/study/select_settling.toml`` on commit cedf848, the same lead times as on commit 3125a46 before the rerouting) shows that a code change must precede an A edge by 4 ns (6 ns for 1%) for the timing views to hold within 5% at every corner; no limit of the specification bounds this yet (``finding:select_settling`` in the pending list), and the datasheet is not written.
+       A study on the extracted cell (``signoff sim benches/study/select_settling.toml select_settling`` on the tree of commit 72c9fc5, the balanced cell of DR-23) shows that a code change must precede an A edge by 6 ns (8 ns for 1%) for the timing views to hold within 5% at every corner, 2 ns more than before the balance (commit cedf848); the slow corner sets both (note ``doc/select_bench.md``, section Settling after a code change).
+       No limit of the specification bounds this settling time. The datasheet of ratrim_pdly2_1 states the worst excursion of each corner from the sign-off run that it names, the lead time of each corner from the study, and that codes change only while A is quiet.
        The test block takes the code of ratrim_pdly2_1 from a register that loads on the first ``cfg_load`` after reset and then holds, and ``tests/test_block.py`` simulates the RTL in Icarus with three loads in a row and sees the first code stay.
    * - DR-9
      - The plan claimed less area per ps than the kit's delay gates without evidence.
@@ -166,9 +168,10 @@ Findings after release 1's cells were built
        It was the one survivor of a random draw of seven faults (seed 20261220) from nineteen candidates over the three recipes, the rule table and the CDL, as reported with the issue that asked for this row; the draw was not rerun here.
        One 5 nm grid step is within 1% of every size of 0.50 um or more, so the same slip passes on the widths 0.60, 0.74, 1.01 and 1.12 um and the lengths 0.60, 1.20 and 2.40 um of the three cells (arithmetic on the CDL, not a run).
      - low
-     - None. The tolerance is sign-off's and stays as it is.
-     - ``tests/faults/hold_1_mps_1u.patch`` (a 5 nm slip on MPS, 1.115 for 1.12 um, since MPA is now 0.36 um wide, DR-20) is planted by sign-off with ``fails = "lvs"`` and stays as a listed miss in ``signoff/pending``, beside the row ``finding:lvs_size_tolerance``.
-       ``tests/test_faults.py`` checks that the patch applies and changes the CDL alone.
+     - The tolerance is sign-off's and stays as it is. ``make sizes`` (``python -m ratrim.sizes``, a stage of ``make check``) holds every device size of the hand-written CDL to the extracted layout exactly, device by device on the same nets.
+     - ``tests/faults/hold_1_mps_1u.patch`` (a 5 nm slip on MPS, 1.115 for 1.12 um, since MPA is now 0.36 um wide, DR-20) is planted by sign-off with ``fails = "lvs"``, which passes it, and that item stands in ``signoff/pending`` as a 'tool:' row.
+       A second fault entry plants it with ``command = "make sizes"``, which fails on it (``signoff run signoff/ratrim.toml --only spec,faults`` on the tree committed as b9211f6).
+       ``tests/test_sizes.py`` checks one grid step off in the CDL and in the layout, on either side, in width and length, devices on other nets, missing and extra devices, and unreadable input; ``tests/test_faults.py`` checks that the patch applies and changes the CDL alone.
    * - DR-15
      - A unit NMOS length of 0.40 um makes an NMOS leg of weight 1/8 0.225 um wide, narrower than a contacted Activ (Cnt.a plus twice Cnt.c, 0.30 um), and the generator's own shape check does not look at Activ enclosure of Cont.
        The case ``tests/cases/recipes/nmos_l40_leg.toml``, ratrim_dly_s4_1 with its NMOS source as such a leg, with its own rule table and CDL, built at 11 sites with the generator of commit b100463; the kit's DRC then reported Cnt.c twice and lvs passed.

@@ -11,7 +11,7 @@ Area, delay and energy are measured against the kit's own cells and reported bes
 
 ```sh
 make          # builds the library: GDS and LEF from every recipe in cells/, Liberty and Verilog, and the committed views
-make check    # routes the test block, runs the hold study, the unit tests, sign-off of the library and sign-off of the generator's test library
+make check    # routes the test block, runs the hold study, the size check, the unit tests, sign-off of the library and of the generator's test library, and compares the datasheets
 ```
 
 Both commands create the virtual environment `.venv` from `pyproject.toml` first, when it is missing or older than that file.
@@ -34,6 +34,9 @@ The project is signed off by the `signoff` command, which is installed on the ma
 A run is signed off only when the last line reads `SIGNOFF PASS`.
 It then runs `signoff run signoff/variants.toml --only drc,lvs,lef` on the generator's test library, which ends in `SIGNOFF PARTIAL` because it runs three checks only, and fails on any item not listed in `signoff/pending`.
 `SIGNOFF OPEN` means that every failing item is listed in `signoff/pending`, each with its reason, and the library is then not signed off.
+A row whose reason starts with `tool:` marks an item that sign-off itself cannot judge for this library, with the own check that stands in.
+Sign-off's lvs passes a device size within 1%, so `make sizes` (a stage of `make check`) holds every device size of the hand-written CDL to the extracted layout exactly.
+After sign-off, `make check` makes the datasheets again with the command in their first line and fails where a file differs from the committed one (stage datasheets-check).
 `signoff/ratrim.limits.toml` is the locked specification and is never edited here.
 
 ## Tools
