@@ -104,6 +104,35 @@ def test_liberty_figure_from_its_corner(case_kit):
     assert sheet.ours["fast_1p32V_m40C"].pins["A"][1] == pytest.approx(0.00145572)
 
 
+def test_pulse_widths_from_their_corner(case_kit):
+    sheet = gather()
+    assert sheet.ours["typ_1p20V_25C"].pulse == (1.45, 1.4)
+    assert sheet.ours["slow_1p08V_125C"].pulse == (2.1, 2.05)
+    assert sheet.ours["fast_1p32V_m40C"].pulse == (1.1, 1.05)
+    assert sheet.theirs["typ_1p20V_25C"].pulse is None
+
+
+def case_library(tmp_path, old, new):
+    lib = tmp_path / "lib"
+    shutil.copytree(CASES / "lib", lib)
+    path = lib / "ratrim_slow_1p08V_125C.lib"
+    text = path.read_text()
+    assert old in text
+    path.write_text(text.replace(old, new, 1))
+    return lib
+
+
+@pytest.mark.parametrize("old, new, message", [
+    ("      min_pulse_width_high : 2.1;\n      min_pulse_width_low : 2.05;\n", "", "no min_pulse_width"),
+    ("min_pulse_width_low : 2.05;", "", "min_pulse_width_low"),
+    ("min_pulse_width_high : 2.1;", "min_pulse_width_high : 2.1ns;", "not a number"),
+    ("min_pulse_width_high : 2.1;", "min_pulse_width_high : 0;", "not positive"),
+])
+def test_missing_or_garbled_pulse_width_fails(case_kit, tmp_path, old, new, message):
+    with pytest.raises(DatasheetError, match=message):
+        gather(lib=case_library(tmp_path, old, new))
+
+
 # FIGURES BY HAND
 
 def test_hold_fall_delay_matches_committed_table():

@@ -171,6 +171,7 @@ class CellCorner:
     max_capacitance: float
     arcs: list
     leakage: list           # (when, pW)
+    pulse: tuple = None     # min_pulse_width_high and _low of A (ns), where the Liberty gives them
 
 
 def _float(text, where):
@@ -278,10 +279,19 @@ def cell_figures(library, name, where):
     if not leakage:
         raise DatasheetError(f"{where}: no leakage_power")
 
+    input_a = [pin for pin in cell.find("pin") if pin.name == "A"][0]
+    widths = [input_a.attributes.get(f"min_pulse_width_{level}") for level in ("high", "low")]
+    pulse = None
+    if any(width is not None for width in widths):
+        pulse = tuple(_float(width, f"{where}: pin A: min_pulse_width_{level}")
+                      for width, level in zip(widths, ("high", "low")))
+        if min(pulse) <= 0:
+            raise DatasheetError(f"{where}: pin A: min_pulse_width {pulse} is not positive")
+
     return CellCorner(area=_float(cell.attributes.get("area"), f"{where}: area"), pins=pins,
                       max_capacitance=_float(output.attributes.get("max_capacitance"), f"{where}: max_capacitance"),
                       arcs=[arcs[code] for code in sorted(arcs, key=lambda code: code or "")],
-                      leakage=leakage)
+                      leakage=leakage, pulse=pulse)
 
 
 # DERIVED FIGURES
@@ -396,6 +406,8 @@ def gather(name, values, values_path, lib, lef, proof, kit_name):
         except kit.KitError as error:
             raise DatasheetError(str(error)) from None
         theirs[corner] = cell_figures(load_library(kit_path), product.kit_cell, str(kit_path))
+        if ours[corner].pulse is None:
+            raise DatasheetError(f"{path}: {name}: pin A has no min_pulse_width_high and _low")
 
     for side, cell in ((ours, name), (theirs, product.kit_cell)):
         states = [sorted(state for state, _ in side[corner].leakage) for corner in CORNERS]
@@ -537,6 +549,19 @@ def page(sheet, sources):
                            f"{area_per_ps(area, fast.rise, fast.fall):.4f}"])
     lines += _table(["cell"] + code_head + ["slow/fast rise", "slow/fast fall", "area per ps (um2/ps)"], rows)
     lines += ["", f"![Delay of {name} against load]({name}_delay.png)", ""]
+
+    # PULSE WIDTH
+    lines += ["## Pulse width at A", "",
+              "A pulse on A shorter than the Liberty's min_pulse_width_high or min_pulse_width_low leaves "
+              "the starved node short of its rest level, so the next edge comes early and the Liberty delay "
+              "does not hold. The widths are the least at which the delay of the second edge stays within 5% "
+              "of an edge from rest, at 0.1 ns ramps and 10 fF"
+              + (", the greatest over the select codes" if select else "")
+              + ". A block must not switch A sooner; the hold study checks this in the test block.", ""]
+    lines += _table(["pulse"] + [f"{head} (ps)" for head in corner_heads], [
+        ["high (A rises, then falls)"] + [_ps(sheet.ours[corner].pulse[0]) for corner in CORNERS],
+        ["low (A falls, then rises)"] + [_ps(sheet.ours[corner].pulse[1]) for corner in CORNERS]])
+    lines.append("")
 
     # LEAKAGE
     unit, scale = leakage_unit([value for corner in CORNERS
