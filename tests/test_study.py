@@ -619,7 +619,7 @@ def test_note_counts_an_excused_transition_as_met():
             "and fails, the extracted cell gives 2.5032 ns and passes.") in note
 
 
-# ISSUE 8
+# SHORT DATA PULSES
 
 def test_settle_point_takes_last_entry_into_tolerance():
     points = [(1.0, 0.80), (2.0, 0.949), (3.0, 0.951), (4.0, 0.99)]

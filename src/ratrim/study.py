@@ -38,7 +38,7 @@ SHARE_LIMIT = 0.5               # switch's share of the series resistance
 RUNG_CELLS = {"s1": "ratrim_dly_s1_1", "s2": "ratrim_hold_1", "s4": "ratrim_dly_s4_1", "s8": "ratrim_dly_s8_1"}
 RUNG_TEMPLATE = "ratrim_dly_s4_1"
 
-# ISSUE 8
+# SHORT DATA PULSES
 SETTLE_TOLERANCE = 0.05
 PULSE_WEIGHTS = (Fraction(1, 4), Fraction(1, 8))
 PULSE_FACTORS = tuple(round(0.5 + 0.05 * step, 2) for step in range(71))
