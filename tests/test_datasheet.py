@@ -271,6 +271,8 @@ def test_datasheet_written(run_kit):
     assert "| bench figures |" in text and "case run" in text and "case views" in text
     assert f"]({CELL}_delay.png)" in text and f"]({CELL}_layout.png)" in text
     assert "| fast | ratrim_hold_1 | 246.6 | 285.9 |" in text
+    assert "| low (A falls, then rises) | 1400.0 | 2050.0 | 1050.0 |" in text
+    assert "| high, pulse bench (hold_1_settle) | 500 | 800 | 350 |" in text
     for picture in ("delay", "layout"):
         assert (out / f"{CELL}_{picture}.png").read_bytes()[:8] == b"\x89PNG\r\n\x1a\n"
 

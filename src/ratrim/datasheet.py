@@ -32,7 +32,7 @@ SETTLING_SECTION = "Settling after a code change"
 SETTLE_5_NS = {"typ_1p20V_25C": 3, "slow_1p08V_125C": 6, "fast_1p32V_m40C": 3}
 SETTLE_1_NS = {"typ_1p20V_25C": 6, "slow_1p08V_125C": 8, "fast_1p32V_m40C": 4}
 
-UNITS = {"input_cap": "fF", "rise_fall": "", "select_excursion": "ps", "quiet_glitch": "%"}
+UNITS = {"input_cap": "fF", "rise_fall": "", "settle": "ps", "select_excursion": "ps", "quiet_glitch": "%"}
 
 
 class DatasheetError(Exception):
@@ -45,6 +45,7 @@ class Product:
     summary: str
     input_cap: str
     rise_fall: tuple
+    pulse: tuple            # pulse bench rows of the high and the low pulse
     excursion: str = None
     glitch: str = None
 
@@ -55,18 +56,18 @@ CELLS = {
         "sg13g2_dlygate4sd1_1",
         "a hold-fix buffer (X = A) of the smallest area in the library. A drives one current-starved "
         "inverter whose long-channel source has weight 1/2, followed by an output inverter.",
-        "hold_1_input_cap", ("hold_1_rise_fall",)),
+        "hold_1_input_cap", ("hold_1_rise_fall",), ("hold_1_settle", "hold_1_low_settle")),
     "ratrim_dly_s4_1": Product(
         "sg13g2_dlygate4sd3_1",
         "a delay buffer (X = A). A drives one current-starved inverter whose long-channel source has "
         "weight 1/4, followed by an output inverter.",
-        "dly_s4_input_cap", ("dly_s4_rise_fall",)),
+        "dly_s4_input_cap", ("dly_s4_rise_fall",), ("dly_s4_settle", "dly_s4_low_settle")),
     "ratrim_pdly2_1": Product(
         "sg13g2_dlygate4sd3_1",
         "a programmable delay buffer (X = A) with a two-bit select code. The starved inverter has a base "
         "leg of weight 1/8, and S0 and S1 switch legs of weight 1/8 and 2/8 beside it.",
         "pdly2_input_cap", tuple(f"pdly2_code{code}_rise_fall" for code in CODES),
-        "pdly2_select_excursion", "pdly2_quiet_glitch"),
+        ("pdly2_settle", "pdly2_low_settle"), "pdly2_select_excursion", "pdly2_quiet_glitch"),
 }
 
 
@@ -422,7 +423,8 @@ def gather(name, values, values_path, lib, lef, proof, kit_name):
     sites(width, name)
     sites(kit_width, product.kit_cell)
 
-    rows = [product.input_cap, *product.rise_fall] + [row for row in (product.excursion, product.glitch) if row]
+    rows = [product.input_cap, *product.rise_fall, *product.pulse] + [row for row in (product.excursion, product.glitch)
+                                                                       if row]
     bench = {row: {corner: bench_figure(values, values_path, row, corner) for corner in CORNERS} for row in rows}
     return Sheet(name, product, width, height, kit_width, kit_height, ours, theirs, bench,
                  read_proof(Path(proof) / f"{name}.toml", name))
@@ -558,10 +560,14 @@ def page(sheet, sources):
               "of an edge from rest, at 0.1 ns ramps and 10 fF"
               + (", the greatest over the select codes" if select else "")
               + ". A block must not switch A sooner; the hold study checks this in the test block.", ""]
+    high, low = sheet.product.pulse
     lines += _table(["pulse"] + [f"{head} (ps)" for head in corner_heads], [
         ["high (A rises, then falls)"] + [_ps(sheet.ours[corner].pulse[0]) for corner in CORNERS],
-        ["low (A falls, then rises)"] + [_ps(sheet.ours[corner].pulse[1]) for corner in CORNERS]])
-    lines.append("")
+        ["low (A falls, then rises)"] + [_ps(sheet.ours[corner].pulse[1]) for corner in CORNERS],
+        [f"high, pulse bench ({high})"] + [f"{sheet.bench[high][corner]:.0f}" for corner in CORNERS],
+        [f"low, pulse bench ({low})"] + [f"{sheet.bench[low][corner]:.0f}" for corner in CORNERS]])
+    lines += ["", "The pulse bench of sign-off searches the same intervals on the extracted cell apart from the "
+              "characteriser.", ""]
 
     # LEAKAGE
     unit, scale = leakage_unit([value for corner in CORNERS
