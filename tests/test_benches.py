@@ -1,4 +1,5 @@
 import importlib.util
+import math
 import os
 import re
 import shutil
@@ -8,12 +9,14 @@ from pathlib import Path
 
 import pytest
 
+from ratrim import characterise
 from ratrim.characterise import CAP_SETTLE, EDGE_START, MAX_STEP, PIN_SLEW, STEP, Edges
 
 ROOT = Path(__file__).resolve().parent.parent
 BENCHES = ROOT / "benches"
 STUBS = ROOT / "tests" / "cases" / "benches" / "stubs.sp"
 CAP_STUBS = ROOT / "tests" / "cases" / "benches" / "input_cap_stubs.sp"
+PULSE_STUBS = ROOT / "tests" / "cases" / "benches" / "pulse_stubs.sp"
 RUN_TIMEOUT = 600        # a hung run fails instead of stalling the suite
 WORKERS = 2
 FIGURE = re.compile(r"^(\w+) = (\S+)$")
@@ -54,7 +57,7 @@ class BenchError(Exception):
 # RUNNING A DECK
 
 def unit(name):
-    if name in LEVELS or name.endswith("_leak"):
+    if name in LEVELS or name.endswith("_leak") or name.endswith("_move"):
         return ""
     return "f" if name.endswith("_cap") else "p"
 
@@ -634,3 +637,135 @@ def test_hand_refuses_a_garbled_swing(tmp_path, capsys, swing, message):
     assert code == 1
     assert message in error
     assert not printed
+
+
+# PULSE BENCH
+# Stub delays and recovery times in ps, and moves as shares of the settled delay. A second
+# edge that comes less than its recovery time after the first reaches X early by its move.
+
+PULSE_STUB = {
+    "vdd": 1.2,
+    "ladder_delay": 590, "ladder_fall_move": 0.2, "ladder_rise_move": 0.2, "ladder_swing": 1,
+    "ladder_high": 1475, "ladder_low": 1275,
+    "hold_delay": 290, "hold_fall_move": 0.2, "hold_rise_move": 0.2, "hold_swing": 1,
+    "hold_high": 475, "hold_low": 575,
+    "pdly_delay": 390, "pdly_fall_move": 0.2, "pdly_rise_move": 0.2, "pdly_swing": 1,
+    "code00_high": 1575, "code01_high": 875, "code10_high": 675, "code11_high": 525,
+    "code00_low": 3775, "code01_low": 2175, "code10_low": 1625, "code11_low": 1325,
+}
+PULSE_LONGEST_PS = characterise.PULSE_LONGEST * characterise.PULSE_RESOLUTION * 1e12
+# figure and the stub recovery time that sets it
+PULSE_FIGURES = {
+    "ratrim_dly_s4_1_settle_ps": "ladder_high", "ratrim_dly_s4_1_low_settle_ps": "ladder_low",
+    "ratrim_hold_1_settle_ps": "hold_high", "ratrim_hold_1_low_settle_ps": "hold_low",
+    **{f"ratrim_pdly2_1_code{code}_settle_ps": f"code{code}_high" for code in ("00", "01", "10", "11")},
+    **{f"ratrim_pdly2_1_code{code}_low_settle_ps": f"code{code}_low" for code in ("00", "01", "10", "11")},
+}
+REVERSED = {f"code{code}_{sense}": PULSE_STUB[f"code{other}_{sense}"]
+            for code, other in (("00", "11"), ("01", "10"), ("10", "01"), ("11", "00")) for sense in ("high", "low")}
+
+PULSE_CASES = {
+    "recoveries": {},
+    "reversed_codes": REVERSED,
+    "fall_just_past": dict(ladder_fall_move=0.051, ladder_rise_move=0.049, hold_fall_move=0.051, hold_rise_move=0.049),
+    "rise_just_past": dict(ladder_fall_move=0.049, ladder_rise_move=0.051, hold_fall_move=0.049, hold_rise_move=0.051),
+    "never_settles": dict(code01_low=PULSE_LONGEST_PS + 475, code10_high=PULSE_LONGEST_PS + 475),
+    "pdly2_never_switches": dict(pdly_swing=0),
+}
+
+
+def grid_above(recovery):
+    """The pulse that the bench must find for a stub recovery time: the next 50 ps step up."""
+    return math.ceil(recovery / 50) * 50
+
+
+class PulseRuns:
+    """One pulse run per case, two at a time."""
+
+    def __init__(self, scratch):
+        self.scratch = scratch
+        with ThreadPoolExecutor(max_workers=WORKERS) as pool:
+            self.results = dict(zip(PULSE_CASES, pool.map(self.attempt, PULSE_CASES)))
+
+    def attempt(self, name):
+        try:
+            return run("pulse.sp", self.scratch / name, stubs=PULSE_STUBS, defaults=PULSE_STUB, **PULSE_CASES[name])
+        except BenchError as error:
+            return error
+
+    def figures(self, name):
+        result = self.results[name]
+        if isinstance(result, Exception):
+            raise result
+        return result
+
+
+@pytest.fixture(scope="module")
+def pulse_runs(tmp_path_factory):
+    return PulseRuns(tmp_path_factory.mktemp("pulse"))
+
+
+@pytest.mark.parametrize("name", ["recoveries", "reversed_codes"])
+def test_pulse_finds_every_recovery_time_on_the_grid(pulse_runs, name):
+    printed = pulse_runs.figures(name)
+    values = dict(PULSE_STUB, **PULSE_CASES[name])
+    for figure, recovery in PULSE_FIGURES.items():
+        assert printed[figure] == pytest.approx(grid_above(values[recovery]), abs=0.01), figure
+    assert printed["ratrim_dly_s4_1_settled_fall_ps"] == pytest.approx(590, abs=0.01)
+    assert printed["ratrim_pdly2_1_code10_settled_rise_ps"] == pytest.approx(390, abs=0.01)
+
+
+@pytest.mark.parametrize("name", ["recoveries", "reversed_codes"])
+def test_pulse_takes_the_greatest_code_of_each_sense(pulse_runs, name):
+    printed = pulse_runs.figures(name)
+    values = dict(PULSE_STUB, **PULSE_CASES[name])
+    for sense, suffix in (("high", ""), ("low", "_low")):
+        greatest = max(grid_above(values[f"code{code}_{sense}"]) for code in ("00", "01", "10", "11"))
+        assert printed[f"ratrim_pdly2_1{suffix}_settle_ps"] == pytest.approx(greatest, abs=0.01)
+    assert printed["ratrim_pdly2_1_settle_ps"] != printed["ratrim_pdly2_1_low_settle_ps"]
+
+
+# With a move of 4.9% the early edge holds, so the search goes on down to the shortest pulse
+# whose first edge has reached X when the second starts: 50 ps of half ramp past the delay.
+@pytest.mark.parametrize("name, failing, holding", [
+    ("fall_just_past", "settle", "low_settle"),
+    ("rise_just_past", "low_settle", "settle"),
+])
+def test_pulse_move_just_past_five_percent(pulse_runs, name, failing, holding):
+    printed = pulse_runs.figures(name)
+    assert printed[f"ratrim_dly_s4_1_{failing}_ps"] == pytest.approx(grid_above(PULSE_STUB[
+        "ladder_high" if failing == "settle" else "ladder_low"]), abs=0.01)
+    assert printed[f"ratrim_hold_1_{failing}_ps"] == pytest.approx(grid_above(PULSE_STUB[
+        "hold_high" if failing == "settle" else "hold_low"]), abs=0.01)
+    assert printed[f"ratrim_dly_s4_1_{holding}_ps"] == pytest.approx(650, abs=0.01)
+    assert printed[f"ratrim_hold_1_{holding}_ps"] == pytest.approx(350, abs=0.01)
+
+
+def test_pulse_that_never_settles_prints_no_figure(pulse_runs):
+    printed = pulse_runs.figures("never_settles")
+    for figure in ("ratrim_pdly2_1_code01_low_settle_ps", "ratrim_pdly2_1_low_settle_ps",
+                   "ratrim_pdly2_1_code10_settle_ps", "ratrim_pdly2_1_settle_ps"):
+        assert figure not in printed
+    assert printed["ratrim_pdly2_1_code00_low_settle_ps"] == pytest.approx(3800, abs=0.01)
+    assert printed["ratrim_pdly2_1_code11_settle_ps"] == pytest.approx(550, abs=0.01)
+
+
+def test_pulse_of_a_cell_that_never_switches_prints_no_figure(pulse_runs):
+    printed = pulse_runs.figures("pdly2_never_switches")
+    assert not [name for name in printed if name.startswith("ratrim_pdly2_1")]
+    assert printed["ratrim_dly_s4_1_settle_ps"] == pytest.approx(1500, abs=0.01)
+    assert printed["ratrim_hold_1_low_settle_ps"] == pytest.approx(600, abs=0.01)
+
+
+def test_pulse_conditions_are_the_characterisers():
+    text = (BENCHES / "pulse.sp").read_text()
+    params = {name: spice_number(value) for line in text.splitlines() if line.lower().startswith(".param ")
+              for name, value in re.findall(r"(\w+)\s*=\s*(\S+)", line)}
+    assert params["ramp"] == pytest.approx(characterise.PULSE_RAMP, rel=1e-9, abs=0)
+    loads = [spice_number(line.split()[3]) for line in text.splitlines() if re.match(r"c[xy] ", line)]
+    assert len(loads) == 6
+    assert loads == pytest.approx([characterise.PULSE_LOAD] * 6, rel=1e-9, abs=0)
+    control = dict(re.findall(r"^let (limit|longest|finest) = (\S+)$", text, flags=re.MULTILINE))
+    assert float(control["limit"]) == characterise.PULSE_LIMIT
+    assert float(control["longest"]) == pytest.approx(PULSE_LONGEST_PS * 1e-12, rel=1e-9, abs=0)
+    assert float(control["finest"]) == pytest.approx(characterise.PULSE_RESOLUTION, rel=1e-9, abs=0)

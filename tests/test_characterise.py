@@ -393,7 +393,8 @@ def synthetic_result(selects=()):
     states = {state: 100e-12 for state in itertools.product((0, 1), repeat=len(inputs))}
     static = Static(states, {pin: (2e-15, 2e-15) for pin in inputs},
                     {pin: [(1e-15, 1e-15)] * len(SLEWS) for pin in selects})
-    return CellResult(cell, 40e-15, arcs, static)
+    pulse = {"high": {code: 1.45e-9 for code in cell.codes()}, "low": {code: 1.25e-9 for code in cell.codes()}}
+    return CellResult(cell, 40e-15, arcs, static, pulse)
 
 
 def test_liberty_reads_back_its_tables():
@@ -640,6 +641,271 @@ def test_a_failure_at_a_later_corner_leaves_no_library(tmp_path, monkeypatch):
         return [result], 1
 
     monkeypatch.setattr(characterise, "characterise_corner", corner_run)
+    monkeypatch.setattr(characterise, "shortest_pulses", lambda plan, corner: ({"case_cell": result.pulse}, 1))
     with pytest.raises(CharacteriseError, match="run failed"):
         characterise.characterise(["rc_cell"], out=tmp_path, jobs=1, runs=tmp_path / "runs")
     assert not list(tmp_path.glob("*.lib"))
+
+
+def test_a_pulse_that_never_settles_leaves_no_library(tmp_path, monkeypatch):
+    monkeypatch.setattr(characterise, "load_cell", lambda name, *args, **kwargs: fixture_cell("rc_cell"))
+    monkeypatch.setattr(characterise, "search", lambda plan, corner: {"rc_cell": 0.2e-12})
+    monkeypatch.setattr(characterise, "characterise_corner", lambda plan, corner, limits: ([synthetic_result()], 1))
+
+    def never(plan, corner):
+        raise CharacteriseError("rc_cell: the delay does not settle within 5 ns")
+
+    monkeypatch.setattr(characterise, "shortest_pulses", never)
+    with pytest.raises(CharacteriseError, match="does not settle"):
+        characterise.characterise(["rc_cell"], out=tmp_path, jobs=1, runs=tmp_path / "runs")
+    assert not list(tmp_path.glob("*.lib"))
+
+
+# SHORTEST PULSE ON A
+
+RESOLUTION_PS = characterise.PULSE_RESOLUTION * 1e12
+
+
+def pulse_measures(moves, sense="high", vdd=1.2, reference=500e-12):
+    """Measures of a pulse run whose intervals move by the given shares; None is a pulse that
+    X had not passed on when the second edge began."""
+    letter, rest = sense[0], dict(characterise.PULSES)[sense]
+    measures = {f"d{letter}r": reference, f"s{letter}r": (1 - rest) * vdd, f"e{letter}r": rest * vdd}
+    for index, move in enumerate(moves):
+        measures[f"e{letter}{index}"] = rest * vdd
+        if move is None:
+            measures[f"s{letter}{index}"] = rest * vdd
+        else:
+            measures[f"s{letter}{index}"] = (1 - rest) * vdd
+            measures[f"d{letter}{index}"] = reference * (1 + move)
+    return measures
+
+
+@pytest.mark.parametrize("sense", ["high", "low"])
+@pytest.mark.parametrize("side", [1, -1])
+def test_move_just_past_five_percent_fails(sense, side):
+    """A second edge 5% and a little off the reference fails, 5% less a little holds, early or late."""
+    limit = characterise.PULSE_LIMIT
+    steps = (30, 31)
+    moves = characterise.pulse_moves(pulse_measures([side * (limit + 1e-4), side * (limit - 1e-4)], sense),
+                                     sense, steps, 1.2, "case")
+    assert not characterise.pulse_holds(moves[30])
+    assert characterise.pulse_holds(moves[31])
+    assert characterise.pulse_shortest({**moves, characterise.PULSE_LONGEST: 0.0}, "case") == 31
+
+
+@pytest.mark.parametrize("sense", ["high", "low"])
+def test_pulse_that_x_has_not_passed_on_fails_without_a_delay(sense):
+    moves = characterise.pulse_moves(pulse_measures([None, 0.01], sense), sense, (8, 40), 1.2, "case")
+    assert moves == {8: None, 40: pytest.approx(0.01)}
+    assert not characterise.pulse_holds(moves[8])
+
+
+@pytest.mark.parametrize("name", ["dhr", "dh1", "sh0", "ehr", "eh1"])
+def test_missing_pulse_measure_fails(name):
+    measures = pulse_measures([0.01, 0.02])
+    del measures[name]
+    with pytest.raises(CharacteriseError, match=name):
+        characterise.pulse_moves(measures, "high", (40, 30), 1.2, "case")
+
+
+def test_garbled_pulse_measure_fails():
+    with pytest.raises(spice.SpiceError, match="garbled"):
+        spice.parse_measures("study_begin\ndhr = 5.1e-10\ndh0 = 5,2e-10\nstudy_end\n")
+    with pytest.raises(spice.SpiceError, match="not finite"):
+        spice.parse_measures("study_begin\ndh0 = nan\nstudy_end\n")
+
+
+@pytest.mark.parametrize("change, message", [
+    ({"ehr": 0.1}, "at the end of the window"),
+    ({"eh0": 1.2}, "at the end of the window"),
+    ({"shr": 0.5}, "reference is at"),
+    ({"dhr": -1e-12}, "reference delay"),
+    ({"dh0": 0.0}, "is not positive"),
+])
+def test_pulse_run_off_its_levels_fails(change, message):
+    with pytest.raises(CharacteriseError, match=message):
+        characterise.pulse_moves({**pulse_measures([0.01]), **change}, "high", (40,), 1.2, "case")
+
+
+@pytest.mark.parametrize("move", [0.0501, -0.0501, None])
+def test_delay_that_never_settles_within_the_longest_interval_fails(move):
+    longest = characterise.PULSE_LONGEST
+    moves = {longest: move, longest - 26: 0.2}
+    with pytest.raises(CharacteriseError, match=f"does not settle within {longest * RESOLUTION_PS / 1000:g} ns"):
+        characterise.pulse_shortest(moves, "case")
+    with pytest.raises(CharacteriseError, match="does not settle"):
+        characterise.next_pulse_steps(moves, "case")
+
+
+def test_shortest_interval_is_the_lowest_that_holds_with_every_one_above():
+    longest = characterise.PULSE_LONGEST
+    # a hold below the first failure from the top does not count
+    moves = {longest: 0.0, 40: 0.04, 30: 0.049, 29: 0.06, 20: 0.01}
+    assert characterise.pulse_bracket(moves, "case") == (29, 30)
+    assert characterise.pulse_shortest(moves, "case") == 30
+    assert characterise.pulse_shortest({**moves, 29: 0.05}, "case") is None
+
+
+def test_first_runs_span_the_range_from_the_longest_interval():
+    first = characterise.next_pulse_steps({}, "case")
+    assert first[0] == characterise.PULSE_LONGEST
+    assert min(first) >= characterise.PULSE_SHORTEST
+    assert list(first) == sorted(first, reverse=True)
+
+
+def test_later_runs_test_the_grid_either_side_of_the_estimate():
+    # moves falling by e every 10 steps cross 5% at 30 + 10 ln(0.2 / 0.05) = 43.86 steps
+    moves = {step: -0.2 * math.exp(-(step - 30) / 10) for step in (100, 54, 30)}
+    steps = characterise.next_pulse_steps(moves, "case")
+    assert len(steps) == characterise.PULSE_LATER
+    assert {43, 44} <= set(steps)
+    assert all(30 < step < 54 for step in steps)
+
+
+def search_with(move, rounds=characterise.PULSE_ROUNDS):
+    """The shortest interval in steps that the search finds where move(step) gives each move."""
+    moves = {}
+    for _ in range(rounds):
+        steps = characterise.next_pulse_steps(moves, "case")
+        if not steps:
+            return characterise.pulse_shortest(moves, "case")
+        assert not set(steps) & set(moves)
+        moves.update({step: move(step) for step in steps})
+    raise AssertionError("the search did not finish")
+
+
+@pytest.mark.parametrize("decay", [1.7, 4.0, 9.3, 23.0, 31.0])
+@pytest.mark.parametrize("start", [0.3, 1.0])
+def test_search_rounds_the_crossing_up_to_the_grid(decay, start):
+    def move(step):
+        return -start * math.exp(-step / decay)
+
+    crossing = decay * math.log(start / characterise.PULSE_LIMIT)
+    expected = max(math.ceil(crossing - 1e-9), characterise.PULSE_SHORTEST)
+    assert search_with(move) == expected
+
+
+def test_search_past_the_first_runs_reaches_the_shortest_interval():
+    assert search_with(lambda step: 0.001) == characterise.PULSE_SHORTEST
+
+
+def test_search_counts_a_swallowed_pulse_as_failing():
+    assert search_with(lambda step: None if step < 37 else 0.01) == 37
+
+
+# A plan whose runs are answered from a table, so that the search over every code and sense
+# runs without ngspice.
+def answered_plan(monkeypatch, cell, crossings):
+    """crossings maps (code, sense) to the step at which the move falls to the limit."""
+    asked = {}
+
+    def fake_run(cell, corner, code, steps, tag=""):
+        name = f"{cell.name}/code{characterise.code_label(code)}_pulse{tag}"
+        asked[name] = (code, steps)
+        return spice.Run(name, "")
+
+    def answer(runs, plan):
+        found = {}
+        for run in runs:
+            code, steps = asked[run.name]
+            (sense, intervals), = steps.items()
+            moves = [0.0 if step >= crossings[(code, sense)] else -0.2 for step in intervals]
+            found[run.name] = pulse_measures(moves, sense, TYPICAL.vdd)
+        return found
+
+    monkeypatch.setattr(characterise, "pulse_run", fake_run)
+    monkeypatch.setattr(characterise, "run_batch", answer)
+    return characterise.Plan([cell], 1, BUILD)
+
+
+def test_every_code_and_sense_is_searched(monkeypatch):
+    cell = synthetic_result(("S0", "S1")).cell
+    crossings = {(code, sense): 10 + 7 * number + (40 if sense == "low" else 0)
+                 for number, code in enumerate(cell.codes()) for sense in ("high", "low")}
+    found, count = characterise.shortest_pulses(answered_plan(monkeypatch, cell, crossings), TYPICAL)
+    for (code, sense), step in crossings.items():
+        assert found["case_cell"][sense][code] == pytest.approx(step * characterise.PULSE_RESOLUTION)
+    assert count <= 8 * characterise.PULSE_ROUNDS
+
+
+def test_search_that_never_settles_at_one_code_fails(monkeypatch):
+    cell = synthetic_result(("S0", "S1")).cell
+    crossings = {(code, sense): 20 for code in cell.codes() for sense in ("high", "low")}
+    crossings[((1, 0), "low")] = characterise.PULSE_LONGEST + 1
+    with pytest.raises(CharacteriseError, match="code 01, low pulse: the delay does not settle"):
+        characterise.shortest_pulses(answered_plan(monkeypatch, cell, crossings), TYPICAL)
+
+
+# Real runs of cells made of lossless lines, whose second edge comes 20% early inside a
+# recovery time (tests/cases/characterise/pulse_cell.spice).
+
+def test_real_run_rounds_the_recovery_time_up_to_the_grid():
+    cell = fixture_cell("pulse_cell")
+    found, _ = characterise.shortest_pulses(characterise.Plan([cell], 2, BUILD), TYPICAL)
+    assert found["pulse_cell"]["high"][()] == pytest.approx(1.5e-9)
+    assert found["pulse_cell"]["low"][()] == pytest.approx(1.0e-9)
+
+
+def test_real_run_of_a_cell_that_never_settles_fails():
+    cell = fixture_cell("stuck_pulse_cell")
+    with pytest.raises(CharacteriseError, match="high pulse: the delay does not settle within 5 ns"):
+        characterise.shortest_pulses(characterise.Plan([cell], 2, BUILD), TYPICAL)
+
+
+def test_pulse_run_starts_every_second_edge_with_the_reference():
+    cell = fixture_cell("rc_cell")
+    run = characterise.pulse_run(cell, TYPICAL, (), {"high": (100, 40), "low": (9,)})
+    sources = {line.split()[0]: line for line in run.deck.splitlines() if line.startswith("vpa")}
+    second = characterise.EDGE_START + 100 * characterise.PULSE_RESOLUTION
+    ramp = characterise.PULSE_RAMP
+    for name in ("vpahr", "vpah0", "vpah1", "vpalr", "vpal0"):
+        assert f"{spice.number(second)} " in sources[name]
+        assert f"{spice.number(second + ramp)} " in sources[name]
+    assert f"{spice.number(second - 40 * characterise.PULSE_RESOLUTION + ramp)} 1.2" in sources["vpah1"]
+    assert f"{spice.number(second - 9 * characterise.PULSE_RESOLUTION + ramp)} 0 " in sources["vpal0"]
+    assert sum(line.startswith("cp") and line.endswith(" 1e-14") for line in run.deck.splitlines()) == 5
+
+
+# LIBERTY
+
+def pulse_attributes(result):
+    pin = liberty.parse(liberty.library(TYPICAL, [result], 0.2, 0.8)).one("cell", "case_cell").one("pin", "A")
+    return float(pin.attributes["min_pulse_width_high"]), float(pin.attributes["min_pulse_width_low"])
+
+
+def test_liberty_carries_the_shortest_pulse_on_a_in_ns():
+    result = synthetic_result(("S0", "S1"))
+    assert pulse_attributes(result) == pytest.approx((1.45, 1.25))
+    top = liberty.parse(liberty.library(TYPICAL, [result], 0.2, 0.8)).one("cell", "case_cell")
+    for pin in ("S0", "S1", "X"):
+        assert not {"min_pulse_width_high", "min_pulse_width_low"} & set(top.one("pin", pin).attributes)
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_liberty_takes_the_greatest_interval_over_the_codes_in_either_order(order):
+    result = synthetic_result(("S0", "S1"))
+    codes = result.cell.codes()
+    highs = [1.6e-9, 0.9e-9, 0.7e-9, 0.55e-9][::order]
+    lows = [3.8e-9, 2.2e-9, 1.65e-9, 1.35e-9][::-order]
+    result.pulse = {"high": dict(zip(codes, highs)), "low": dict(zip(codes, lows))}
+    assert pulse_attributes(result) == pytest.approx((1.6, 3.8))
+
+
+@pytest.mark.parametrize("high, low", [(2.1e-9, 1.8e-9), (1.8e-9, 2.1e-9)])
+def test_liberty_keeps_each_sense_apart(high, low):
+    result = synthetic_result()
+    result.pulse = {"high": {(): high}, "low": {(): low}}
+    assert pulse_attributes(result) == pytest.approx((high * 1e9, low * 1e9))
+
+
+@pytest.mark.parametrize("selects, pulse", [
+    ((), {}),
+    ((), {"high": {(): 1e-9}}),                                        # no low pulse
+    (("S0", "S1"), {"high": {(0, 0): 1e-9}, "low": {(0, 0): 1e-9}}),    # one code of four
+])
+def test_liberty_without_a_shortest_pulse_of_every_code_fails(selects, pulse):
+    result = synthetic_result(selects)
+    result.pulse = pulse
+    with pytest.raises(liberty.LibertyError, match="no shortest"):
+        liberty.library(TYPICAL, [result], 0.2, 0.8)

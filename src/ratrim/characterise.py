@@ -6,7 +6,7 @@ import re
 import sys
 import time
 import tomllib
-from dataclasses import dataclass
+from dataclasses import dataclass, field
 from pathlib import Path
 
 from . import ROOT, lef as lef_reader, liberty, spice
@@ -72,6 +72,24 @@ PIN_SLEW = SLEWS[1]
 # the shortest settle whose drift stays under half the limit on every cell
 CAP_SETTLE = {"typ_1p20V_25C": 5e-9, "slow_1p08V_125C": 8e-9, "fast_1p32V_m40C": 3e-9}
 CHARGE_DRIFT = 0.01
+
+# SHORTEST PULSE ON A
+# A second edge on A must keep its delay within PULSE_LIMIT of the same edge from the DC
+# state at every interval from PULSE_LONGEST down to the one published. Intervals run
+# between the 50% points of the two edges and are counted in steps of the resolution.
+PULSE_RAMP = 0.1e-9             # full ramp, as on the pulse bench
+PULSE_LOAD = 10e-15
+PULSE_LIMIT = 0.05
+PULSE_RESOLUTION = 50e-12
+PULSE_LONGEST = 100             # 5 ns
+PULSE_SHORTEST = 4              # two ramps
+# The first run of a code spans the range in steps of about a quarter. Later runs test a
+# few intervals of the grid where the first run's moves cross the limit.
+PULSE_FIRST = (100, 74, 54, 40, 30, 22, 16, 12, 9)
+PULSE_LATER = 4
+PULSE_ROUNDS = 8
+# Gives every interval of a run at 3 ps at the fast corner; 30 ps moved two by a step.
+PULSE_MAX_STEP = 20e-12
 
 EXTRACTED = ROOT / "build" / "extracted"
 OUT = ROOT / "build" / "lib"
@@ -350,6 +368,60 @@ def batch_run(cell, corner, slew, pairs, tag="", settle=None, max_step=MAX_STEP)
     return Run(name, text, required=levels)
 
 
+# SHORTEST PULSE
+
+# pulse sense and the level of A, in VDD, before and after the pulse
+PULSES = (("high", 0), ("low", 1))
+
+
+def pulse_run(cell, corner, code, steps, tag=""):
+    """Instances of one select code whose A leaves its DC level and comes back after each
+    interval of steps (by sense, in steps of the resolution), and for each sense a reference
+    whose A starts at the other level and switches once. Every second edge starts at the
+    instant of the reference edge."""
+    vdd, half = corner.vdd, number(corner.half)
+    second = EDGE_START + max(max(intervals) for intervals in steps.values()) * PULSE_RESOLUTION
+    end = second + PULSE_RAMP + SMALL_SETTLE[corner.name]
+    lines = [f"vp{pin.lower()} p{pin.lower()} 0 {number(vdd * bit)}" for pin, bit in zip(cell.selects, code)]
+    measures, names, required = [], [], []
+    for sense, rest in PULSES:
+        if sense not in steps:
+            continue
+        letter = sense[0]
+        at_rest, away = rest * vdd, (1 - rest) * vdd
+        edge = "fall=1" if rest == 0 else "rise=1"
+        for index in ("r", *range(len(steps[sense]))):
+            tag_name = f"{letter}{index}"
+            if index == "r":
+                points = [(0, away), (second, away), (second + PULSE_RAMP, at_rest)]
+            else:
+                first = second - steps[sense][index] * PULSE_RESOLUTION
+                points = [(0, at_rest), (first, at_rest), (first + PULSE_RAMP, away),
+                          (second, away), (second + PULSE_RAMP, at_rest)]
+            wave = " ".join(f"{number(moment)} {number(level)}" for moment, level in points)
+            nodes = {"A": f"pa{tag_name}", "X": f"px{tag_name}", "VDD": f"pvdd{tag_name}", "VSS": "0"}
+            nodes.update({pin: f"p{pin.lower()}" for pin in cell.selects})
+            lines += [f"vpa{tag_name} pa{tag_name} 0 pwl({wave})",
+                      f"vpvdd{tag_name} pvdd{tag_name} 0 {number(vdd)}",
+                      instance(cell, f"p{tag_name}", nodes),
+                      f"cp{tag_name} px{tag_name} 0 {number(PULSE_LOAD)}"]
+            x = f"v(px{tag_name})"
+            measures += [
+                f"meas tran d{tag_name} trig v(pa{tag_name}) val={half} {edge} targ {x} val={half} {edge}",
+                f"meas tran s{tag_name} find {x} at={number(second)}",
+                f"meas tran e{tag_name} find {x} at={number(end)}",
+            ]
+            names += [f"d{tag_name}", f"s{tag_name}", f"e{tag_name}"]
+            # A second edge whose pulse X never passed on has no delay; the level of X when
+            # that edge starts tells it apart from a measure that went missing.
+            required += [f"s{tag_name}", f"e{tag_name}"] + ([f"d{tag_name}"] if index == "r" else [])
+    counts = ", ".join(f"{len(steps[sense])} {sense}" for sense, _ in PULSES if sense in steps)
+    title = f"{cell.name} at {corner.name}, code {code_label(code)}, A pulses of {counts}"
+    name = f"{corner.name}/{cell.name}/code{code_label(code)}_pulse{tag}"
+    text = deck(title, cell, corner, lines, end + TAIL, PULSE_MAX_STEP, measures, names)
+    return Run(name, text, required=tuple(required))
+
+
 def static_run(cell, corner):
     """Leakage of every input state, pin capacitance, and the energy of a select pin's edges."""
     vdd = corner.vdd
@@ -555,6 +627,116 @@ def internal_energy(point, load, vdd, leakage_power):
     return rise, fall
 
 
+# SHORTEST PULSE RESULTS
+
+def pulse_moves(measures, sense, steps, vdd, where):
+    """Delay of each second edge over the reference delay, less one, by interval. An interval
+    whose first edge had not carried X past half VDD when the second edge began is None."""
+    rest = dict(PULSES)[sense]
+    letter = sense[0]
+    swing, half = SETTLED_SWING * vdd, vdd / 2
+    tags = ["r", *range(len(steps))]
+    try:
+        spice.require(measures, [f"{kind}{letter}{tag}" for tag in tags for kind in "se"] + [f"d{letter}r"])
+    except SpiceError as error:
+        raise CharacteriseError(f"{where}: {sense} pulse: {error}") from None
+    for tag in tags:
+        level = measures[f"e{letter}{tag}"]
+        if abs(level - rest * vdd) > swing:
+            raise CharacteriseError(f"{where}: {sense} pulse: X of instance {tag} is at {level:.4g} V at the end "
+                                    f"of the window, not within {swing:.3g} V of {rest * vdd:g} V")
+    start = measures[f"s{letter}r"]
+    if abs(start - (1 - rest) * vdd) > swing:
+        raise CharacteriseError(f"{where}: {sense} pulse: X of the reference is at {start:.4g} V when its A "
+                                f"switches, not within {swing:.3g} V of {(1 - rest) * vdd:g} V")
+    reference = measures[f"d{letter}r"]
+    if reference <= 0:
+        raise CharacteriseError(f"{where}: {sense} pulse: reference delay {reference:.4g} s is not positive")
+
+    moves = {}
+    for index, step in enumerate(steps):
+        level = measures[f"s{letter}{index}"]
+        if (level > half) == (rest == 1):
+            moves[step] = None
+            continue
+        name = f"d{letter}{index}"
+        if name not in measures:
+            raise CharacteriseError(f"{where}: {sense} pulse: missing measure {name} of the interval "
+                                    f"{step * PULSE_RESOLUTION * 1e12:.0f} ps, whose first edge reached X")
+        if measures[name] <= 0:
+            raise CharacteriseError(f"{where}: {sense} pulse: delay {measures[name]:.4g} s of the interval "
+                                    f"{step * PULSE_RESOLUTION * 1e12:.0f} ps is not positive")
+        moves[step] = measures[name] / reference - 1
+    return moves
+
+
+def pulse_holds(move, limit=PULSE_LIMIT):
+    return move is not None and abs(move) <= limit
+
+
+def pulse_bracket(moves, where):
+    """The shortest tested interval that holds with every tested interval above it, and the
+    tested interval under it that fails; either is None while there is none."""
+    held = None
+    for step in sorted(moves, reverse=True):
+        if not pulse_holds(moves[step]):
+            if held is None and step >= PULSE_LONGEST:
+                move = "no delay" if moves[step] is None else f"a move of {moves[step] * 100:+.1f}%"
+                raise CharacteriseError(f"{where}: the delay does not settle within "
+                                        f"{PULSE_LONGEST * PULSE_RESOLUTION * 1e9:g} ns ({move} at that interval, "
+                                        f"limit {PULSE_LIMIT * 100:g}%)")
+            return step, held
+        held = step
+    return None, held
+
+
+def pulse_shortest(moves, where):
+    """The published interval in steps once it is known, else None."""
+    failed, held = pulse_bracket(moves, where)
+    if held is None:
+        return None
+    if failed is None:
+        return held if held <= PULSE_SHORTEST else None
+    return held if held - failed == 1 else None
+
+
+def pulse_crossing(failed, held, moves, limit=PULSE_LIMIT):
+    """Where the size of the move falls to the limit between a failing and a holding interval,
+    taking it to fall exponentially with the interval; a pulse that X did not pass on counts
+    as a move of 1."""
+    outer = 1.0 if moves[failed] is None else abs(moves[failed])
+    inner = max(abs(moves[held]), 1e-6 * limit)
+    if outer <= limit or inner > limit:
+        return (failed + held) / 2
+    return failed + (held - failed) * math.log(outer / limit) / math.log(outer / inner)
+
+
+def spread(low, high, count):
+    """count steps from just over low up to high, evenly spaced, high included."""
+    return tuple(sorted({low + math.ceil((high - low) * part / count) for part in range(1, count + 1)}))
+
+
+def next_pulse_steps(moves, where, count=PULSE_LATER):
+    """Untested intervals of the grid to run next, empty once the result is known. Around a
+    crossing the two intervals either side of its estimate come first, then those further out."""
+    if not moves:
+        return tuple(step for step in PULSE_FIRST if PULSE_SHORTEST <= step <= PULSE_LONGEST)
+    if pulse_shortest(moves, where) is not None:
+        return ()
+    failed, held = pulse_bracket(moves, where)
+    if held is None:
+        return spread(failed, PULSE_LONGEST, count)
+    if failed is None:
+        return tuple(sorted({held - math.ceil((held - PULSE_SHORTEST) * part / count)
+                             for part in range(1, count + 1)}))
+    untested = list(range(failed + 1, held))
+    if len(untested) <= count:
+        return tuple(untested)
+    guess = min(max(math.ceil(pulse_crossing(failed, held, moves) - 1e-9), failed + 2), held - 1)
+    order = sorted(untested, key=lambda step: (abs(step - guess + 0.5), step))
+    return tuple(sorted(order[:count]))
+
+
 # MAX_CAPACITANCE
 
 def crossing(loads, slews, limit=MAX_SLEW):
@@ -658,6 +840,7 @@ class CellResult:
     max_capacitance: float
     arcs: list
     static: Static
+    pulse: dict = field(default_factory=dict)   # sense: {code: shortest interval between A edges in s}
 
 
 def arc_tables(points_by_slew, slews, loads, leakage_power, vdd):
@@ -814,6 +997,43 @@ def characterise_corner(plan, corner, limits):
     return results, count
 
 
+def shortest_pulses(plan, corner):
+    """The shortest interval between A edges, in s, of every cell, select code and pulse sense
+    at one corner, and the number of runs it took. Each round runs the intervals that every
+    unfinished search asks for next, one run per code and sense."""
+    moves = {(cell, code, sense): {} for cell in plan.cells for code in cell.codes() for sense, _ in PULSES}
+
+    def where(cell, code, sense):
+        return f"{cell.name} at {corner.name}, code {code_label(code)}, {sense} pulse"
+
+    count = 0
+    for number in range(1, PULSE_ROUNDS + 1):
+        wanted = []
+        for (cell, code, sense), found in moves.items():
+            steps = next_pulse_steps(found, where(cell, code, sense))
+            if steps:
+                run = pulse_run(cell, corner, code, {sense: steps}, f"_{sense}{number}")
+                wanted.append((run, cell, code, sense, steps))
+        if not wanted:
+            break
+        wanted.sort(key=lambda item: (-len(item[1].inputs) * (len(item[4]) + 1) * max(item[4]), item[0].name))
+        measures = run_batch([item[0] for item in wanted], plan)
+        count += len(wanted)
+        for run, cell, code, sense, steps in wanted:
+            moves[(cell, code, sense)].update(pulse_moves(measures[run.name], sense, steps, corner.vdd, run.name))
+    else:
+        unfinished = [where(*key) for key, found in moves.items() if next_pulse_steps(found, where(*key))]
+        if unfinished:
+            raise CharacteriseError(f"{unfinished[0]}: the shortest pulse is not found to "
+                                    f"{PULSE_RESOLUTION * 1e12:g} ps in {PULSE_ROUNDS} rounds of runs")
+
+    shortest = {}
+    for (cell, code, sense), found in moves.items():
+        step = pulse_shortest(found, where(cell, code, sense))
+        shortest.setdefault(cell.name, {}).setdefault(sense, {})[code] = step * PULSE_RESOLUTION
+    return shortest, count
+
+
 def characterise(names, out=OUT, jobs=None, corners=None, extracted=EXTRACTED, runs=RUNS, lef=LEF):
     """Liberty of every corner, written only once every cell has passed at every corner, so a
     failure anywhere leaves no library behind."""
@@ -835,6 +1055,18 @@ def characterise(names, out=OUT, jobs=None, corners=None, extracted=EXTRACTED, r
         print(f"{corner.name}: {count} runs, {time.monotonic() - start:.0f} s "
               f"({plan.seconds - used:.0f} s of ngspice runs on {plan.jobs} jobs)")
 
+        start, used = time.monotonic(), plan.seconds
+        pulses, count = shortest_pulses(plan, corner)
+        for result in results:
+            result.pulse = pulses[result.cell.name]
+        print(f"{corner.name} shortest pulse on A: {count} runs, {time.monotonic() - start:.0f} s "
+              f"({plan.seconds - used:.0f} s of ngspice runs on {plan.jobs} jobs)")
+        for result in results:
+            found = (f"{sense} " + " ".join(f"{code_label(code)} {interval * 1e12:.0f}"
+                                            for code, interval in result.pulse[sense].items())
+                     for sense, _ in PULSES)
+            print(f"  {result.cell.name}: {', '.join(found)} ps")
+
     written = []
     for corner, results in done:
         path = Path(out) / f"ratrim_{corner.name}.lib"
@@ -855,7 +1087,7 @@ def main(argv=None):
     args = parser.parse_args(argv)
     try:
         characterise(args.cells, args.out, args.jobs, args.corner)
-    except CharacteriseError as error:
+    except (CharacteriseError, liberty.LibertyError) as error:
         print(f"error: {error}", file=sys.stderr)
         return 1
     return 0

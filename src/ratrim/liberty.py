@@ -121,6 +121,18 @@ def sdf_cond(selects, code):
     return " && ".join(f"{pin} == 1'b{bit}" for pin, bit in reversed(list(zip(selects, code))))
 
 
+def shortest_pulses(result):
+    """The shortest interval between A edges of each pulse sense, the greatest over the
+    select codes."""
+    found = []
+    for sense in ("high", "low"):
+        codes = result.pulse.get(sense)
+        if not codes or set(codes) != {arc.code for arc in result.arcs}:
+            raise LibertyError(f"{result.cell.name}: no shortest {sense} pulse on A for every select code")
+        found.append((sense, max(codes.values())))
+    return found
+
+
 def _cell(result):
     cell = result.cell
     static = result.static
@@ -145,6 +157,9 @@ def _cell(result):
                   f"      capacitance : {_value(max(rise, fall) * PF)};",
                   f"      rise_capacitance : {_value(rise * PF)};",
                   f"      fall_capacitance : {_value(fall * PF)};"]
+        if pin == "A":
+            lines += [f"      min_pulse_width_{sense} : {_value(interval * NS)};"
+                      for sense, interval in shortest_pulses(result)]
         if pin in static.select_energy:
             rows = static.select_energy[pin]
             slews = static.select_slews
