@@ -57,7 +57,9 @@ xratrim_pdly2_1_code01_low vdd pulse_pdly2 tpulse={tp_ratrim_pdly2_1_code01_low}
 xratrim_pdly2_1_code10_low vdd pulse_pdly2 tpulse={tp_ratrim_pdly2_1_code10_low} rest=1 s0=0 s1=1
 xratrim_pdly2_1_code11_low vdd pulse_pdly2 tpulse={tp_ratrim_pdly2_1_code11_low} rest=1 s0=1 s1=1
 
-.tran 5p 12n 0 20p
+* A pulse of 10 ns ends at 11 ns, and the slowest edge has reached X 2 ns later. The largest
+* step is the characteriser's for its pulse runs.
+.tran 5p 17n 0 20p
 
 .control
 set num_threads=1
@@ -68,7 +70,7 @@ set num_threads=1
 * longest pulse and then refines in the same way. The cases run side by side, and a
 * finished case keeps its last pulse that held. Pulses of 0.15 ns and less are never tried.
 let limit = 0.05
-let longest = 5e-9
+let longest = 10e-9
 let finest = 50e-12
 foreach case ratrim_dly_s4_1 ratrim_hold_1 ratrim_pdly2_1_code00 ratrim_pdly2_1_code01 ratrim_pdly2_1_code10 ratrim_pdly2_1_code11 ratrim_dly_s4_1_low ratrim_hold_1_low ratrim_pdly2_1_code00_low ratrim_pdly2_1_code01_low ratrim_pdly2_1_code10_low ratrim_pdly2_1_code11_low
   let width_$case = 5e-9

@@ -747,11 +747,19 @@ def test_shortest_interval_is_the_lowest_that_holds_with_every_one_above():
     assert characterise.pulse_shortest({**moves, 29: 0.05}, "case") is None
 
 
-def test_first_runs_span_the_range_from_the_longest_interval():
+def test_first_runs_span_the_range_from_5_ns():
     first = characterise.next_pulse_steps({}, "case")
-    assert first[0] == characterise.PULSE_LONGEST
+    assert first[0] * RESOLUTION_PS == pytest.approx(5000)
     assert min(first) >= characterise.PULSE_SHORTEST
     assert list(first) == sorted(first, reverse=True)
+
+
+def test_search_goes_past_5_ns_only_where_5_ns_fails():
+    moves = {step: (-0.073 if step == 100 else -0.2) for step in characterise.PULSE_FIRST}
+    later = characterise.next_pulse_steps(moves, "case")
+    assert min(later) > 100 and max(later) == characterise.PULSE_LONGEST
+    # moves falling by e every 20 steps cross 5% at 100 + 20 ln(0.073 / 0.05) = 107.57 steps
+    assert search_with(lambda step: -0.073 * math.exp(-(step - 100) / 20)) == 108
 
 
 def test_later_runs_test_the_grid_either_side_of_the_estimate():
@@ -849,7 +857,7 @@ def test_real_run_rounds_the_recovery_time_up_to_the_grid():
 
 def test_real_run_of_a_cell_that_never_settles_fails():
     cell = fixture_cell("stuck_pulse_cell")
-    with pytest.raises(CharacteriseError, match="high pulse: the delay does not settle within 5 ns"):
+    with pytest.raises(CharacteriseError, match="high pulse: the delay does not settle within 10 ns"):
         characterise.shortest_pulses(characterise.Plan([cell], 2, BUILD), TYPICAL)
 
 

@@ -81,10 +81,12 @@ PULSE_RAMP = 0.1e-9             # full ramp, as on the pulse bench
 PULSE_LOAD = 10e-15
 PULSE_LIMIT = 0.05
 PULSE_RESOLUTION = 50e-12
-PULSE_LONGEST = 100             # 5 ns
 PULSE_SHORTEST = 4              # two ramps
-# The first run of a code spans the range in steps of about a quarter. Later runs test a
-# few intervals of the grid where the first run's moves cross the limit.
+# The low pulse of ratrim_pdly2_1 at code 00 needs 5.7 ns at the slow corner, so the search
+# goes on past 5 ns, up to 10 ns, where 5 ns fails.
+PULSE_LONGEST = 200
+# The first run of a code spans 5 ns and less in steps of about a quarter. Later runs test
+# a few intervals of the grid where the first run's moves cross the limit.
 PULSE_FIRST = (100, 74, 54, 40, 30, 22, 16, 12, 9)
 PULSE_LATER = 4
 PULSE_ROUNDS = 8

@@ -77,6 +77,7 @@ Everything of the plan that is not built yet stands in `signoff/pending`.
 `make` extracts the cells with `signoff extract`, characterises them into `build/lib` and writes the Verilog into `build/verilog`, then copies all views into `views/`, and sign-off compares the committed views with the ones just built.
 The Liberty uses the kit's units, thresholds and index values, and ratrim_pdly2_1 has one arc from A to X for each select code, with `when` and `sdf_cond`.
 Every cell has a `cell_footprint` that holds `dlygate`, shared by cells of the same width and pins, so that OpenROAD's hold repair counts it as a delay cell beside the kit's.
+Pin A of every cell carries `min_pulse_width_high` and `min_pulse_width_low` in ns, the shortest interval between A edges at which the delay of the second edge stays within 5% of its settled value, for ratrim_pdly2_1 the greatest over its codes (note on the shortest interval between input edges).
 Every signal pin of the LEF carries `ANTENNAGATEAREA` or `ANTENNADIFFAREA`, traced by the generator from the drawn shapes.
 Each Verilog model is a `buf` with a specify block whose delays are read from the typical tables at 0.0966 ns and 0.0234 pF, with one conditional path per select code and an `ifnone` path with the delay of the fastest code for an unknown select.
 Icarus honours the specify block only with `iverilog -gspecify`.
@@ -133,7 +134,7 @@ Sign-off runs every bench in `benches/` on the extracted cells at the three corn
 | `delay.sp` | rise and fall delay of sg13g2_buf_1, ratrim_hold_1, ratrim_dly_s4_1 and ratrim_pdly2_1 (every code) in one run, 0.1 ns ramp, 10 fF; the delay ratrim_hold_1 adds over the buffer, the ladder ratio of ratrim_dly_s4_1 over ratrim_hold_1, and the greater of rise and fall delay over the lesser for every cell and code |
 | `steps.sp` | delay of ratrim_pdly2_1 at every code and the least step between neighbouring codes |
 | `select.sp` | the worst delay of ratrim_pdly2_1 outside the range of its codes when a select pin switches during the A transition, and the largest excursion of X while A is quiet and the code changes (`doc/select_bench.md`) |
-| `pulse.sp` | the shortest interval between input edges at which the settled fall delay of ratrim_dly_s4_1 holds (`doc/pulse_interval.md`) |
+| `pulse.sp` | the shortest interval between A edges at which each release-1 cell keeps its settled delay within 5%, for a high pulse (fall delay) and a low pulse (rise delay), ratrim_pdly2_1 at every code and the greatest over its codes, 0.1 ns ramps, 10 fF (`doc/pulse_interval.md`) |
 | `input_cap.sp` | capacitance of A of every release-1 cell, the greater of rise and fall, on the characteriser's ramp with each edge from the DC state of A, over the longest of its windows (`doc/input_load.md`) |
 
 `tests/test_pin_access.py` places 28 instances of every cell of both libraries between two sg13g2_inv_1 in OpenROAD, at the seven site offsets against the platform's 0.42 um Metal2 tracks in four orientations, and fails on any pin without an access point (DRT-0073) or any detailed-route violation, with the platform's own settings and with every Via1 wholly on its pin (`scripts/pin_access.tcl`).
@@ -228,7 +229,7 @@ Metal2 tracks over each cell that its own Metal2 blocks, from `python -m ratrim.
 | ratrim_hold_1 | 8 | 0 | 8 to 9 | 0 |
 | ratrim_pdly2_1 | 32 | 18 | 35 to 36 | 20 |
 
-Release 1 characterises in 241 to 321 s on two cores, against the plan's 5 minutes, and the time of each corner is in `doc/characterisation.md`.
+Release 1 characterised in 241 to 321 s on two cores before the shortest pulse on A joined it, which adds 38 to 43 s (253 and 316 s in two runs), against the plan's 5 minutes, and the time of each corner is in `doc/characterisation.md`.
 On the tree of commit 153509c one build of ratrim_pdly2_1 takes about 60 s on one core, and the other two cells 7 s (ratrim_dly_s4_1) and 16 s (ratrim_hold_1), each measured with `python -m ratrim.build cells/NAME.toml`.
 The programmable cell routes at the placer's least width of 31 sites, so no widening is tried; a recipe change that made it widen to 33 sites brought the build back to about 5 minutes on the tree of commit 3125a46.
 A planted fault rebuilds only the cells whose recipe, or any part of the generator, is newer than their GDS, so hold_1_unstarved rebuilds ratrim_hold_1 alone.

@@ -140,6 +140,17 @@ Leakage is taken at the operating point of every input state, from every source 
 Pin capacitance is the charge that the input's source delivers over a 0.0966 ns ramp and the settle time after it, divided by VDD, for rise and fall, with the other inputs low and X unloaded (section on the capacitance window).
 The select pins have no arc to X; their energy is measured with A and the other select low, at three input slews, and written as internal power of the pin.
 
+## Shortest pulse on A
+
+After the tables of each corner the characteriser finds the shortest interval between A edges of every cell, select code and pulse sense, and writes it to pin A as `min_pulse_width_high` and `min_pulse_width_low`, for ratrim_pdly2_1 the greatest over its codes.
+The definition, the search and the figures are in the note on the shortest interval between input edges (sections Definition, Liberty and Results).
+Each case takes one run per round, with at most nine intervals and a reference instance, so a run holds at most ten instances.
+The window of a run is its longest interval plus the small-load settle time of the corner.
+
+The runs take a largest time step of 20 ps.
+At the fast corner it gave the same interval as a step of 3 ps for every cell, code and sense, with moves within 0.1% of the delay of each other near the limit, while 30 ps moved two of the 24 intervals by a step.
+The rounds of a corner run as batches of their own, so `make lib` prints their wall time and ngspice time on a line apart from the tables.
+
 ## Checks
 
 The unit tests in `tests/test_characterise.py` hold the measurements to hand calculations on cells in `tests/cases/characterise`:
@@ -153,6 +164,16 @@ The unit tests in `tests/test_characterise.py` hold the measurements to hand cal
 - the fall delay of the extracted ratrim_dly_s4_1 at the smallest slew and load at every corner, against a plain deck started from the DC state with A high at a 1 ps step (`tests/cases/characterise/dc_fall.sp`), within 0.5%
 - the 1 fF transitions of the extracted ratrim_hold_1 at every corner against a run at 1 ps, within 0.5%
 - A's fall capacitance of the extracted ratrim_dly_s4_1 at the typical corner against the hand calculation of `benches/study/input_cap_hand.py` (gate, edges and wiring on A), within 25%
+
+The shortest pulse on A has tests of its own in the same file:
+
+- a second edge 5% plus and minus 0.01% off the reference, early and late, on both pulses
+- an interval whose first edge had not reached X when the second began, which counts as failing, and each missing pulse measure, a garbled one, an X off its rail at the end of the window and a delay that is not positive, which stop the characteriser
+- searches over moves that fall exponentially, at five decay lengths, which must return the crossing rounded up to the grid, and a hold under a failing interval, which does not count
+- a search past 5 ns where 5 ns fails, and a delay that does not settle within 10 ns, which fails with no Liberty written
+- a search over four codes and both senses answered from a table, and one code that never settles
+- real runs of a buffer of lossless lines whose second edge comes 20% early inside a recovery time (`tests/cases/characterise/pulse_cell.spice`), 1475 ps before a fall and 975 ps before a rise, which must give 1500 and 1000 ps, and of one with 10475 ps before a fall, which must fail
+- the Liberty attributes in ns on pin A alone, the greatest over the codes in either order, high and low kept apart in either order, and a result without a pulse of every code, which is refused
 
 Two tests run a deck written apart from the characteriser on the extracted ratrim_hold_1.
 The typical Verilog delays (0.0966 ns and 0.0234 pF, a point of every index) agree with it within 1%, and at the slow corner its transition at the committed max_capacitance lies within 3% under 2.5074 ns.
@@ -173,6 +194,25 @@ The run below is the characterise stage of `.ci/run` on a fresh clone of commit 
 The stage took 241 s in all, and 254 s in the CI run of commit b8f1343 on cores 0 and 1 at the same time.
 `make` on a fresh clone of commit ba35cd6 on cores 0 and 1, with nothing else running, took 321 s for the same runs (typical 100 s, slow 105 s, fast 93 s, search 22 s), with 612 s of ngspice time against 459 s, so the machine itself ran slower, and the plan's 5 minutes was not held in that run.
 The characterise stage of `.ci/run` on a fresh clone of commit df34ec1, with one instance for both edges, took 246 s in 157 runs.
+
+The shortest pulse on A adds one line per corner.
+Two runs on the working tree of this change on top of commit 604250c, `make views` and then `make lib`, under `taskset -c 2,3` with two jobs and other jobs on the machine's other cores, took:
+
+| step | runs | wall time, first run (s) | ngspice time, first run (s) | wall time, second run (s) | ngspice time, second run (s) |
+| --- | --- | --- | --- | --- | --- |
+| max_capacitance search, slow corner | 12 | 21 | 37 | 20 | 36 |
+| typ_1p20V_25C tables | 72 | 66 | 125 | 90 | 172 |
+| typ_1p20V_25C shortest pulse | 24 | 11 | 21 | 14 | 28 |
+| slow_1p08V_125C tables | 72 | 55 | 105 | 74 | 139 |
+| slow_1p08V_125C shortest pulse | 25 | 12 | 22 | 17 | 32 |
+| fast_1p32V_m40C tables | 74 | 72 | 137 | 88 | 169 |
+| fast_1p32V_m40C shortest pulse | 27 | 15 | 28 | 12 | 24 |
+| whole stage | 306 | 253 | 475 | 316 | 600 |
+
+The shortest pulse costs 38 s and 43 s of wall time and 71 s and 84 s of ngspice time, about a seventh of the stage.
+`make lib` of commit 72c9fc5 in the same clone took 242 s just before, so the first run stayed within the plan's 5 minutes and the second, in which the tables alone took 273 s, did not.
+Most cases finish in two rounds.
+The low pulse of ratrim_pdly2_1 at code 00 at the slow corner takes a third, because its second round runs past 5 ns, and three cases at the fast corner take a third because the four intervals of their second round did not yet close the bracket to one step.
 
 In the run of commit df34ec1 ratrim_pdly2_1 took 84% of the ngspice time, because its extracted netlist holds 16 devices and 41 capacitors against 6 and 15 for ratrim_hold_1 (`signoff extract` on commit 75524af), and it has four codes.
 The plan's estimate of 1.0 to 1.5 s for a run of the whole grid holds for ratrim_hold_1, whose runs take 0.8 s on average, but a run of the four codes of ratrim_pdly2_1 takes up to 12 s at the slow corner.
