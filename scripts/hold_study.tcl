@@ -19,7 +19,29 @@ report_worst_slack -min -digits 4
 report_worst_slack -max -digits 4
 report_tns -min -digits 4
 report_tns -max -digits 4
+if { [llength [all_clocks]] != 1 } {
+  error "hold_study: [llength [all_clocks]] clocks, the study reads the period of one"
+}
 puts "hold_study: period [get_property [lindex [all_clocks] 0] period]"
+
+# ARRIVALS AT A OF OUR CELLS
+# These stay below the reports, because get_property arrival_* ends this sta in a
+# segmentation fault when no timing report has run yet.
+foreach instance [get_cells *] {
+  set cell [get_property $instance ref_name]
+  if { ![string match ratrim_* $cell] } {
+    continue
+  }
+  foreach pin [get_pins -of_objects $instance] {
+    if { [get_property $pin lib_pin_name] == "A" } {
+      set times {}
+      foreach property {arrival_max_rise arrival_max_fall arrival_min_rise arrival_min_fall} {
+        lappend times [get_property $pin $property]
+      }
+      puts "hold_study: arrival [get_full_name $instance] $cell [join $times]"
+    }
+  }
+}
 
 # INSERTED CELLS
 set names {}

@@ -4,11 +4,13 @@ from pathlib import Path
 import pytest
 
 from ratrim import kit
+from ratrim import hold_study
 from ratrim.hold_study import (
-    BEGIN, CORNERS, DELAY_BUFFERS, DONE, END, FAST, NONE, OUR_LIB, STUDY, Corner, Result,
+    BEGIN, CORNERS, DELAY_BUFFERS, DONE, END, FAST, NONE, OUR_LIB, SLOW, STUDY, Corner, Result,
     StudyError, Variant, check_flow_libraries, check_flow_log, check_inserted, check_ratrim_use, compare,
-    corner_figures, judge, load_study, netlist_instances, read_inserted, read_listed,
-    read_printed, run_sta, skew_survival, verdict, worst_and_total,
+    corner_figures, judge, least_pulse_margin, load_study, markdown, netlist_instances, pulse_width,
+    read_inserted, read_listed, read_printed, read_pulse_widths, run_sta, skew_survival, verdict,
+    worst_and_total,
 )
 
 CASES = Path(__file__).parent / "cases" / "hold_study"
@@ -21,6 +23,10 @@ PLANTED = "planted*"
 CHAIN_START = 0.142
 CHAIN = 0.17
 CAPTURE = 0.32
+
+# Least margin at A of a block that meets its min pulse widths
+PULSE = {"pulse_margin": 3.514, "pulse_instance": "hold42", "pulse_cell": "ratrim_hold_1",
+         "pulse_interval": 4.964, "pulse_width": 1.45}
 
 
 def keys(failures):
@@ -95,7 +101,7 @@ def test_skew_survival_against_the_minimum(ratio, expected):
     survival = skew_survival(report(boundary(ratio)), PLANTED)
     assert survival == pytest.approx((ratio, ratio * CHAIN, CHAIN))
 
-    result = Result(OURS, corners={FAST: Corner(0.12, 0.0, 3.38, 0.0, *survival)})
+    result = Result(OURS, corners={FAST: Corner(0.12, 0.0, 3.38, 0.0, *survival, **PULSE)})
     assert keys(judge(result, {"skew_survival_min": 0.8})) == expected
 
 
@@ -427,8 +433,8 @@ def test_missing_study_fails(tmp_path):
 # COMPARISON
 
 def studied(variant, fast_tns, inserted=(), area=0.0, power=None):
-    corners = {corner: Corner(-0.19, -0.5, 2.5, 0.0, 1.1, 0.187, CHAIN) for corner in CORNERS}
-    corners[FAST] = Corner(-0.19, fast_tns, 3.38, 0.0, 1.1, 0.187, CHAIN)
+    corners = {corner: Corner(-0.19, -0.5, 2.5, 0.0, 1.1, 0.187, CHAIN, **PULSE) for corner in CORNERS}
+    corners[FAST] = Corner(-0.19, fast_tns, 3.38, 0.0, 1.1, 0.187, CHAIN, **PULSE)
     power = power or {"internal": 0.0, "switching": 0.0, "leakage": 0.0}
     return Result(variant, corners, list(inserted), area, power, 5.0)
 
@@ -460,3 +466,217 @@ def test_failed_sta_run_fails(stand_in_tool, tmp_path):
     with pytest.raises(StudyError, match="sta ended with code 1"):
         run_sta(tmp_path / "run", [], tmp_path / "6_final.v", "skew_shift", tmp_path / "6_final.sdc",
                 tmp_path / "6_final.spef", tmp_path / "inserted.txt")
+
+
+# SHORTEST INTERVAL AT A
+
+WIDTHS = CASES / "pulse_widths.lib"
+DLY = "ratrim_dly_s4_1"  # min pulse widths 1.45 ns high, 1.40 ns low in the case
+HOLD = "ratrim_hold_1"  # 1.20 ns high, 1.30 ns low
+TYPICAL = "typ_1p20V_25C"
+
+
+def arrival(rise, fall, spread=0.0):
+    """Arrivals at A in ns, the min ones spread earlier than the max ones."""
+    return {"max_rise": rise, "max_fall": fall, "min_rise": rise - spread, "min_fall": fall - spread}
+
+
+def margin_of(arrivals, instances, period=5.0, widths=WIDTHS):
+    return least_pulse_margin(arrivals, instances, read_pulse_widths(widths), TYPICAL, period)
+
+
+def with_margin(margin):
+    """Result of one corner whose least margin at A is margin ns."""
+    entry = dict(zip(("pulse_margin", "pulse_instance", "pulse_cell", "pulse_interval", "pulse_width"), margin))
+    return Result(OURS, corners={FAST: Corner(0.12, 0.0, 3.38, 0.0, 1.1, 0.187, CHAIN, **entry)})
+
+
+def test_larger_width_of_either_level():
+    widths = read_pulse_widths(WIDTHS)
+    assert pulse_width(widths, DLY, TYPICAL) == pytest.approx(1.45)
+    assert pulse_width(widths, HOLD, TYPICAL) == pytest.approx(1.3)
+
+
+# A rises 36 ps later than it falls, as at hold42 of the ratrim_hold variant at the typical corner.
+@pytest.mark.parametrize("offset, expected", [(-0.001, ["pulse_width"]), (0.001, [])])
+def test_margin_just_past_the_width(offset, expected):
+    period = 1.45 + 0.036 + offset
+    margin = margin_of({"hold42": (DLY, arrival(0.676, 0.640))}, {"hold42": DLY}, period)
+    assert margin[0] == pytest.approx(offset)
+    assert margin[3] == pytest.approx(1.45 + offset)
+    assert keys(judge(with_margin(margin), {"skew_survival_min": 0.8})) == expected
+
+
+def test_min_arrivals_widen_the_spread():
+    margin = margin_of({"keep_dly": (DLY, arrival(0.25, 0.25, spread=0.1))}, {"keep_dly": DLY})
+    assert margin[3] == pytest.approx(4.9)
+
+
+@pytest.mark.parametrize("spreads, least", [((0.03, 0.05), "hold2"), ((0.05, 0.03), "hold1")])
+def test_least_of_two_instances(spreads, least):
+    arrivals = {"hold1": (DLY, arrival(0.64 + spreads[0], 0.64)), "hold2": (DLY, arrival(0.64 + spreads[1], 0.64))}
+    instances = {"hold1": DLY, "hold2": DLY}
+    assert margin_of(arrivals, instances)[1] == least
+    assert margin_of(dict(reversed(arrivals.items())), instances)[1] == least
+
+
+@pytest.mark.parametrize("cells, least", [((DLY, HOLD), "hold1"), ((HOLD, DLY), "hold2")])
+def test_least_of_two_cells(cells, least):
+    arrivals = {"hold1": (cells[0], arrival(0.64, 0.64)), "hold2": (cells[1], arrival(0.64, 0.64))}
+    margin = margin_of(arrivals, {"hold1": cells[0], "hold2": cells[1]})
+    assert margin[1:3] == (least, DLY)
+    assert margin[0] == pytest.approx(5.0 - 1.45)
+
+
+def test_kit_cells_need_no_width():
+    instances = {"keep_hold": HOLD, "hold9": "sg13g2_dlygate4sd3_1"}
+    assert margin_of({"keep_hold": (HOLD, arrival(0.3, 0.3))}, instances)[1] == "keep_hold"
+
+
+def test_cell_without_widths_passes_when_not_placed():
+    assert margin_of({"keep_dly": (DLY, arrival(0.25, 0.25))}, {"keep_dly": DLY})[1] == "keep_dly"
+
+
+@pytest.mark.parametrize("attribute", ["min_pulse_width_high", "min_pulse_width_low"])
+def test_missing_width_fails(tmp_path, attribute):
+    case = tmp_path / "ratrim.lib"
+    case.write_text(WIDTHS.read_text().replace(f"      {attribute} : 1.45;\n", "")
+                    .replace(f"      {attribute} : 1.4;\n", ""))
+    with pytest.raises(StudyError, match=f"{DLY} at {TYPICAL} has no {attribute}"):
+        margin_of({"keep_dly": (DLY, arrival(0.25, 0.25))}, {"keep_dly": DLY}, widths=case)
+
+
+def test_placed_cell_without_widths_fails():
+    with pytest.raises(StudyError, match=f"ratrim_pdly2_1 at {TYPICAL} has no min_pulse_width_high"):
+        margin_of({"keep_pdly": ("ratrim_pdly2_1", arrival(0.25, 0.25))}, {"keep_pdly": "ratrim_pdly2_1"})
+
+
+@pytest.mark.parametrize("value", ["1.3O", "1.3ns", "1_3", "inf", "0", "-1.3", '""'])
+def test_garbled_width_fails(tmp_path, value):
+    case = tmp_path / "ratrim.lib"
+    case.write_text(WIDTHS.read_text().replace("min_pulse_width_low : 1.3;", f"min_pulse_width_low : {value};"))
+    with pytest.raises(StudyError, match=f"{HOLD} at {TYPICAL}: min_pulse_width_low"):
+        margin_of({"keep_hold": (HOLD, arrival(0.3, 0.3))}, {"keep_hold": HOLD}, widths=case)
+
+
+def test_cell_missing_from_the_liberty_fails():
+    with pytest.raises(StudyError, match="ratrim_var_1 is not in our Liberty"):
+        margin_of({"keep_var": ("ratrim_var_1", arrival(0.3, 0.3))}, {"keep_var": "ratrim_var_1"})
+
+
+def test_liberty_in_picoseconds_fails(tmp_path):
+    case = tmp_path / "ratrim.lib"
+    case.write_text(WIDTHS.read_text().replace('time_unit : "1ns"', 'time_unit : "1ps"'))
+    with pytest.raises(StudyError, match="not 1ns"):
+        read_pulse_widths(case)
+
+
+@pytest.mark.parametrize("text", [None, "library (ratrim) {\n  cell (ratrim_hold_1) {\n"], ids=["missing", "cut"])
+def test_unreadable_liberty_fails(tmp_path, text):
+    case = tmp_path / "ratrim.lib"
+    if text is not None:
+        case.write_text(text)
+    with pytest.raises(StudyError, match="ratrim.lib"):
+        read_pulse_widths(case)
+
+
+# Arrival lines as the study script prints them
+
+ARRIVAL_HOLD = "hold_study: arrival hold42 ratrim_hold_1 0.640205 0.676072 0.640205 0.676072"
+ARRIVAL_KEEP = "hold_study: arrival keep_dly ratrim_dly_s4_1 0.253659 0.253183 0.253659 0.253183"
+PLACED = {"hold42": HOLD, "keep_dly": DLY, "early[3][4]$_DFF_PN0_": "sg13g2_dfrbpq_1"}
+
+
+def printed_with(*lines):
+    return read_printed(PRINTED.replace(DONE, "\n".join(lines) + "\n" + DONE))
+
+
+def test_printed_arrivals_give_the_margin():
+    printed = printed_with(ARRIVAL_HOLD, ARRIVAL_KEEP)
+    assert printed["arrivals"]["hold42"] == (HOLD, arrival(0.640205, 0.676072))
+    margin = margin_of(printed["arrivals"], PLACED, printed["period"])
+    assert margin[:3] == (pytest.approx(5.0 - 0.000476 - 1.45), "keep_dly", DLY)
+    alone = margin_of({"hold42": printed["arrivals"]["hold42"]}, {"hold42": HOLD}, printed["period"])
+    assert alone[0] == pytest.approx(5.0 - 0.035867 - 1.3)
+
+
+def test_missing_arrival_line_fails():
+    printed = printed_with(ARRIVAL_KEEP)
+    with pytest.raises(StudyError, match="no arrival at A of hold42"):
+        margin_of(printed["arrivals"], PLACED, printed["period"])
+
+
+def test_arrival_of_a_cell_not_in_the_netlist_fails():
+    printed = printed_with(ARRIVAL_HOLD, ARRIVAL_KEEP, ARRIVAL_KEEP.replace("keep_dly", "hold99"))
+    with pytest.raises(StudyError, match="hold99"):
+        margin_of(printed["arrivals"], PLACED, printed["period"])
+
+
+def test_arrival_of_another_cell_fails():
+    printed = printed_with(ARRIVAL_HOLD.replace(HOLD, DLY), ARRIVAL_KEEP)
+    with pytest.raises(StudyError, match="sta read hold42 as ratrim_dly_s4_1"):
+        margin_of(printed["arrivals"], PLACED, printed["period"])
+
+
+def test_block_without_ratrim_cells_fails():
+    with pytest.raises(StudyError, match="no ratrim cell"):
+        margin_of({}, {"early[3][4]$_DFF_PN0_": "sg13g2_dfrbpq_1"})
+
+
+@pytest.mark.parametrize("line", [
+    ARRIVAL_HOLD.rsplit(" ", 1)[0],
+    ARRIVAL_HOLD + " 0.7",
+    ARRIVAL_HOLD.replace("0.676072 0.640205", "0.676072 0.64O205"),
+    "hold_study: arrival hold42 ratrim_hold_1 -INF -INF INF INF",
+], ids=["three_times", "five_times", "garbled", "unreached"])
+def test_garbled_arrival_line_fails(line):
+    with pytest.raises(StudyError):
+        printed_with(line)
+
+
+def test_two_arrival_lines_of_one_instance_fail():
+    with pytest.raises(StudyError, match="two arrival lines for hold42"):
+        printed_with(ARRIVAL_HOLD, ARRIVAL_HOLD)
+
+
+def test_margin_without_figures_fails():
+    with pytest.raises(StudyError, match="no pulse margin"):
+        judge(Result(OURS, corners={FAST: Corner(0.12, 0.0, 3.38, 0.0, 1.1, 0.187, CHAIN)}),
+              {"skew_survival_min": 0.8})
+
+
+def test_least_margin_in_the_markdown():
+    rows = compare([studied(NO_REPAIR, -0.5), studied(OURS, -0.4)])
+    rows[1]["corners"][SLOW].update(pulse_margin=-0.001, pulse_instance="hold7", pulse_interval=2.099,
+                                    pulse_width=2.1)
+    text = markdown(rows)
+    assert f"| ratrim_hold | {SLOW} | -0.001 | hold7 | ratrim_hold_1 | 2.099 | 2.100 |" in text
+    assert f"| none | {FAST} | +3.514 | hold42 | ratrim_hold_1 | 4.964 | 1.450 |" in text
+
+
+# The routed ratrim_hold variant of make block, timed by the study script at the typical corner
+def test_sta_prints_an_arrival_for_every_ratrim_cell(tmp_path):
+    settings, _ = load_study()
+    results, _ = hold_study.variant_folders(hold_study.OUT, "ratrim_hold", settings["design"])
+    libraries = hold_study.flow_libraries(hold_study.CONFIG)
+    run_sta(tmp_path, libraries[TYPICAL], results / "6_final.v", settings["design"], results / "6_final.sdc",
+            results / "6_final.spef", results / "ratrim_hold_inserted.txt")
+    printed = read_printed((tmp_path / "sta.log").read_text())
+    instances = netlist_instances((results / "6_final.v").read_text())
+    ours = {name for name, cell in instances.items() if cell.startswith("ratrim_")}
+    assert len(ours) > 3
+    assert set(printed["arrivals"]) == ours
+    for cell, times in printed["arrivals"].values():
+        assert 0 < min(times.values()) <= max(times.values()) < printed["period"]
+
+
+def test_block_of_two_clocks_fails(tmp_path):
+    settings, _ = load_study()
+    results, _ = hold_study.variant_folders(hold_study.OUT, "ratrim_hold", settings["design"])
+    libraries = hold_study.flow_libraries(hold_study.CONFIG)
+    sdc = tmp_path / "two_clocks.sdc"
+    sdc.write_text((results / "6_final.sdc").read_text() + "create_clock -name spare -period 3.0 [get_ports {din[0]}]\n")
+    with pytest.raises(StudyError, match="sta ended with code 1"):
+        run_sta(tmp_path / "run", libraries[TYPICAL], results / "6_final.v", settings["design"], sdc,
+                results / "6_final.spef", results / "ratrim_hold_inserted.txt")
+    assert "2 clocks" in (tmp_path / "run" / "sta.log").read_text()

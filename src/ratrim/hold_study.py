@@ -1,6 +1,7 @@
 import argparse
 import fnmatch
 import json
+import math
 import os
 import re
 import subprocess
@@ -8,7 +9,7 @@ import sys
 from dataclasses import dataclass, field
 from pathlib import Path
 
-from . import ROOT, kit, openroad
+from . import ROOT, kit, liberty, openroad
 
 BLOCK = ROOT / "block" / "skew_shift"
 CONFIG = BLOCK / "config.mk"
@@ -43,6 +44,10 @@ SLACK_LINE = re.compile(r"worst slack (min|max) (-?\d+\.\d+)$")
 TNS_LINE = re.compile(r"tns (min|max) (-?\d+\.\d+)$")
 STUDY_LINE = re.compile(r"hold_study: (\w+) (.*)$")
 DONE = "hold_study: done"
+ARRIVALS = ("max_rise", "max_fall", "min_rise", "min_fall")  # order of the printed arrival line
+PULSE_PIN = "A"
+PULSE_WIDTHS = ("min_pulse_width_high", "min_pulse_width_low")
+LIBERTY_NUMBER = re.compile(r"[-+]?(\d+\.?\d*|\.\d+)([eE][-+]?\d+)?")
 READING = 0.0005  # ns between the JSON and the printed figures, above the 4-digit rounding
 
 
@@ -66,6 +71,11 @@ class Corner:
     survival: float  # least over the paths that cross the planted chain
     skew: float  # ns, of that path
     planted: float  # ns, delay of the planted chain on that path
+    pulse_margin: float = None  # ns, least over the ratrim instances
+    pulse_instance: str = None  # where the least margin is
+    pulse_cell: str = None
+    pulse_interval: float = None  # ns, shortest interval between A edges there
+    pulse_width: float = None  # ns, larger of the two min pulse widths there
 
 
 @dataclass
@@ -326,7 +336,7 @@ def read_printed(text):
             raise StudyError(f"sta reported {line!r}")
     if not lines or lines[-1] != DONE:
         raise StudyError("sta log does not end in the script's last line")
-    printed = {"inserted": []}
+    printed = {"inserted": [], "arrivals": {}}
     for line in lines:
         slack = SLACK_LINE.fullmatch(line)
         tns = TNS_LINE.fullmatch(line)
@@ -343,10 +353,32 @@ def read_printed(text):
                 printed["inserted"].append((name, cell, float(area)))
             except ValueError:
                 raise StudyError(f"sta log line cannot be read: {line!r}") from None
+        elif study and study[1] == "arrival":
+            name, cell, times = read_arrival(line, study[2])
+            if name in printed["arrivals"]:
+                raise StudyError(f"sta log has two arrival lines for {name}")
+            printed["arrivals"][name] = (cell, times)
     for key in ("wns_min", "wns_max", "tns_min", "tns_max", "period"):
         if key not in printed:
             raise StudyError(f"sta log has no {key.replace('_', ' ')}")
     return printed
+
+
+def read_arrival(line, text):
+    """Instance, cell and the arrivals in ns at its pin A of one printed arrival line."""
+    words = text.split()
+    if len(words) != 2 + len(ARRIVALS):
+        raise StudyError(f"sta log line cannot be read: {line!r}")
+    times = {}
+    for kind, word in zip(ARRIVALS, words[2:]):
+        try:
+            times[kind] = float(word)
+        except ValueError:
+            raise StudyError(f"sta log line cannot be read: {line!r}") from None
+        # sta prints INF and -INF for a pin that no path reaches
+        if not math.isfinite(times[kind]):
+            raise StudyError(f"no {kind.replace('_', ' ')} arrival at {words[0]}/{PULSE_PIN}: {line!r}")
+    return words[0], words[1], times
 
 
 def read_power(text):
@@ -377,6 +409,68 @@ def corner_figures(folder, planted):
     return Corner(hold_wns, hold_tns, setup_wns, setup_tns, survival, skew, chain), printed
 
 
+# SHORTEST INTERVAL AT A
+
+def read_pulse_widths(path):
+    """The min pulse widths of pin A of every cell in our Liberty, as written, None where absent."""
+    try:
+        top = liberty.parse(Path(path).read_text())
+    except FileNotFoundError:
+        raise StudyError(f"{path} not found") from None
+    except (OSError, UnicodeDecodeError, liberty.LibertyError) as error:
+        raise StudyError(f"{path} cannot be read: {error}") from None
+    if top.attributes.get("time_unit") != "1ns":
+        raise StudyError(f"{path}: time unit {top.attributes.get('time_unit')!r}, not 1ns")
+    widths = {}
+    for cell in top.find("cell"):
+        pins = cell.find("pin", PULSE_PIN)
+        attributes = pins[0].attributes if len(pins) == 1 else {}
+        widths[cell.name] = {name: attributes.get(name) for name in PULSE_WIDTHS}
+    return widths
+
+
+def pulse_width(widths, cell, corner):
+    """The larger of the two min pulse widths of pin A of cell at corner, ns."""
+    if cell not in widths:
+        raise StudyError(f"{cell} is not in our Liberty of {corner}")
+    values = []
+    for name in PULSE_WIDTHS:
+        text = widths[cell][name]
+        if text is None:
+            raise StudyError(f"{cell} at {corner} has no {name} on pin {PULSE_PIN}")
+        if not LIBERTY_NUMBER.fullmatch(text) or not math.isfinite(float(text)) or float(text) <= 0:
+            raise StudyError(f"{cell} at {corner}: {name} of pin {PULSE_PIN} is {text!r}, not a width")
+        values.append(float(text))
+    return max(values)
+
+
+def least_pulse_margin(arrivals, instances, widths, corner, period):
+    """Least margin over the ratrim instances of the routed netlist at one corner, ns:
+    the shortest interval between A edges, the period less the spread of arrivals at A,
+    less the larger min pulse width. Returns (margin, instance, cell, interval, width)."""
+    ours = {name: cell for name, cell in instances.items() if cell.startswith("ratrim_")}
+    if not ours:
+        raise StudyError("no ratrim cell in the routed netlist")
+    missing = sorted(set(ours) - set(arrivals))
+    if missing:
+        raise StudyError(f"sta printed no arrival at {PULSE_PIN} of {', '.join(missing)} at {corner}")
+    unknown = sorted(set(arrivals) - set(ours))
+    if unknown:
+        raise StudyError(f"sta printed arrivals of {', '.join(unknown)}, not a ratrim cell in the netlist")
+    least = None
+    for name, cell in sorted(ours.items()):
+        printed_cell, times = arrivals[name]
+        if printed_cell != cell:
+            raise StudyError(f"sta read {name} as {printed_cell}, the netlist as {cell}")
+        spread = max(times["max_rise"], times["max_fall"]) - min(times["min_rise"], times["min_fall"])
+        interval = period - spread
+        width = pulse_width(widths, cell, corner)
+        entry = (interval - width, name, cell, interval, width)
+        if least is None or entry[0] < least[0]:
+            least = entry
+    return least
+
+
 # RUN
 
 def run_sta(folder, libraries, netlist, design, sdc, spef, inserted):
@@ -395,7 +489,7 @@ def run_sta(folder, libraries, netlist, design, sdc, spef, inserted):
         raise StudyError(f"sta ended with code {code}, log in {folder / 'sta.log'}")
 
 
-def study_variant(variant, settings, libraries, kept, out):
+def study_variant(variant, settings, libraries, widths, kept, out):
     design = settings["design"]
     results, logs = variant_folders(out, variant.name, design)
     result = Result(variant)
@@ -416,6 +510,9 @@ def study_variant(variant, settings, libraries, kept, out):
         run_sta(folder, libraries[corner], netlist, design, results / "6_final.sdc",
                 results / "6_final.spef", results / "ratrim_hold_inserted.txt")
         figures, printed = corner_figures(folder, settings["planted"])
+        (figures.pulse_margin, figures.pulse_instance, figures.pulse_cell, figures.pulse_interval,
+         figures.pulse_width) = least_pulse_margin(printed["arrivals"], instances, widths[corner],
+                                                   corner, printed["period"])
         result.corners[corner] = figures
         if corner == FAST:
             result.period = printed["period"]
@@ -434,6 +531,12 @@ def judge(result, settings):
         if figures.survival < settings["skew_survival_min"]:
             failures.append(("skew", f"{figures.survival:.0%} of the planted skew survives at {corner} "
                                      f"({figures.skew:.3f} of {figures.planted:.3f} ns)"))
+        if figures.pulse_margin is None:
+            raise StudyError(f"{result.variant.name}: no pulse margin at {corner}")
+        if figures.pulse_margin < 0:
+            failures.append(("pulse_width", f"A of {figures.pulse_instance} ({figures.pulse_cell}) can switch "
+                                            f"{figures.pulse_interval:.4f} ns apart at {corner}, under its "
+                                            f"min pulse width of {figures.pulse_width:.4f} ns"))
     if result.variant.hold == "violated":
         if result.corners[FAST].hold_wns >= 0:
             failures.append(("hold", f"hold is met at {FAST} "
@@ -525,6 +628,16 @@ def markdown(rows):
             + (f"{row['area_per_ps']:.3f}" if row["area_per_ps"] is not None else "n/a") + " | "
             + (f"{row['energy_fJ_per_ps']:.3f}" if row["energy_fJ_per_ps"] is not None else "n/a")
             + f" | {row['setup_cost_ps']:.0f} | {least:.0%} |")
+
+    lines += ["", "| variant | corner | least A margin, ns | instance | cell | shortest A interval, ns "
+                  "| min pulse width, ns |",
+              "| --- | --- | --- | --- | --- | --- | --- |"]
+    for row in rows:
+        for corner in CORNERS:
+            figures = row["corners"][corner]
+            lines.append(f"| {row['variant']} | {corner} | {_ns(figures['pulse_margin'])} | "
+                         f"{figures['pulse_instance']} | {figures['pulse_cell']} | "
+                         f"{figures['pulse_interval']:.3f} | {figures['pulse_width']:.3f} |")
     return "\n".join(lines) + "\n"
 
 
@@ -536,6 +649,7 @@ def main(argv=None):
     run = sub.add_parser("run", help="time every routed variant and judge the study")
     run.add_argument("--out", type=Path, default=OUT)
     arguments = parser.parse_args(argv)
+    arguments.out = arguments.out.resolve()  # sta runs inside its own folder
 
     try:
         settings, variants = load_study()
@@ -547,7 +661,9 @@ def main(argv=None):
         kept = flow_variables(CONFIG, ["RATRIM_KEEP"])["RATRIM_KEEP"]
         if not kept:
             raise StudyError("the block keeps no instance (RATRIM_KEEP is empty)")
-        results = [study_variant(variant, settings, libraries, kept, arguments.out)
+        widths = {corner: read_pulse_widths(ROOT / OUR_LIB.format(corner=corner))
+                  for corner in CORNERS}
+        results = [study_variant(variant, settings, libraries, widths, kept, arguments.out)
                    for variant in variants]
         rows = compare(results)
         problems, misses = verdict(results, read_listed())
