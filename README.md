@@ -157,7 +157,7 @@ Each ratrim cell is instantiated by name in one lane of the early half, where ho
 | ratrim | every ratrim cell |
 
 The study times each routed variant in OpenSTA with its extracted parasitics and the kit's and our Liberty at all three corners, and writes `build/block/hold_study.md` and `.json`.
-It fails on delay buffers from clock tree synthesis (CTS-0036), on less than 80% of the planted skew kept, on hold met without repair or missed with it at any corner, on a hold cell from any repair but the one, on an inserted cell outside the variant's set, and on a ratrim cell that neither the RTL nor that repair placed.
+It fails on delay buffers from clock tree synthesis (CTS-0036), on less than 80% of the planted skew kept, on hold met without repair or missed with it at any corner, on a hold cell from any repair but the one, on an inserted cell outside the variant's set, on a ratrim cell that neither the RTL nor that repair placed, and where A of a ratrim cell can switch sooner than the min pulse width of pin A in our Liberty of that corner.
 A failure listed in `signoff/pending` under `hold_study:VARIANT:CHECK` is printed as a listed miss, and a listed row with nothing failing under it fails the study.
 Every repaired variant meets hold at every corner, and both ratrim variants do so in less area and energy than the kit's delay gate (`doc/hold_study.md`).
 Sign-off's routed check reads the ratrim_hold variant.

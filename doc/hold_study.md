@@ -89,6 +89,36 @@ The study divides the skew that hold sees on each crossing path (capture clock a
 All four variants keep 189% to 190% at every corner, more than the chain itself, because the tree that CTS built after the chain adds its own latency to the late half and nothing balances it.
 A hand reading of the full clock report of lane 1 in the kit variant at the fast corner gives a launch arrival of 0.1398 ns and a capture arrival of 0.4673 ns, and the chain runs from 0.1418 ns at its input to 0.3145 ns at the output of the last planted buffer, so 0.3275 ns of skew over 0.1727 ns of chain is 190%.
 
+## Pulse width at A
+
+A starved cell whose A switches again before its starved node has settled answers faster than its settled delay (Shortest interval between input edges), so a block must never give A of a ratrim cell a shorter pulse than the cell allows.
+Our Liberty gives that limit on pin A of every cell as `min_pulse_width_high` and `min_pulse_width_low`, in ns, at each corner.
+The study fails a routed variant where A of any ratrim instance can switch sooner than the larger of the two.
+
+- The shortest interval between A edges is the clock period less the spread of arrivals at A, from the greatest max arrival to the least min arrival over rise and fall.
+- OpenSTA gives the four arrivals as the pin properties `arrival_max_rise`, `arrival_max_fall`, `arrival_min_rise` and `arrival_min_fall`, in the same run as the hold and setup reports.
+- The margin is that interval less the larger width. The study reports the least margin of each variant and corner with its instance, and a negative margin fails under `hold_study:VARIANT:pulse_width`.
+- The study fails at once, naming cell, corner and attribute, when a placed ratrim cell has no width in our Liberty or a width that is not a positive number. It also fails at once when OpenSTA prints no arrival line for a ratrim instance of the routed netlist, or an arrival of INF, which it gives a pin that no path reaches.
+
+Note that `get_property` of an arrival in OpenSTA 3.1.0 ends in a segmentation fault when no timing report has run before it, so the study script reads the arrivals after its reports.
+The script also fails on a block with more than one clock, because the interval takes the period of the one clock.
+
+The characteriser does not write the widths yet.
+For the figures below, widths of 1.45 ns (typical), 2.10 ns (slow) and 1.10 ns (fast) on both levels of every cell, the pulse bench's sign-off figures of commit 2c5a826, stood in the Liberty of the working tree for this run only. `python -m ratrim.hold_study run` on the working tree of commit 5e130a1 timed the routed variants that give the hold figures of the first table:
+
+| variant | least margin typ / slow / fast, ns | instance typ / slow / fast |
+| --- | --- | --- |
+| none | +3.547 / +2.898 / +3.900 | keep_dly / keep_dly / keep_dly |
+| kit | +3.547 / +2.898 / +3.900 | keep_dly / keep_dly / keep_dly |
+| ratrim_hold | +3.514 / +2.893 / +3.872 | hold42 / hold44 / hold42 |
+| ratrim | +3.547 / +2.898 / +3.899 | hold42 / hold42 / hold42 |
+
+Every A in the block is driven by a register, directly or through one more hold cell, and each single-corner run gives equal min and max arrivals.
+The spread is therefore only the difference between the rise and fall arrival, at most 36 ps, and the margin is close to the period less the width.
+
+In a hand reading of the least margin of the ratrim_hold variant at the typical corner, `report_arrival hold42/A` gives 0.640205 ns rising and 0.676072 ns falling, min and max alike, and `report_checks` through hold42/A shows the same arrivals on the rising and the falling path from `early[3][4]` through hold50.
+The interval is 5 ns less 0.035867 ns, or 4.964 ns, and less 1.45 ns it leaves 3.514 ns, as the study reports.
+
 ## Hand checks
 
 These were made on the run of commit 12f8d1d and not repeated.
