@@ -116,7 +116,7 @@ Cases from the second review
      - high
      - The datasheet and Liberty must state the shortest interval between A edges at which the Liberty delay holds within 5%, at every corner, and the block check must fail where A can switch sooner.
      - The starved-stage study's pulse section (``make study``) at schematic level, and the pulse bench on the extracted cell at every corner (stretch row dly_s4_settle, note ``doc/pulse_interval.md``): 950 to 1850 ps in ``signoff run signoff/ratrim.toml`` on commit 75524af, about 2.3 times the settled fall delay.
-       The Liberty of every corner carries the shortest high and low pulse of every cell on pin A (``min_pulse_width_high`` and ``min_pulse_width_low``), and the characteriser and the pulse bench give the same figures for every cell, code and corner (note on the shortest interval between input edges, section Results). The datasheet and the block check do not use them yet (``plan:case8.1:pulse_interval`` in the pending list).
+       The Liberty of every corner carries the shortest high and low pulse of every cell on pin A (``min_pulse_width_high`` and ``min_pulse_width_low``), and the characteriser and the pulse bench give the same figures for every cell, code and corner (note on the shortest interval between input edges, section Results). Each datasheet gives both widths of every corner, and the hold study fails a routed variant where A of a ratrim instance can switch sooner (``tests/test_hold_study.py`` holds margins 1 ps either side of zero). In the test block ratrim_pdly2_1 sees 4.998 ns against its 5.6 ns low pulse at the slow corner in every variant, which stands in the pending list as ``hold_study:VARIANT:pulse_width`` (note on the shortest interval between input edges).
    * - R2-2
      - A select code change while A is quiet can pull the starved node of a programmable cell far enough to pulse X.
      - low

@@ -103,15 +103,18 @@ The study fails a routed variant where A of any ratrim instance can switch soone
 Note that `get_property` of an arrival in OpenSTA 3.1.0 ends in a segmentation fault when no timing report has run before it, so the study script reads the arrivals after its reports.
 The script also fails on a block with more than one clock, because the interval takes the period of the one clock.
 
-The characteriser does not write the widths yet.
-For the figures below, widths of 1.45 ns (typical), 2.10 ns (slow) and 1.10 ns (fast) on both levels of every cell, the pulse bench's sign-off figures of commit 2c5a826, stood in the Liberty of the working tree for this run only. `python -m ratrim.hold_study run` on the working tree of commit 5e130a1 timed the routed variants that give the hold figures of the first table:
+`python -m ratrim.hold_study run` on the routed variants of `make block` on commit 2c5a826, with the Liberty of commit 54e552b, whose widths the characteriser wrote, gives these least margins:
 
-| variant | least margin typ / slow / fast, ns | instance typ / slow / fast |
-| --- | --- | --- |
-| none | +3.547 / +2.898 / +3.900 | keep_dly / keep_dly / keep_dly |
-| kit | +3.547 / +2.898 / +3.900 | keep_dly / keep_dly / keep_dly |
-| ratrim_hold | +3.514 / +2.893 / +3.872 | hold42 / hold44 / hold42 |
-| ratrim | +3.547 / +2.898 / +3.899 | hold42 / hold42 / hold42 |
+| variant | least margin typ / slow / fast, ns | instance | width typ / slow / fast, ns |
+| --- | --- | --- | --- |
+| none | +1.197 / -0.602 / +2.100 | keep_pdly | 3.800 / 5.600 / 2.900 |
+| kit | +1.197 / -0.602 / +2.100 | keep_pdly | 3.800 / 5.600 / 2.900 |
+| ratrim_hold | +1.197 / -0.602 / +2.100 | keep_pdly | 3.800 / 5.600 / 2.900 |
+| ratrim | +1.197 / -0.602 / +2.100 | keep_pdly | 3.800 / 5.600 / 2.900 |
+
+The low pulse of ratrim_pdly2_1 at code 00 needs 5.6 ns at the slow corner (Shortest interval between input edges), more than the 5 ns clock of the block, so every variant fails at the slow corner and stands in the pending list as `hold_study:VARIANT:pulse_width`.
+
+Before the characteriser wrote the widths, a trial with 1.45 ns (typical), 2.10 ns (slow) and 1.10 ns (fast) on both levels of every cell, the pulse bench's figures of ratrim_dly_s4_1 in sign-off of commit 2c5a826, gave least margins of +2.893 to +3.900 ns at hold42, hold44 and keep_dly (working tree of commit 5e130a1).
 
 Every A in the block is driven by a register, directly or through one more hold cell, and each single-corner run gives equal min and max arrivals.
 The spread is therefore only the difference between the rise and fall arrival, at most 36 ps, and the margin is close to the period less the width.

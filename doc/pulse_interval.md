@@ -92,6 +92,8 @@ The earlier bench on the schematic (`signoff sim signoff/ratrim.toml pulse --cor
 The study's own sweep of the same schematic gives 865.3 ps, and its fall delay crosses 95% of the settled value between T = 2027 ps (0.950) and T = 2074 ps (0.952), so the two agree to within one step.
 The extracted cell settles sooner than the schematic, because the schematic counts the shared diffusion of node pa in full on both devices and so gives pa more capacitance than the drawn cell has.
 
-## Open
+## Use in the datasheets and the block
 
-No datasheet or block check in this tree reads the attributes yet.
+Each datasheet gives both widths of every corner from the Liberty beside the pulse bench's figures.
+The hold study reads the widths from our Liberty of each corner and fails a routed variant where A of a ratrim instance can switch sooner, taking the clock period less the spread of arrivals at A as the shortest interval (note on the hold study).
+In the test block keep_pdly (ratrim_pdly2_1) sees intervals of 4.998 ns at the slow corner against its 5.6 ns low pulse, in every variant (`python -m ratrim.hold_study run` on the routed block of commit 2c5a826 with the Liberty of commit 54e552b), so each variant stands in the pending list as `hold_study:VARIANT:pulse_width`.
