@@ -119,7 +119,7 @@ Before the characteriser wrote the widths, a trial with 1.45 ns (typical), 2.10 
 Every A in the block is driven by a register, directly or through one more hold cell, and each single-corner run gives equal min and max arrivals.
 The spread is therefore only the difference between the rise and fall arrival, at most 36 ps, and the margin is close to the period less the width.
 
-In a hand reading of the least margin of the ratrim_hold variant at the typical corner, `report_arrival hold42/A` gives 0.640205 ns rising and 0.676072 ns falling, min and max alike, and `report_checks` through hold42/A shows the same arrivals on the rising and the falling path from `early[3][4]` through hold50.
+In a hand reading of the trial's least margin of the ratrim_hold variant at the typical corner, `report_arrival hold42/A` gives 0.640205 ns rising and 0.676072 ns falling, min and max alike, and `report_checks` through hold42/A shows the same arrivals on the rising and the falling path from `early[3][4]` through hold50.
 The interval is 5 ns less 0.035867 ns, or 4.964 ns, and less 1.45 ns it leaves 3.514 ns, as the study reports.
 
 ## Hand checks
