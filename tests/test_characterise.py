@@ -552,6 +552,34 @@ def test_small_load_step_keeps_the_transition_of_a_1ps_run(corner):
     assert found[0].slew_fall == pytest.approx(found[1].slew_fall, rel=0.005)
 
 
+@pytest.mark.parametrize("corner", spice.CORNERS, ids=lambda corner: corner.name)
+def test_middle_load_step_keeps_the_transition_of_a_1ps_run(corner):
+    cell = extracted_cell("ratrim_hold_1")
+    pairs = [((), characterise.KIT_LOADS[1])]
+    settle = characterise.SMALL_SETTLE[corner.name]
+    found = []
+    for step in (characterise.MIDDLE_STEP * characterise.SMALL_MAX_STEP[corner.name], 1e-12):
+        batch = characterise.batch_run(cell, corner, SLEWS[0], pairs, f"_step{step * 1e12:g}ps", settle, step)
+        found.append(grid_points(run(batch), 1, corner.vdd, batch.name)[0])
+    for kind in ("slew_rise", "slew_fall", "delay_rise", "delay_fall"):
+        assert getattr(found[0], kind) == pytest.approx(getattr(found[1], kind), rel=0.005), kind
+
+
+@pytest.mark.parametrize("load, group", [(0.001e-12, "small"), (0.02e-12, "small"), (0.0201e-12, "middle"),
+                                         (0.04e-12, "middle"), (0.0401e-12, "large"), (0.3e-12, "large")])
+def test_load_groups_just_either_side_of_their_limits(load, group):
+    assert characterise.load_group(load) == group
+
+
+def test_each_load_group_runs_with_its_own_step():
+    cell = fixture_cell("rc_cell")
+    runs = characterise.grouped_runs(cell, TYPICAL, SLEWS[0], [((), 0.001e-12), ((), 0.0234e-12), ((), 0.1e-12)])
+    steps = [float(re.search(r"^\.tran \S+ \S+ 0 (\S+)$", batch.deck, re.MULTILINE).group(1)) for batch, _, _ in runs]
+    small = characterise.SMALL_MAX_STEP[TYPICAL.name]
+    assert steps == pytest.approx([small, characterise.MIDDLE_STEP * small, characterise.MAX_STEP])
+    assert [[load for _, load in chosen] for _, chosen, _ in runs] == [[0.001e-12], [0.0234e-12], [0.1e-12]]
+
+
 def test_fall_capacitance_of_a_matches_the_hand_calculation():
     cell = extracted_cell("ratrim_dly_s4_1")
     models = Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2" / "libs.tech" / "ngspice" / "models" / "cornerMOSlv.lib"

@@ -140,7 +140,7 @@ def test_hold_fall_delay_matches_committed_table():
     figures = datasheet.cell_figures(top, CELL, "typical")
 
     # ratrim_hold_1 cell_fall, second row (index_1 0.0966 ns), third column (index_2 0.0234 pF)
-    assert figures.arcs[0].fall == pytest.approx(0.413824, abs=1e-9)
+    assert figures.arcs[0].fall == pytest.approx(0.413754, abs=1e-9)
 
 
 def test_area_per_ps_by_hand(case_kit):

@@ -60,6 +60,10 @@ SMALL_LOAD = 0.04e-12
 SMALL_SETTLE = {"typ_1p20V_25C": 2e-9, "slow_1p08V_125C": 3e-9, "fast_1p32V_m40C": 1.5e-9}
 # the largest step that keeps the 1 fF transitions within 0.5% of a 1 ps run
 SMALL_MAX_STEP = {"typ_1p20V_25C": 5e-12, "slow_1p08V_125C": 8e-12, "fast_1p32V_m40C": 3e-12}
+# Small loads above TINY_LOAD take twice the step, which keeps the 23.4 fF points within 0.5%
+# of a 1 ps run; at 12.2 fF twice the step came within 0.03% of that limit.
+TINY_LOAD = 0.02e-12
+MIDDLE_STEP = 2
 # ngspice's time per instance grows with the size of the run past about 16 instances
 BATCH_PAIRS = 8
 SETTLED_SWING = 0.01            # share of VDD an output may sit off its rail at a window's edges
@@ -520,14 +524,22 @@ def settled(measures, index, vdd, where):
                                     f"not within {swing:.3g} V of {rail:g} V")
 
 
+def load_group(load):
+    if load <= TINY_LOAD:
+        return "small"
+    return "middle" if load <= SMALL_LOAD else "large"
+
+
 def grouped_runs(cell, corner, slew, pairs, tag=""):
-    """The runs of one slew: small loads with a fine step and a short window, then the rest.
-    Each comes with its (code, load) pairs and its window."""
-    settle = {"small": SMALL_SETTLE[corner.name], "large": SETTLE[corner.name]}
-    step = {"small": SMALL_MAX_STEP[corner.name], "large": MAX_STEP}
+    """The runs of one slew: the smallest loads with a fine step and a short window, the other
+    small loads with twice the step, then the rest. Each comes with its (code, load) pairs and
+    its window."""
+    settle = {"small": SMALL_SETTLE[corner.name], "middle": SMALL_SETTLE[corner.name], "large": SETTLE[corner.name]}
+    step = {"small": SMALL_MAX_STEP[corner.name], "middle": MIDDLE_STEP * SMALL_MAX_STEP[corner.name],
+            "large": MAX_STEP}
     runs = []
-    for group in ("small", "large"):
-        chosen = [(code, load) for code, load in pairs if (load <= SMALL_LOAD) == (group == "small")]
+    for group in ("small", "middle", "large"):
+        chosen = [(code, load) for code, load in pairs if load_group(load) == group]
         parts = math.ceil(len(chosen) / BATCH_PAIRS)
         size = math.ceil(len(chosen) / parts) if parts else 0
         for part in range(parts):

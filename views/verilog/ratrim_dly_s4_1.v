@@ -9,7 +9,7 @@ module ratrim_dly_s4_1 (X, A);
   buf (X, A);
 
   specify
-    (A => X) = (0.6645, 0.7471);
+    (A => X) = (0.6645, 0.7469);
   endspecify
 endmodule
 `endcelldefine
