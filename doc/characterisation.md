@@ -18,7 +18,10 @@ At the start and at the end of the window X must sit within 1% of VDD of its exp
 | slew (ns) | 0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074 (the kit's) |
 | load (pF) | the kit's 0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3 below 90% of max_capacitance, then max_capacitance |
 
-Loads up to 0.04 pF run apart from the larger ones, with a largest time step of 5 ps (typical), 8 ps (slow) or 3 ps (fast) and a short settle time.
+Loads up to 0.04 pF run apart from the larger ones, with a short settle time.
+Loads up to 0.02 pF take a largest time step of 5 ps (typical), 8 ps (slow) or 3 ps (fast), and the loads from 0.02 to 0.04 pF twice that step in runs of their own.
+At 23.4 and 39 fF twice the step keeps delay and transition of ratrim_hold_1 and ratrim_pdly2_1 (codes 00 and 11) within 0.23% of a run at 1 ps at every corner, at input slews of 0.0186 and 0.3294 ns, while at 12.2 fF it reaches 0.475%, too close to the 0.5% that the small steps were chosen for, so that load keeps the fine step (runs on the tree of commit e399338).
+On one slew of ratrim_pdly2_1 at the typical corner (0.174 ns) the two small-load runs of commit bc5e693 took 3.70 and 2.63 s on one core against 3.44 and 4.37 s when all four loads took the fine step, a fifth less, and every Liberty figure moved by 0.19% at most.
 The larger loads run with a step of at most 30 ps, which keeps delay and transition at 65 fF within 1% of a run at 2 ps at the fast corner, and a settle time of 7 ns (typical), 12 ns (slow) or 5 ns (fast), enough for the slowest code at max_capacitance.
 A coarser step is not good enough at small loads, because X then switches in 30 to 60 ps.
 With a 50 ps step the 1 fF transitions of ratrim_hold_1 came out 20% to 70% high against sign-off's own simulation (extracted cells of commit 3125a46), and the small-load steps of each corner are chosen in the section below.
@@ -36,6 +39,9 @@ The max_capacitance search runs and the energy runs of the select pins take the 
 We used to measure the fall 2 to 3 ns after the rise on the same instance.
 At that time the node between the PMOS switch and its source has not yet discharged to its DC level (0.47 V against 0.23 V in ratrim_dly_s4_1 at the typical corner), so the fall came out fast.
 A plain deck of ratrim_pdly2_1 at code 00, the slow corner, 18.6 ps and 1 fF gives a fall delay of 435.2 ps 3 ns after a rise, and 465.7 ps both from the DC state and 100 ns after a rise.
+
+Every deck saves only the node voltages and source currents that its measures read (`.save`).
+Saving every internal node of the extracted instances took a fifth of the run time of a batch of ratrim_pdly2_1 (2.33 s against 1.84 s for one slow-corner run of 14 instances), and the 140 printed measures of that run and the Liberty of all three corners came out the same to the last digit (commit 72c9fc5).
 
 Every charge (supply energy, pin capacitance, select pin energy) is read at the window's times off a running trapezoidal integral of the source current, `integ()` of the control language.
 The `meas ... integ` of ngspice 45 is not used, because it puts its value at the window start in place of the first time point after it.
