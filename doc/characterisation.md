@@ -202,7 +202,7 @@ The stage took 241 s in all, and 254 s in the CI run of commit b8f1343 on cores 
 The characterise stage of `.ci/run` on a fresh clone of commit df34ec1, with one instance for both edges, took 246 s in 157 runs.
 
 The shortest pulse on A adds one line per corner.
-Two runs on the working tree of this change on top of commit 604250c, `make views` and then `make lib`, under `taskset -c 2,3` with two jobs and other jobs on the machine's other cores, took:
+Two runs on the tree of commit d0bcae6, `make views` and then `make lib`, under `taskset -c 2,3` with two jobs and other jobs on the machine's other cores, took:
 
 | step | runs | wall time, first run (s) | ngspice time, first run (s) | wall time, second run (s) | ngspice time, second run (s) |
 | --- | --- | --- | --- | --- | --- |

@@ -58,7 +58,7 @@ Every figure has a stretch row in `signoff/ratrim.toml` (dly_s4_settle, dly_s4_l
 
 ## Results
 
-The Liberty figures come from `make views` on the working tree of this change on top of commit 604250c, the bench figures from `signoff sim signoff/ratrim.toml pulse` on the same tree, both on the extracted cells of `signoff extract`.
+The Liberty figures come from `make views` on the tree of commit d0bcae6, the bench figures from `signoff sim signoff/ratrim.toml pulse` on the same tree, both on the extracted cells of `signoff extract`.
 The two agree at every case and corner.
 
 | cell | code | high pulse typ / slow / fast (ps) | low pulse typ / slow / fast (ps) |
