@@ -187,7 +187,7 @@ The flow's repair calls after CTS and after global routing fix setup only, becau
 The snippet sets `PRE_FLOORPLAN_TCL`, `PRE_CTS_TCL`, `POST_CTS_TCL` and `PRE_FINAL_REPORT_TCL`, so a block with hooks of its own must source ours from them.
 
 Static timing uses the settled delay of each cell, which holds only when A has been quiet for the cell's `min_pulse_width_high` or `min_pulse_width_low` of pin A in our Liberty (up to 5.6 ns for ratrim_pdly2_1 at code 00 at the slow corner, see its datasheet).
-OpenSTA reported no pulse-width check on A of our cells in a trial on the tree of commit 604250c, so a block must keep A of each ratrim cell quiet that long itself; the hold study of the test block checks it from the clock period and the arrivals at A.
+OpenSTA 3.1.0 checks pulse widths at clock pins only (`report_check_types -min_pulse_width` on the routed ratrim_hold variant of the test block with the slow Liberty of commit 55ee181 lists no pin of a ratrim cell), so a block must keep A of each ratrim cell quiet that long itself; the hold study of the test block checks it from the clock period and the arrivals at A.
 A code of ratrim_pdly2_1 must be set at least 6 ns before an edge of A (8 ns for the delay within 1%).
 
 ## Repository
