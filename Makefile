@@ -96,9 +96,9 @@ $(BLOCK_NETLIST): $(BLOCK_INPUTS) | $(VENV)
 # The variant's flow output goes to its log, whose end is printed if the flow fails.
 build/block/%.done: $(BLOCK_NETLIST) $(CELL_GDS) $(BLOCK_INPUTS) | $(VENV)
 	rm -rf build/block/$* $@
+	cells="$$($(PYTHON) -m ratrim.hold_study cells $*)" && \
 	$(BLOCK_FLOW) WORK_HOME=$(CURDIR)/build/block/$* FLOW_VARIANT=$* \
-		SYNTH_NETLIST_FILES=$(CURDIR)/$(BLOCK_NETLIST) \
-		RATRIM_HOLD_CELLS="$$($(PYTHON) -m ratrim.hold_study cells $*)" \
+		SYNTH_NETLIST_FILES=$(CURDIR)/$(BLOCK_NETLIST) RATRIM_HOLD_CELLS="$$cells" \
 		> build/block/$*.log 2>&1 || { tail -40 build/block/$*.log; exit 1; }
 	touch $@
 

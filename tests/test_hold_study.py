@@ -680,3 +680,17 @@ def test_block_of_two_clocks_fails(tmp_path):
         run_sta(tmp_path / "run", libraries[TYPICAL], results / "6_final.v", settings["design"], sdc,
                 results / "6_final.spef", results / "ratrim_hold_inserted.txt")
     assert "2 clocks" in (tmp_path / "run" / "sta.log").read_text()
+
+
+# CELLS OF A VARIANT FOR THE FLOW
+
+@pytest.mark.parametrize("variant, printed", [("none", "none"), ("kit", "sg13g2_buf_* sg13g2_dlygate*"),
+                                               ("ratrim_hold", "ratrim_hold_1")])
+def test_cells_command_prints_the_allowed_cells(variant, printed, capsys):
+    assert hold_study.main(["cells", variant]) == 0
+    assert capsys.readouterr().out.strip() == printed
+
+
+def test_cells_command_of_an_unknown_variant_fails(capsys):
+    assert hold_study.main(["cells", "nokit"]) == 1
+    assert "hold study:" in capsys.readouterr().err

@@ -649,7 +649,8 @@ def main(argv=None):
     run = sub.add_parser("run", help="time every routed variant and judge the study")
     run.add_argument("--out", type=Path, default=OUT)
     arguments = parser.parse_args(argv)
-    arguments.out = arguments.out.resolve()  # sta runs inside its own folder
+    if arguments.command == "run":
+        arguments.out = arguments.out.resolve()  # sta runs inside its own folder
 
     try:
         settings, variants = load_study()
