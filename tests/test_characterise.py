@@ -539,29 +539,22 @@ def test_fall_delay_matches_a_fall_from_the_dc_state(corner):
     assert point.delay_fall == pytest.approx(reference, rel=0.005)
 
 
-@pytest.mark.parametrize("corner", spice.CORNERS, ids=lambda corner: corner.name)
-def test_small_load_step_keeps_the_transition_of_a_1ps_run(corner):
-    cell = extracted_cell("ratrim_hold_1")
-    pairs = [((), characterise.KIT_LOADS[0])]
-    settle = characterise.SMALL_SETTLE[corner.name]
-    found = []
-    for step in (characterise.SMALL_MAX_STEP[corner.name], 1e-12):
-        batch = characterise.batch_run(cell, corner, SLEWS[0], pairs, f"_step{step * 1e12:g}ps", settle, step)
-        found.append(grid_points(run(batch), 1, corner.vdd, batch.name)[0])
-    assert found[0].slew_rise == pytest.approx(found[1].slew_rise, rel=0.005)
-    assert found[0].slew_fall == pytest.approx(found[1].slew_fall, rel=0.005)
+# the 1 fF point at the fine step, and the 23.4 fF point at twice that step
+STEP_CASES = [(characterise.KIT_LOADS[0], 1, ("slew_rise", "slew_fall")),
+              (characterise.KIT_LOADS[1], characterise.MIDDLE_STEP, ("slew_rise", "slew_fall", "delay_rise", "delay_fall"))]
 
 
+@pytest.mark.parametrize("load, scale, kinds", STEP_CASES, ids=["small", "middle"])
 @pytest.mark.parametrize("corner", spice.CORNERS, ids=lambda corner: corner.name)
-def test_middle_load_step_keeps_the_transition_of_a_1ps_run(corner):
+def test_small_load_step_keeps_the_figures_of_a_1ps_run(corner, load, scale, kinds):
     cell = extracted_cell("ratrim_hold_1")
-    pairs = [((), characterise.KIT_LOADS[1])]
     settle = characterise.SMALL_SETTLE[corner.name]
     found = []
-    for step in (characterise.MIDDLE_STEP * characterise.SMALL_MAX_STEP[corner.name], 1e-12):
-        batch = characterise.batch_run(cell, corner, SLEWS[0], pairs, f"_step{step * 1e12:g}ps", settle, step)
+    for step in (scale * characterise.SMALL_MAX_STEP[corner.name], 1e-12):
+        batch = characterise.batch_run(cell, corner, SLEWS[0], [((), load)], f"_{load * 1e15:g}fF_step{step * 1e12:g}ps",
+                                       settle, step)
         found.append(grid_points(run(batch), 1, corner.vdd, batch.name)[0])
-    for kind in ("slew_rise", "slew_fall", "delay_rise", "delay_fall"):
+    for kind in kinds:
         assert getattr(found[0], kind) == pytest.approx(getattr(found[1], kind), rel=0.005), kind
 
 
