@@ -168,7 +168,7 @@ The unit tests in `tests/test_characterise.py` hold the measurements to hand cal
 - X one step of 0.1 mV past and inside its 1% limit at each of the four level checks, on either rail
 - a pin charge 1.01% and 0.99% off its value over twice the window, on both edges, and a case cell whose A charges through 1 MOhm, which fails the window check in a real run
 - the fall delay of the extracted ratrim_dly_s4_1 at the smallest slew and load at every corner, against a plain deck started from the DC state with A high at a 1 ps step (`tests/cases/characterise/dc_fall.sp`), within 0.5%
-- the 1 fF transitions of the extracted ratrim_hold_1 at every corner against a run at 1 ps, within 0.5%
+- the 1 fF transitions of the extracted ratrim_hold_1 at every corner against a run at 1 ps, within 0.5%, and its 23.4 fF delays and transitions at twice that step, within 0.5% as well
 - A's fall capacitance of the extracted ratrim_dly_s4_1 at the typical corner against the hand calculation of `benches/study/input_cap_hand.py` (gate, edges and wiring on A), within 25%
 
 The shortest pulse on A has tests of its own in the same file:
