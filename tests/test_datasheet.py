@@ -364,8 +364,16 @@ def test_views_named_from_a_clean_tree_only(tmp_path):
                           text=True, check=True).stdout.strip()
     assert datasheet.committed_views([view], tmp_path) == f"committed views of commit {head}"
 
+    (tmp_path / "other.txt").write_text("later\n")
+    git("add", "other.txt")
+    git("commit", "-q", "-m", "later")
+    assert datasheet.committed_views([view], tmp_path) == f"committed views of commit {head}"
+    later = subprocess.run(["git", "-C", str(tmp_path), "rev-parse", "--short", "HEAD"], capture_output=True,
+                           text=True, check=True).stdout.strip()
+    assert later != head
+
     view.write_text("second\n")
-    with pytest.raises(DatasheetError, match=f"views differ from commit {head}"):
+    with pytest.raises(DatasheetError, match=f"views differ from commit {later}"):
         datasheet.committed_views([view], tmp_path)
 
 

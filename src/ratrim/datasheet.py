@@ -431,7 +431,9 @@ def gather(name, values, values_path, lib, lef, proof, kit_name):
 
 
 def committed_views(paths, root=ROOT):
-    """'committed views of commit X', refused when any of the paths differs from that commit."""
+    """'committed views of commit X', X the last commit that changed any of the paths, refused
+    when any of them differs from the checked-out tree. Later commits that leave the views
+    alone keep the name, so a datasheet made again from them comes out the same."""
     def git(*words):
         try:
             done = subprocess.run(["git", "-C", str(root), *words], capture_output=True, text=True)
@@ -442,12 +444,16 @@ def committed_views(paths, root=ROOT):
                                  f"{done.stderr.strip()}; give --views")
         return done.stdout
 
+    resolved = [str(Path(path).resolve()) for path in paths]
     head = git("rev-parse", "--short", "HEAD").strip()
-    changed = git("status", "--porcelain", "--", *(str(Path(path).resolve()) for path in paths))
+    changed = git("status", "--porcelain", "--", *resolved)
     if changed.strip():
         files = ", ".join(line[3:] for line in changed.splitlines())
         raise DatasheetError(f"views differ from commit {head} ({files}); commit them or give --views")
-    return f"committed views of commit {head}"
+    last = git("log", "-1", "--format=%h", "--", *resolved).strip()
+    if not last:
+        raise DatasheetError("no commit holds the views; commit them or give --views")
+    return f"committed views of commit {last}"
 
 
 # PAGE
