@@ -64,9 +64,9 @@ Findings of the first review
      - Release 2 overran 60 minutes of CI on two cores.
      - high
      - One ngspice run holds an instance per load, release 2 gets its own configuration without faults, and the budget is held from measured stage times.
-     - ``.ci/run`` prints each stage's wall time, and the README's build notes hold a whole run on two cores: 1010 s on a fresh clone of 06e3ae1, within the 50 minutes of this row, with 182 s of characterisation; the pin-access test alone took 81 s on a fresh clone of 153509c.
+     - ``.ci/run`` prints each stage's wall time, and the README's build notes hold a whole run on two cores: 2026 s on a fresh clone of 55fdb5b, within the 50 minutes of this row; the pin-access test alone took 81 s on a fresh clone of 153509c.
        Each characterisation run holds an instance of the cell for every load and select code, and ``make lib`` prints the wall time and ngspice time of every corner.
-       Release 1 characterised in 246 s on two cores, the characterise stage of ``.ci/run`` on a fresh clone of df34ec1 (note ``doc/characterisation.md``).
+       Release 1 characterised in 246 s on two cores in the characterise stage of ``.ci/run`` on a fresh clone of df34ec1, and in 317 and 337 s with the shortest A pulses on fresh clones of bc5e693 and 55fdb5b, over its 5 minutes (``plan:char:budget`` in the pending list, note ``doc/characterisation.md``).
        A run of the four codes of ratrim_pdly2_1 takes up to 12 s at the slow corner, against the plan's 1.0 to 1.5 s for a run of the whole grid, so the cost of release 2 must be measured again before its budget is set.
    * - DR-7
      - Output slew leaves the kit's slew index (2.5074 ns) at the largest load at the slow corner.
@@ -90,7 +90,7 @@ Findings of the first review
      - The plan claimed less area per ps than the kit's delay gates without evidence.
      - medium
      - The claim is dropped, and area per ps of fast-corner delay is reported for every cell.
-     - The datasheets (``doc/datasheets``, ``make datasheets`` from the views of commit b8f1343 and ``signoff run signoff/ratrim.toml`` on the tree of commit 2c5a826) give the area per ps of fast-corner delay, at 0.0966 ns and 23.4 fF on the greater edge: 0.0444 um2/ps for ratrim_hold_1 against 0.0913 for sg13g2_dlygate4sd1_1, 0.0275 for ratrim_dly_s4_1 against 0.0487 for sg13g2_dlygate4sd3_1, and 0.0847 to 0.1937 over the codes of ratrim_pdly2_1. ``tests/test_datasheet.py`` checks the area per ps and one delay against a hand reading of the Liberty.
+     - The datasheets (``doc/datasheets``, ``make datasheets`` from the views of commit bc5e693 and ``signoff run signoff/ratrim.toml`` in ``.ci/run`` on a fresh clone of commit 55fdb5b) give the area per ps of fast-corner delay, at 0.0966 ns and 23.4 fF on the greater edge: 0.0444 um2/ps for ratrim_hold_1 against 0.0913 for sg13g2_dlygate4sd1_1, 0.0275 for ratrim_dly_s4_1 against 0.0487 for sg13g2_dlygate4sd3_1, and 0.0847 to 0.1938 over the codes of ratrim_pdly2_1. ``tests/test_datasheet.py`` checks the area per ps and one delay against a hand reading of the Liberty, and ``make check`` makes the datasheets again after sign-off and fails where a file differs from the committed one.
        Before the datasheets, the study gave the schematic figures for a first comparison: ratrim_dly_s4_1 is drawn in 12.70 um2 (7 sites, area figure of the sign-off of commit 75524af) against 16.33 um2 for sg13g2_dlygate4sd3_1, with 386 and 419 ps of fast-corner rise and fall delay against 271 and 277 ps.
        ratrim_hold_1 is drawn in 12.70 um2 (7 sites), under its goal of 14.5152 um2, and ratrim_pdly2_1 in 56.25 um2 (31 sites).
        On the extracted cells the delay bench at the fast corner (``signoff run signoff/ratrim.toml`` on commit 75524af, 0.1 ns ramp, 10 fF) gives 377 and 410 ps for ratrim_dly_s4_1, 204 and 193 ps for ratrim_hold_1, and 505 and 299 ps (code 00) down to 225 and 131 ps (code 11) for ratrim_pdly2_1, rise and fall.

@@ -208,25 +208,29 @@ A code of ratrim_pdly2_1 must be set at least 6 ns before an edge of A (8 ns for
 ## Build notes
 
 `.ci/run` prints each stage's wall time.
-The whole run took 1652 s on a fresh clone of commit fc60c52 under `taskset -c 2,3` (two cores), with CI=true and an empty HOME:
+The run below is `.ci/run` on a fresh clone of commit 55fdb5b under `taskset -c 0,1` (two cores), with CI=true and an empty HOME, while the rest of the machine was mostly idle.
+It took 2026 s and failed only in its last stage, because the committed datasheets still came from an older sign-off; the datasheets of commit 564d178 were made from this run.
 
 | stage | wall time (s) |
 | --- | --- |
-| install (virtual environment and pip packages, made by `make check`) | 34 |
+| install (virtual environment and pip packages, made by `make check`) | 38 |
 | kit (rule table and template against the kit) | 0 |
-| generate (three cells, two builds at a time) | 123 |
-| extract (`signoff extract` of the three cells) | 1 |
-| characterise (three cells at three corners, two ngspice runs at a time) | 241 |
-| variants (nine recipe variants, two builds at a time, ahead of the tests that read them) | 41 |
-| block (synthesis once, then the four variants of the test block, two at a time on one core each) | 372 |
+| generate (three cells, two builds at a time) | 120 |
+| extract (`signoff extract` of the three cells) | 2 |
+| sizes (CDL sizes against the extracted layout) | 0 |
+| characterise (three cells at three corners with the shortest A pulses, two ngspice runs at a time) | 337 |
+| variants (nine recipe variants, two builds at a time, ahead of the tests that read them) | 46 |
+| block (synthesis once, then the four variants of the test block, two at a time on one core each) | 413 |
 | hold-study (OpenSTA on the four routed variants at three corners) | 5 |
-| tests (pytest, 1010 tests, with builds of the fault copies and of recipe cases, the pin-access test and the hold-buffer listing) | 356 |
-| sign-off (benches at three corners, models, the routed block and the five planted faults) | 464 |
+| tests (pytest, 1200 tests, with builds of the fault copies and of recipe cases, the pin-access test and the hold-buffer listing) | 434 |
+| sign-off (benches at three corners, models, the routed block and the seven planted faults) | 611 |
 | variants-signoff (drc, lvs and lef of eight variants) | 15 |
-| total | 1652 |
+| datasheets-check (the datasheets made again and compared) | 5 |
+| total | 2026 |
 
-A second CI run, of commit b8f1343, used cores 0 and 1 at the same time and took 1626 s, with 254 s of characterisation.
-The characterise stage holds each edge on an instance of its own, started from the DC state of A, and finer steps for the small loads, and took 241 to 254 s in these two runs against 230 s on commit 7aeff25 (`doc/characterisation.md`). `make` on a fresh clone of commit ba35cd6 on cores 0 and 1, with nothing else running, took 321 s for the same stage, over the plan's 5 minutes, with a third more ngspice time for the same runs, so the budget is not held on every run of this machine (`plan:char:budget` in `signoff/pending`).
+The characterise stage took 241 to 254 s in the CI runs of commits fc60c52 and b8f1343, before the shortest A pulses joined it; those add 38 to 43 s, and the saved vectors and the coarser step for the 23.4 and 39 fF loads took about a fifth off the heaviest runs (`doc/characterisation.md`).
+The same stage took 317 s in `make` on a fresh clone of commit bc5e693 and 337 s in the run above, over the 5 minutes of release 1; the ngspice time of the same runs varies by about a third on this machine, so the budget is not held (`plan:char:budget` in `signoff/pending`).
+Sign-off grew from 464 s to 611 s with the pulse bench of all three cells (about 80 s of one core per corner) and the two fault entries that plant an existing patch against the exact size check and the project's starving row.
 
 One variant of the block takes 184 to 192 s on one core by the flow's own totals in `make block` on commit 12f8d1d, most of it in OpenROAD's pin access during global and detailed routing.
 
@@ -240,7 +244,7 @@ Metal2 tracks over each cell that its own Metal2 blocks, from `python -m ratrim.
 | ratrim_hold_1 | 8 | 0 | 8 to 9 | 0 |
 | ratrim_pdly2_1 | 32 | 18 | 35 to 36 | 20 |
 
-Release 1 characterised in 241 to 321 s on two cores before the shortest pulse on A joined it, which adds 38 to 43 s (253 and 316 s in two runs), against the plan's 5 minutes, and the time of each corner is in `doc/characterisation.md`.
+Release 1 characterises in 253 to 337 s on two cores with the shortest A pulses, against 5 minutes, and the time of each corner is in `doc/characterisation.md`.
 On the tree of commit 153509c one build of ratrim_pdly2_1 takes about 60 s on one core, and the other two cells 7 s (ratrim_dly_s4_1) and 16 s (ratrim_hold_1), each measured with `python -m ratrim.build cells/NAME.toml`.
 The programmable cell routes at the placer's least width of 31 sites, so no widening is tried; a recipe change that made it widen to 33 sites brought the build back to about 5 minutes on the tree of commit 3125a46.
 A planted fault rebuilds only the cells whose recipe, or any part of the generator, is newer than their GDS, so hold_1_unstarved rebuilds ratrim_hold_1 alone.

@@ -220,5 +220,20 @@ The shortest pulse costs 38 s and 43 s of wall time and 71 s and 84 s of ngspice
 Most cases finish in two rounds.
 The low pulse of ratrim_pdly2_1 at code 00 at the slow corner takes a third, because its second round runs past 5 ns, and three cases at the fast corner take a third because the four intervals of their second round did not yet close the bracket to one step.
 
+With the coarser step of the 23.4 and 39 fF loads (commit bc5e693) the stage took 317 s in `make` on a fresh clone of commit bc5e693 and 337 s in `.ci/run` on a fresh clone of commit 55fdb5b, both on cores 0 and 1:
+
+| step | runs | wall time, make (s) | ngspice time, make (s) | wall time, CI (s) | ngspice time, CI (s) |
+| --- | --- | --- | --- | --- | --- |
+| max_capacitance search, slow corner | 12 | 16 | 30 | 17 | 31 |
+| typ_1p20V_25C tables | 87 | 62 | 119 | 74 | 141 |
+| typ_1p20V_25C shortest pulse | 24 | 13 | 25 | 16 | 32 |
+| slow_1p08V_125C tables | 87 | 83 | 157 | 97 | 185 |
+| slow_1p08V_125C shortest pulse | 25 | 22 | 41 | 21 | 39 |
+| fast_1p32V_m40C tables | 91 | 103 | 197 | 97 | 186 |
+| fast_1p32V_m40C shortest pulse | 27 | 18 | 35 | 15 | 30 |
+| whole stage | 353 | 317 | 604 | 337 | 644 |
+
+The same tables of the fast corner took 154 s of ngspice time in a run on cores 2 and 3 shortly before the make run, so the ngspice time of the same runs varies by about a third on this machine, and neither run held 5 minutes (`plan:char:budget` in the pending list).
+
 In the run of commit df34ec1 ratrim_pdly2_1 took 84% of the ngspice time, because its extracted netlist holds 16 devices and 41 capacitors against 6 and 15 for ratrim_hold_1 (`signoff extract` on commit 75524af), and it has four codes.
 The plan's estimate of 1.0 to 1.5 s for a run of the whole grid holds for ratrim_hold_1, whose runs take 0.8 s on average, but a run of the four codes of ratrim_pdly2_1 takes up to 12 s at the slow corner.
