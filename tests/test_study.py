@@ -604,7 +604,7 @@ def test_note_flags_the_rung_and_names_the_run():
     assert "The schematic and the extracted cells reach the same verdict on all" in note
 
 
-def test_note_counts_an_excused_transition_as_met():
+def test_note_counts_a_transition_met_on_the_extracted_cell():
     figures = synthetic()
     figures.pulse_delay = {weight: 1e-9 for weight in study.PULSE_WEIGHTS}
     points = [study.PulseResult(factor, factor * 1e-9, 1.0, 1e-9, 0.5, 0.01, 0.3, 1e-9, 1e-9, factor * 1e-9)

@@ -674,10 +674,10 @@ def worst_transition(results, base):
     return greatest(entries)
 
 
-def excused(study, corner_name, tag):
-    """A transition breach at a drawn cell's own max_capacitance that its extracted netlist does
-    not share. That load is found on the extracted cell, so its transition lands on the limit
-    there, and the schematic sits on either side of it."""
+def met_on_extracted(study, corner_name, tag):
+    """Whether the extracted netlist of a drawn cell meets the transition limit at the cell's own
+    max_capacitance. That load is found on the extracted cell, so its transition lands on the
+    limit there and the schematic falls on either side of it; the extracted figure decides."""
     theirs = study.loads["extracted"][corner_name].get(tag)
     return theirs is not None and slew_passes(theirs[1])
 
@@ -694,7 +694,7 @@ def failures(study):
                          f"{CODE_STEP_MIN * 1e12:g} ps")
     for corner_name, items in study.loads["schematic"].items():
         for tag, ((edge, _), value) in items.items():
-            if not slew_passes(value) and not excused(study, corner_name, tag):
+            if not slew_passes(value) and not met_on_extracted(study, corner_name, tag):
                 found.append(f"output {edge} transition of {item_label(study, tag)} at {corner_name}: {ns(value)} ns "
                              f"over {ns(SLEW_MAX)} ns")
     return found
@@ -1168,7 +1168,7 @@ def acceptance_section(study):
             if slew_passes(value):
                 outcome = "passes"
             else:
-                outcome = "fails, extracted passes" if excused(study, corner.name, tag) else "fails"
+                outcome = "fails, extracted passes" if met_on_extracted(study, corner.name, tag) else "fails"
             rows.append([corner.name, item_label(study, tag), ff(study.load_caps[corner.name][tag]), ns(value),
                          f"{edge}, {slew * 1e9:g} ns", ns(other[1]) if other else "", outcome])
     add(table(["Corner", "Rung or code", "Load (fF)", "Greatest transition (ns)", "Edge, input slew",
@@ -1179,7 +1179,7 @@ def acceptance_section(study):
     (corner_name, tag), value = greatest(items)
     add(f"The greatest transition is {ns(value)} ns ({item_label(study, tag)}, {corner_name}).")
     breaches = [key for key, value in items.items() if not slew_passes(value)]
-    if breaches and all(excused(study, *key) for key in breaches):
+    if breaches and all(met_on_extracted(study, *key) for key in breaches):
         add("Every breach lies at a drawn cell's own max_capacitance, where the extracted cell meets the "
             "limit in the same bench. The characteriser finds that load on the extracted cell, so that "
             "its slow-corner transition lands on the limit, and the schematic then falls on either side "
