@@ -147,8 +147,8 @@ Sign-off runs every bench in `benches/` on the extracted cells at the three corn
 `tests/test_pin_access.py` places 28 instances of every cell of both libraries between two sg13g2_inv_1 in OpenROAD, at the seven site offsets against the platform's 0.42 um Metal2 tracks in four orientations, and fails on any pin without an access point (DRT-0073) or any detailed-route violation, with the platform's own settings and with every Via1 wholly on its pin (`scripts/pin_access.tcl`).
 `python -m ratrim.pin_access LEF...` runs the same check from the command line, and `python -m ratrim.tracks LEF...` counts the Metal2 tracks over each cell that its own Metal2 blocks, on both grids.
 
-The fault `tests/faults/hold_1_unstarved.patch` gives ratrim_hold_1 sources of minimum length in the recipe and the CDL alike, so it passes LVS, and sign-off must see the delay row hold_1_added fail. Since the PMOS switch is 0.36 um wide, the unstarved cell adds more than the row's 40 ps at every corner, so the fault is a listed miss in `signoff/pending` (`doc/input_load.md`).
-The fault `tests/faults/hold_1_mps_1u.patch` writes MPS of ratrim_hold_1 as 1.115 um wide in the CDL against 1.12 um drawn. Sign-off's LVS passes sizes within 1%, so the fault is not caught, and it stands in `signoff/pending` as a listed miss. The random fault draw found the same slip on MPA (1.0 for 1.01 um) while MPA was as wide as its source, and the patch moved to MPS when the switch became 0.36 um wide, where a 5 nm slip is 1.4%.
+The fault `tests/faults/hold_1_unstarved.patch` gives ratrim_hold_1 sources of minimum length in the recipe and the CDL alike, so it passes LVS, and sign-off must see the delay row hold_1_added fail. Since the PMOS switch is 0.36 um wide, the unstarved cell adds more than the specification's 40 ps at every corner, so that entry is a listed miss in `signoff/pending`; a second entry plants the same patch against our row hold_1_starved (at least 80 ps), which catches it with 45.9 ps at the fast corner (`doc/input_load.md`).
+The fault `tests/faults/hold_1_mps_1u.patch` writes MPS of ratrim_hold_1 as 1.115 um wide in the CDL against 1.12 um drawn. Sign-off's LVS passes sizes within 1%, so its lvs entry stands in `signoff/pending` as a 'tool:' row, and a second entry plants the patch against `make sizes`, which catches it. The random fault draw found the same slip on MPA (1.0 for 1.01 um) while MPA was as wide as its source, and the patch moved to MPS when the switch became 0.36 um wide, where a 5 nm slip is 1.4%.
 `tests/test_hold_buffers.py` runs the hold-buffer listing with our typical Liberty and with a copy stripped of its footprints, and `tests/test_simulation.py` simulates ratrim_pdly2_1 in Icarus at every known and unknown select state.
 
 ## Block

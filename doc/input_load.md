@@ -79,8 +79,10 @@ On the tree of commit 7abdc51 the slower over the faster schematic delay at the 
 The fault `tests/faults/hold_1_unstarved.patch` sets both sources of ratrim_hold_1 to the switch length, 0.13 um, in recipe and CDL, and row hold_1_added (at least 40 ps over sg13g2_buf_1) was to catch it.
 With the 1.01 um switch the row fell to 16.36 to 50.10 ps under the fault, under the limit at two corners.
 With the narrow switch, the switch itself limits the current of the unstarved stack, and in `signoff run signoff/ratrim.toml` on the tree of commit 2c5a826 the fault adds 45.94 ps (fast), 71.16 ps (typical) and 127.05 ps (slow), over the limit at every corner (44.35, 68.71 and 122.64 ps with the 0.38 um switch of commit 96a3684).
-The cell as drawn adds 137.75 to 373.90 ps, so a single bound on the figure cannot separate the two at every corner either.
-The fault stays in the list as a listed miss, and `signoff/pending` holds the finding.
+The cell as drawn adds 137.75 to 373.90 ps, and at least 137.75 ps at the fast corner, where the unstarved cell adds the least.
+A bound between the two at the fast corner therefore separates them, and our own row hold_1_starved asks for at least 80 ps on the same figure.
+A second fault entry plants the same patch against it, and in `signoff run signoff/ratrim.toml --only spec,faults` on the tree committed as b9211f6 the drawn cell passes with 137.75 ps and the planted one fails with 45.94 ps.
+The entry against the specification's row stays in the list as a listed miss, because the locked limit can change only with the specification's owner, and `signoff/pending` holds the finding.
 
 ## Sign-off figures
 
