@@ -323,7 +323,7 @@ def test_edited_committed_page_fails(run_kit, capsys):
     assert f"FAIL {CELL}.md differs" in capsys.readouterr().out
 
 
-@pytest.mark.parametrize("change", ["missing", "no header", "other tool", "garbled"])
+@pytest.mark.parametrize("change", ["missing", "no header", "other tool", "garbled", "no run"])
 def test_unreadable_committed_command_fails(run_kit, change, capsys):
     committed = committed_case(run_kit)
     page = committed / f"{CELL}.md"
@@ -334,10 +334,15 @@ def test_unreadable_committed_command_fails(run_kit, change, capsys):
         page.write_text("\n".join(lines[1:]) + "\n")
     elif change == "other tool":
         page.write_text("\n".join([lines[0].replace("python -m ratrim.datasheet", "python -m ratrim.liberty")] + lines[1:]))
-    else:
+    elif change == "garbled":
         page.write_text("\n".join([lines[0].replace("--values", "--valeus")] + lines[1:]))
+    else:
+        page.write_text("\n".join([lines[0].replace("--run 'case run' ", "")] + lines[1:]))
+        assert "--run" not in page.read_text().splitlines()[0]
     assert datasheet.main(["--values", str(VALUES), "--same-as", str(committed), "--out", str(run_kit / "again"), CELL]) == 1
-    assert "error:" in capsys.readouterr().err
+    err = capsys.readouterr().err
+    assert "error:" in err
+    assert change != "no run" or "names no run" in err
 
 
 def test_page_without_run_fails(run_kit, capsys):

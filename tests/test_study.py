@@ -721,22 +721,28 @@ def ramp_rc_delay(ramp, tau):
     return crossing - ramp / 2
 
 
-def test_rc_delay_matches_hand_calculation(tmp_path):
-    # The edge bench drives an RC low-pass in place of a cell. R = 10k and C = 10 fF inside,
-    # plus the bench's own 10 fF load, give tau = 200 ps.
+def run_rc_edges(name, dut, kinds, resistance, step):
+    """The edge bench on an RC low-pass of the given series resistance and 10 fF inside,
+    printing the measures of kinds (two prefixes such as tr and tf)."""
     corner = study.CORNERS[0]
-    dut = study.Dut("rc", "rc low-pass", "rc_lowpass")
-    measures = [line for line in study.edge_measures(dut, corner) if " tr_" in line or " tf_" in line]
+    measures = [line for line in study.edge_measures(dut, corner) if any(f" {kind}_" in line for kind in kinds)]
     deck = study.render(study.BENCHES / "edges.cir",
                         section=corner.section, temp=study.number(corner.temp),
                         includes=".include rc_lowpass.sp",
                         duts=study.edge_block(dut, corner),
                         measures="\n".join(measures),
-                        prints="print tr_rc\nprint tf_rc",
-                        step="1p", stop=study.number(study.edge_times()[2]))
-    cell = ".subckt rc_lowpass x a vdd vss\nr_series a x 10k\nc_inner x vss 10f\n.ends\n"
-    result = run_deck(Run("check_rc_delay", deck, {"rc_lowpass.sp": cell}, ("tr_rc", "tf_rc")),
-                      build=BUILD / "checks")
+                        prints="\n".join(f"print {kind}_rc" for kind in kinds),
+                        step=step, stop=study.number(study.edge_times()[2]))
+    cell = f".subckt rc_lowpass x a vdd vss\nr_series a x {resistance}\nc_inner x vss 10f\n.ends\n"
+    return run_deck(Run(name, deck, {"rc_lowpass.sp": cell}, tuple(f"{kind}_rc" for kind in kinds)),
+                    build=BUILD / "checks")
+
+
+def test_rc_delay_matches_hand_calculation(tmp_path):
+    # The edge bench drives an RC low-pass in place of a cell. R = 10k and C = 10 fF inside,
+    # plus the bench's own 10 fF load, give tau = 200 ps.
+    dut = study.Dut("rc", "rc low-pass", "rc_lowpass")
+    result = run_rc_edges("check_rc_delay", dut, ("tr", "tf"), "10k", "1p")
     expected = ramp_rc_delay(study.RAMP, 10e3 * 20e-15)
     assert expected == pytest.approx(140.7e-12, rel=0.002)
     assert result["tr_rc"] == pytest.approx(expected, rel=0.02)
@@ -746,20 +752,9 @@ def test_rc_delay_matches_hand_calculation(tmp_path):
 def test_rc_transition_matches_hand_calculation():
     # The same low-pass at the largest load of the slew check, with the ramp of the smallest
     # input slew: past the ramp the 20% to 80% time is tau ln 4.
-    corner = study.CORNERS[0]
     dut = study.Dut("rc", "rc low-pass", "rc_lowpass", ramp=study.ramp_time(LOW_SLEW), load=0.39e-12,
                     transitions=True)
-    measures = [line for line in study.edge_measures(dut, corner) if " ur_" in line or " uf_" in line]
-    deck = study.render(study.BENCHES / "edges.cir",
-                        section=corner.section, temp=study.number(corner.temp),
-                        includes=".include rc_lowpass.sp",
-                        duts=study.edge_block(dut, corner),
-                        measures="\n".join(measures),
-                        prints="print ur_rc\nprint uf_rc",
-                        step="2p", stop=study.number(study.edge_times()[2]))
-    cell = ".subckt rc_lowpass x a vdd vss\nr_series a x 2k\nc_inner x vss 10f\n.ends\n"
-    result = run_deck(Run("check_rc_transition", deck, {"rc_lowpass.sp": cell}, ("ur_rc", "uf_rc")),
-                      build=BUILD / "checks")
+    result = run_rc_edges("check_rc_transition", dut, ("ur", "uf"), "2k", "2p")
     expected = 2e3 * 0.4e-12 * math.log(4)
     assert expected == pytest.approx(1.109e-9, rel=0.001)
     assert result["ur_rc"] == pytest.approx(expected, rel=0.01)

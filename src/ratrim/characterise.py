@@ -61,7 +61,7 @@ SMALL_SETTLE = {"typ_1p20V_25C": 2e-9, "slow_1p08V_125C": 3e-9, "fast_1p32V_m40C
 # the largest step that keeps the 1 fF transitions within 0.5% of a 1 ps run
 SMALL_MAX_STEP = {"typ_1p20V_25C": 5e-12, "slow_1p08V_125C": 8e-12, "fast_1p32V_m40C": 3e-12}
 # Small loads above TINY_LOAD take twice the step, which keeps the 23.4 fF points within 0.5%
-# of a 1 ps run; at 12.2 fF twice the step came within 0.03% of that limit.
+# of a 1 ps run; at 12.2 fF twice the step reached 0.475%, too close to that limit.
 TINY_LOAD = 0.02e-12
 MIDDLE_STEP = 2
 # ngspice's time per instance grows with the size of the run past about 16 instances
@@ -86,7 +86,7 @@ PULSE_LOAD = 10e-15
 PULSE_LIMIT = 0.05
 PULSE_RESOLUTION = 50e-12
 PULSE_SHORTEST = 4              # two ramps
-# The low pulse of ratrim_pdly2_1 at code 00 needs 5.7 ns at the slow corner, so the search
+# The low pulse of ratrim_pdly2_1 at code 00 needs 5.6 ns at the slow corner, so the search
 # goes on past 5 ns, up to 10 ns, where 5 ns fails.
 PULSE_LONGEST = 200
 # The first run of a code spans 5 ns and less in steps of about a quarter. Later runs test

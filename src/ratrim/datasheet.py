@@ -769,6 +769,8 @@ def check(names, values_path, committed, out):
         args = argument_parser().parse_args(words[3:])
     except SystemExit:
         raise DatasheetError(f"{committed}: the command does not parse: {command}") from None
+    if not args.run:
+        raise DatasheetError(f"{committed}: the command names no run: {command}")
     if sorted(args.cells or CELLS) != sorted(names):
         raise DatasheetError(f"{committed}: the command makes {args.cells or list(CELLS)}, not {names}")
     written = write(names, values_path, args.run, out, args.views, args.lib, args.lef, args.gds, args.proof,
