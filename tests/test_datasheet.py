@@ -273,6 +273,8 @@ def test_datasheet_written(run_kit):
     assert "| fast | ratrim_hold_1 | 246.6 | 285.9 |" in text
     assert "| low (A falls, then rises) | 1400.0 | 2050.0 | 1050.0 |" in text
     assert "| high, pulse bench (hold_1_settle) | 500 | 800 | 350 |" in text
+    assert "window, the ramp plus 2, 3 or 1.5 ns (typ, slow, fast), without" in text
+    assert "node m" not in text
     for picture in ("delay", "layout"):
         assert (out / f"{CELL}_{picture}.png").read_bytes()[:8] == b"\x89PNG\r\n\x1a\n"
 

@@ -11,7 +11,7 @@ from dataclasses import dataclass, field
 from pathlib import Path
 
 from . import ROOT, kit, liberty
-from .characterise import CharacteriseError, lef_size, site_width
+from .characterise import SETTLE, SMALL_SETTLE, CharacteriseError, lef_size, load_group, site_width
 
 CORNERS = ("typ_1p20V_25C", "slow_1p08V_125C", "fast_1p32V_m40C")
 SHORT = {"typ_1p20V_25C": "typ", "slow_1p08V_125C": "slow", "fast_1p32V_m40C": "fast"}
@@ -48,6 +48,7 @@ class Product:
     pulse: tuple            # pulse bench rows of the high and the low pulse
     excursion: str = None
     glitch: str = None
+    energy_note: str = None     # a caveat on the Liberty's energy of this cell
 
 
 CODES = ("00", "01", "10", "11")
@@ -67,7 +68,8 @@ CELLS = {
         "a programmable delay buffer (X = A) with a two-bit select code. The starved inverter has a base "
         "leg of weight 1/8, and S0 and S1 switch legs of weight 1/8 and 2/8 beside it.",
         "pdly2_input_cap", tuple(f"pdly2_code{code}_rise_fall" for code in CODES),
-        ("pdly2_settle", "pdly2_low_settle"), "pdly2_select_excursion", "pdly2_quiet_glitch"),
+        ("pdly2_settle", "pdly2_low_settle"), "pdly2_select_excursion", "pdly2_quiet_glitch",
+        "At codes 00 and 01 node m is still settling when that window ends, so their fall energy is low."),
 }
 
 
@@ -486,8 +488,8 @@ def _code_label(arc):
     return arc.code if arc.code is not None else ""
 
 
-def _leads(by_corner):
-    return ", ".join(f"{by_corner[corner]:g}" for corner in CORNERS[:-1]) + f" and {by_corner[CORNERS[-1]]:g}"
+def _per_corner(by_corner, last="and"):
+    return ", ".join(f"{by_corner[corner]:g}" for corner in CORNERS[:-1]) + f" {last} {by_corner[CORNERS[-1]]:g}"
 
 
 def page(sheet, sources):
@@ -534,9 +536,13 @@ def page(sheet, sources):
     lines.append("")
 
     # TIMING AND ENERGY
+    settle = SETTLE if load_group(LOAD_PF * 1e-12) == "large" else SMALL_SETTLE
     lines += ["## Delay and energy", "",
               f"Every figure is read from the Liberty at an input slew of {SLEW_NS} ns and a load of {LOAD_PF} pF. "
-              "Energy is the internal energy of one transition of X, without the C V^2 of the load.", ""]
+              "Energy is the internal energy of one transition of X over the characterisation window, the ramp "
+              f"plus {_per_corner({corner: settle[corner] * 1e9 for corner in CORNERS}, 'or')} ns "
+              f"({', '.join(SHORT[corner] for corner in CORNERS)}), without the C V^2 of the load."
+              + (f" {sheet.product.energy_note}" if sheet.product.energy_note else ""), ""]
     code_head = ["code (S1 S0)"] if select else []
     rows = []
     for corner in CORNERS:
@@ -565,7 +571,8 @@ def page(sheet, sources):
               "does not hold. The widths are the least at which the delay of the second edge stays within 5% "
               "of an edge from rest, at 0.1 ns ramps and 10 fF"
               + (", the greatest over the select codes" if select else "")
-              + ". A block must not switch A sooner; the hold study checks this in the test block.", ""]
+              + ". A block must not switch A sooner, and must allow longer with a larger load or a slower edge "
+              "on A. The hold study checks the Liberty's widths in the test block.", ""]
     high, low = sheet.product.pulse
     lines += _table(["pulse"] + [f"{head} (ps)" for head in corner_heads], [
         ["high (A rises, then falls)"] + [_ps(sheet.ours[corner].pulse[0]) for corner in CORNERS],
@@ -614,11 +621,12 @@ def page(sheet, sources):
         lines += ["## Changing the code", "",
                   "The timing views hold for a code that is steady while A switches, so the code must change "
                   "only while A is quiet.",
-                  "A select edge during an A transition can move the output edge outside the range of the "
-                  "codes by the excursion above, and a code change while A is quiet moves X by the glitch above.",
+                  "A select edge during an A transition can put extra edges on X and move the output edge "
+                  "outside the range of the codes, by the excursion above when one select pin switches and by "
+                  "more when both do. A code change while A is quiet moves X by the glitch above.",
                   f"The note {SELECT_NOTE} (section {SETTLING_SECTION}) finds the delay within 5% of the new "
-                  f"code's delay when the code changes at least {_leads(SETTLE_5_NS)} ns before an A edge, and "
-                  f"within 1% at {_leads(SETTLE_1_NS)} ns ({', '.join(SHORT[corner] for corner in CORNERS)}).",
+                  f"code's delay when the code changes at least {_per_corner(SETTLE_5_NS)} ns before an A edge, and "
+                  f"within 1% at {_per_corner(SETTLE_1_NS)} ns ({', '.join(SHORT[corner] for corner in CORNERS)}).",
                   ""]
 
     # PROOF

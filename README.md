@@ -209,7 +209,8 @@ A code of ratrim_pdly2_1 must be set at least 6 ns before an edge of A (8 ns for
 
 `.ci/run` prints each stage's wall time.
 The run below is `.ci/run` on a fresh clone of commit 55fdb5b under `taskset -c 0,1` (two cores), with CI=true and an empty HOME, while the rest of the machine was mostly idle.
-It took 2026 s and failed only in its last stage, because the committed datasheets still came from an older sign-off; the datasheets of commit 564d178 were made from this run.
+It took 2026 s and failed only in its last stage, because the committed datasheets then came from an older sign-off.
+Each datasheet names the sign-off run it is made from in its first line.
 
 | stage | wall time (s) |
 | --- | --- |
