@@ -263,4 +263,8 @@ Rows of the balance and characterisation repair
        The later fall moved ratrim_dly_s4_1 past the 20% balance at the 0.38 um switch, so its unit PMOS source went to 1.12 um and its switch to 0.36 um (note ``doc/input_load.md``).
      - ``tests/test_characterise.py``: the fall delay of ratrim_dly_s4_1 at the smallest slew and load at every corner against a plain deck started from the DC state, within 0.5%; the settle check and the window check one step past and inside each limit; A's fall capacitance of ratrim_dly_s4_1 at the typical corner against the hand calculation, within 25%; the small-load step against a 1 ps run.
        ``make lib`` on commit 2c5a826 and the CI run in the README's build notes.
-
+   * - DR-25
+     - Fall energy of ratrim_pdly2_1 at codes 00 and 01 stops before node m settles.
+     - low
+     - Stated in its datasheet and the characterisation note.
+     - None yet. The energy study stands open in ``signoff/pending``.

@@ -80,7 +80,8 @@ Everything of the plan that is not built yet stands in `signoff/pending`.
 `make` extracts the cells with `signoff extract`, characterises them into `build/lib` and writes the Verilog into `build/verilog`, then copies all views into `views/`, and sign-off compares the committed views with the ones just built.
 The Liberty uses the kit's units, thresholds and index values, and ratrim_pdly2_1 has one arc from A to X for each select code, with `when` and `sdf_cond`.
 Every cell has a `cell_footprint` that holds `dlygate`, shared by cells of the same width and pins, so that OpenROAD's hold repair counts it as a delay cell beside the kit's.
-Pin A of every cell carries `min_pulse_width_high` and `min_pulse_width_low` in ns, the shortest interval between A edges at which the delay of the second edge stays within 5% of its settled value, for ratrim_pdly2_1 the greatest over its codes (note on the shortest interval between input edges).
+Pin A of every cell carries `min_pulse_width_high` and `min_pulse_width_low` in ns, the shortest interval between A edges at which the delay of the second edge stays within 5% of its settled value, with 0.1 ns ramps and 10 fF on X, for ratrim_pdly2_1 the greatest over its codes (note on the shortest interval between input edges).
+A larger load or a slower edge on A needs a longer interval.
 Every signal pin of the LEF carries `ANTENNAGATEAREA` or `ANTENNADIFFAREA`, traced by the generator from the drawn shapes.
 Each Verilog model is a `buf` with a specify block whose delays are read from the typical tables at 0.0966 ns and 0.0234 pF, with one conditional path per select code and an `ifnone` path with the delay of the fastest code for an unknown select.
 Icarus honours the specify block only with `iverilog -gspecify`.
@@ -186,7 +187,7 @@ It gives clock tree synthesis `-no_insertion_delay`, so a skew that the design m
 The flow's repair calls after CTS and after global routing fix setup only, because `HOLD_SLACK_MARGIN` is -100 ns, and one `repair_timing -hold` after CTS inserts hold cells from the allowed set alone, with buffer pruning off for that call.
 The snippet sets `PRE_FLOORPLAN_TCL`, `PRE_CTS_TCL`, `POST_CTS_TCL` and `PRE_FINAL_REPORT_TCL`, so a block with hooks of its own must source ours from them.
 
-Static timing uses the settled delay of each cell, which holds only when A has been quiet for the cell's `min_pulse_width_high` or `min_pulse_width_low` of pin A in our Liberty (up to 5.6 ns for ratrim_pdly2_1 at code 00 at the slow corner, see its datasheet).
+Static timing uses the settled delay of each cell, which holds only when A has been quiet for the cell's `min_pulse_width_high` or `min_pulse_width_low` of pin A in our Liberty (up to 5.6 ns for ratrim_pdly2_1 at code 00 at the slow corner, see its datasheet), which are measured with 0.1 ns ramps and 10 fF on X and grow with the load and the input slew.
 OpenSTA 3.1.0 checks pulse widths at clock pins only (`report_check_types -min_pulse_width` on the routed ratrim_hold variant of the test block with the slow Liberty of commit 55ee181 lists no pin of a ratrim cell), so a block must keep A of each ratrim cell quiet that long itself; the hold study of the test block checks it from the clock period and the arrivals at A.
 A code of ratrim_pdly2_1 must be set at least 6 ns before an edge of A (8 ns for the delay within 1%).
 

@@ -9,6 +9,7 @@ A failed run, an unparsed line or a missing measure stops the characteriser, and
 
 Delay is taken from 50% of A to 50% of X and transition from 20% to 80%, as in the kit's libraries.
 A is driven by an ideal straight ramp whose 0 to 100% time is the slew index divided by 0.6, so that its 20% to 80% time is the index value.
+ratrim_pdly2_1 is slower than its tables when the edge on A creeps to its rail, as from a weak driver on a long wire, so setup analysis through it is optimistic there.
 Each run holds, for every load of the table and every select code, one instance whose A rises and one whose A falls at 0.5 ns, each started from the DC state of its input and each with a supply of its own (section on edges from the DC state below).
 The window of each edge is the ramp plus a settle time.
 At the start and at the end of the window X must sit within 1% of VDD of its expected rail, which catches an unsettled output and an edge of the wrong sense.
@@ -142,6 +143,7 @@ The drawn 0.74/1.12 um inverter drives more, so the load index goes past the kit
 ## Power and capacitance
 
 Internal energy is the energy drawn from the instance's supply over each window, less the leakage power of the code times the window, and less C V^2 of the load on the window that charges it.
+At codes 00 and 01 of ratrim_pdly2_1 node m still settles after the small-load window, so their fall energy leaves part of the edge out.
 Leakage is taken at the operating point of every input state, from every source of the instance, so current that a high input feeds into the gates of the programmable cell's legs counts too.
 Pin capacitance is the charge that the input's source delivers over a 0.0966 ns ramp and the settle time after it, divided by VDD, for rise and fall, with the other inputs low and X unloaded (section on the capacitance window).
 The select pins have no arc to X; their energy is measured with A and the other select low, at three input slews, and written as internal power of the pin.
