@@ -64,6 +64,7 @@ SMALL_MAX_STEP = {"typ_1p20V_25C": 5e-12, "slow_1p08V_125C": 8e-12, "fast_1p32V_
 # of a 1 ps run; at 12.2 fF twice the step reached 0.475%, too close to that limit.
 TINY_LOAD = 0.02e-12
 MIDDLE_STEP = 2
+GROUP_SETTLE = {"small": SMALL_SETTLE, "middle": SMALL_SETTLE, "large": SETTLE}
 # ngspice's time per instance grows with the size of the run past about 16 instances
 BATCH_PAIRS = 8
 SETTLED_SWING = 0.01            # share of VDD an output may sit off its rail at a window's edges
@@ -534,7 +535,7 @@ def grouped_runs(cell, corner, slew, pairs, tag=""):
     """The runs of one slew: the smallest loads with a fine step and a short window, the other
     small loads with twice the step, then the rest. Each comes with its (code, load) pairs and
     its window."""
-    settle = {"small": SMALL_SETTLE[corner.name], "middle": SMALL_SETTLE[corner.name], "large": SETTLE[corner.name]}
+    settle = {group: by_corner[corner.name] for group, by_corner in GROUP_SETTLE.items()}
     step = {"small": SMALL_MAX_STEP[corner.name], "middle": MIDDLE_STEP * SMALL_MAX_STEP[corner.name],
             "large": MAX_STEP}
     runs = []

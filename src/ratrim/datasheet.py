@@ -11,7 +11,7 @@ from dataclasses import dataclass, field
 from pathlib import Path
 
 from . import ROOT, kit, liberty
-from .characterise import SETTLE, SMALL_SETTLE, CharacteriseError, lef_size, load_group, site_width
+from .characterise import GROUP_SETTLE, CharacteriseError, lef_size, load_group, site_width
 
 CORNERS = ("typ_1p20V_25C", "slow_1p08V_125C", "fast_1p32V_m40C")
 SHORT = {"typ_1p20V_25C": "typ", "slow_1p08V_125C": "slow", "fast_1p32V_m40C": "fast"}
@@ -536,12 +536,12 @@ def page(sheet, sources):
     lines.append("")
 
     # TIMING AND ENERGY
-    settle = SETTLE if load_group(LOAD_PF * 1e-12) == "large" else SMALL_SETTLE
+    settle = GROUP_SETTLE[load_group(LOAD_PF * 1e-12)]
     lines += ["## Delay and energy", "",
               f"Every figure is read from the Liberty at an input slew of {SLEW_NS} ns and a load of {LOAD_PF} pF. "
               "Energy is the internal energy of one transition of X over the characterisation window, the ramp "
               f"plus {_per_corner({corner: settle[corner] * 1e9 for corner in CORNERS}, 'or')} ns "
-              f"({', '.join(SHORT[corner] for corner in CORNERS)}), without the C V^2 of the load."
+              f"({', '.join(corner_heads)}), without the C V^2 of the load."
               + (f" {sheet.product.energy_note}" if sheet.product.energy_note else ""), ""]
     code_head = ["code (S1 S0)"] if select else []
     rows = []
